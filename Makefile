@@ -1,0 +1,87 @@
+SHELL := /bin/bash
+PYTHON_BASE ?= /usr/bin/python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CELLS := whs_schmittbuf_1
+
+export PYTHONHASHSEED := 0
+export PDK_ROOT ?= /opt/pdk
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+LAYOUT_SOURCES := whetsync/tech/sky130_hd.py whetsync/cdl.py whetsync/layout/generate.py whetsync/layout/postpass.py
+
+# Each step prints its own time.
+STEP_START = @start=$$(date +%s%N);
+STEP_END = echo "make: $@ in $$(awk -v t=$$(( $$(date +%s%N) - start )) 'BEGIN { printf "%.1f", t / 1e9 }') s"
+
+.PHONY: all check test signoff update-views clean tools lclayout-trial
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: $(GDS) $(LEF) build/report.md
+
+$(VENV)/done: pyproject.toml
+	$(STEP_START) \
+	$(PYTHON_BASE) -c 'import sys; sys.exit(0 if sys.version_info >= (3, 12) else "make: $(PYTHON_BASE) is older than 3.12")' && \
+	rm -rf $(VENV) && $(PYTHON_BASE) -m venv $(VENV) && \
+	$(PY) -m pip install --quiet --upgrade pip && \
+	$(PY) -m pip install --quiet -e '.[test]' && \
+	touch $@ && $(STEP_END)
+
+tools:
+	@command -v magic >/dev/null || { echo "make: magic is not on PATH"; exit 1; }
+	@test -d $(PDK_ROOT)/sky130A || { echo "make: no sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+
+# A cell with a draw.py is drawn by gdstk, because lclayout could not give it a clean layout
+# (build/report.md gives the reason). Every other cell comes from lclayout.
+build/gds/%.gds: cells/$$*/$$*.cdl $$(wildcard cells/$$*/draw.py cells/$$*/placement.json) $(LAYOUT_SOURCES) whetsync/layout/draw.py | $(VENV)/done
+	$(STEP_START) \
+	$(PY) -m whetsync.cdl $< $* && \
+	if [ -f cells/$*/draw.py ]; then \
+	    $(PY) cells/$*/draw.py --out $@; \
+	else \
+	    $(PY) -m whetsync.layout.generate $* --cdl $< --placement cells/$*/placement.json --out $@; \
+	fi && \
+	$(STEP_END)
+
+# A fresh lclayout placement and route of one cell, to try the technology file on it.
+lclayout-trial: | $(VENV)/done
+	@test -n "$(CELL)" || { echo "make: give CELL=name"; exit 1; }
+	$(STEP_START) \
+	rm -f build/lclayout/$(CELL).placement.json && mkdir -p build/lclayout && \
+	$(PY) -m whetsync.layout.generate $(CELL) --cdl cells/$(CELL)/$(CELL).cdl \
+	    --placement build/lclayout/$(CELL).placement.json --new-placement \
+	    --out build/lclayout/$(CELL).gds; \
+	status=$$?; $(STEP_END); exit $$status
+
+build/report.md: $(GDS) whetsync/layout/report.py
+	$(PY) -m whetsync.layout.report $(CELLS) --out $@
+
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl whetsync/layout/write_lef.tcl whetsync/layout/lef.py | tools $(VENV)/done
+	$(STEP_START) \
+	$(PY) -m whetsync.layout.lef $* --gds $< --cdl cells/$*/$*.cdl --out $@ && \
+	$(STEP_END)
+
+# The committed LEF is what signoff's rebuilt check holds the fresh build to.
+update-views: $(LEF)
+	cp $(LEF) lef/
+
+test: | $(VENV)/done
+	$(STEP_START) \
+	$(PY) -m pytest -q && \
+	$(STEP_END)
+
+signoff: all
+	@command -v signoff >/dev/null || { echo "make: signoff is not on PATH"; exit 1; }
+	$(STEP_START) \
+	signoff run signoff/whetsync.toml | tee build/signoff.out; \
+	status=$${PIPESTATUS[0]}; $(STEP_END); exit $$status
+
+check: test signoff
+	@echo "signoff: $$(tail -n 1 build/signoff.out)"
+	@echo "signoff/pending:"
+	@sed 's/^/  /' signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,10 @@
+.SUBCKT case_inv A VGND VNB VPB VPWR Y
+MMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.42 l=0.15
+.ENDS case_inv
+
+.SUBCKT case_buf A VGND VNB VPB VPWR X
+MMN1 ab A VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMP1 ab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.42 l=0.15
+MMN2 X ab VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.52 l=0.15
+MMP2 X ab VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.79 l=0.15

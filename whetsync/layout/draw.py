@@ -1,0 +1,224 @@
+from datetime import datetime
+from pathlib import Path
+
+import gdstk
+
+# LAYERS
+NWELL = (64, 20)
+NWELL_LABEL = (64, 5)
+NWELL_PIN = (64, 16)
+PWELL_LABEL = (64, 59)
+PWELL_PIN = (122, 16)
+DIFF = (65, 20)
+POLY = (66, 20)
+LICON = (66, 44)
+LI1 = (67, 20)
+LI1_LABEL = (67, 5)
+LI1_PIN = (67, 16)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+MET1_PIN = (68, 16)
+HVTP = (78, 44)
+AREAID_SC = (81, 4)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+PR_BOUNDARY = (235, 4)
+
+# ROW
+SITE_WIDTH = 0.46
+ROW_HEIGHT = 2.72
+LI1_RAIL_WIDTH = 0.17
+MET1_RAIL_WIDTH = 0.48
+RAIL_MCON_X = 0.145                 # first rail mcon, then one per site
+NWELL_BOTTOM = 1.305
+NWELL_TOP = 2.91
+NWELL_OVERHANG = 0.19
+NSDM_BOTTOM = -0.19
+PSDM_TOP = 2.91
+HVTP_BOTTOM = 1.25
+NSDM_TOP_MAX = 1.015                # nsd.1 to the nsdm of an hd tap cell from 1.395
+
+# RULES
+GATE_LENGTH = 0.15
+CUT = 0.17                          # licon.1, ct.1
+POLY_ENDCAP = 0.13                  # poly.8
+POLY_SPACING = 0.21                 # poly.2
+DIFF_SPACING = 0.27                 # difftap.3
+DIFF_LICON_ENCLOSURE = 0.04         # licon.5a
+DIFF_LICON_END = 0.06               # licon.5c
+LICON_TO_GATE = 0.05                # licon.11a
+POLY_LICON_ENCLOSURE = 0.05         # licon.8
+POLY_LICON_END = 0.08               # licon.8a
+POLY_LICON_TO_DIFF = 0.19           # licon.14
+POLY_LICON_TO_PSDM = 0.11           # licon.9
+NPC_ENCLOSURE = 0.1                 # licon.15
+LI1_WIDTH = 0.17                    # li.1
+LI1_SPACING = 0.17                  # li.3
+LI1_LICON_END = 0.08                # li.5
+IMPLANT_ENCLOSURE = 0.125           # nsd.5a, psd.5a
+NDIFF_TO_NWELL = 0.34               # difftap.9
+NWELL_PDIFF_ENCLOSURE = 0.18        # difftap.8
+
+# Contact centre to gate centre for a contact beside a gate.
+CONTACT_PITCH = CUT / 2 + LICON_TO_GATE + GATE_LENGTH / 2
+
+
+class DrawError(Exception):
+    pass
+
+
+def _nm(value):
+    return round(value * 1000)
+
+
+class CellDrawing:
+    def __init__(self, name, sites):
+        self.name = name
+        self.width = round(sites * SITE_WIDTH, 3)
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.cell = self.library.new_cell(name)
+        self.poly_contacts = []
+        self.ndiff = []
+        self.pdiff = []
+
+    # SHAPES
+    def box(self, layer, x0, y0, x1, y1):
+        if _nm(x1) <= _nm(x0) or _nm(y1) <= _nm(y0):
+            raise DrawError(f'{self.name}: empty box on {layer} at ({x0}, {y0}, {x1}, {y1})')
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def text(self, layer, string, x, y):
+        self.cell.add(gdstk.Label(string, (x, y), layer=layer[0], texttype=layer[1]))
+
+    def li1(self, x0, y0, x1, y1):
+        self.box(LI1, x0, y0, x1, y1)
+
+    def met1(self, x0, y0, x1, y1):
+        self.box(MET1, x0, y0, x1, y1)
+
+    def poly(self, x0, y0, x1, y1):
+        self.box(POLY, x0, y0, x1, y1)
+
+    def cut(self, layer, x, y):
+        self.box(layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+    # DEVICES
+    def diff(self, x0, y0, x1, y1, channel):
+        """Diffusion of one channel type; the implants and well are drawn around it later."""
+        self.box(DIFF, x0, y0, x1, y1)
+        (self.ndiff if channel == 'n' else self.pdiff).append((x0, y0, x1, y1))
+
+    def column(self, x, n=None, p=None):
+        """A gate column at x over an nfet, a pfet or both, each given as (bottom, width) of its diffusion.
+
+        Each diffusion leaves room for a contact on both sides of the gate, so chained devices share
+        the contact where their diffusions overlap.
+        """
+        reach = CONTACT_PITCH + CUT / 2 + DIFF_LICON_ENCLOSURE
+        ends = []
+        for channel, device in (('n', n), ('p', p)):
+            if device is not None:
+                bottom, width = device
+                self.diff(x - reach, bottom, x + reach, bottom + width, channel)
+                ends += [bottom, bottom + width]
+        if not ends:
+            raise DrawError(f'{self.name}: gate column at {x} um crosses no diffusion')
+        self.poly(x - GATE_LENGTH / 2, min(ends) - POLY_ENDCAP, x + GATE_LENGTH / 2, max(ends) + POLY_ENDCAP)
+
+    def diff_contact(self, x, y, along='y'):
+        """Licon on diffusion with li1 over it, the li1 ending 0.08 past the cut along one axis."""
+        self.cut(LICON, x, y)
+        self._li1_over_cut(x, y, along)
+
+    def poly_contact(self, x, y, along='y', li1_along='y'):
+        """Poly pad, licon and li1, recorded for the npc band."""
+        self.cut(LICON, x, y)
+        half = CUT / 2
+        end_x = POLY_LICON_END if along == 'x' else POLY_LICON_ENCLOSURE
+        end_y = POLY_LICON_END if along == 'y' else POLY_LICON_ENCLOSURE
+        self.poly(x - half - end_x, y - half - end_y, x + half + end_x, y + half + end_y)
+        self._li1_over_cut(x, y, li1_along)
+        self.poly_contacts.append((x - half, y - half, x + half, y + half))
+
+    def _li1_over_cut(self, x, y, along):
+        half = CUT / 2
+        end_x = LI1_LICON_END if along == 'x' else 0
+        end_y = LI1_LICON_END if along == 'y' else 0
+        self.li1(x - half - end_x, y - half - end_y, x + half + end_x, y + half + end_y)
+
+    def mcon(self, x, y):
+        self.cut(MCON, x, y)
+
+    # ROW
+    def rails(self):
+        for y in (0, ROW_HEIGHT):
+            self.li1(0, y - LI1_RAIL_WIDTH / 2, self.width, y + LI1_RAIL_WIDTH / 2)
+            self.met1(0, y - MET1_RAIL_WIDTH / 2, self.width, y + MET1_RAIL_WIDTH / 2)
+            x = RAIL_MCON_X + CUT / 2
+            while x + CUT / 2 <= self.width:
+                self.mcon(x, y)
+                x = round(x + SITE_WIDTH, 3)
+
+    def wells_and_implants(self):
+        """N-well, select implants, hvtp and the npc band, as bands across the whole cell."""
+        if not self.ndiff or not self.pdiff:
+            raise DrawError(f'{self.name}: both n and p diffusion are needed for the row layers')
+        ndiff_top = max(box[3] for box in self.ndiff)
+        pdiff_bottom = min(box[1] for box in self.pdiff)
+        if _nm(ndiff_top) > _nm(NWELL_BOTTOM - NDIFF_TO_NWELL):
+            raise DrawError(f'{self.name}: n diffusion at {ndiff_top} um is too close to the n-well')
+        if _nm(pdiff_bottom) < _nm(NWELL_BOTTOM + NWELL_PDIFF_ENCLOSURE):
+            raise DrawError(f'{self.name}: p diffusion at {pdiff_bottom} um is not inside the n-well')
+
+        self.box(NWELL, -NWELL_OVERHANG, NWELL_BOTTOM, self.width + NWELL_OVERHANG, NWELL_TOP)
+        nsdm_top = ndiff_top + IMPLANT_ENCLOSURE
+        psdm_bottom = pdiff_bottom - IMPLANT_ENCLOSURE
+        if self.poly_contacts:
+            licon_top = max(box[3] for box in self.poly_contacts)
+            if _nm(licon_top + POLY_LICON_TO_PSDM) > _nm(psdm_bottom):
+                raise DrawError(f'{self.name}: a poly contact reaches {licon_top} um, within '
+                                f'{POLY_LICON_TO_PSDM} um of psdm')
+        if _nm(nsdm_top) > _nm(NSDM_TOP_MAX):
+            raise DrawError(f'{self.name}: nsdm reaches {nsdm_top} um, above {NSDM_TOP_MAX} um')
+        if _nm(nsdm_top) > _nm(psdm_bottom):
+            raise DrawError(f'{self.name}: nsdm and psdm overlap')
+        self.box(NSDM, 0, NSDM_BOTTOM, self.width, nsdm_top)
+        self.box(PSDM, 0, psdm_bottom, self.width, PSDM_TOP)
+        self.box(HVTP, 0, HVTP_BOTTOM, self.width, ROW_HEIGHT)
+
+        if self.poly_contacts:
+            bottom = min(box[1] for box in self.poly_contacts) - NPC_ENCLOSURE
+            top = max(box[3] for box in self.poly_contacts) + NPC_ENCLOSURE
+            self.box(NPC, 0, bottom, self.width, top)
+
+    def outline(self):
+        self.box(PR_BOUNDARY, 0, 0, self.width, ROW_HEIGHT)
+        self.box(AREAID_SC, 0, 0, self.width, ROW_HEIGHT)
+
+    # PORTS
+    def signal_pin(self, name, x0, y0, x1, y1):
+        """A pin on li1: the li1 piece itself, its pin shape and a label at its centre."""
+        self.li1(x0, y0, x1, y1)
+        self.box(LI1_PIN, x0, y0, x1, y1)
+        self.text(LI1_LABEL, name, round((x0 + x1) / 2, 3), round((y0 + y1) / 2, 3))
+
+    def supply_pins(self):
+        x = SITE_WIDTH / 2
+        for name, y in (('VGND', 0), ('VPWR', ROW_HEIGHT)):
+            self.box(MET1_PIN, 0, y - MET1_RAIL_WIDTH / 2, self.width, y + MET1_RAIL_WIDTH / 2)
+            self.text(MET1_LABEL, name, x, y)
+            self.text(LI1_LABEL, name, x, y)
+
+        # Magic takes a body port only from a label over a pin shape, as in the hd GDS.
+        self.text(NWELL_LABEL, 'VPB', x, ROW_HEIGHT)
+        self.cut(NWELL_PIN, x, ROW_HEIGHT)
+        self.text(PWELL_LABEL, 'VNB', x, 0)
+        self.cut(PWELL_PIN, x, 0)
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        # A fixed timestamp keeps two runs byte for byte the same.
+        self.library.write_gds(str(path), timestamp=datetime(2000, 1, 1))
