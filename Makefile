@@ -15,7 +15,7 @@ LAYOUT_SOURCES := whetsync/tech/sky130_hd.py whetsync/cdl.py whetsync/layout/gen
 STEP_START = @start=$$(date +%s%N);
 STEP_END = echo "make: $@ in $$(awk -v t=$$(( $$(date +%s%N) - start )) 'BEGIN { printf "%.1f", t / 1e9 }') s"
 
-.PHONY: all check test signoff update-views clean tools lclayout-trial
+.PHONY: all check test signoff signoff-tool update-views clean tools lclayout-trial
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -72,8 +72,10 @@ test: | $(VENV)/done
 	$(PY) -m pytest -q && \
 	$(STEP_END)
 
-signoff: all
+signoff-tool:
 	@command -v signoff >/dev/null || { echo "make: signoff is not on PATH"; exit 1; }
+
+signoff: signoff-tool all
 	$(STEP_START) \
 	signoff run signoff/whetsync.toml | tee build/signoff.out; \
 	status=$${PIPESTATUS[0]}; $(STEP_END); exit $$status

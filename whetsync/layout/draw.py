@@ -3,63 +3,15 @@ from pathlib import Path
 
 import gdstk
 
-# LAYERS
-NWELL = (64, 20)
-NWELL_LABEL = (64, 5)
-NWELL_PIN = (64, 16)
-PWELL_LABEL = (64, 59)
-PWELL_PIN = (122, 16)
-DIFF = (65, 20)
-POLY = (66, 20)
-LICON = (66, 44)
-LI1 = (67, 20)
-LI1_LABEL = (67, 5)
-LI1_PIN = (67, 16)
-MCON = (67, 44)
-MET1 = (68, 20)
-MET1_LABEL = (68, 5)
-MET1_PIN = (68, 16)
-HVTP = (78, 44)
-AREAID_SC = (81, 4)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-PR_BOUNDARY = (235, 4)
-
-# ROW
-SITE_WIDTH = 0.46
-ROW_HEIGHT = 2.72
-LI1_RAIL_WIDTH = 0.17
-MET1_RAIL_WIDTH = 0.48
-RAIL_MCON_X = 0.145                 # first rail mcon, then one per site
-NWELL_BOTTOM = 1.305
-NWELL_TOP = 2.91
-NWELL_OVERHANG = 0.19
-NSDM_BOTTOM = -0.19
-PSDM_TOP = 2.91
-HVTP_BOTTOM = 1.25
-NSDM_TOP_MAX = 1.015                # nsd.1 to the nsdm of an hd tap cell from 1.395
-
-# RULES
-GATE_LENGTH = 0.15
-CUT = 0.17                          # licon.1, ct.1
-POLY_ENDCAP = 0.13                  # poly.8
-POLY_SPACING = 0.21                 # poly.2
-DIFF_SPACING = 0.27                 # difftap.3
-DIFF_LICON_ENCLOSURE = 0.04         # licon.5a
-DIFF_LICON_END = 0.06               # licon.5c
-LICON_TO_GATE = 0.05                # licon.11a
-POLY_LICON_ENCLOSURE = 0.05         # licon.8
-POLY_LICON_END = 0.08               # licon.8a
-POLY_LICON_TO_DIFF = 0.19           # licon.14
-POLY_LICON_TO_PSDM = 0.11           # licon.9
-NPC_ENCLOSURE = 0.1                 # licon.15
-LI1_WIDTH = 0.17                    # li.1
-LI1_SPACING = 0.17                  # li.3
-LI1_LICON_END = 0.08                # li.5
-IMPLANT_ENCLOSURE = 0.125           # nsd.5a, psd.5a
-NDIFF_TO_NWELL = 0.34               # difftap.9
-NWELL_PDIFF_ENCLOSURE = 0.18        # difftap.8
+from whetsync.kit import (  # noqa: F401
+    NWELL, NWELL_LABEL, NWELL_PIN, PWELL_LABEL, PWELL_PIN, DIFF, POLY, LICON, LI1, LI1_LABEL,
+    LI1_PIN, MCON, MET1, MET1_LABEL, MET1_PIN, HVTP, AREAID_SC, NSDM, PSDM, NPC, PR_BOUNDARY,
+    SITE_WIDTH, ROW_HEIGHT, LI1_RAIL_WIDTH, MET1_RAIL_WIDTH, RAIL_MCON_X, NWELL_BOTTOM, NWELL_TOP,
+    NWELL_OVERHANG, NSDM_BOTTOM, PSDM_TOP, HVTP_BOTTOM, NSDM_TOP_MAX, GATE_LENGTH, CUT, POLY_ENDCAP,
+    POLY_SPACING, DIFF_SPACING, DIFF_LICON_ENCLOSURE, DIFF_LICON_END, LICON_TO_GATE,
+    POLY_LICON_ENCLOSURE, POLY_LICON_END, POLY_LICON_TO_DIFF, POLY_LICON_TO_PSDM, NPC_ENCLOSURE,
+    LI1_WIDTH, LI1_SPACING, LI1_LICON_END, IMPLANT_ENCLOSURE, NDIFF_TO_NWELL, NWELL_PDIFF_ENCLOSURE,
+)
 
 # Contact centre to gate centre for a contact beside a gate.
 CONTACT_PITCH = CUT / 2 + LICON_TO_GATE + GATE_LENGTH / 2
@@ -88,6 +40,9 @@ class CellDrawing:
         if _nm(x1) <= _nm(x0) or _nm(y1) <= _nm(y0):
             raise DrawError(f'{self.name}: empty box on {layer} at ({x0}, {y0}, {x1}, {y1})')
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def polygon(self, layer, points):
+        self.cell.add(gdstk.Polygon(points, layer=layer[0], datatype=layer[1]))
 
     def text(self, layer, string, x, y):
         self.cell.add(gdstk.Label(string, (x, y), layer=layer[0], texttype=layer[1]))

@@ -8,7 +8,9 @@ import tempfile
 import time
 from pathlib import Path
 
+from whetsync import kit
 from whetsync.cdl import CdlError, read_cdl
+from whetsync.layout.draw import DrawError
 
 ROOT = Path(__file__).resolve().parents[2]
 TECH = Path(__import__('os').environ.get('WHS_TECH', str(ROOT / 'whetsync' / 'tech' / 'sky130_hd.py')))
@@ -54,7 +56,7 @@ def make_layouter(tech):
             super()._05_draw_cell_template()
             width = self._cell_width
             for y, net in ((0, self.GND_NET), (tech.unit_cell_height, self.SUPPLY_VOLTAGE_NET)):
-                rail = db.Path([db.Point(0, y), db.Point(width, y)], tech.met1_rail_width)
+                rail = db.Path([db.Point(0, y), db.Point(width, y)], round(kit.MET1_RAIL_WIDTH * 1000))
                 self.shapes[l_metal2].insert(rail).set_property('net', net)
 
         # lclayout's router raises, rather than returning False, when a net's terminals are cut
@@ -141,7 +143,7 @@ def main(argv=None):
                                                      args.candidates if args.new_placement else 1)
             finished = postpass.finish(layouter, layout, top, cell, tech)
         postpass.write_gds(finished, args.out)
-    except (CdlError, LayoutError, postpass.PostPassError) as error:
+    except (CdlError, DrawError, LayoutError, postpass.PostPassError) as error:
         sys.exit(f'generate: {error}')
     print(f'generate: {args.cell} in {time.monotonic() - started:.1f} s')
 

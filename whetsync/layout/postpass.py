@@ -1,8 +1,9 @@
 """Turn lclayout's output into a cell of the kit's layers that abuts hd."""
 
-from pathlib import Path
-
 from klayout import db
+
+from whetsync import kit
+from whetsync.layout.draw import CellDrawing
 
 
 class PostPassError(Exception):
@@ -97,20 +98,25 @@ def _fix_min_area(cell_name, layer_name, metal, min_area, spacing):
     return result
 
 
+def _nm(value):
+    return round(value * 1000)
+
+
+def _add(drawing, layer, region):
+    for polygon in region.each():
+        points = [(point.x / 1000, point.y / 1000) for point in polygon.each_point_hull()]
+        drawing.polygon(layer, points)
+
+
 def finish(layouter, layout, top, cell, tech):
+    """Give lclayout's devices and wires the row of the gdstk drawings: rails, wells, implants, pins."""
     from lclayout.layout import layers as lc
 
     name = cell.name
-    height = tech.unit_cell_height
-    site = tech.site_width
-    width = -(-layouter._cell_width // site) * site
-
-    out = db.Layout()
-    out.dbu = 0.001
-    result = out.create_cell(name)
-
-    def put(layer, region):
-        result.shapes(out.layer(*layer)).insert(region)
+    height = _nm(kit.ROW_HEIGHT)
+    sites = -(-layouter._cell_width // _nm(kit.SITE_WIDTH))
+    drawing = CellDrawing(name, sites)
+    width = _nm(drawing.width)
 
     # DEVICE LAYERS
     ndiff = _region(layouter, lc.l_ndiffusion)
@@ -118,122 +124,69 @@ def finish(layouter, layout, top, cell, tech):
     poly = _region(layouter, lc.l_poly)
     poly_licon = _region(layouter, lc.l_poly_contact)
     diff_licon = _region(layouter, lc.l_ndiff_contact) + _region(layouter, lc.l_pdiff_contact)
-    licon = (poly_licon + diff_licon).merged()
     li1 = _region(layouter, lc.l_metal1)
     mcon = _region(layouter, lc.l_via1)
     met1 = _region(layouter, lc.l_metal2)
 
-    # RAILS
-    rails_li1 = _box_region(0, -85, width, 85) + _box_region(0, height - 85, width, height + 85)
-    half = tech.met1_rail_width // 2
+    # The gdstk row adds the rails and one mcon per site, so lclayout's rail pieces are dropped
+    # here and the kit's end rules are met against the full rails.
+    half = _nm(kit.MET1_RAIL_WIDTH) // 2
     rails_met1 = _box_region(0, -half, width, half) + _box_region(0, height - half, width, height + half)
-    rail_mcons = db.Region()
-    for x in range(tech.rail_mcon_x0, width, site):
-        for y in (0, height):
-            rail_mcons.insert(db.Box(x - 85, y - 85, x + 85, y + 85))
+    li1_half = _nm(kit.LI1_RAIL_WIDTH) // 2
+    rails_li1 = _box_region(0, -li1_half, width, li1_half) + _box_region(0, height - li1_half, width, height + li1_half)
+    mcon = mcon.not_interacting(rails_met1)
     li1 = (li1 + rails_li1).merged()
     met1 = (met1 + rails_met1).merged()
-    # lclayout's own mcons on a rail would overlap the regular row of rail mcons.
-    mcon = (mcon.not_interacting(rails_met1) + rail_mcons).merged()
 
     # ENCLOSURES AND AREAS
-    poly = _extend_ends(name, 'poly', poly, poly_licon, tech.poly_licon_end_enclosure, 210,
-                        blocked=(ndiff + pdiff).sized(75))
-    li1 = _extend_ends(name, 'li1', li1, licon, tech.li1_licon_end_enclosure, 170)
-    signal_mcons = mcon - rail_mcons
-    met1 = _extend_ends(name, 'met1', met1, signal_mcons, tech.met1_mcon_end_enclosure, 140)
-    li1 = _fix_min_area(name, 'li1', li1, tech.li1_min_area, 170)
-    met1 = _fix_min_area(name, 'met1', met1, tech.met1_min_area, 140)
+    poly = _extend_ends(name, 'poly', poly, poly_licon, _nm(kit.POLY_LICON_END), _nm(kit.POLY_SPACING),
+                        blocked=(ndiff + pdiff).sized(_nm(kit.POLY_LICON_TO_DIFF)))
+    li1 = _extend_ends(name, 'li1', li1, poly_licon + diff_licon, _nm(kit.LI1_LICON_END), _nm(kit.LI1_SPACING))
+    met1 = _extend_ends(name, 'met1', met1, mcon, _nm(kit.MET1_MCON_END), _nm(kit.MET1_SPACING))
+    li1 = _fix_min_area(name, 'li1', li1, kit.LI1_AREA * 1e6, _nm(kit.LI1_SPACING))
+    met1 = _fix_min_area(name, 'met1', met1, kit.MET1_AREA * 1e6, _nm(kit.MET1_SPACING))
 
-    # WELL AND IMPLANTS
-    nwell = _box_region(-tech.nwell_overhang_x, tech.nwell_box_y[0],
-                        width + tech.nwell_overhang_x, tech.nwell_box_y[1])
-    if not (ndiff & nwell).is_empty() or not (pdiff - nwell).is_empty():
-        raise PostPassError(f'{name}: diffusion crosses the hd n-well edge at {tech.nwell_box_y[0]} nm')
-
-    enclosure = tech.implant_enclosure_of_diff
-    nsdm_top = max(ndiff.bbox().top + enclosure, tech.nsdm_bottom + tech.implant_min_width)
-    psdm_bottom = min(pdiff.bbox().bottom - enclosure, tech.psdm_top - tech.implant_min_width)
-    if not poly_licon.is_empty():
-        clear = poly_licon.bbox().top + tech.psdm_to_poly_licon
-        if clear > psdm_bottom:
-            raise PostPassError(f'{name}: a poly contact lies within {tech.psdm_to_poly_licon} nm of psdm')
-    if psdm_bottom - nsdm_top < tech.implant_min_width:
-        nsdm_top = psdm_bottom
-    nsdm = _box_region(0, tech.nsdm_bottom, width, nsdm_top)
-    psdm = _box_region(0, psdm_bottom, width, tech.psdm_top)
-
+    # hd has one hvtp band over the p row, so a row mixes no standard and hvt pfets yet.
     # lclayout knows a device by its CDL name without the leading M, in capitals.
     models = {device.name.lstrip('Mm').upper(): device.model for device in cell.devices}
-    hvt_pfets = [t for t in layouter._transistor_layouts
-                 if t.channel_type.name == 'PMOS' and models[t.name.upper()] in tech.hvt_models]
-    all_pfets = [t for t in layouter._transistor_layouts if t.channel_type.name == 'PMOS']
-    if hvt_pfets and len(hvt_pfets) != len(all_pfets):
-        raise PostPassError(f'{name}: hvt and standard pfets in one row are not drawn yet')
-    hvtp = db.Region()
-    if hvt_pfets:
-        hvtp_bottom = min(pdiff.bbox().bottom - tech.hvtp_enclosure_of_diff,
-                          height - tech.hvtp_min_width)
-        hvtp = _box_region(0, hvtp_bottom, width, height)
-
-    npc = db.Region()
-    if not poly_licon.is_empty():
-        band = poly_licon.bbox().enlarged(tech.npc_enclosure_of_licon, tech.npc_enclosure_of_licon)
-        if band.height() < tech.npc_min_width:
-            band = band.enlarged(0, (tech.npc_min_width - band.height() + 1) // 2)
-        npc = _box_region(0, band.bottom, width, band.top)
+    pfets = {models[t.name.upper()] for t in layouter._transistor_layouts if t.channel_type.name == 'PMOS'}
+    if pfets - tech.hvt_models:
+        raise PostPassError(f'{name}: only hvt pfets are drawn so far, not {" ".join(sorted(pfets - tech.hvt_models))}')
 
     # LAYERS
-    put(tech.diff, (ndiff + pdiff).merged())
-    put(tech.poly, poly)
-    put(tech.licon1, licon)
-    put(tech.li1, li1)
-    put(tech.mcon, mcon)
-    put(tech.met1, met1)
-    put(tech.nwell, nwell)
-    put(tech.nsdm, nsdm)
-    put(tech.psdm, psdm)
-    if not hvtp.is_empty():
-        put(tech.hvtp, hvtp)
-    if not npc.is_empty():
-        put(tech.npc, npc)
-    put(tech.areaid_sc, _box_region(0, 0, width, height))
-    put(tech.pr_boundary, _box_region(0, 0, width, height))
+    for box in (ndiff.each()):
+        drawing.ndiff.append(tuple(v / 1000 for v in (box.bbox().left, box.bbox().bottom, box.bbox().right, box.bbox().top)))
+    for box in (pdiff.each()):
+        drawing.pdiff.append(tuple(v / 1000 for v in (box.bbox().left, box.bbox().bottom, box.bbox().right, box.bbox().top)))
+    for box in poly_licon.each():
+        drawing.poly_contacts.append(tuple(v / 1000 for v in (box.bbox().left, box.bbox().bottom, box.bbox().right, box.bbox().top)))
+    _add(drawing, kit.DIFF, (ndiff + pdiff).merged())
+    _add(drawing, kit.POLY, poly)
+    _add(drawing, kit.LICON, (poly_licon + diff_licon).merged())
+    _add(drawing, kit.LI1, li1 - rails_li1)
+    _add(drawing, kit.MCON, mcon)
+    _add(drawing, kit.MET1, met1 - rails_met1)
+    drawing.rails()
+    drawing.wells_and_implants()
+    drawing.outline()
 
     # PORTS
     labels = {}
     for shape in layouter.shapes[lc.l_metal1_label].each():
         if shape.is_text():
             labels[shape.text.string] = shape.text.trans.disp
-    for port in cell.ports:
-        if port in ('VGND', 'VPWR', 'VNB', 'VPB'):
-            continue
+    for port in cell.inputs + cell.outputs:
         if port not in labels:
             raise PostPassError(f'{name}: lclayout gave no pin for port {port}')
         point = labels[port]
         pin = li1.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
         if pin.is_empty():
             raise PostPassError(f'{name}: the label of {port} is not on li1')
-        put(tech.li1_pin, pin)
-        result.shapes(out.layer(*tech.li1_label)).insert(db.Text(port, point.x, point.y))
-
-    middle = site // 2
-    for port, y in (('VGND', 0), ('VPWR', height)):
-        rail = _box_region(0, y - half, width, y + half)
-        put(tech.met1_pin, rail)
-        result.shapes(out.layer(*tech.met1_label)).insert(db.Text(port, middle, y))
-        result.shapes(out.layer(*tech.li1_label)).insert(db.Text(port, middle, y))
-    result.shapes(out.layer(*tech.nwell_label)).insert(db.Text('VPB', middle, height))
-    result.shapes(out.layer(*tech.pwell_label)).insert(db.Text('VNB', middle, 0))
-    return out
+        _add(drawing, kit.LI1_PIN, pin)
+        drawing.text(kit.LI1_LABEL, port, point.x / 1000, point.y / 1000)
+    drawing.supply_pins()
+    return drawing
 
 
-def write_gds(layout, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.format = 'GDS2'
-    options.gds2_write_timestamps = False
-    partial = path.with_name(path.name + '.partial')
-    layout.write(str(partial), options)
-    partial.replace(path)
+def write_gds(drawing, path):
+    drawing.write(path)

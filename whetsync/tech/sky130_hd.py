@@ -8,37 +8,25 @@ from lclayout.writer.gds_writer import GdsWriter
 db_unit = 1e-9
 transistor_channel_width_sizing = 1
 
-# GDS LAYERS
-nwell = (64, 20)
-diff = (65, 20)
-poly = (66, 20)
-licon1 = (66, 44)
-li1 = (67, 20)
-li1_label = (67, 5)
-li1_pin = (67, 16)
-mcon = (67, 44)
-met1 = (68, 20)
-met1_label = (68, 5)
-met1_pin = (68, 16)
-pr_boundary = (235, 4)
+from whetsync import kit
 
 # The post-pass tells n from p diffusion by the n-well, so both go to diff.
 output_map = {
-    l_ndiffusion: diff,
-    l_pdiffusion: diff,
-    l_nwell: nwell,
-    l_poly: poly,
-    l_poly_contact: licon1,
-    l_ndiff_contact: licon1,
-    l_pdiff_contact: licon1,
-    l_metal1: li1,
-    l_metal1_label: li1_label,
-    l_metal1_pin: li1_pin,
-    l_via1: mcon,
-    l_metal2: met1,
-    l_metal2_label: met1_label,
-    l_metal2_pin: met1_pin,
-    l_abutment_box: pr_boundary,
+    l_ndiffusion: kit.DIFF,
+    l_pdiffusion: kit.DIFF,
+    l_nwell: kit.NWELL,
+    l_poly: kit.POLY,
+    l_poly_contact: kit.LICON,
+    l_ndiff_contact: kit.LICON,
+    l_pdiff_contact: kit.LICON,
+    l_metal1: kit.LI1,
+    l_metal1_label: kit.LI1_LABEL,
+    l_metal1_pin: kit.LI1_PIN,
+    l_via1: kit.MCON,
+    l_metal2: kit.MET1,
+    l_metal2_label: kit.MET1_LABEL,
+    l_metal2_pin: kit.MET1_PIN,
+    l_abutment_box: kit.PR_BOUNDARY,
 }
 
 output_writers = [
@@ -176,17 +164,6 @@ multi_via = {
     (l_metal1, l_metal2): 1,
 }
 
-# KIT LAYERS ADDED BY THE POST-PASS
-tap = (65, 44)
-nsdm = (93, 44)
-psdm = (94, 20)
-hvtp = (78, 44)
-npc = (95, 20)
-areaid_sc = (81, 4)
-nwell_label = (64, 5)
-pwell_label = (64, 59)
-pwell_pin = (122, 16)
-
 # DEVICES
 # lclayout takes the channel type from the first letter of the model name.
 device_models = {
@@ -195,24 +172,3 @@ device_models = {
     'sky130_fd_pr__pfet_01v8': 'pmos',
 }
 hvt_models = {'sky130_fd_pr__pfet_01v8_hvt'}
-
-# ROW OUTLINE AND KIT RULES FOR THE POST-PASS
-site_width = 460
-met1_rail_width = 480
-rail_mcon_x0 = 230                      # first mcon centre on a rail, then one per site
-nwell_box_y = (1305, 2910)              # as hd, so the well merges with neighbours
-nwell_overhang_x = 190
-nsdm_bottom = -190
-psdm_top = 2910
-implant_enclosure_of_diff = 125         # nsd.5a, psd.5a
-implant_min_width = 380                 # nsd.1, psd.1
-hvtp_enclosure_of_diff = 180            # hvtp.4
-hvtp_min_width = 380                    # hvtp.1
-npc_enclosure_of_licon = 100            # npc.5
-npc_min_width = 270                     # npc.1
-psdm_to_poly_licon = 110                # licon.9
-li1_licon_end_enclosure = 80            # li.5
-poly_licon_end_enclosure = 80           # licon.8a
-met1_mcon_end_enclosure = 60            # m1.5
-li1_min_area = 56100                    # li.6, nm2
-met1_min_area = 83000                   # m1.6, nm2

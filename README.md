@@ -28,7 +28,7 @@ Only a run of `signoff run signoff/whetsync.toml` whose last line is SIGNOFF PAS
 
 ## Layout
 
-Cells are placed and routed by LibreCell's lclayout with our technology file `whetsync/tech/sky130_hd.py`, which describes one hd row (2.72 um high, gates on a 0.69 um pitch, li1 rails under 0.48 um met1 rails, pins on li1, the kit's layers and device names). `whetsync/layout/generate.py` drives lclayout with a committed placement file and `whetsync/layout/postpass.py` adds the kit's well, implant, hvtp and npc layers, the met1 rails and the end enclosures, and pads the outline to whole 0.46 um sites.
+Cells are placed and routed by LibreCell's lclayout with our technology file `whetsync/tech/sky130_hd.py`, which describes one hd row (2.72 um high, gates on a 0.69 um pitch, li1 rails under 0.48 um met1 rails, pins on li1, the kit's layers and device names). `whetsync/layout/generate.py` drives lclayout with a committed placement file, and `whetsync/layout/postpass.py` meets the kit's end enclosures and minimum areas and then finishes the row with the same gdstk code as the drawn cells (`whetsync/layout/draw.py`: rails, well, implants, hvtp, npc, outline padded to whole 0.46 um sites, supply pins). The kit's layers and the row's rules are kept once, in `whetsync/kit.py`.
 
 Where lclayout can't give a clean cell, a gdstk script `cells/CELL/draw.py` draws it with the helpers in `whetsync/layout/draw.py`, and its `REASON` goes into `build/report.md`.
 
@@ -36,7 +36,7 @@ Where lclayout can't give a clean cell, a gdstk script `cells/CELL/draw.py` draw
 |---|---|---|
 | whs_schmittbuf_1 | gdstk | lclayout could not route it clean on one 0.34 um track grid shared by li1 and met1 (see below) |
 
-`make lclayout-trial CELL=whs_schmittbuf_1` repeats the lclayout attempt. With li1 and poly alone none of 20 placements routed, at 0.69 or 0.92 um gate pitch. With met1 it routes, but met1's mcon pads on adjacent 0.34 um tracks end 0.11 um apart (m1.2 asks 0.14 um), they can't be given the 0.06 um end enclosure of m1.5 in place, and when the technology file asks lclayout for 0.06 um pads its router leaves the input A in two pieces, each with its own pin, which lclayout's own LVS rejects. An inverter does go through lclayout cleanly, and a test runs it.
+`make lclayout-trial CELL=whs_schmittbuf_1` repeats the lclayout attempt. With li1 and poly alone none of 20 placements routed, at 0.69 or 0.92 um gate pitch. With met1 it routes, but met1's mcon pads on adjacent 0.34 um tracks end 0.11 um apart (m1.2 asks 0.14 um), they can't be given the 0.06 um end enclosure of m1.5 in place, and when the technology file asks lclayout for 0.06 um pads its router leaves the input A in two pieces, each with its own pin, which lclayout's own LVS rejects. An inverter does go through lclayout and the post-pass, and a test builds it; the kit's KLayout deck, run once on that inverter during this work, found nothing, and no Magic DRC or LVS was run on it.
 
 LEF is written from the GDS by Magic (`whetsync/layout/write_lef.tcl`, driven by `whetsync/layout/lef.py`) with SITE unithd, CLASS CORE and SYMMETRY X Y, signal pins on li1, rails on met1 and all other li1 and met1 as obstructions. `make` writes `build/lef/`, and `make update-views` copies it to the committed `lef/`, which signoff's rebuilt check holds to the fresh build.
 
