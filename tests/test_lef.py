@@ -6,6 +6,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from whetsync import kit
 from whetsync.layout import lef
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -13,20 +14,12 @@ CELL = "lef_trial"
 WIDTH = 0.92
 HEIGHT = 2.72
 
-# GDS layers
-BOUNDARY = (235, 4)
-NWELL = (64, 20)
-NWELL_PIN = (64, 16)
-NWELL_LABEL = (64, 5)
-PWELL_PIN = (122, 16)
-PWELL_LABEL = (64, 59)
-LI1 = (67, 20)
-LI1_PIN = (67, 16)
-LI1_LABEL = (67, 5)
-MCON = (67, 44)
-MET1 = (68, 20)
-MET1_PIN = (68, 16)
-MET1_LABEL = (68, 5)
+BOUNDARY = kit.PR_BOUNDARY
+NWELL, NWELL_PIN, NWELL_LABEL = kit.NWELL, kit.NWELL_PIN, kit.NWELL_LABEL
+PWELL_PIN, PWELL_LABEL = kit.PWELL_PIN, kit.PWELL_LABEL
+LI1, LI1_PIN, LI1_LABEL = kit.LI1, kit.LI1_PIN, kit.LI1_LABEL
+MCON = kit.MCON
+MET1, MET1_PIN, MET1_LABEL = kit.MET1, kit.MET1_PIN, kit.MET1_LABEL
 
 
 def box(cell, layer, x0, y0, x1, y1):

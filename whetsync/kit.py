@@ -1,6 +1,5 @@
-"""The kit's layers and the hd row, in um, shared by the gdstk drawings and the lclayout post-pass."""
-
 # LAYERS
+# Lengths here are in um. The gdstk drawings and the lclayout post-pass share them.
 NWELL = (64, 20)
 NWELL_LABEL = (64, 5)
 NWELL_PIN = (64, 16)

@@ -1,5 +1,3 @@
-"""Place and route one hd row with lclayout, then finish it for the kit."""
-
 import argparse
 import logging
 import os
@@ -12,6 +10,7 @@ from whetsync import kit
 from whetsync.cdl import CdlError, read_cdl
 from whetsync.layout.draw import DrawError
 
+DESCRIPTION = 'Place and route one hd row cell with lclayout, then finish it for the kit.'
 ROOT = Path(__file__).resolve().parents[2]
 TECH = Path(__import__('os').environ.get('WHS_TECH', str(ROOT / 'whetsync' / 'tech' / 'sky130_hd.py')))
 SUPPLIES = ('VGND', 'VNB', 'VPB', 'VPWR')
@@ -103,7 +102,7 @@ def run_lclayout(cell, netlist, placement, tech, candidates=1):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.add_argument('cell')
     parser.add_argument('--cdl', required=True)
     parser.add_argument('--placement', required=True, help='committed placement file')

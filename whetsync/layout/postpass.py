@@ -1,5 +1,3 @@
-"""Turn lclayout's output into a cell of the kit's layers that abuts hd."""
-
 from klayout import db
 
 from whetsync import kit

@@ -1,5 +1,3 @@
-"""Write build/report.md: how each cell was drawn, and its size."""
-
 import argparse
 import ast
 import sys
@@ -7,6 +5,7 @@ from pathlib import Path
 
 from klayout import db
 
+DESCRIPTION = 'Write the build report: how each cell was drawn, and its size.'
 ROOT = Path(__file__).resolve().parents[2]
 BOUNDARY = (235, 4)
 
@@ -34,7 +33,7 @@ def outline(gds, cell):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.add_argument('cells', nargs='+')
     parser.add_argument('--out', required=True)
     args = parser.parse_args(argv)

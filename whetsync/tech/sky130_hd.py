@@ -1,16 +1,14 @@
-# lclayout technology for one sky130_fd_sc_hd row.
-# lclayout's metal1 is li1, its via1 is mcon and its metal2 is met1. Its contacts are licon1.
-# Lengths are in nm.
-
 from lclayout.layout.layers import *
 from lclayout.writer.gds_writer import GdsWriter
+
+from whetsync import kit
 
 db_unit = 1e-9
 transistor_channel_width_sizing = 1
 
-from whetsync import kit
-
-# The post-pass tells n from p diffusion by the n-well, so both go to diff.
+# OUTPUT
+# lclayout's metal1 is li1, its via1 is mcon and its metal2 is met1, and its contacts are licon1.
+# Both diffusions go to diff, as the kit draws them.
 output_map = {
     l_ndiffusion: kit.DIFF,
     l_pdiffusion: kit.DIFF,
@@ -42,6 +40,7 @@ routing_layers = {
 }
 
 # ROW
+# Lengths from here on are in nm.
 unit_cell_width = 690           # gate pitch, two gates in three 0.46 um sites
 unit_cell_height = 2720
 gate_length = 150

@@ -24,6 +24,8 @@ The project needs these tools on PATH, as the chip machine provides them:
 
 The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
 
+The specification, `signoff/whetsync.limits.toml`, is a copy of the locked one, and `signoff run` compares the two. When the lock changes it is copied again from the repository's root with `rsync -rl --exclude pending ../shared/lock/ .`.
+
 Only a run of `signoff run signoff/whetsync.toml` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed, with its reason, in `signoff/pending`, and CI passes on it. No release is made while `signoff/pending` holds a row.
 
 ## Layout
@@ -35,6 +37,8 @@ Where lclayout can't give a clean cell, a gdstk script `cells/CELL/draw.py` draw
 | cell | drawn by | why |
 |---|---|---|
 | whs_schmittbuf_1 | gdstk | lclayout could not route it clean on one 0.34 um track grid shared by li1 and met1 (see below) |
+
+whs_schmittbuf_1 is 3.22 um (7 sites) wide, 8.76 um2, against 3.76 um2 for buf_1, so its area stretch row is not met. It routes in li1 alone, with met1 only in the rails.
 
 `make lclayout-trial CELL=whs_schmittbuf_1` repeats the lclayout attempt. With li1 and poly alone none of 20 placements routed, at 0.69 or 0.92 um gate pitch. With met1 it routes, but met1's mcon pads on adjacent 0.34 um tracks end 0.11 um apart (m1.2 asks 0.14 um), they can't be given the 0.06 um end enclosure of m1.5 in place, and when the technology file asks lclayout for 0.06 um pads its router leaves the input A in two pieces, each with its own pin, which lclayout's own LVS rejects. An inverter does go through lclayout and the post-pass, and a test builds it; the kit's KLayout deck, run once on that inverter during this work, found nothing, and no Magic DRC or LVS was run on it.
 
