@@ -12,7 +12,7 @@ from whetsync.layout.draw import DrawError
 
 DESCRIPTION = 'Place and route one hd row cell with lclayout, then finish it for the kit.'
 ROOT = Path(__file__).resolve().parents[2]
-TECH = Path(__import__('os').environ.get('WHS_TECH', str(ROOT / 'whetsync' / 'tech' / 'sky130_hd.py')))
+TECH = ROOT / 'whetsync' / 'tech' / 'sky130_hd.py'
 SUPPLIES = ('VGND', 'VNB', 'VPB', 'VPWR')
 
 
@@ -109,6 +109,7 @@ def main(argv=None):
     parser.add_argument('--out', required=True, help='GDS to write')
     parser.add_argument('--new-placement', action='store_true',
                         help='let lclayout choose a placement and write it to --placement')
+    parser.add_argument('--tech', default=str(TECH), help='lclayout technology file')
     parser.add_argument('--candidates', type=int, default=20,
                         help='placements that lclayout may try with --new-placement')
     args = parser.parse_args(argv)
@@ -131,7 +132,7 @@ def main(argv=None):
         sys.exit('generate: lclayout is not installed (run make, which sets up .venv)')
     from whetsync.layout import postpass
 
-    tech = tech_util.load_tech_file(str(TECH))
+    tech = tech_util.load_tech_file(args.tech)
     started = time.monotonic()
     try:
         cell = read_cdl(args.cdl, args.cell)
