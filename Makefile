@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
-LAYOUT_SOURCES := whetsync/tech/sky130_hd.py whetsync/cdl.py whetsync/layout/generate.py whetsync/layout/postpass.py
+LAYOUT_SOURCES := whetsync/kit.py whetsync/tech/sky130_hd.py whetsync/cdl.py whetsync/layout/generate.py whetsync/layout/postpass.py
 
 # Each step prints its own time.
 STEP_START = @start=$$(date +%s%N);
