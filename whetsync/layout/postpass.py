@@ -18,12 +18,6 @@ def _box_region(left, bottom, right, top):
     return db.Region(db.Box(left, bottom, right, top))
 
 
-def _fill_gaps(region, gap):
-    """Close gaps narrower than a spacing rule, as a width-wise and space-wise clean band."""
-    half = (gap + 1) // 2
-    return region.sized(half).sized(-half)
-
-
 def _extend_ends(cell_name, layer_name, metal, cuts, end, spacing, blocked=None):
     """Give each cut the end enclosure that the kit asks for along one axis.
 
@@ -65,10 +59,10 @@ def _fix_min_area(cell_name, layer_name, metal, min_area, spacing):
             result += shape
             continue
         box = piece.bbox()
-        others = db.Region()
-        for other_index, other in enumerate(pieces):
-            if other_index != index:
-                others.insert(other)
+        # Pieces already handled are taken as grown, so two small neighbours can't grow into each other.
+        others = result.dup()
+        for other in pieces[index + 1:]:
+            others.insert(other)
         fixed = False
         for vertical in (box.height() >= box.width(), box.height() < box.width()):
             side = box.width() if vertical else box.height()
@@ -98,6 +92,11 @@ def _fix_min_area(cell_name, layer_name, metal, min_area, spacing):
 
 def _nm(value):
     return round(value * 1000)
+
+
+def _boxes_um(region):
+    return [tuple(value / 1000 for value in (box.left, box.bottom, box.right, box.top))
+            for box in (polygon.bbox() for polygon in region.each())]
 
 
 def _add(drawing, layer, region):
@@ -141,8 +140,8 @@ def finish(layouter, layout, top, cell, tech):
                         blocked=(ndiff + pdiff).sized(_nm(kit.POLY_LICON_TO_DIFF)))
     li1 = _extend_ends(name, 'li1', li1, poly_licon + diff_licon, _nm(kit.LI1_LICON_END), _nm(kit.LI1_SPACING))
     met1 = _extend_ends(name, 'met1', met1, mcon, _nm(kit.MET1_MCON_END), _nm(kit.MET1_SPACING))
-    li1 = _fix_min_area(name, 'li1', li1, kit.LI1_AREA * 1e6, _nm(kit.LI1_SPACING))
-    met1 = _fix_min_area(name, 'met1', met1, kit.MET1_AREA * 1e6, _nm(kit.MET1_SPACING))
+    li1 = _fix_min_area(name, 'li1', li1, round(kit.LI1_AREA * 1e6), _nm(kit.LI1_SPACING))
+    met1 = _fix_min_area(name, 'met1', met1, round(kit.MET1_AREA * 1e6), _nm(kit.MET1_SPACING))
 
     # hd has one hvtp band over the p row, so a row mixes no standard and hvt pfets yet.
     # lclayout knows a device by its CDL name without the leading M, in capitals.
@@ -152,12 +151,9 @@ def finish(layouter, layout, top, cell, tech):
         raise PostPassError(f'{name}: only hvt pfets are drawn so far, not {" ".join(sorted(pfets - tech.hvt_models))}')
 
     # LAYERS
-    for box in (ndiff.each()):
-        drawing.ndiff.append(tuple(v / 1000 for v in (box.bbox().left, box.bbox().bottom, box.bbox().right, box.bbox().top)))
-    for box in (pdiff.each()):
-        drawing.pdiff.append(tuple(v / 1000 for v in (box.bbox().left, box.bbox().bottom, box.bbox().right, box.bbox().top)))
-    for box in poly_licon.each():
-        drawing.poly_contacts.append(tuple(v / 1000 for v in (box.bbox().left, box.bbox().bottom, box.bbox().right, box.bbox().top)))
+    drawing.ndiff += _boxes_um(ndiff)
+    drawing.pdiff += _boxes_um(pdiff)
+    drawing.poly_contacts += _boxes_um(poly_licon)
     _add(drawing, kit.DIFF, (ndiff + pdiff).merged())
     _add(drawing, kit.POLY, poly)
     _add(drawing, kit.LICON, (poly_licon + diff_licon).merged())
