@@ -63,3 +63,13 @@ def test_min_area_with_no_room_stops():
                       (340, -400, 510, 600), (-340, -400, -170, 600))
     with pytest.raises(PostPassError, match='below the minimum area'):
         _fix_min_area('case', 'li1', boxed_in, 56100, 170)
+
+
+def test_ring_keeps_its_hole():
+    from whetsync.layout.draw import CellDrawing
+    from whetsync.layout.postpass import _add
+
+    drawing = CellDrawing('case', 3)
+    _add(drawing, (67, 20), region((0, 0, 1000, 1000)) - region((300, 300, 700, 700)))
+    area = sum(polygon.area() for polygon in drawing.cell.polygons)
+    assert abs(area - 0.84) < 1e-9

@@ -101,7 +101,8 @@ def _boxes_um(region):
 
 def _add(drawing, layer, region):
     for polygon in region.each():
-        points = [(point.x / 1000, point.y / 1000) for point in polygon.each_point_hull()]
+        # gdstk takes no holes, so a ring is cut open along a line that joins hole and hull.
+        points = [(point.x / 1000, point.y / 1000) for point in polygon.resolved_holes().each_point_hull()]
         drawing.polygon(layer, points)
 
 
@@ -137,7 +138,7 @@ def finish(layouter, layout, top, cell, tech):
 
     # ENCLOSURES AND AREAS
     poly = _extend_ends(name, 'poly', poly, poly_licon, _nm(kit.POLY_LICON_END), _nm(kit.POLY_SPACING),
-                        blocked=(ndiff + pdiff).sized(_nm(kit.POLY_LICON_TO_DIFF)))
+                        blocked=(ndiff + pdiff).sized(_nm(kit.POLY_TO_DIFF)))
     li1 = _extend_ends(name, 'li1', li1, poly_licon + diff_licon, _nm(kit.LI1_LICON_END), _nm(kit.LI1_SPACING))
     met1 = _extend_ends(name, 'met1', met1, mcon, _nm(kit.MET1_MCON_END), _nm(kit.MET1_SPACING))
     li1 = _fix_min_area(name, 'li1', li1, round(kit.LI1_AREA * 1e6), _nm(kit.LI1_SPACING))
