@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan of whetsync was read once for ordinary operation (O), for limits, errors and mode changes (L) and for the budgets (B), and a second reading after the first landing gave four more cases (S). The findings are those of the Design review of the whetsync plan. We keep one row for each, with the case that fails without the fix, how bad that failure is, the fix, and the test or run that shows the fix works. A finding that nothing covers yet names the part that will cover it and its key in ``signoff/pending``, so it stays on the pending list until that part lands.
+
+Severity is one of two grades.
+
+- high: without the fix a wrong figure or a broken cell can be signed off or printed on a datasheet.
+- medium: without the fix a correct design fails, or CI or a session runs out of time. Work stops, but nothing wrong is shipped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 8 31 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1, synchroniser constraints taken at Q
+     - whs_sync2_1 with D 90 ps before the clock edge. q1 settles 15 ps late, but Q still moves one period later with its usual delay. Clock-to-Q shows no pushout until the first stage misses outright, so setup and hold both land on the critical offset and the aperture reads near zero.
+     - high
+     - Every constraint of a multi-stage cell is timed on clock-to-q1 from the capturing edge, and the delays of Q come from the last stage. Where signoff's arcs check, which simulates at Q, can't see the 30% disturbance, the item is pending with a ``tool:`` reason and our own re-simulation of q1 at 0.7 times the constraint stands in.
+     - Not covered yet. Sequential characterisation of whs_sync2_1 (issue 9), pending key ``todo:review:O1``.
+   * - O2, CI time
+     - The characterisation, the metastability benches and the datasheets as first planned run far past 60 minutes on 2 cores (B1 to B3).
+     - medium
+     - The fixes of B1 to B3. Every ``make`` step prints its time and ``.ci/run`` prints the total, so each issue that lands a step reports it against the plan's budget.
+     - Partly. The step times are printed for the venv, the tests, the GDS, the LEF and signoff, the only steps built so far. No run on 2 cores has been made. Pending key ``todo:review:O2``.
+   * - O3, no li1 path for nets that cross between halves
+     - lclayout places the q1 pin wherever it finds room. A li1 wire from there to the middle rail must cross the p-device row, where contacted columns on the 0.46 um pitch leave 0.29 um between li1 strips and a wire with its spacing needs 0.51 um. q1 stays open and lvs fails.
+     - medium
+     - Each crossing net gets a feed-through column at the same x in both halves, held by the committed placement files, with the net's pin in its column next to the rail. The stitcher stops with a clear message when a column is missing or the columns don't line up. The columns count in the area estimate.
+     - Not covered yet. The stitcher, its tests and whs_sync2_1 (issue 3), pending key ``todo:review:O3``.
+   * - O4, the flow removes or swaps our cells
+     - The flow's buffer removal and timing repair take out whs_schmittbuf_1 as a plain buffer and may swap whs_dfmh_1 for dfxtp_1. The routed check then fails, or passes with the hysteresis gone.
+     - high
+     - Every whs\_ cell is in DONT_USE_CELLS, a script sourced before floorplanning sets dont_touch on every whs\_ instance, and our own check fails unless the routed netlist holds every expected whs\_ instance by name.
+     - Not covered yet. The 16-input block, pending key ``todo:review:O4``.
+   * - O5, energy cross-check against extracted capacitance
+     - The extracted netlist holds wiring capacitance only. A sum of C V\ :sup:`2` over its nodes leaves out the device charge and differs from the VPWR integral by a large factor on a correct cell.
+     - medium
+     - The second method runs the same integration code on the kit's inv_1 driving an ideal 100 fF capacitor at 100 MHz, where C VDD\ :sup:`2` is known, and must agree within 5% once the unloaded inverter's own energy is added.
+     - Not covered yet. The characteriser (issue 4), pending key ``todo:review:O5``.
+   * - L1, negative setup or hold can't be found
+     - The hold of dfxtp_1 ranges from +141 ps to -518 ps. A sweep that moves D only after the edge finds no 5% point and reports zero, which fails the arcs check's 30% probe and gives a false aperture.
+     - high
+     - One signed data-to-clock offset is swept through the edge, the aperture is the signed sum of setup and hold, the Verilog models use ``$setuphold`` and ``$recrem``, and synthetic test curves carry negative setup and hold.
+     - Not covered yet. Sequential characterisation of whs_sync2_1 (issue 9), pending key ``todo:review:L1``.
+   * - L2, runt pulses and non-monotonic curves near the critical offset
+     - q1 crosses 50% in a runt and falls back. Clock-to-q1 comes out falsely short and the curve's minimum is a glitch.
+     - high
+     - A failed capture is q1 ending the cycle at the wrong level, clock-to-q1 is timed at the last 50% crossing within the cycle, and a job fails when the curve does not rise monotonically to within 0.1 ps.
+     - Not covered yet. Sequential characterisation of whs_sync2_1 (issue 9), pending key ``todo:review:L2``.
+   * - L3, the metastability sweep goes below the solver's floor
+     - At 10 fs past the critical offset the loop imbalance is under a millivolt, close to ngspice's own error at default tolerances. Clock-to-q1 flattens and tau comes out low. A 1 uV start on the isolated pair can land on either side of its balance point.
+     - high
+     - The deck states its tolerances. The smallest offset is run again ten times tighter and only stable points past the knee enter the fit. The bisection stops at a tenth of the smallest offset, about 20 steps. The pair's balance point is bisected on v(m1) - v(m1_b), and each pair run is timed to 10% from the rail.
+     - Not covered yet. The metastability study of whs_sync2_1 (issue 10), pending key ``todo:review:L3``.
+   * - L5, the cut stage net can be missed
+     - whs_sync2_1 drawn whole by gdstk, or with both stages in one half. The patch that cuts q1 in the stitcher applies but changes nothing, lvs passes and the faults check does not catch it.
+     - medium
+     - gdstk draws halves only, and the split is fixed (clock phases and first stage below, later stages above). The stitcher reads the crossing nets from ``halves.sp`` and stops when one has no column, and the fault is planted in that crossing code.
+     - Not covered yet. The stitcher and the fault cut_stage_net (issue 3), pending key ``todo:fault:cut_stage_net``.
+   * - L6, pending rows for faults not built yet
+     - A row under signoff's own key for a fault with no ``[[fault]]`` entry has nothing failing under it. signoff asks for the row to be removed, and the missing fault drops off the list.
+     - high
+     - Such rows use the project's own key, ``todo:fault:NAME``.
+     - The four ``todo:fault`` rows in ``signoff/pending``, which signoff leaves alone and every ``make check`` prints.
+   * - B1, characterisation run count
+     - Setup and hold tables of 3 by 3 for both data edges, each entry a 20-offset sweep, come to about 3,000 runs a corner for wave 1. That is 64 minutes for both corners on 2 cores against a budget of 15.
+     - medium
+     - A secant search started from the neighbouring entry finds each entry in about 6 runs, and the full sweep runs only at the entry the datasheet quotes. The asynchronous pins of the synchronisers get scalar constraints at the block's slews (the README gives the reason), and only whs_dfmh_1 keeps 3 by 3 tables. There is one job for each cell, corner and kind of table, nothing is cached, and the budget is stated in runs.
+     - Not covered yet. The characteriser (issue 4) and sequential characterisation (issue 9), whose closing notes give runs and minutes, pending key ``todo:review:B1``.
+   * - B2, metastability benches fill the signoff run
+     - A 40-step bisection for the cell and again for its kit reference in every bench takes about 7 minutes a cell and corner, 51 minutes for the library on 2 cores.
+     - medium
+     - About 20 bisection steps with only the last 8 tight, and three offsets a decade. Each kit reference is measured once a corner by ``make`` into ``build/study/``, and a cell bench fails when that file is missing or was made at another corner.
+     - Not covered yet. The metastability study of whs_sync2_1 (issue 10), pending key ``todo:review:B2``.
+   * - B3, benches run twice for the datasheets
+     - ``make`` writes the datasheets from bench figures, and ``signoff run`` then runs the same benches again.
+     - medium
+     - The benches run once, inside ``signoff run``. ``make check`` then writes the datasheets from its ``report.json``, ``spec/values.csv`` and the benches' run folders.
+     - Not covered yet. The datasheet writer, pending key ``todo:review:B3``.
+   * - B4, faults that rebuild everything
+     - The patch that cuts q1 in ``stitch.py`` makes ``make`` stitch every synchroniser again, characterise again and route the block again, about 22 minutes. A failed extraction inside that build counts as a crash, not a catch.
+     - medium
+     - Each fault has a narrow build (one GDS, the Liberty from ``build/char``, or the datasheet writer on a figure set in ``tests/cases``) and one named check, about a minute each. A GDS target pulls in no extraction.
+     - Partly. The Makefile's GDS rule depends on the layout sources alone, which was read from the Makefile and has no test yet. Each fault's narrow build comes with its part, pending keys ``todo:fault:cut_stage_net``, ``todo:fault:swapped_reset_d``, ``todo:fault:setup_hold_exchanged`` and ``todo:fault:tau_halved_datasheet``.
+   * - B5, issues larger than a session
+     - The first landing with a row cell would need the technology file, the lclayout driver, LEF, a characteriser, the Liberty writer, the flow and the configuration at once, well over three hours of work.
+     - medium
+     - Wave 1 is split into issues of one step each: the foundation with the Schmitt layout, the stitcher with whs_sync2_1, characterisation, benches, the block, then the reset cells and whs_dfmh_1. Each works through ``signoff run --only`` while the rest stays pending.
+     - The issue list, in which issues 3, 4, 9 and 10 each take one step. The foundation issue landed in one session.
+   * - S1, MTBF takes the master loop's tau for the whole period
+     - Master tau 40 ps and slave tau 80 ps at 100 MHz and 50% duty. The exponent is 5000/40 + 5000/80 = 187.5, but the master's tau over the whole period gives 250. MTBF is overstated by about e\ :sup:`62` and no row sees the slave loop.
+     - high
+     - The slave loop's tau is measured with CLK low in the cell and in the kit reference. Each loop's tau counts for its own clock phase, and the slower loop of the two is held to the tau_vs_ref row.
+     - Not covered yet. The metastability study of whs_sync2_1 (issue 10), pending key ``todo:case:slave_loop_tau``.
+   * - S2, the tight bisection inherits a bracket that may not hold the critical offset
+     - Twelve halvings of 100 ps leave a 24 fs bracket. The tight tolerances move the critical offset 30 fs outside it, the search converges on the bracket's edge, and tau comes out about 17% low while the agreement row still passes.
+     - high
+     - On the change to tight tolerances both bracket ends are run again and the bracket is widened until they resolve to opposite rails. The bench fails when they never do.
+     - Not covered yet. The metastability study of whs_sync2_1 (issue 10), pending key ``todo:case:tight_bracket``.
+   * - S3, the reset synchroniser's toggling stimulus never lets Q rise
+     - With RESET_B asserted one cycle in two, Q of two chained dfrtp_1 never rises, so the toggling energy holds no output transition.
+     - high
+     - RESET_B is asserted one cycle in four, with its edges half way between CLK edges, for the cell and the reference alike. The bench fails unless Q rises and falls once in each pattern.
+     - Not covered yet. The clock bench of whs_rstsync2_1, pending key ``todo:case:rstsync_toggle``. Scratch ngspice runs of the foundation issue showed the case at tt (1.8 V, 25 C) on two chained dfrtp_1 with a 100 MHz clock and 2 fF on Q. One cycle in two gave no Q edge in 20 cycles (highest 0.002 V) and 64.4 fJ a cycle. One cycle in four gave a rise and a fall in each pattern and 58.4 fJ a cycle. Those decks were not kept.
+   * - S4, three-stage MTBF credits a whole extra period
+     - Tau 50 ps, clock-to-Q 300 ps and setup 100 ps at 100 MHz. Crediting the third stage with a whole period puts 8 too much in the exponent, so MTBF comes out about 3,000 times too long.
+     - high
+     - Each stage after the second adds the clock period less that stage's least clock-to-Q and the next stage's setup. One point is checked against a separately derived two-step probability.
+     - Not covered yet. whs_sync3_1 and its metastability bench, in wave 2, pending key ``todo:case:sync3_mtbf``.

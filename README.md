@@ -40,9 +40,9 @@ Where lclayout can't give a clean cell, a gdstk script `cells/CELL/draw.py` draw
 
 whs_schmittbuf_1 is 3.22 um (7 sites) wide, 8.76 um2, against 3.76 um2 for buf_1, so its area stretch row is not met. It routes in li1 alone, with met1 only in the rails.
 
-`make lclayout-trial CELL=whs_schmittbuf_1` repeats the lclayout attempt. With li1 and poly alone none of 20 placements routed, at 0.69 or 0.92 um gate pitch. With met1 it routes, but met1's mcon pads on adjacent 0.34 um tracks end 0.11 um apart (m1.2 asks 0.14 um), they can't be given the 0.06 um end enclosure of m1.5 in place, and when the technology file asks lclayout for 0.06 um pads its router leaves the input A in two pieces, each with its own pin, which lclayout's own LVS rejects. Met1 wires as wide as the pads, so that the router keeps the pads apart, gave the same split input at 0.23 um and no routed placement at 0.29 um. An inverter does go through lclayout and the post-pass, and a test builds it; the kit's KLayout deck, run once on that inverter during this work, found nothing, and no Magic DRC or LVS was run on it.
+`make lclayout-trial CELL=whs_schmittbuf_1` repeats the lclayout attempt. With li1 and poly alone none of 20 placements routed, at 0.69 or 0.92 um gate pitch. With met1 it routes, but met1's mcon pads on adjacent 0.34 um tracks end 0.11 um apart (m1.2 asks 0.14 um), they can't be given the 0.06 um end enclosure of m1.5 in place, and when the technology file asks lclayout for 0.06 um pads its router leaves the input A in two pieces, each with its own pin, which lclayout's own LVS rejects. Met1 wires as wide as the pads, so that the router keeps the pads apart, gave the same split input at 0.23 um and no routed placement at 0.29 um. An inverter does go through lclayout and the post-pass, and a test builds it. The kit's KLayout deck found nothing on that inverter in one run during the foundation issue, and no Magic DRC or LVS was run on it.
 
-LEF is written from the GDS by Magic (`whetsync/layout/write_lef.tcl`, driven by `whetsync/layout/lef.py`) with SITE unithd, CLASS CORE and SYMMETRY X Y, signal pins on li1, rails on met1 and all other li1 and met1 as obstructions. `make` writes `build/lef/`, and `make update-views` copies it to the committed `lef/`, which signoff's rebuilt check holds to the fresh build.
+LEF is written from the GDS by Magic (`whetsync/layout/write_lef.tcl`, driven by `whetsync/layout/lef.py`) with SITE unithd, CLASS CORE and SYMMETRY X Y, signal pins on li1, rails on met1 and all other li1 and met1 as obstructions. The writer stops and leaves no file when Magic fails or writes no MACRO of the cell. It judges nothing else, because signoff's lef check judges the LEF. `make` writes `build/lef/`, and `make update-views` copies it to the committed `lef/`, which signoff's rebuilt check holds to the fresh build.
 
 ## Views
 
@@ -63,6 +63,6 @@ LEF is written from the GDS by Magic (`whetsync/layout/write_lef.tcl`, driven by
 | whetsync/cdl.py | CDL reader, which stops the build on a garbled netlist with its file and line |
 | cells/CELL/ | CDL and, where lclayout fails, the gdstk script |
 | lef/, verilog/ | committed views |
-| docs/design-review.md | each finding of the plan's reviews and what covers it |
+| doc/design_review.rst | the review table: each finding's failing case, severity, fix, and the test or run that covers it |
 | signoff/ | whetsync.toml, the locked whetsync.limits.toml, pending |
 | tests/ | pytest, cases/ (inputs we wrote) |
