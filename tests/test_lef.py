@@ -117,6 +117,45 @@ def test_missing_magic_is_named(tmp_path):
     assert list(out_dir.iterdir()) == []
 
 
+def stand_in_magic(tmp_path, script):
+    """PATH whose magic is a shell script, to give the writer a run that real Magic does not."""
+    folder = tmp_path / "stand_in"
+    folder.mkdir()
+    magic = folder / "magic"
+    magic.write_text("#!/bin/sh\n" + script)
+    magic.chmod(0o755)
+    return dict(os.environ, PATH=os.pathsep.join([str(folder), os.environ["PATH"]]))
+
+
+def test_failed_magic_leaves_nothing(tmp_path):
+    gds = trial_gds(tmp_path / f"{CELL}.gds")
+    out_dir = tmp_path / "lef"
+    out_dir.mkdir()
+    environment = stand_in_magic(tmp_path, f'printf "MACRO {CELL}\\n" > "$LEF"\necho "write_lef: stand-in stopped"\nexit 1\n')
+
+    result = run_driver(CELL, "--gds", str(gds), "--out", str(out_dir / f"{CELL}.lef"),
+                        "--inputs", "A", "--outputs", "X", env=environment)
+
+    assert result.returncode != 0
+    assert "exit 1" in result.stderr and "stand-in stopped" in result.stderr
+    assert list(out_dir.iterdir()) == []
+
+
+def test_lef_without_macro_fails(tmp_path):
+    gds = trial_gds(tmp_path / f"{CELL}.gds")
+    out_dir = tmp_path / "lef"
+    out_dir.mkdir()
+    lef_text = "VERSION 5.7 ;\\nMACRO nokit\\n  CLASS CORE ;\\nEND nokit\\nEND LIBRARY\\n"
+    environment = stand_in_magic(tmp_path, f'printf "{lef_text}" > "$LEF"\n')
+
+    result = run_driver(CELL, "--gds", str(gds), "--out", str(out_dir / f"{CELL}.lef"),
+                        "--inputs", "A", "--outputs", "X", env=environment)
+
+    assert result.returncode != 0
+    assert f"no MACRO {CELL}" in result.stderr
+    assert list(out_dir.iterdir()) == []
+
+
 # MAGIC RUNS
 
 def test_trial_cell_lef(tmp_path):
