@@ -55,7 +55,7 @@ lclayout-trial: | $(VENV)/done
 	    --out build/lclayout/$(CELL).gds; \
 	status=$$?; $(STEP_END); exit $$status
 
-build/report.md: $(GDS) whetsync/layout/report.py
+build/report.md: $(GDS) whetsync/layout/report.py whetsync/kit.py $(wildcard cells/*/draw.py)
 	$(PY) -m whetsync.layout.report $(CELLS) --out $@
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl whetsync/layout/write_lef.tcl whetsync/layout/lef.py | tools $(VENV)/done
