@@ -58,6 +58,7 @@ MET1_SPACING = 0.14                 # m1.2
 IMPLANT_ENCLOSURE = 0.125           # nsd.5a, psd.5a
 NDIFF_TO_NWELL = 0.34               # difftap.9
 NWELL_PDIFF_ENCLOSURE = 0.18        # difftap.8
+MET1_MCON_ENCLOSURE = 0.03          # m1.4
 MET1_MCON_END = 0.06                # m1.5
 LI1_AREA = 0.0561                   # li.6
 MET1_AREA = 0.083                   # m1.6

@@ -1,3 +1,4 @@
+from contextlib import contextmanager
 from datetime import datetime
 from pathlib import Path
 
@@ -34,18 +35,38 @@ class CellDrawing:
         self.poly_contacts = []
         self.ndiff = []
         self.pdiff = []
+        self.origin = 0.0
+        self.sign = 1
+
+    # PLACEMENT
+    @contextmanager
+    def placed(self, origin, mirror=False):
+        """Draw a block with its own x from `origin`, running leftwards when mirrored."""
+        saved = self.origin, self.sign
+        self.origin, self.sign = saved[0] + saved[1] * origin, saved[1] * (-1 if mirror else 1)
+        try:
+            yield
+        finally:
+            self.origin, self.sign = saved
+
+    def cell_x(self, x):
+        return round(self.origin + self.sign * x, 4)
 
     # SHAPES
     def box(self, layer, x0, y0, x1, y1):
+        """Draw a rectangle and return it in cell coordinates."""
         if _nm(x1) <= _nm(x0) or _nm(y1) <= _nm(y0):
             raise DrawError(f'{self.name}: empty box on {layer} at ({x0}, {y0}, {x1}, {y1})')
+        x0, x1 = sorted((self.cell_x(x0), self.cell_x(x1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        return x0, y0, x1, y1
 
     def polygon(self, layer, points):
+        points = [(self.cell_x(x), y) for x, y in points]
         self.cell.add(gdstk.Polygon(points, layer=layer[0], datatype=layer[1]))
 
     def text(self, layer, string, x, y):
-        self.cell.add(gdstk.Label(string, (x, y), layer=layer[0], texttype=layer[1]))
+        self.cell.add(gdstk.Label(string, (self.cell_x(x), y), layer=layer[0], texttype=layer[1]))
 
     def li1(self, x0, y0, x1, y1):
         self.box(LI1, x0, y0, x1, y1)
@@ -57,13 +78,13 @@ class CellDrawing:
         self.box(POLY, x0, y0, x1, y1)
 
     def cut(self, layer, x, y):
-        self.box(layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+        return self.box(layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
 
     # DEVICES
     def diff(self, x0, y0, x1, y1, channel):
         """Diffusion of one channel type; the implants and well are drawn around it later."""
-        self.box(DIFF, x0, y0, x1, y1)
-        (self.ndiff if channel == 'n' else self.pdiff).append((x0, y0, x1, y1))
+        drawn = self.box(DIFF, x0, y0, x1, y1)
+        (self.ndiff if channel == 'n' else self.pdiff).append(drawn)
 
     def column(self, x, n=None, p=None):
         """A gate column at x over an nfet, a pfet or both, each given as (bottom, width) of its diffusion.
@@ -89,13 +110,13 @@ class CellDrawing:
 
     def poly_contact(self, x, y, along='y', li1_along='y'):
         """Poly pad, licon and li1, recorded for the npc band."""
-        self.cut(LICON, x, y)
+        cut = self.cut(LICON, x, y)
         half = CUT / 2
         end_x = POLY_LICON_END if along == 'x' else POLY_LICON_ENCLOSURE
         end_y = POLY_LICON_END if along == 'y' else POLY_LICON_ENCLOSURE
         self.poly(x - half - end_x, y - half - end_y, x + half + end_x, y + half + end_y)
         self._li1_over_cut(x, y, li1_along)
-        self.poly_contacts.append((x - half, y - half, x + half, y + half))
+        self.poly_contacts.append(cut)
 
     def _li1_over_cut(self, x, y, along):
         half = CUT / 2
