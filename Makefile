@@ -2,7 +2,8 @@ SHELL := /bin/bash
 PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := whs_schmittbuf_1
+CELLS := whs_schmittbuf_1 whs_sync2_1
+DOUBLE := $(patsubst cells/%/halves.sp,%,$(wildcard cells/*/halves.sp))
 
 export PYTHONHASHSEED := 0
 export PDK_ROOT ?= /opt/pdk
@@ -10,6 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 LAYOUT_SOURCES := whetsync/kit.py whetsync/tech/sky130_hd.py whetsync/cdl.py whetsync/layout/generate.py whetsync/layout/postpass.py
+HALF_SOURCES := $(LAYOUT_SOURCES) whetsync/layout/draw.py whetsync/layout/stage.py
 
 # Each step prints its own time.
 STEP_START = @start=$$(date +%s%N);
@@ -45,22 +47,55 @@ build/gds/%.gds: cells/$$*/$$*.cdl $$(wildcard cells/$$*/draw.py cells/$$*/place
 	fi && \
 	$(STEP_END)
 
-# A fresh lclayout placement and route of one cell, to try the technology file on it.
+# A double-height cell is stitched from two halves, each drawn by gdstk where the cell has a
+# draw_HALF.py and by lclayout otherwise. None of these rules pulls in extraction.
+half = $(lastword $(subst _, ,$(basename $(notdir $@))))
+define DRAW_HALF
+	$(STEP_START) \
+	if [ -f cells/$*/draw_$(half).py ]; then \
+	    $(PY) cells/$*/draw_$(half).py --halves $< --out $@; \
+	else \
+	    $(PY) -m whetsync.layout.generate $*_$(half) --cdl $< --placement cells/$*/$(half).placement.json --out $@; \
+	fi && \
+	$(STEP_END)
+endef
+
+build/halves/%_lower.gds: cells/$$*/halves.sp $$(wildcard cells/$$*/draw_lower.py cells/$$*/lower.placement.json) $(HALF_SOURCES) | $(VENV)/done
+	$(DRAW_HALF)
+
+build/halves/%_upper.gds: cells/$$*/halves.sp $$(wildcard cells/$$*/draw_upper.py cells/$$*/upper.placement.json) $(HALF_SOURCES) | $(VENV)/done
+	$(DRAW_HALF)
+
+$(DOUBLE:%=build/gds/%.gds): build/gds/%.gds: build/halves/%_lower.gds build/halves/%_upper.gds cells/%/halves.sp whetsync/layout/stitch.py | $(VENV)/done
+	$(STEP_START) \
+	$(PY) -m whetsync.layout.stitch $* --halves cells/$*/halves.sp --lower build/halves/$*_lower.gds \
+	    --upper build/halves/$*_upper.gds --out $@ && \
+	$(STEP_END)
+
+# A fresh lclayout placement and route of one cell, or with HALF=lower or upper of one half of a
+# double-height cell, to try the technology file on it.
+TRIAL = $(CELL)$(if $(HALF),_$(HALF))
 lclayout-trial: | $(VENV)/done
 	@test -n "$(CELL)" || { echo "make: give CELL=name"; exit 1; }
 	$(STEP_START) \
-	rm -f build/lclayout/$(CELL).placement.json && mkdir -p build/lclayout && \
-	$(PY) -m whetsync.layout.generate $(CELL) --cdl cells/$(CELL)/$(CELL).cdl \
-	    --placement build/lclayout/$(CELL).placement.json --new-placement \
-	    --out build/lclayout/$(CELL).gds; \
+	rm -f build/lclayout/$(TRIAL).placement.json && mkdir -p build/lclayout && \
+	$(PY) -m whetsync.layout.generate $(TRIAL) --cdl cells/$(CELL)/$(if $(HALF),halves.sp,$(CELL).cdl) \
+	    --placement build/lclayout/$(TRIAL).placement.json --new-placement \
+	    --out build/lclayout/$(TRIAL).gds; \
 	status=$$?; $(STEP_END); exit $$status
 
-build/report.md: $(GDS) whetsync/layout/report.py whetsync/kit.py $(wildcard cells/*/draw.py)
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/whetsync.toml | signoff-tool
+	$(STEP_START) \
+	signoff extract signoff/whetsync.toml $* && \
+	$(STEP_END)
+
+build/report.md: $(GDS) $(DOUBLE:%=build/extracted/%.spice) whetsync/layout/report.py whetsync/kit.py $(wildcard cells/*/draw*.py)
 	$(PY) -m whetsync.layout.report $(CELLS) --out $@
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl whetsync/layout/write_lef.tcl whetsync/layout/lef.py | tools $(VENV)/done
 	$(STEP_START) \
-	$(PY) -m whetsync.layout.lef $* --gds $< --cdl cells/$*/$*.cdl --out $@ && \
+	$(PY) -m whetsync.layout.lef $* --gds $< --cdl cells/$*/$*.cdl --out $@ \
+	    --site $(if $(filter $*,$(DOUBLE)),whs_dbl,unithd) && \
 	$(STEP_END)
 
 # The committed LEF is what signoff's rebuilt check holds the fresh build to.

@@ -31,7 +31,7 @@ Severity is one of two grades.
      - lclayout places the q1 pin wherever it finds room. A li1 wire from there to the middle rail must cross the p-device row, where contacted columns on the 0.46 um pitch leave 0.29 um between li1 strips and a wire with its spacing needs 0.51 um. q1 stays open and lvs fails.
      - medium
      - Each crossing net gets a feed-through column at the same x in both halves, held by the committed placement files, with the net's pin in its column next to the rail. The stitcher stops with a clear message when a column is missing or the columns don't line up. The columns count in the area estimate.
-     - Not covered yet. The stitcher, its tests and whs_sync2_1 (issue 3), pending key ``todo:review:O3``.
+     - The stitcher ``whetsync/layout/stitch.py`` takes a crossing net's column from its pin, which must end next to the VPWR rail in a site with no p diffusion, and stops when the pin or the site is missing or the columns of the two halves differ in x. ``tests/test_stitch.py`` holds a case for each stop. The three crossings of whs_sync2_1 (clk_n, clk_p and q1) pass lvs, drc and abutment in ``signoff run signoff/whetsync.toml``, which ``make check`` runs. The columns are in the cell's 19 sites.
    * - O4, the flow removes or swaps our cells
      - The flow's buffer removal and timing repair take out whs_schmittbuf_1 as a plain buffer and may swap whs_dfmh_1 for dfxtp_1. The routed check then fails, or passes with the hysteresis gone.
      - high
@@ -61,12 +61,12 @@ Severity is one of two grades.
      - whs_sync2_1 drawn whole by gdstk, or with both stages in one half. The patch that cuts q1 in the stitcher applies but changes nothing, lvs passes and the faults check does not catch it.
      - medium
      - gdstk draws halves only, and the split is fixed (clock phases and first stage below, later stages above). The stitcher reads the crossing nets from ``halves.sp`` and stops when one has no column, and the fault is planted in that crossing code.
-     - Not covered yet. The stitcher and the fault cut_stage_net (issue 3), pending key ``todo:fault:cut_stage_net``.
+     - The split is fixed in ``cells/whs_sync2_1/halves.sp``, and gdstk draws the halves only (``draw_lower.py`` and ``draw_upper.py``). The stitcher reads the crossing nets from ``halves.sp`` and stops when none crosses or one has no column (``tests/test_stitch.py``). The fault cut_stage_net leaves q1's crossing out in the stitcher's crossing code, and the faults check of ``signoff run`` sees lvs fail on whs_sync2_1.
    * - L6, pending rows for faults not built yet
      - A row under signoff's own key for a fault with no ``[[fault]]`` entry has nothing failing under it. signoff asks for the row to be removed, and the missing fault drops off the list.
      - high
      - Such rows use the project's own key, ``todo:fault:NAME``.
-     - The four ``todo:fault`` rows in ``signoff/pending``, which signoff leaves alone and every ``make check`` prints.
+     - The ``todo:fault`` rows in ``signoff/pending``, which signoff leaves alone and every ``make check`` prints. The row of cut_stage_net left when its ``[[fault]]`` entry came.
    * - B1, characterisation run count
      - Setup and hold tables of 3 by 3 for both data edges, each entry a 20-offset sweep, come to about 3,000 runs a corner for wave 1. That is 64 minutes for both corners on 2 cores against a budget of 15.
      - medium
@@ -86,7 +86,7 @@ Severity is one of two grades.
      - The patch that cuts q1 in ``stitch.py`` makes ``make`` stitch every synchroniser again, characterise again and route the block again, about 22 minutes. A failed extraction inside that build counts as a crash, not a catch.
      - medium
      - Each fault has a narrow build (one GDS, the Liberty from ``build/char``, or the datasheet writer on a figure set in ``tests/cases``) and one named check, about a minute each. A GDS target pulls in no extraction.
-     - Partly. The Makefile's GDS rule depends on the layout sources alone, which was read from the Makefile and has no test yet. Each fault's narrow build comes with its part, pending keys ``todo:fault:cut_stage_net``, ``todo:fault:swapped_reset_d``, ``todo:fault:setup_hold_exchanged`` and ``todo:fault:tau_halved_datasheet``.
+     - Partly. A GDS target draws and stitches the halves and nothing more, which ``test_gds_target_pulls_in_no_extraction`` in ``tests/test_make.py`` holds with a dry run of ``make``. The fault cut_stage_net builds only ``make build/gds/whs_sync2_1.gds`` and is judged by lvs alone. The other faults come with their parts, pending keys ``todo:fault:swapped_reset_d``, ``todo:fault:setup_hold_exchanged`` and ``todo:fault:tau_halved_datasheet``.
    * - B5, issues larger than a session
      - The first landing with a row cell would need the technology file, the lclayout driver, LEF, a characteriser, the Liberty writer, the flow and the configuration at once, well over three hours of work.
      - medium

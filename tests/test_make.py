@@ -43,3 +43,14 @@ def test_missing_lclayout_is_named(tmp_path):
     assert result.returncode != 0
     assert "lclayout is not installed" in result.stderr
     assert not (tmp_path / "case_inv.gds").exists()
+
+
+def test_gds_target_pulls_in_no_extraction():
+    make_program = shutil.which("make")
+    result = subprocess.run([make_program, "-C", str(ROOT), "-n", "-B", "build/gds/whs_sync2_1.gds"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "whetsync.layout.stitch whs_sync2_1" in result.stdout
+    assert "draw_lower.py" in result.stdout and "draw_upper.py" in result.stdout
+    for later in ("signoff", "extract", "whetsync.layout.lef", "report"):
+        assert later not in result.stdout, later

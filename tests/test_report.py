@@ -1,15 +1,27 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import gdstk
 import pytest
 
 from whetsync import kit
-from whetsync.layout import report
+from whetsync.layout import report, stage, stitch
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
-def cell_gds(gds_dir, cell, width, boundary=True):
+def cell_gds(gds_dir, cell, width, boundary=True, height=2.72, stage_net=None):
     top = gdstk.Cell(cell)
     if boundary:
-        top.add(gdstk.rectangle((0, 0), (width, 2.72), layer=kit.PR_BOUNDARY[0], datatype=kit.PR_BOUNDARY[1]))
+        top.add(gdstk.rectangle((0, 0), (width, height), layer=kit.PR_BOUNDARY[0], datatype=kit.PR_BOUNDARY[1]))
     top.add(gdstk.rectangle((0, -0.24), (width, 0.24), layer=kit.MET1[0], datatype=kit.MET1[1]))
+    if stage_net is not None:
+        # q1 as an L of li1, and a li1 piece of another net
+        top.add(gdstk.rectangle((1.0, 1.0), (1.17, 3.085), layer=kit.LI1[0], datatype=kit.LI1[1]))
+        top.add(gdstk.rectangle((1.0, 2.915), (2.085, 3.085), layer=kit.LI1[0], datatype=kit.LI1[1]))
+        top.add(gdstk.rectangle((3.0, 1.0), (3.17, 4.0), layer=kit.LI1[0], datatype=kit.LI1[1]))
+        top.add(gdstk.Label("q1", stage_net, layer=kit.LI1_LABEL[0], texttype=kit.LI1_LABEL[1]))
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(top)
     gds_dir.mkdir(exist_ok=True)
@@ -29,7 +41,7 @@ def draw_script(cells_dir, cell, text):
 def run_report(tmp_path, *cells):
     out = tmp_path / "report.md"
     report.main([*cells, "--out", str(out), "--gds-dir", str(tmp_path / "gds"),
-                 "--cells-dir", str(tmp_path / "cells")])
+                 "--cells-dir", str(tmp_path / "cells"), "--extracted-dir", str(tmp_path / "extracted")])
     return out.read_text()
 
 
@@ -93,3 +105,82 @@ def test_missing_gds_stops(tmp_path):
     cell_gds(tmp_path / "gds", "case_routed", 1.38)
     message = stopped(tmp_path, "case_routed", "case_absent")
     assert str(tmp_path / "gds" / "case_absent.gds") in message
+
+
+# DOUBLE-HEIGHT CELLS
+
+def double_cell(tmp_path, label=(1.085, 2.0), capacitors=None):
+    cell_gds(tmp_path / "gds", "case_pair", 2.76, height=5.44, stage_net=label)
+    folder = tmp_path / "cells" / "case_pair"
+    folder.mkdir(parents=True)
+    (folder / "halves.sp").write_text("* halves\n")
+    (folder / "draw_lower.py").write_text('REASON = "the router split clk_p"\n')
+    if capacitors is not None:
+        (tmp_path / "extracted").mkdir()
+        (tmp_path / "extracted" / "case_pair.spice").write_text(capacitors)
+
+
+CAPACITORS = """* case_pair, extracted
+.subckt case_pair CLK D VGND VNB VPB VPWR Q
+X0 q1 s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Cw0 VGND q1 1.0e-16
+Cw1 q1 s1 2.5e-16
+Cw2 VGND s1 7.0e-16
+Cw3 q10 VPWR 9.0e-16
+.ends
+"""
+
+
+def test_double_cell_rows(tmp_path):
+    double_cell(tmp_path, capacitors=CAPACITORS)
+    lines = run_report(tmp_path, "case_pair").splitlines()
+    assert "| case_pair | lower: gdstk, upper: lclayout | 2.76 | 5.44 | 15.01 |" in lines
+    assert "- case_pair lower half: the router split clk_p" in lines
+    # li1 of 0.51 um2 over the 0.17 um width; 0.1 + 0.25 fF, with q1 first and second on its lines
+    assert "| case_pair | q1 | 3.00 | 0.35 |" in lines
+
+
+def test_stage_net_missing_netlist_stops(tmp_path):
+    double_cell(tmp_path)
+    assert "case_pair.spice not found" in stopped(tmp_path, "case_pair")
+
+
+def test_stage_net_without_capacitor_stops(tmp_path):
+    double_cell(tmp_path, capacitors=CAPACITORS.replace(" q1 ", " q2 "))
+    assert "no capacitor on q1" in stopped(tmp_path, "case_pair")
+
+
+def test_garbled_capacitor_stops(tmp_path):
+    double_cell(tmp_path, capacitors=CAPACITORS.replace("2.5e-16", "2.5e-1x"))
+    message = stopped(tmp_path, "case_pair")
+    assert "case_pair.spice:5" in message and "not a number" in message
+
+
+def test_stage_net_label_off_li1_stops(tmp_path):
+    double_cell(tmp_path, label=(2.5, 2.0), capacitors=CAPACITORS)
+    assert "on no li1" in stopped(tmp_path, "case_pair")
+
+
+def test_stage_net_without_label_stops(tmp_path):
+    double_cell(tmp_path, capacitors=CAPACITORS)
+    cell_gds(tmp_path / "gds", "case_pair", 2.76, height=5.44)
+    assert "no li1 label q1" in stopped(tmp_path, "case_pair")
+
+
+def test_sync2_stage_net_length_against_its_drawing(tmp_path):
+    """q1's li1 length of whs_sync2_1 against a sum of the centre lines drawn in the stage helpers."""
+    for half in ("lower", "upper"):
+        subprocess.run([sys.executable, str(ROOT / "cells" / "whs_sync2_1" / f"draw_{half}.py"),
+                        "--out", str(tmp_path / f"{half}.gds")], check=True, capture_output=True)
+    layout, _ = stitch.stitch("whs_sync2_1", ROOT / "cells" / "whs_sync2_1" / "halves.sp",
+                              tmp_path / "lower.gds", tmp_path / "upper.gds")
+    stitch.write(layout, tmp_path / "whs_sync2_1.gds")
+
+    node = stage.NODE_LI1[1] - stage.NODE_LI1[0]
+    data_row = stage.STAGE["out"] - stage.STAGE["data_slave"]
+    link = stage.COLUMN_Q1 - stage.STAGE_END
+    column = stage.PIN_TOP - stage.Y_HIGH
+    crossing = 2 * kit.ROW_HEIGHT - 2 * stage.PIN_TOP
+    by_hand = 2 * (node + link + column) + data_row + crossing
+    measured = report.stage_net_length(tmp_path / "whs_sync2_1.gds", "whs_sync2_1")
+    assert abs(measured - by_hand) < 0.05 * by_hand

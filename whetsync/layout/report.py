@@ -7,13 +7,14 @@ from klayout import db
 
 from whetsync import kit
 
-DESCRIPTION = 'Write the build report: how each cell was drawn, and its size.'
+DESCRIPTION = 'Write the build report: how each cell was drawn, its size and its stage net.'
 ROOT = Path(__file__).resolve().parents[2]
+HALVES = ('lower', 'upper')
+STAGE_NET = 'q1'
 
 
-def drawing_reason(cells_dir, cell):
-    """The REASON of a cell's gdstk script, or None for a cell that lclayout draws."""
-    script = Path(cells_dir) / cell / 'draw.py'
+def script_reason(script):
+    """The REASON of a gdstk script, or None where there is no script."""
     if not script.exists():
         return None
     try:
@@ -29,10 +30,20 @@ def drawing_reason(cells_dir, cell):
             if not isinstance(reason, str) or not reason.strip():
                 raise SystemExit(f'report: {script} line {node.lineno}: REASON is not a plain string')
             return reason
-    raise SystemExit(f'report: {script} draws {cell} but gives no REASON')
+    raise SystemExit(f'report: {script} draws a layout but gives no REASON')
 
 
-def outline(gds, cell):
+def drawing_reasons(cells_dir, cell):
+    """(part, reason) for each part of a cell drawn by gdstk: the cell itself, or its halves."""
+    folder = Path(cells_dir) / cell
+    if (folder / 'halves.sp').exists():
+        parts = [(half, script_reason(folder / f'draw_{half}.py')) for half in HALVES]
+    else:
+        parts = [(None, script_reason(folder / 'draw.py'))]
+    return [(part, reason) for part, reason in parts if reason is not None]
+
+
+def read_layout(gds, cell):
     if not gds.is_file():
         raise SystemExit(f'report: {gds} not found')
     layout = db.Layout()
@@ -41,11 +52,63 @@ def outline(gds, cell):
     except RuntimeError as error:
         raise SystemExit(f'report: {gds} is not a readable GDS: {error}')
     top = layout.cell(cell)
+    if top is None:
+        raise SystemExit(f'report: {gds} has no cell {cell}')
+    return layout, top
+
+
+def outline(gds, cell):
+    layout, top = read_layout(gds, cell)
     index = layout.find_layer(*kit.PR_BOUNDARY)
-    if top is None or index is None or top.shapes(index).is_empty():
+    if index is None or top.shapes(index).is_empty():
         raise SystemExit(f'report: {gds} has no {cell} with a prBoundary')
     box = top.bbox_per_layer(index)
     return box.width() * layout.dbu, box.height() * layout.dbu
+
+
+# STAGE NET
+def stage_net_length(gds, cell, net=STAGE_NET):
+    """li1 length of the net, as its li1 area over the li1 width; the stage net has no met1."""
+    layout, top = read_layout(gds, cell)
+    li1 = db.Region(top.begin_shapes_rec(layout.layer(*kit.LI1))).merged()
+    labels = top.begin_shapes_rec(layout.layer(*kit.LI1_LABEL))
+    points = []
+    while not labels.at_end():
+        shape = labels.shape()
+        if shape.is_text() and shape.text.string == net:
+            points.append(labels.trans() * shape.text.trans.disp)
+        labels.next()
+    if not points:
+        raise SystemExit(f'report: {gds} has no li1 label {net}')
+    piece = db.Region()
+    for point in points:
+        piece += li1.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+    if piece.is_empty():
+        raise SystemExit(f'report: the label {net} in {gds} is on no li1')
+    return piece.merged().area() * layout.dbu ** 2 / kit.LI1_WIDTH
+
+
+def wiring_capacitance(spice, net=STAGE_NET):
+    """Sum in fF of the extracted capacitors on the net."""
+    if not spice.is_file():
+        raise SystemExit(f'report: {spice} not found')
+    total = None
+    for number, line in enumerate(spice.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or not words[0][0] in 'Cc':
+            continue
+        if len(words) != 4:
+            raise SystemExit(f'report: {spice}:{number}: a capacitor line that is not C NAME A B VALUE')
+        if net not in words[1:3]:
+            continue
+        try:
+            farads = float(words[3])
+        except ValueError:
+            raise SystemExit(f'report: {spice}:{number}: capacitor value {words[3]} is not a number')
+        total = (total or 0.0) + farads * 1e15
+    if total is None:
+        raise SystemExit(f'report: {spice} has no capacitor on {net}')
+    return total
 
 
 def main(argv=None):
@@ -54,19 +117,35 @@ def main(argv=None):
     parser.add_argument('--out', required=True)
     parser.add_argument('--gds-dir', type=Path, default=ROOT / 'build' / 'gds')
     parser.add_argument('--cells-dir', type=Path, default=ROOT / 'cells')
+    parser.add_argument('--extracted-dir', type=Path, default=ROOT / 'build' / 'extracted')
     args = parser.parse_args(argv)
 
     lines = ['# Build report', '', '| cell | drawn by | width (um) | height (um) | area (um2) |',
              '|---|---|---|---|---|']
     reasons = []
+    stage_rows = []
     for cell in args.cells:
-        width, height = outline(args.gds_dir / f'{cell}.gds', cell)
-        reason = drawing_reason(args.cells_dir, cell)
-        lines.append(f'| {cell} | {"gdstk" if reason else "lclayout"} | {width:.2f} | {height:.2f} | {width * height:.2f} |')
-        if reason:
-            reasons.append(f'- {cell}: {reason}')
+        gds = args.gds_dir / f'{cell}.gds'
+        width, height = outline(gds, cell)
+        drawn = drawing_reasons(args.cells_dir, cell)
+        double = (args.cells_dir / cell / 'halves.sp').exists()
+        if double:
+            by = ', '.join(f'{half}: {"gdstk" if half in dict(drawn) else "lclayout"}' for half in HALVES)
+        else:
+            by = 'gdstk' if drawn else 'lclayout'
+        lines.append(f'| {cell} | {by} | {width:.2f} | {height:.2f} | {width * height:.2f} |')
+        reasons += [f'- {cell}{f" {part} half" if part else ""}: {reason}' for part, reason in drawn]
+        if double:
+            length = stage_net_length(gds, cell)
+            capacitance = wiring_capacitance(args.extracted_dir / f'{cell}.spice')
+            stage_rows.append(f'| {cell} | {STAGE_NET} | {length:.2f} | {capacitance:.2f} |')
     if reasons:
-        lines += ['', 'Cells drawn by gdstk, and why:', ''] + reasons
+        lines += ['', 'Drawn by gdstk, and why:', ''] + reasons
+    if stage_rows:
+        lines += ['', 'The net between the stages. The length is its li1 area over the 0.17 um li1 width, and '
+                      'the capacitance is the sum of the capacitors on it in the netlist that signoff extract '
+                      'wrote, to every other net.', '',
+                  '| cell | net | li1 length (um) | wiring capacitance (fF) |', '|---|---|---|---|'] + stage_rows
     Path(args.out).write_text('\n'.join(lines) + '\n')
 
 
