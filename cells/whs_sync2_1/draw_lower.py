@@ -1,4 +1,3 @@
-import argparse
 import sys
 from pathlib import Path
 
@@ -6,20 +5,18 @@ ROOT = Path(__file__).resolve().parents[2]
 # The script runs from a checkout without an installed package, so the project root goes on the path.
 sys.path.insert(0, str(ROOT))
 
-from whetsync.cdl import SUPPLIES, CdlError, read_cdl  # noqa: E402
 from whetsync.layout import stage  # noqa: E402
-from whetsync.layout.draw import LI1_PIN, LI1_LABEL, CellDrawing, DrawError  # noqa: E402
+from whetsync.layout.draw import LI1_PIN, LI1_LABEL, CellDrawing  # noqa: E402
 from whetsync.layout.stage import BLOCK, HALF, PAD_HALF, Y_HIGH, Y_LOW, Y_MID  # noqa: E402
 
 CELL = 'whs_sync2_1'
-HALF_CELL = f'{CELL}_lower'
 REASON = ('lclayout routed this half on its first placement, but its own LVS refused the result, with '
           'clk_p and D each in pieces, and on a 0.17 um y grid D was still split')
 PINS = ('CLK', 'D', 'clk_n', 'clk_p', 'q1')
 
 
 def draw():
-    cell = CellDrawing(HALF_CELL, stage.HALF_SITES)
+    cell = CellDrawing(f'{CELL}_lower', stage.HALF_SITES)
 
     # CLOCK PHASES
     stage.rows(cell, BLOCK['left'], BLOCK['right'])
@@ -52,22 +49,5 @@ def draw():
     return cell
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=f'Draw the lower half of {CELL} with gdstk.')
-    parser.add_argument('--halves', default=str(ROOT / 'cells' / CELL / 'halves.sp'))
-    parser.add_argument('--out', required=True)
-    args = parser.parse_args(argv)
-    try:
-        ports = read_cdl(args.halves, HALF_CELL).ports
-        missing = [port for port in ports if port not in PINS + SUPPLIES]
-        if missing:
-            raise DrawError(f'{args.halves}: {HALF_CELL} has ports {" ".join(missing)} that are not drawn')
-        cell = draw()
-        cell.write(args.out)
-    except (CdlError, DrawError) as error:
-        sys.exit(f'draw: {error}')
-    print(f'draw: {HALF_CELL} is {cell.width:.2f} um wide, written to {args.out}')
-
-
 if __name__ == '__main__':
-    main()
+    stage.half_main(CELL, 'lower', PINS, draw)

@@ -1,4 +1,3 @@
-import argparse
 import sys
 from pathlib import Path
 
@@ -6,13 +5,11 @@ ROOT = Path(__file__).resolve().parents[2]
 # The script runs from a checkout without an installed package, so the project root goes on the path.
 sys.path.insert(0, str(ROOT))
 
-from whetsync.cdl import SUPPLIES, CdlError, read_cdl  # noqa: E402
 from whetsync.layout import stage  # noqa: E402
-from whetsync.layout.draw import LI1_PIN, LI1_LABEL, CellDrawing, DrawError  # noqa: E402
+from whetsync.layout.draw import LI1_PIN, LI1_LABEL, CellDrawing  # noqa: E402
 from whetsync.layout.stage import BLOCK, BUS_HALF, HALF, Y_HIGH, Y_LOW, Y_MID  # noqa: E402
 
 CELL = 'whs_sync2_1'
-HALF_CELL = f'{CELL}_upper'
 REASON = ('lclayout routed this half and its own LVS passed, but mcon pads on neighbouring 0.345 um tracks '
           'ended 0.115 um apart (m1.2 asks 0.14 um), and the post-pass found no room to extend met1 '
           'around one of them')
@@ -24,7 +21,7 @@ S2_JOG = round((BLOCK['right'] + stage.COLUMN_CLK_N) / 2, 2)
 
 
 def draw():
-    cell = CellDrawing(HALF_CELL, stage.HALF_SITES)
+    cell = CellDrawing(f'{CELL}_upper', stage.HALF_SITES)
 
     # SECOND STAGE
     # Mirrored, so that q1 enters next to its column and the stage output faces the driver.
@@ -58,22 +55,5 @@ def draw():
     return cell
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=f'Draw the upper half of {CELL} with gdstk.')
-    parser.add_argument('--halves', default=str(ROOT / 'cells' / CELL / 'halves.sp'))
-    parser.add_argument('--out', required=True)
-    args = parser.parse_args(argv)
-    try:
-        ports = read_cdl(args.halves, HALF_CELL).ports
-        missing = [port for port in ports if port not in PINS + SUPPLIES]
-        if missing:
-            raise DrawError(f'{args.halves}: {HALF_CELL} has ports {" ".join(missing)} that are not drawn')
-        cell = draw()
-        cell.write(args.out)
-    except (CdlError, DrawError) as error:
-        sys.exit(f'draw: {error}')
-    print(f'draw: {HALF_CELL} is {cell.width:.2f} um wide, written to {args.out}')
-
-
 if __name__ == '__main__':
-    main()
+    stage.half_main(CELL, 'upper', PINS, draw)

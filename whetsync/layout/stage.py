@@ -1,8 +1,16 @@
+import argparse
+import sys
+from pathlib import Path
+
+from whetsync.cdl import SUPPLIES, CdlError, read_cdl
 from whetsync.kit import (
     CUT, DIFF_LICON_ENCLOSURE, DIFF_SPACING, GATE_LENGTH, IMPLANT_ENCLOSURE, LI1_LICON_END, LI1_RAIL_WIDTH,
     LI1_SPACING, LI1_WIDTH, MET1_MCON_ENCLOSURE, MET1_MCON_END, MET1_SPACING, POLY_ENDCAP, POLY_LICON_ENCLOSURE,
     POLY_LICON_TO_DIFF, POLY_LICON_TO_PSDM, POLY_SPACING, POLY_TO_DIFF, ROW_HEIGHT, SITE_WIDTH,
 )
+from whetsync.layout.draw import DrawError
+
+ROOT = Path(__file__).resolve().parents[2]
 
 HALF = CUT / 2
 PAD_HALF = HALF + LI1_LICON_END             # li1 over a cut, along its long side
@@ -209,3 +217,23 @@ def finish_row(cell):
     cell.wells_and_implants()
     cell.outline()
     cell.supply_pins()
+
+
+# HALF SCRIPTS
+def half_main(cell, half, pins, draw, argv=None):
+    """Command line of a draw_HALF.py: check the half netlist's ports against the pins drawn, then draw."""
+    name = f'{cell}_{half}'
+    parser = argparse.ArgumentParser(description=f'Draw the {half} half of {cell} with gdstk.')
+    parser.add_argument('--halves', default=str(ROOT / 'cells' / cell / 'halves.sp'))
+    parser.add_argument('--out', required=True)
+    args = parser.parse_args(argv)
+    try:
+        ports = read_cdl(args.halves, name).ports
+        missing = [port for port in ports if port not in tuple(pins) + SUPPLIES]
+        if missing:
+            raise DrawError(f'{args.halves}: {name} has ports {" ".join(missing)} that are not drawn')
+        drawing = draw()
+        drawing.write(args.out)
+    except (CdlError, DrawError) as error:
+        sys.exit(f'draw: {error}')
+    print(f'draw: {name} is {drawing.width:.2f} um wide, written to {args.out}')
