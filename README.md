@@ -63,7 +63,7 @@ A synchroniser is two rows high on the site whs_dbl (0.46 by 5.44 um, `lef/whs_s
 - `whetsync/layout/stitch.py` places the lower half at the origin and the upper half mirrored at y = 5.44 um. It cuts a gap in the middle li1 rail at each column, takes out the rail mcons there and runs each crossing on li1 through its gap, under the whole met1 rail. It stops when the halves differ in width, when a crossing net has no column in a half, when the columns differ in x, when a half GDS is missing or unreadable, or when a piece of the middle li1 rail is left with no mcon.
 - The crossing nets keep their names as labels on the crossings, without pins. The middle rail carries the lower half's VPWR and VPB labels. VGND has a pin on each outer rail, and signoff joins the two pieces (`joined` in `signoff/whetsync.toml`).
 
-Both halves of whs_sync2_1 are drawn by gdstk (`cells/whs_sync2_1/draw_lower.py` and `draw_upper.py`) from one master-slave stage in `whetsync/layout/stage.py`. The upper half places the stage mirrored in x, so that q1 enters next to its column. Every device is 0.42 um wide, so the n and p rows are straight. The n gates of the split columns are contacted on a low row under a met1 clk_n bus and the p gates on a high row under a met1 clk_p bus. In each latch, a poly run under the latch node's li1 joins the transmission gate's clk_n gate to the feedback device's. The output driver has two fingers of 0.42 um in each row.
+Both halves of whs_sync2_1 are drawn by gdstk (`cells/whs_sync2_1/draw_lower.py` and `draw_upper.py`) from one master-slave stage in `whetsync/layout/stage.py`. The upper half places the stage mirrored in x, so that q1 enters next to its column. Every device is 0.42 um wide, so the n and p rows are straight. The n gates of the split columns are contacted on a low row under a met1 clk_n bus and the p gates on a high row under a met1 clk_p bus. In each latch, a poly run under the latch node's li1 joins the latch's two clk_n gates, one in each row. The output driver has two fingers of 0.42 um in each row.
 
 lclayout was tried on each half with `make lclayout-trial CELL=whs_sync2_1 HALF=lower` (or `upper`) during issue 3, and the logs were not kept. The times are from one run of each.
 
@@ -77,6 +77,8 @@ Both times were taken on the 8-core work machine with other jobs running. lclayo
 | cell | width (um) | area (um2) | kit reference | area (um2) |
 |---|---|---|---|---|
 | whs_sync2_1 | 8.28 (18 sites) | 45.04 | two dfxtp_1 | 40.04 |
+
+In `make check`, whs_sync2_1 passes signoff's drc, lvs, pex, lef, original and abutment checks. drc places it between the kit's tap cells, which `tap` in `signoff/whetsync.toml` names because whs_dbl is no kit site.
 
 `build/report.md` gives the li1 length and the extracted wiring capacitance of q1. The length is q1's li1 area over the 0.17 um li1 width, because q1 runs on li1 alone. The capacitance is the sum of the capacitors on q1, to every other net, in the netlist that `signoff extract` writes.
 
