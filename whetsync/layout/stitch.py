@@ -141,8 +141,8 @@ def stitch(cell, halves, lower_gds, upper_gds):
             layers[key] = layers.get(key, db.Region()) + region
 
     # PORTS
-    # Crossing nets become inner nets, named by a label on their crossing. The middle rail keeps the lower half's supply labels, because
-    # the upper half's pin shapes there fall in the same place.
+    # Crossing nets become inner nets, named by a label on their crossing. The middle rail keeps
+    # the lower half's supply labels, because the upper half's pin shapes there fall in the same place.
     texts = []
     for half, trans in ((lower, db.Trans()), (upper, flip)):
         for layer, string, x, y in half.labels():
@@ -150,9 +150,10 @@ def stitch(cell, halves, lower_gds, upper_gds):
             if half is upper and string in MIDDLE_SUPPLIES:
                 continue
             if string in nets:
-                pins = layers.setdefault(PIN_LAYERS[LABEL_LAYERS.index(layer)], db.Region())
-                pins -= pins.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
-                layers[PIN_LAYERS[LABEL_LAYERS.index(layer)]] = pins
+                pin_layer = PIN_LAYERS[LABEL_LAYERS.index(layer)]
+                pins = layers.get(pin_layer, db.Region())
+                layers[pin_layer] = pins - pins.interacting(db.Region(db.Box(point.x - 1, point.y - 1,
+                                                                              point.x + 1, point.y + 1)))
                 continue
             texts.append((layer, db.Text(string, db.Trans(point))))
 
