@@ -95,7 +95,7 @@ def wiring_capacitance(spice, net=STAGE_NET):
     total = None
     for number, line in enumerate(spice.read_text().splitlines(), start=1):
         words = line.split()
-        if not words or not words[0][0] in 'Cc':
+        if not words or words[0][0] not in 'Cc':
             continue
         if len(words) != 4:
             raise SystemExit(f'report: {spice}:{number}: a capacitor line that is not C NAME A B VALUE')
