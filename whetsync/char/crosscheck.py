@@ -1,0 +1,161 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from whetsync.cdl import CdlError, read_cdl
+from whetsync.char import combinational, measure, spice
+from whetsync.char.cells import COMBINATIONAL, CellError
+
+EPSILON_OX = 3.9 * 8.854e-12        # F/m
+
+# Oxide thickness and gate overlap capacitance of each device, from the model cards in the
+# kit's libs.tech/combined/continuous/models_fet.spice (the same in every bin).
+GATE = {
+    "sky130_fd_pr__nfet_01v8": {"toxe": 4.148e-9, "cgso": 2.449068e-10, "cgdo": 2.449068e-10},
+    "sky130_fd_pr__pfet_01v8_hvt": {"toxe": 4.23e-9, "cgso": 5.93202e-11, "cgdo": 5.93202e-11},
+}
+CAPACITANCE_TOLERANCE = 0.25        # hand estimate against charge over swing
+ENERGY_TOLERANCE = 0.05             # C VDD2 plus the unloaded inverter against the loaded one
+
+# ENERGY CHECK
+ENERGY_CELL = "sky130_fd_sc_hd__inv_1"
+ENERGY_LOAD = 100e-15
+ENERGY_PERIOD = 10e-9               # 100 MHz, one rising and one falling input edge
+ENERGY_SLEW = 20e-12
+
+
+class CrossCheckError(Exception):
+    pass
+
+
+def wiring(extracted, net):
+    """Sum of the extracted capacitors on one net, in F."""
+    path = Path(extracted)
+    if not path.is_file():
+        raise CrossCheckError(f"{path}: no extracted netlist")
+    total = 0.0
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0][0] not in "Cc":
+            continue
+        if len(words) != 4:
+            raise CrossCheckError(f"{path}:{number}: a capacitor needs two nodes and a value")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise CrossCheckError(f"{path}:{number}: capacitor value {words[3]!r}") from None
+        if net in words[1:3]:
+            total += value
+    return total
+
+
+def hand_capacitance(cdl, cell, pin, extracted):
+    """Gate area times Cox and both overlaps of every device that the pin drives, plus wiring."""
+    try:
+        subckt = read_cdl(cdl, cell)
+    except CdlError as error:
+        raise CrossCheckError(str(error)) from None
+    gates = [device for device in subckt.devices if device.gate == pin]
+    if not gates:
+        raise CrossCheckError(f"{cdl}: no gate on pin {pin}")
+    total = 0.0
+    for device in gates:
+        if device.model not in GATE:
+            raise CrossCheckError(f"{cdl}: no gate data for {device.model}")
+        data = GATE[device.model]
+        width, length = device.w * 1e-6 * device.m, device.l * 1e-6
+        total += EPSILON_OX / data["toxe"] * width * length + (data["cgso"] + data["cgdo"]) * width
+    return total + wiring(extracted, pin)
+
+
+def agreement(measured, expected, tolerance, what):
+    if not (measured > 0 and expected > 0):
+        raise CrossCheckError(f"{what}: figures must be positive ({measured:.4g} against {expected:.4g})")
+    error = measured / expected - 1
+    if abs(error) > tolerance:
+        raise CrossCheckError(f"{what}: {measured:.4g} against {expected:.4g}, {error:+.1%}, beyond {tolerance:.0%}")
+    return error
+
+
+def characterised_capacitance(record_path, pin):
+    path = Path(record_path)
+    if not path.is_file():
+        raise CrossCheckError(f"{path}: no characterisation record")
+    try:
+        record = json.loads(path.read_text())
+        data = record["pins"][pin]
+        return (data["rise_capacitance_pf"] + data["fall_capacitance_pf"]) / 2 * 1e-12
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CrossCheckError(f"{path}: no capacitance of pin {pin} ({error})") from None
+
+
+def cycle_energy(corner, extracted, folder):
+    """Energy from the supply over one 100 MHz input cycle of the kit's inverter, unloaded and at
+    100 fF, by the characteriser's own netlist and integration."""
+    arc = COMBINATIONAL[ENERGY_CELL]
+    ramp = combinational.ramp_time(ENERGY_SLEW)
+    rise = combinational.EDGE_START
+    fall = rise + ENERGY_PERIOD / 2
+    stop = rise + ENERGY_PERIOD
+    step, end = combinational.time_steps(stop, ramp)
+    control = ""
+    names = {}
+    for load in (0.0, ENERGY_LOAD):
+        names[load] = f"energy_{round(load * 1e15)}f.raw"
+        control += f"""alterparam ramp={ramp!r}
+alterparam load={load!r}
+alterparam rise={rise!r}
+alterparam fall={fall!r}
+reset
+tran {step}f {end}f 0 {step}f
+write {names[load]} v({arc.input}) v({arc.output}) i(vsupply)
+destroy all
+"""
+    deck = combinational.netlist(arc, corner, extracted, "energy check") + f".control\n{control}.endc\n.end\n"
+    waves = spice.run(deck, folder, names.values(), {name: end * 1e-15 for name in names.values()})
+    energies = {}
+    for load, name in names.items():
+        wave = waves[name]
+        for output_edge, start, finish in ((arc.sense, rise, fall), (-arc.sense, fall, stop)):
+            measure.transition(wave["time"], wave[f"v({arc.output.lower()})"], corner.vdd, start, finish, output_edge)
+        energies[load] = measure.supply_energy(wave["time"], wave["i(vsupply)"], corner.vdd, rise, stop)
+    return energies[0.0], energies[ENERGY_LOAD]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m whetsync.char.crosscheck",
+                                     description="Check the characteriser's pin capacitance and energy by a second method.")
+    parser.add_argument("cell", help="cell whose input capacitance is checked by hand")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--char", default="build/char")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+
+    lines = []
+    try:
+        corner = spice.corners()[arguments.corner]
+        arc = COMBINATIONAL[arguments.cell]
+        hand = hand_capacitance(f"cells/{arc.name}/{arc.name}.cdl", arc.name, arc.input, Path(arguments.extracted) / f"{arc.name}.spice")
+        measured = characterised_capacitance(Path(arguments.char) / corner.name / f"{arc.name}.json", arc.input)
+        error = agreement(measured, hand, CAPACITANCE_TOLERANCE, f"{arc.name} pin {arc.input} capacitance")
+        lines.append(f"{arc.name} pin {arc.input} at {corner.name}: {measured * 1e15:.3f} fF by charge over swing, "
+                     f"{hand * 1e15:.3f} fF by hand from gate area, overlap and wiring ({error:+.1%}, limit {CAPACITANCE_TOLERANCE:.0%})")
+
+        unloaded, loaded = cycle_energy(corner, Path(arguments.extracted) / f"{ENERGY_CELL}.spice", Path(arguments.out).parent / "crosscheck" / ENERGY_CELL)
+        expected = ENERGY_LOAD * corner.vdd ** 2 + unloaded
+        error = agreement(loaded, expected, ENERGY_TOLERANCE, f"{ENERGY_CELL} energy per cycle")
+        lines.append(f"{ENERGY_CELL} at {corner.name}, 100 MHz: {loaded * 1e15:.2f} fJ a cycle into {ENERGY_LOAD * 1e15:g} fF, "
+                     f"{expected * 1e15:.2f} fJ from C VDD2 ({ENERGY_LOAD * corner.vdd ** 2 * 1e15:.2f} fJ) and the unloaded "
+                     f"inverter ({unloaded * 1e15:.2f} fJ) ({error:+.1%}, limit {ENERGY_TOLERANCE:.0%})")
+    except (KeyError, CrossCheckError, CellError, spice.SpiceError, measure.MeasureError) as error:
+        print(f"crosscheck: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.out).write_text("\n".join(lines) + "\n")
+    print("\n".join(f"crosscheck: {line}" for line in lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
