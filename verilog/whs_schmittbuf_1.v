@@ -14,4 +14,9 @@ module whs_schmittbuf_1 (
 
     assign X = A;
 
+    // Delays from whetsync__tt_025C_1v80 at 0.04 ns input slew and 0.008 pF, written by whetsync/views/verilog.py
+    specify
+        (A +=> X) = (0.195, 0.279);
+    endspecify
+
 endmodule
