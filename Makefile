@@ -4,6 +4,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := whs_schmittbuf_1 whs_sync2_1
 DOUBLE := $(patsubst cells/%/halves.sp,%,$(wildcard cells/*/halves.sp))
+CHARACTERISED := whs_schmittbuf_1
+CORNERS := tt_025C_1v80 ss_100C_1v60
+ENERGY_CELL := sky130_fd_sc_hd__inv_1
 
 export PYTHONHASHSEED := 0
 export PDK_ROOT ?= /opt/pdk
@@ -12,6 +15,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 LAYOUT_SOURCES := whetsync/kit.py whetsync/tech/sky130_hd.py whetsync/cdl.py whetsync/layout/generate.py whetsync/layout/postpass.py
 HALF_SOURCES := $(LAYOUT_SOURCES) whetsync/layout/draw.py whetsync/layout/stage.py
+LIBS := $(CORNERS:%=build/lib/whetsync__%.lib)
+MODELS := $(CHARACTERISED:%=build/verilog/%.v)
+CHAR_SOURCES := $(wildcard whetsync/char/*.py) whetsync/cdl.py signoff/whetsync.limits.toml
 
 # Each step prints its own time.
 STEP_START = @start=$$(date +%s%N);
@@ -21,7 +27,7 @@ STEP_END = echo "make: $@ in $$(awk -v t=$$(( $$(date +%s%N) - start )) 'BEGIN {
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(GDS) $(LEF) build/report.md
+all: $(GDS) $(LEF) build/report.md $(LIBS) $(MODELS) build/char/crosscheck.txt
 
 $(VENV)/done: pyproject.toml
 	$(STEP_START) \
@@ -86,7 +92,33 @@ lclayout-trial: | $(VENV)/done
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/whetsync.toml | signoff-tool
 	$(STEP_START) \
-	signoff extract signoff/whetsync.toml $* && \
+	signoff extract signoff/whetsync.toml $* --out build/signoff/extract/$* && \
+	$(STEP_END)
+
+# The kit's own cells, extracted from the kit's layout in the same way.
+build/extracted/sky130_fd_sc_hd__%.spice: | signoff-tool
+	$(STEP_START) \
+	signoff extract signoff/whetsync.toml sky130_fd_sc_hd__$* --out build/signoff/extract/sky130_fd_sc_hd__$* && \
+	$(STEP_END)
+
+# CHARACTERISATION
+# Every run characterises afresh from the extracted netlists, and the writers read only build/char.
+build/char/done: $(CHARACTERISED:%=build/extracted/%.spice) $(CHARACTERISED:%=build/lef/%.lef) $(CHAR_SOURCES) | $(VENV)/done
+	$(STEP_START) \
+	rm -f $@ && $(PY) -m whetsync.char $(CHARACTERISED) && touch $@ && \
+	$(STEP_END)
+
+build/lib/whetsync__%.lib: build/char/done whetsync/views/liberty.py
+	$(PY) -m whetsync.views.liberty $(CHARACTERISED) --corner $(firstword $(subst _, ,$*)) --out $@
+
+# The specify block quotes the typical Liberty. The rest of the model is the committed one.
+build/verilog/%.v: verilog/%.v build/lib/whetsync__tt_025C_1v80.lib whetsync/views/verilog.py | $(VENV)/done
+	$(PY) -m whetsync.views.verilog $* --liberty build/lib/whetsync__tt_025C_1v80.lib --verilog $< --out $@
+
+# Pin capacitance against a hand estimate, and the energy integration on the kit's inverter.
+build/char/crosscheck.txt: build/char/done build/extracted/$(ENERGY_CELL).spice cells/whs_schmittbuf_1/whs_schmittbuf_1.cdl
+	$(STEP_START) \
+	$(PY) -m whetsync.char.crosscheck whs_schmittbuf_1 --out $@ && \
 	$(STEP_END)
 
 build/report.md: $(GDS) $(DOUBLE:%=build/extracted/%.spice) whetsync/layout/report.py whetsync/kit.py $(wildcard cells/*/draw*.py)
@@ -98,9 +130,11 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl whetsync/layout/write_lef.tcl
 	    --site $(if $(filter $*,$(DOUBLE)),whs_dbl,unithd) && \
 	$(STEP_END)
 
-# The committed LEF is what signoff's rebuilt check holds the fresh build to.
-update-views: $(LEF)
+# The committed views are what signoff's rebuilt check holds the fresh build to.
+update-views: $(LEF) $(LIBS) $(MODELS)
 	cp $(LEF) lef/
+	mkdir -p lib && cp $(LIBS) lib/
+	cp $(MODELS) verilog/
 
 test: | $(VENV)/done
 	$(STEP_START) \
