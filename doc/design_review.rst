@@ -26,7 +26,7 @@ Severity is one of two grades.
      - The characterisation, the metastability benches and the datasheets as first planned run far past 60 minutes on 2 cores (B1 to B3).
      - medium
      - The fixes of B1 to B3. Every ``make`` step prints its time and ``.ci/run`` prints the total, so each issue that lands a step reports it against the plan's budget.
-     - Partly. The step times are printed for the venv, the tests, the GDS, the LEF and signoff, the only steps built so far. No run on 2 cores has been made. Pending key ``todo:review:O2``.
+     - Partly. Every ``make`` step prints its time. A clean-clone run of ``.ci/run`` on commit 7c39ade, held to two cores by ``taskset``, took 169 s in all: characterisation of whs_schmittbuf_1 at both corners (56 runs) 24.6 s and ``signoff run`` with the Schmitt benches and their 30 mismatch samples 47.0 s (the README gives each step). The sequential characterisation, the metastability and clock benches and the block are still to land, pending key ``todo:review:O2``.
    * - O3, no li1 path for nets that cross between halves
      - lclayout places the q1 pin wherever it finds room. A li1 wire from there to the middle rail must cross the p-device row, where contacted columns on the 0.46 um pitch leave 0.29 um between li1 strips and a wire with its spacing needs 0.51 um. q1 stays open and lvs fails.
      - medium
@@ -41,7 +41,7 @@ Severity is one of two grades.
      - The extracted netlist holds wiring capacitance only. A sum of C V\ :sup:`2` over its nodes leaves out the device charge and differs from the VPWR integral by a large factor on a correct cell.
      - medium
      - The second method runs the same integration code on the kit's inv_1 driving an ideal 100 fF capacitor at 100 MHz, where C VDD\ :sup:`2` is known, and must agree within 5% once the unloaded inverter's own energy is added.
-     - Not covered yet. The characteriser (issue 4), pending key ``todo:review:O5``.
+     - ``whetsync/char/crosscheck.py``, which ``make`` runs into ``build/char/crosscheck.txt``. It drives the kit's inv_1, extracted by ``signoff extract``, with the characteriser's own deck and ``measure.supply_energy`` through one 100 MHz cycle at tt, unloaded and into 100 fF, and fails the build when the loaded cycle is more than 5% from C VDD\ :sup:`2` plus the unloaded one. In the clean-clone CI run of this landing it gave 331.12 fJ against 324.00 + 5.68 fJ (+0.4%). ``tests/test_crosscheck.py`` holds a case just inside and just past 5% on each side. The same energy code gives the internal power of whs_schmittbuf_1, which signoff's arcs check compares with its own simulation at tt and ss.
    * - L1, negative setup or hold can't be found
      - The hold of dfxtp_1 ranges from +141 ps to -518 ps. A sweep that moves D only after the edge finds no 5% point and reports zero, which fails the arcs check's 30% probe and gives a false aperture.
      - high
@@ -71,7 +71,7 @@ Severity is one of two grades.
      - Setup and hold tables of 3 by 3 for both data edges, each entry a 20-offset sweep, come to about 3,000 runs a corner for wave 1. That is 64 minutes for both corners on 2 cores against a budget of 15.
      - medium
      - A secant search started from the neighbouring entry finds each entry in about 6 runs, and the full sweep runs only at the entry the datasheet quotes. The asynchronous pins of the synchronisers get scalar constraints at the block's slews (the README gives the reason), and only whs_dfmh_1 keeps 3 by 3 tables. There is one job for each cell, corner and kind of table, nothing is cached, and the budget is stated in runs.
-     - Not covered yet. The characteriser (issue 4) and sequential characterisation (issue 9), whose closing notes give runs and minutes, pending key ``todo:review:B1``.
+     - Partly. ``whetsync/char`` runs one ngspice process with one thread for each cell, corner and kind of table in its own folder, sweeps inside the process with ``alterparam`` and ``reset``, deletes a cell's records before it runs, and prints the runs and ngspice seconds of each record. whs_schmittbuf_1 takes 28 runs a corner (25 delay transients, one capacitance transient and two leakage points). The secant search, the single full sweep and the scalar constraints come with sequential characterisation (issue 9), pending key ``todo:review:B1``.
    * - B2, metastability benches fill the signoff run
      - A 40-step bisection for the cell and again for its kit reference in every bench takes about 7 minutes a cell and corner, 51 minutes for the library on 2 cores.
      - medium
@@ -81,7 +81,7 @@ Severity is one of two grades.
      - ``make`` writes the datasheets from bench figures, and ``signoff run`` then runs the same benches again.
      - medium
      - The benches run once, inside ``signoff run``. ``make check`` then writes the datasheets from its ``report.json``, ``spec/values.csv`` and the benches' run folders.
-     - Not covered yet. The datasheet writer, pending key ``todo:review:B3``.
+     - Partly. The two Schmitt benches of whs_schmittbuf_1 are ``[[bench]]`` entries that only ``signoff run`` starts, and no ``make`` target runs them. The datasheet writer, which must read that run, is not built yet, pending key ``todo:review:B3``.
    * - B4, faults that rebuild everything
      - The patch that cuts q1 in ``stitch.py`` makes ``make`` stitch every synchroniser again, characterise again and route the block again, about 22 minutes. A failed extraction inside that build counts as a crash, not a catch.
      - medium

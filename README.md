@@ -2,7 +2,7 @@
 
 whetsync is an add-on standard-cell library for SKY130 that abuts sky130_fd_sc_hd. It will hold double-height synchronisers, a metastability-hardened flop and Schmitt-input buffers, each with a CDL netlist, layout, LEF, Liberty from our own ngspice runs, a Verilog model and a datasheet.
 
-Two cells are drawn so far.
+Two cells are drawn so far, and whs_schmittbuf_1 also has its Liberty at tt and ss and a Verilog model with a specify block.
 
 | cell | function | rows | site |
 |---|---|---|---|
@@ -14,7 +14,7 @@ Two cells are drawn so far.
 Two commands do all the set-up on a fresh machine, from the repository's root:
 
 ```
-make         # sets up .venv, builds every layout and LEF, and writes build/report.md
+make         # sets up .venv, builds every layout and LEF, characterises, writes Liberty and Verilog, and writes build/report.md
 make check   # runs the tests, builds, runs signoff and prints its verdict and signoff/pending
 ```
 
@@ -24,10 +24,23 @@ The project needs these tools on PATH, as the chip machine provides them:
 |---|---|
 | signoff | sign-off of the library (`signoff run signoff/whetsync.toml`) |
 | magic | writing LEF from GDS |
-| ngspice, netgen, klayout | used by signoff |
+| ngspice | characterisation and the Schmitt benches, and used by signoff |
+| netgen, klayout | used by signoff |
 | /usr/bin/python3, 3.12 or newer | the virtual environment in .venv |
 
-The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
+The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, numpy, liberty-parser, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
+
+Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit 7c39ade, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 169 s.
+
+| step | time on 2 cores |
+|---|---|
+| .venv | 65.4 s |
+| tests (258) | 19.6 s |
+| GDS and LEF of both cells | 2.8 s |
+| extraction of both cells and inv_1 | 6.3 s |
+| characterisation, 56 runs | 24.6 s |
+| cross-checks | 1.3 s |
+| signoff run, with the Schmitt benches and 30 mismatch samples | 47.0 s |
 
 The specification, `signoff/whetsync.limits.toml`, is a copy of the locked one, and `signoff run` compares the two. When the lock changes it is copied again from the repository's root with `rsync -rl --exclude pending ../shared/lock/ .`.
 
@@ -84,6 +97,78 @@ In `make check`, whs_sync2_1 passes signoff's drc, lvs, pex, lef, original and a
 
 LEF is written from the GDS by Magic (`whetsync/layout/write_lef.tcl`, driven by `whetsync/layout/lef.py`) with SITE unithd (whs_dbl for a double-height cell), CLASS CORE and SYMMETRY X Y, signal pins on li1, rails on met1 and all other li1 and met1 as obstructions. The writer stops and leaves no file when Magic fails or writes no MACRO of the cell. It judges nothing else, because signoff's lef check judges the LEF. `make` writes `build/lef/`, and `make update-views` copies it to the committed `lef/`, which signoff's rebuilt check holds to the fresh build.
 
+## Characterisation
+
+Liberty comes from our own ngspice runs (`whetsync/char/`) on the netlist that `signoff extract` writes into `build/extracted/`, which is the netlist that signoff's arcs check simulates again. The models are the kit's `libs.tech/combined/sky130.lib.spice`, at each corner of the specification.
+
+| corner | process | VDD | temperature | Liberty |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 25 C | `lib/whetsync__tt_025C_1v80.lib` |
+| ss | ss | 1.60 V | 100 C | `lib/whetsync__ss_100C_1v60.lib` |
+
+- Each job is one ngspice process with one thread in its own folder, `build/char/CORNER/CELL/JOB/`. A process pool with one worker for each core that `nproc` gives runs them. A table is swept inside its process with `alterparam` and `reset`, so the models load once a job.
+- A combinational cell has two jobs at each corner. The delay job runs 25 transients, one for each entry, and each transient holds a rising and a falling input edge. The pin job runs one transient for the input capacitance and one operating point for each input state.
+- Records go to `build/char/CORNER/CELL.json`. `make` deletes a cell's records before it characterises, so nothing is carried over from an earlier run. `whetsync/views/liberty.py` reads only these records.
+- The model header is the corner's section of `sky130.lib.spice` with its includes given directly. ngspice took about 9 s to load the models through `.lib` and about 1 s this way.
+
+The tables follow hd. The input is a straight ramp whose 20% to 80% time is the slew, delays are taken at 50% of the swing and slews from 20% to 80%. An output edge is timed at its last 50% crossing in its window, and the output must end the window within 10% of its rail.
+
+| figure | how |
+|---|---|
+| delay and slew | 5 input slews (0.01, 0.04, 0.15, 0.5 and 1.5 ns) by 5 loads (0.5, 2, 8, 30 and 120 fF) |
+| internal energy | energy drawn from VPWR over each edge's window, less leakage, and less C VDD<sup>2</sup> of the load on a rising output |
+| pin capacitance | charge delivered by the input source over a full edge, over the swing, at 0.04 ns and 0.5 fF, both edges |
+| leakage | power from VPWR at an operating point for each input state |
+
+The Verilog model's specify block is written by `whetsync/views/verilog.py` from the tt Liberty at 0.04 ns input slew and 8 fF. The rest of `verilog/CELL.v` is written by hand. `make` writes both views under `build/`, and `make update-views` copies them to `lib/` and `verilog/`, which signoff's rebuilt check holds to the fresh build.
+
+ngspice 45 sometimes stops a transient on its very last point with a timestep too small, when the time that it has summed ends a few hundred zeptoseconds short of the end time. The runner lets such a stop through only where the reported time is the end of that transient and its raw file reaches it. Any other error line, a missing raw file or a truncated one fails the job.
+
+The pin capacitance and the energy integration are also checked by a second method in `whetsync/char/crosscheck.py`, which `make` runs into `build/char/crosscheck.txt` and which fails the build when a limit is passed.
+
+| figure | second method | limit |
+|---|---|---|
+| pin capacitance of A | by hand from the CDL: C<sub>ox</sub> W L plus both overlaps (cgso, cgdo) of every gate on A, with the model cards' values, plus the extracted wiring capacitance on A | 25% |
+| energy per cycle | the kit's inv_1, extracted by `signoff extract`, through one 100 MHz cycle into an ideal 100 fF and unloaded, by the same deck and integration code. The loaded cycle must equal C VDD<sup>2</sup> plus the unloaded one. | 5% |
+
+In that CI run the pin capacitance was 3.854 fF by charge over swing and 4.122 fF by hand (-6.5%). The inverter took 331.12 fJ a cycle into 100 fF against 324.00 fJ plus 5.68 fJ unloaded (+0.4%).
+
+### whs_schmittbuf_1
+
+The figures are those of the same CI run. The kit's buf_1 is read from its own tt Liberty, interpolated linearly to the same slew and load.
+
+| figure | tt | ss | buf_1 at tt |
+|---|---|---|---|
+| A to X delay, rise and fall, at 0.04 ns and 8 fF (ns) | 0.195, 0.279 | 0.292, 0.432 | 0.120, 0.110 |
+| X slew, rise and fall, at 0.04 ns and 8 fF (ns) | 0.122, 0.075 | 0.173, 0.115 | 0.105, 0.055 |
+| A capacitance, rise and fall (fF) | 3.87, 3.83 | 3.78, 3.73 | 2.19, 2.02 |
+| leakage, A low and high (pW) | 25.7, 23.0 | 32.2, 33.2 | 1.18, 1.18 |
+| internal energy, X rise and fall, at 0.01 ns and 0.5 fF (fJ) | 12.6, 23.2 | 10.1, 18.4 | |
+| ngspice runs, and ngspice seconds | 28, 20.4 s | 28, 24.1 s | |
+
+Against buf_1 the cell is 75 ps slower on a rising edge and 169 ps slower on a falling one at that entry, and A is 1.75 fF heavier on average. A drives four gates, and the trigger's input devices are stacked in pairs. signoff's liberty, logic and arcs checks pass for the cell at both corners. The two jobs of both corners took 24.3 s on 2 cores.
+
+## Schmitt benches
+
+Two benches judge the thresholds of a Schmitt cell. Both are `[[bench]]` entries of `signoff/whetsync.toml` that run our own code (`whetsync/study/`) on signoff's extracted netlist at each corner, and only `signoff run` starts them.
+
+| bench | prints | how |
+|---|---|---|
+| schmitt_schmittbuf_1 | vt_rise_above_mid_mv, vt_fall_below_mid_mv | a DC sweep of A up and one down, 4,000 steps from rail to rail, each point starting from the last so that the sweep keeps its branch |
+| slowedge_schmittbuf_1 | dc_vs_ramp_mv, extra_edges | the same DC sweeps against a 10 us ramp up and down, and the X edges beyond two on a 10 us ramp up and down with a 100 mV peak-to-peak, 20 MHz ripple |
+
+The DC bench holds only the sweeps, because its rows also run in 30 mismatch samples. The slow ramp is the second method for the thresholds. In the same CI run:
+
+| row | tt | ss | limit |
+|---|---|---|---|
+| rising threshold above VDD/2 (mV) | 252.7 | 230.6 | at least 100 |
+| falling threshold below VDD/2 (mV) | 295.4 | 236.6 | at least 100 |
+| worst of 30 mismatch samples, rising and falling (mV) | 186.1, 268.9 | | at least 100 |
+| DC against the 10 us ramp (mV) | 12.35 | 11.67 | at most 20 |
+| extra edges on the rippled ramp | 0 | 0 | 0 |
+
+The ramp's threshold lies about 12 mV beyond the DC one. In scratch runs at tt during this work, ramps 10, 100 and 1,000 times slower gave a rising threshold of 1.1559, 1.1536 and 1.1530 V, closing on the DC fold at 1.1527 V, so the difference is the trigger's lag behind the ramp.
+
 ## Faults
 
 Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff's faults check applies it to a copy of the project, runs the entry's narrow build there and expects the named check to fail.
@@ -100,8 +185,8 @@ Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose 
 | half netlists | `cells/CELL/halves.sp` | hand-written, for a double-height cell |
 | GDS | `build/gds/CELL.gds` | built by `make`, not committed |
 | LEF | `lef/CELL.lef`, `lef/whs_site.lef` | the cells' LEF committed and rebuilt by `make`, the site written once |
-| Verilog | `verilog/CELL.v` | functional model; the specify block comes with the Liberty |
-| Liberty | `lib/whetsync__tt_025C_1v80.lib`, `lib/whetsync__ss_100C_1v60.lib` | not built yet (pending) |
+| Verilog | `verilog/CELL.v` | behavioural model written by hand, with the specify block of whs_schmittbuf_1 written from the tt Liberty; whs_sync2_1 has none yet (pending) |
+| Liberty | `lib/whetsync__tt_025C_1v80.lib`, `lib/whetsync__ss_100C_1v60.lib` | written from `build/char` and committed; whs_schmittbuf_1 only, whs_sync2_1 is pending |
 
 ## Repository
 
@@ -110,8 +195,11 @@ Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose 
 | whetsync/tech/ | the lclayout technology file |
 | whetsync/layout/ | lclayout driver, post-pass, gdstk helpers, synchroniser stage, stitcher, Magic LEF script, build report |
 | whetsync/cdl.py | CDL reader, which stops the build on a garbled netlist with its file and line |
+| whetsync/char/ | ngspice runner, figure extraction, combinational jobs, the pin capacitance and energy cross-checks |
+| whetsync/views/ | Liberty and Verilog writers |
+| whetsync/study/ | the Schmitt benches that signoff runs |
 | cells/CELL/ | CDL, half netlists and, where lclayout fails, the gdstk scripts |
-| lef/, verilog/ | committed views |
+| lef/, lib/, verilog/ | committed views |
 | doc/design_review.rst | the review table: each finding's failing case, severity, fix, and the test or run that covers it |
 | signoff/ | whetsync.toml, the locked whetsync.limits.toml, pending |
 | tests/ | pytest, cases/ (inputs we wrote), faults/ (patches that plant a deliberate bug) |
