@@ -8,15 +8,15 @@ from whetsync.char import cells, combinational, crosscheck
 CASES = Path(__file__).parent / "cases" / "char"
 
 
-def test_hand_capacitance_of_a_known_pair():
+def test_capacitance_estimate_of_a_known_pair():
     nfet = crosscheck.GATE["sky130_fd_pr__nfet_01v8"]
     pfet = crosscheck.GATE["sky130_fd_pr__pfet_01v8_hvt"]
     # 1 um of nfet and 2 um of pfet at 0.15 um, and 0.3 fF of wiring on A
     expected = (crosscheck.EPSILON_OX / nfet["toxe"] * 1e-6 * 0.15e-6 + 2 * nfet["cgso"] * 1e-6
                 + crosscheck.EPSILON_OX / pfet["toxe"] * 2e-6 * 0.15e-6 + 2 * pfet["cgso"] * 2e-6 + 0.3e-15)
-    found = crosscheck.hand_capacitance(CASES / "two_gates.cdl", "two_gates", "A", CASES / "two_gates.spice")
+    found = crosscheck.estimate_capacitance(CASES / "two_gates.cdl", "two_gates", "A", CASES / "two_gates.spice")
     assert found == pytest.approx(expected)
-    # by hand: nfet 1.249 + 0.490 fF, pfet 2.449 + 0.237 fF, wiring 0.3 fF
+    # nfet 1.249 + 0.490 fF, pfet 2.449 + 0.237 fF, wiring 0.3 fF
     assert found == pytest.approx(4.725e-15, rel=2e-3)
 
 
@@ -38,29 +38,25 @@ def test_garbled_or_missing_netlist_fails(tmp_path):
 
 def test_pin_with_no_gate_or_unknown_model_fails(tmp_path):
     with pytest.raises(crosscheck.CrossCheckError, match="no gate on pin"):
-        crosscheck.hand_capacitance(CASES / "two_gates.cdl", "two_gates", "VPWR", CASES / "two_gates.spice")
+        crosscheck.estimate_capacitance(CASES / "two_gates.cdl", "two_gates", "VPWR", CASES / "two_gates.spice")
     other = tmp_path / "lvt.cdl"
     other.write_text((CASES / "two_gates.cdl").read_text().replace("pfet_01v8_hvt", "pfet_01v8"))
     with pytest.raises(crosscheck.CrossCheckError, match="no gate data"):
-        crosscheck.hand_capacitance(other, "two_gates", "A", CASES / "two_gates.spice")
+        crosscheck.estimate_capacitance(other, "two_gates", "A", CASES / "two_gates.spice")
 
 
-@pytest.mark.parametrize("ratio, passes", [(1.249, True), (1.251, False), (0.751, True), (0.749, False)])
-def test_capacitance_agreement_just_inside_and_past_each_side(ratio, passes):
+@pytest.mark.parametrize("tolerance, ratio, passes", [
+    (crosscheck.CAPACITANCE_TOLERANCE, 1.249, True), (crosscheck.CAPACITANCE_TOLERANCE, 1.251, False),
+    (crosscheck.CAPACITANCE_TOLERANCE, 0.751, True), (crosscheck.CAPACITANCE_TOLERANCE, 0.749, False),
+    (crosscheck.ENERGY_TOLERANCE, 1.049, True), (crosscheck.ENERGY_TOLERANCE, 1.051, False),
+    (crosscheck.ENERGY_TOLERANCE, 0.951, True), (crosscheck.ENERGY_TOLERANCE, 0.949, False),
+])
+def test_agreement_just_inside_and_past_each_side(tolerance, ratio, passes):
     if passes:
-        crosscheck.agreement(ratio * 4e-15, 4e-15, crosscheck.CAPACITANCE_TOLERANCE, "case")
+        crosscheck.agreement(ratio * 4e-15, 4e-15, tolerance, "case")
     else:
         with pytest.raises(crosscheck.CrossCheckError):
-            crosscheck.agreement(ratio * 4e-15, 4e-15, crosscheck.CAPACITANCE_TOLERANCE, "case")
-
-
-@pytest.mark.parametrize("ratio, passes", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
-def test_energy_agreement_just_inside_and_past_each_side(ratio, passes):
-    if passes:
-        crosscheck.agreement(ratio * 330e-15, 330e-15, crosscheck.ENERGY_TOLERANCE, "case")
-    else:
-        with pytest.raises(crosscheck.CrossCheckError):
-            crosscheck.agreement(ratio * 330e-15, 330e-15, crosscheck.ENERGY_TOLERANCE, "case")
+            crosscheck.agreement(ratio * 4e-15, 4e-15, tolerance, "case")
 
 
 def test_factor_of_two_is_caught_either_way():

@@ -1,4 +1,5 @@
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -126,3 +127,21 @@ def test_missing_model_library_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(spice.SpiceError, match="no model library"):
         spice.header(spice.Corner("tt", "tt", 1.8, 25.0))
+
+
+def test_header_gives_the_corners_section_directly():
+    text = spice.header(spice.Corner("ss", "ss", 1.6, 100.0))
+    assert "parameters_fet_ss.spice" in text and "parameters_fet_tt.spice" not in text
+    assert ".lib" not in text
+    assert text.endswith(".temp 100\n.param vdd=1.6\n")
+    for line in text.splitlines():
+        if line.startswith(".include"):
+            assert Path(line.split()[1]).is_file(), line
+
+
+def test_missing_section_fails(tmp_path):
+    library = tmp_path / "models.lib.spice"
+    library.write_text(".lib tt\n.include a.spice\n.endl tt\n")
+    assert spice.library_section(library, "tt") == f".include {tmp_path / 'a.spice'}\n"
+    with pytest.raises(spice.SpiceError, match="no section nokit"):
+        spice.library_section(library, "nokit")

@@ -15,7 +15,7 @@ GATE = {
     "sky130_fd_pr__nfet_01v8": {"toxe": 4.148e-9, "cgso": 2.449068e-10, "cgdo": 2.449068e-10},
     "sky130_fd_pr__pfet_01v8_hvt": {"toxe": 4.23e-9, "cgso": 5.93202e-11, "cgdo": 5.93202e-11},
 }
-CAPACITANCE_TOLERANCE = 0.25        # hand estimate against charge over swing
+CAPACITANCE_TOLERANCE = 0.25        # gate-area estimate against charge over swing
 ENERGY_TOLERANCE = 0.05             # C VDD2 plus the unloaded inverter against the loaded one
 
 # ENERGY CHECK
@@ -50,7 +50,7 @@ def wiring(extracted, net):
     return total
 
 
-def hand_capacitance(cdl, cell, pin, extracted):
+def estimate_capacitance(cdl, cell, pin, extracted):
     """Gate area times Cox and both overlaps of every device that the pin drives, plus wiring."""
     try:
         subckt = read_cdl(cdl, cell)
@@ -126,7 +126,7 @@ destroy all
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m whetsync.char.crosscheck",
                                      description="Check the characteriser's pin capacitance and energy by a second method.")
-    parser.add_argument("cell", help="cell whose input capacitance is checked by hand")
+    parser.add_argument("cell", help="cell whose input capacitance is checked against an estimate from gate area")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--char", default="build/char")
     parser.add_argument("--extracted", default="build/extracted")
@@ -137,11 +137,11 @@ def main(argv=None):
     try:
         corner = spice.corners()[arguments.corner]
         arc = COMBINATIONAL[arguments.cell]
-        hand = hand_capacitance(f"cells/{arc.name}/{arc.name}.cdl", arc.name, arc.input, Path(arguments.extracted) / f"{arc.name}.spice")
+        estimate = estimate_capacitance(f"cells/{arc.name}/{arc.name}.cdl", arc.name, arc.input, Path(arguments.extracted) / f"{arc.name}.spice")
         measured = characterised_capacitance(Path(arguments.char) / corner.name / f"{arc.name}.json", arc.input)
-        error = agreement(measured, hand, CAPACITANCE_TOLERANCE, f"{arc.name} pin {arc.input} capacitance")
+        error = agreement(measured, estimate, CAPACITANCE_TOLERANCE, f"{arc.name} pin {arc.input} capacitance")
         lines.append(f"{arc.name} pin {arc.input} at {corner.name}: {measured * 1e15:.3f} fF by charge over swing, "
-                     f"{hand * 1e15:.3f} fF by hand from gate area, overlap and wiring ({error:+.1%}, limit {CAPACITANCE_TOLERANCE:.0%})")
+                     f"{estimate * 1e15:.3f} fF estimated from gate area, overlap and wiring ({error:+.1%}, limit {CAPACITANCE_TOLERANCE:.0%})")
 
         unloaded, loaded = cycle_energy(corner, Path(arguments.extracted) / f"{ENERGY_CELL}.spice", Path(arguments.out).parent / "crosscheck" / ENERGY_CELL)
         expected = ENERGY_LOAD * corner.vdd ** 2 + unloaded

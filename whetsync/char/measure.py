@@ -14,14 +14,19 @@ def sense_name(edge):
     return "rising" if edge > 0 else "falling"
 
 
-def crossings(t, v, level):
-    """Times at which v passes level, each with +1 for rising and -1 for falling."""
+def waveform(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.size < 2:
         raise MeasureError("a waveform needs two or more points, with as many times as values")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasureError("the waveform holds a value that is not a number")
+    return t, v
+
+
+def crossings(t, v, level):
+    """Times at which v passes level, each with +1 for rising and -1 for falling."""
+    t, v = waveform(t, v)
     above = v >= level
     found = []
     for index in np.nonzero(above[1:] != above[:-1])[0]:
@@ -31,12 +36,7 @@ def crossings(t, v, level):
 
 
 def window(t, v, start, stop):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.size < 2:
-        raise MeasureError("a waveform needs two or more points, with as many times as values")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("the waveform holds a value that is not a number")
+    t, v = waveform(t, v)
     if start < t[0] or stop > t[-1] or stop <= start:
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform ({t[0]:.4g} to {t[-1]:.4g} s)")
     inside = (t > start) & (t < stop)

@@ -120,7 +120,7 @@ The tables follow hd. The input is a straight ramp whose 20% to 80% time is the 
 | pin capacitance | charge delivered by the input source over a full edge, over the swing, at 0.04 ns and 0.5 fF, both edges |
 | leakage | power from VPWR at an operating point for each input state |
 
-The Verilog model's specify block is written by `whetsync/views/verilog.py` from the tt Liberty at 0.04 ns input slew and 8 fF. The rest of `verilog/CELL.v` is written by hand. `make` writes both views under `build/`, and `make update-views` copies them to `lib/` and `verilog/`, which signoff's rebuilt check holds to the fresh build.
+The Verilog model's specify block is written by `whetsync/views/verilog.py` from the tt Liberty at 0.04 ns input slew and 8 fF. The rest of `verilog/CELL.v` is kept as source and is not generated. `make` writes both views under `build/`, and `make update-views` copies them to `lib/` and `verilog/`, which signoff's rebuilt check holds to the fresh build.
 
 ngspice 45 sometimes stops a transient on its very last point with a timestep too small, when the time that it has summed ends a few hundred zeptoseconds short of the end time. The runner lets such a stop through only where the reported time is the end of that transient and its raw file reaches it. Any other error line, a missing raw file or a truncated one fails the job.
 
@@ -128,10 +128,10 @@ The pin capacitance and the energy integration are also checked by a second meth
 
 | figure | second method | limit |
 |---|---|---|
-| pin capacitance of A | by hand from the CDL: C<sub>ox</sub> W L plus both overlaps (cgso, cgdo) of every gate on A, with the model cards' values, plus the extracted wiring capacitance on A | 25% |
+| pin capacitance of A | an estimate from the CDL: C<sub>ox</sub> W L plus both overlaps (cgso, cgdo) of every gate on A, with the model cards' values, plus the extracted wiring capacitance on A | 25% |
 | energy per cycle | the kit's inv_1, extracted by `signoff extract`, through one 100 MHz cycle into an ideal 100 fF and unloaded, by the same deck and integration code. The loaded cycle must equal C VDD<sup>2</sup> plus the unloaded one. | 5% |
 
-In that CI run the pin capacitance was 3.854 fF by charge over swing and 4.122 fF by hand (-6.5%). The inverter took 331.12 fJ a cycle into 100 fF against 324.00 fJ plus 5.68 fJ unloaded (+0.4%).
+In that CI run the pin capacitance was 3.854 fF by charge over swing and 4.122 fF by the estimate (-6.5%). The inverter took 331.12 fJ a cycle into 100 fF against 324.00 fJ plus 5.68 fJ unloaded (+0.4%).
 
 ### whs_schmittbuf_1
 
@@ -181,11 +181,11 @@ Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose 
 
 | view | path | state |
 |---|---|---|
-| CDL | `cells/CELL/CELL.cdl` | hand-written, never derived from layout |
-| half netlists | `cells/CELL/halves.sp` | hand-written, for a double-height cell |
+| CDL | `cells/CELL/CELL.cdl` | kept as source, never derived from layout |
+| half netlists | `cells/CELL/halves.sp` | kept as source, for a double-height cell |
 | GDS | `build/gds/CELL.gds` | built by `make`, not committed |
 | LEF | `lef/CELL.lef`, `lef/whs_site.lef` | the cells' LEF committed and rebuilt by `make`, the site written once |
-| Verilog | `verilog/CELL.v` | behavioural model written by hand, with the specify block of whs_schmittbuf_1 written from the tt Liberty; whs_sync2_1 has none yet (pending) |
+| Verilog | `verilog/CELL.v` | behavioural model kept as source, with the specify block of whs_schmittbuf_1 written from the tt Liberty; whs_sync2_1 has none yet (pending) |
 | Liberty | `lib/whetsync__tt_025C_1v80.lib`, `lib/whetsync__ss_100C_1v60.lib` | written from `build/char` and committed; whs_schmittbuf_1 only, whs_sync2_1 is pending |
 
 ## Repository
