@@ -405,7 +405,8 @@ def test_schedule():
     assert top - rise == pytest.approx(slowedge.RAMP)
     assert bottom - fall == pytest.approx(slowedge.RAMP)
     assert top < turn < fall < bottom < stop < end_fs * 1e-15
-    assert end_fs % slowedge.STEP_FS == slowedge.STEP_FS // 2
+    assert end_fs % slowedge.STEP_FS == 0
+    assert end_fs * 1e-15 - stop >= slowedge.STEP_FS * 1e-15
     assert schmitt.SWEEP_STEPS * schmitt.RESOLUTION >= VDD
 
 

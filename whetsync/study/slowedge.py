@@ -62,14 +62,13 @@ def largest_difference(dc, ramp):
 # SCHEDULE
 def schedule():
     """Corners of the ramps, the turn between them, the end of the last window, and the end of
-    the transient in whole fs. The transient ends half a step off the step grid, as in the
-    characteriser, because ngspice 45 can stop short of an end on the grid."""
+    the transient in whole fs, a step or more past that window."""
     rise = SETTLE
     top = rise + RAMP
     fall = top + SETTLE
     bottom = fall + RAMP
     stop = bottom + SETTLE
-    end_fs = math.ceil(round(stop * 1e15) / STEP_FS) * STEP_FS + STEP_FS // 2
+    end_fs = (math.ceil(round(stop * 1e15) / STEP_FS) + 1) * STEP_FS
     return (rise, top, fall, bottom), (top + fall) / 2, stop, end_fs
 
 
