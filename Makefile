@@ -17,7 +17,7 @@ LAYOUT_SOURCES := whetsync/kit.py whetsync/tech/sky130_hd.py whetsync/cdl.py whe
 HALF_SOURCES := $(LAYOUT_SOURCES) whetsync/layout/draw.py whetsync/layout/stage.py
 LIBS := $(CORNERS:%=build/lib/whetsync__%.lib)
 MODELS := $(CHARACTERISED:%=build/verilog/%.v)
-CHAR_SOURCES := $(wildcard whetsync/char/*.py) whetsync/cdl.py signoff/whetsync.limits.toml
+CHAR_SOURCES := $(wildcard whetsync/char/*.py) whetsync/cdl.py whetsync/extracted.py signoff/whetsync.limits.toml
 
 # Each step prints its own time.
 STEP_START = @start=$$(date +%s%N);
@@ -115,13 +115,13 @@ build/lib/whetsync__%.lib: build/char/done whetsync/views/liberty.py
 build/verilog/%.v: verilog/%.v build/lib/whetsync__tt_025C_1v80.lib whetsync/views/verilog.py | $(VENV)/done
 	$(PY) -m whetsync.views.verilog $* --liberty build/lib/whetsync__tt_025C_1v80.lib --verilog $< --out $@
 
-# Pin capacitance against a hand estimate, and the energy integration on the kit's inverter.
+# Pin capacitance against a gate-area estimate, and the energy integration on the kit's inverter.
 build/char/crosscheck.txt: build/char/done build/extracted/$(ENERGY_CELL).spice cells/whs_schmittbuf_1/whs_schmittbuf_1.cdl
 	$(STEP_START) \
 	$(PY) -m whetsync.char.crosscheck whs_schmittbuf_1 --out $@ && \
 	$(STEP_END)
 
-build/report.md: $(GDS) $(DOUBLE:%=build/extracted/%.spice) whetsync/layout/report.py whetsync/kit.py $(wildcard cells/*/draw*.py)
+build/report.md: $(GDS) $(DOUBLE:%=build/extracted/%.spice) whetsync/layout/report.py whetsync/extracted.py whetsync/kit.py $(wildcard cells/*/draw*.py)
 	$(PY) -m whetsync.layout.report $(CELLS) --out $@
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl whetsync/layout/write_lef.tcl whetsync/layout/lef.py | tools $(VENV)/done

@@ -50,14 +50,15 @@ cload {arc.output} 0 {{load}}
 """
 
 
-def transient_end(slew, load):
-    step, end = time_steps(schedule(slew, load)[2], ramp_time(slew))
-    return end * 1e-15
+def transient_end(ramp, stop):
+    return time_steps(stop, ramp)[1] * 1e-15
 
 
 def transient(name, arc, slew, load):
-    rise, fall, stop = schedule(slew, load)
-    ramp = ramp_time(slew)
+    return transient_at(name, arc, ramp_time(slew), load, *schedule(slew, load))
+
+
+def transient_at(name, arc, ramp, load, rise, fall, stop):
     step, end = time_steps(stop, ramp)
     return f"""alterparam ramp={ramp!r}
 alterparam load={load!r}
@@ -91,7 +92,7 @@ def delay_job(cell, corner, extracted, folder):
     names = {(i, j): f"delay_{i}_{j}.raw" for i, j, _, _ in points}
     control = "".join(transient(names[i, j], arc, slew, load) for i, j, slew, load in points)
     deck = netlist(arc, corner, extracted, "delay tables") + f".control\n{control}.endc\n.end\n"
-    ends = {names[i, j]: transient_end(slew, load) for i, j, slew, load in points}
+    ends = {names[i, j]: transient_end(ramp_time(slew), schedule(slew, load)[2]) for i, j, slew, load in points}
     waves = spice.run(deck, folder, names.values(), ends)
 
     vdd = corner.vdd
@@ -136,7 +137,7 @@ def pin_job(cell, corner, extracted, folder):
     names = {when: f"leakage_{index}.raw" for index, when in enumerate(states)}
     control += "".join(operating_point(names[when], level) for when, level in states.items())
     deck = netlist(arc, corner, extracted, "pin capacitance and leakage") + f".control\n{control}.endc\n.end\n"
-    waves = spice.run(deck, folder, ["capacitance.raw", *names.values()], {"capacitance.raw": transient_end(slew, load)})
+    waves = spice.run(deck, folder, ["capacitance.raw", *names.values()], {"capacitance.raw": transient_end(ramp_time(slew), schedule(slew, load)[2])})
 
     vdd = corner.vdd
     wave = waves["capacitance.raw"]

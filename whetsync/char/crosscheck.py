@@ -3,6 +3,7 @@ import json
 import sys
 from pathlib import Path
 
+from whetsync import extracted
 from whetsync.cdl import CdlError, read_cdl
 from whetsync.char import combinational, measure, spice
 from whetsync.char.cells import COMBINATIONAL, CellError
@@ -29,28 +30,15 @@ class CrossCheckError(Exception):
     pass
 
 
-def wiring(extracted, net):
+def wiring(netlist, net):
     """Sum of the extracted capacitors on one net, in F."""
-    path = Path(extracted)
-    if not path.is_file():
-        raise CrossCheckError(f"{path}: no extracted netlist")
-    total = 0.0
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0][0] not in "Cc":
-            continue
-        if len(words) != 4:
-            raise CrossCheckError(f"{path}:{number}: a capacitor needs two nodes and a value")
-        try:
-            value = float(words[3])
-        except ValueError:
-            raise CrossCheckError(f"{path}:{number}: capacitor value {words[3]!r}") from None
-        if net in words[1:3]:
-            total += value
-    return total
+    try:
+        return extracted.wiring_capacitance(netlist, net)
+    except extracted.ExtractedError as error:
+        raise CrossCheckError(str(error)) from None
 
 
-def estimate_capacitance(cdl, cell, pin, extracted):
+def estimate_capacitance(cdl, cell, pin, netlist):
     """Gate area times Cox and both overlaps of every device that the pin drives, plus wiring."""
     try:
         subckt = read_cdl(cdl, cell)
@@ -66,7 +54,7 @@ def estimate_capacitance(cdl, cell, pin, extracted):
         data = GATE[device.model]
         width, length = device.w * 1e-6 * device.m, device.l * 1e-6
         total += EPSILON_OX / data["toxe"] * width * length + (data["cgso"] + data["cgdo"]) * width
-    return total + wiring(extracted, pin)
+    return total + wiring(netlist, pin)
 
 
 def agreement(measured, expected, tolerance, what):
@@ -90,7 +78,7 @@ def characterised_capacitance(record_path, pin):
         raise CrossCheckError(f"{path}: no capacitance of pin {pin} ({error})") from None
 
 
-def cycle_energy(corner, extracted, folder):
+def cycle_energy(corner, netlist, folder):
     """Energy from the supply over one 100 MHz input cycle of the kit's inverter, unloaded and at
     100 fF, by the characteriser's own netlist and integration."""
     arc = COMBINATIONAL[ENERGY_CELL]
@@ -98,22 +86,11 @@ def cycle_energy(corner, extracted, folder):
     rise = combinational.EDGE_START
     fall = rise + ENERGY_PERIOD / 2
     stop = rise + ENERGY_PERIOD
-    step, end = combinational.time_steps(stop, ramp)
-    control = ""
-    names = {}
-    for load in (0.0, ENERGY_LOAD):
-        names[load] = f"energy_{round(load * 1e15)}f.raw"
-        control += f"""alterparam ramp={ramp!r}
-alterparam load={load!r}
-alterparam rise={rise!r}
-alterparam fall={fall!r}
-reset
-tran {step}f {end}f 0 {step}f
-write {names[load]} v({arc.input}) v({arc.output}) i(vsupply)
-destroy all
-"""
-    deck = combinational.netlist(arc, corner, extracted, "energy check") + f".control\n{control}.endc\n.end\n"
-    waves = spice.run(deck, folder, names.values(), {name: end * 1e-15 for name in names.values()})
+    end = combinational.transient_end(ramp, stop)
+    names = {load: f"energy_{round(load * 1e15)}f.raw" for load in (0.0, ENERGY_LOAD)}
+    control = "".join(combinational.transient_at(name, arc, ramp, load, rise, fall, stop) for load, name in names.items())
+    deck = combinational.netlist(arc, corner, netlist, "energy check") + f".control\n{control}.endc\n.end\n"
+    waves = spice.run(deck, folder, names.values(), {name: end for name in names.values()})
     energies = {}
     for load, name in names.items():
         wave = waves[name]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from klayout import db
 
-from whetsync import kit
+from whetsync import extracted, kit
 
 DESCRIPTION = 'Write the build report: how each cell was drawn, its size and its stage net.'
 ROOT = Path(__file__).resolve().parents[2]
@@ -90,25 +90,10 @@ def stage_net_length(gds, cell, net=STAGE_NET):
 
 def wiring_capacitance(spice, net=STAGE_NET):
     """Sum in fF of the extracted capacitors on the net."""
-    if not spice.is_file():
-        raise SystemExit(f'report: {spice} not found')
-    total = None
-    for number, line in enumerate(spice.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words or words[0][0] not in 'Cc':
-            continue
-        if len(words) != 4:
-            raise SystemExit(f'report: {spice}:{number}: a capacitor line that is not C NAME A B VALUE')
-        if net not in words[1:3]:
-            continue
-        try:
-            farads = float(words[3])
-        except ValueError:
-            raise SystemExit(f'report: {spice}:{number}: capacitor value {words[3]} is not a number')
-        total = (total or 0.0) + farads * 1e15
-    if total is None:
-        raise SystemExit(f'report: {spice} has no capacitor on {net}')
-    return total
+    try:
+        return extracted.wiring_capacitance(spice, net) * 1e15
+    except extracted.ExtractedError as error:
+        raise SystemExit(f'report: {error}') from None
 
 
 def main(argv=None):
