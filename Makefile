@@ -4,7 +4,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := whs_schmittbuf_1 whs_sync2_1
 DOUBLE := $(patsubst cells/%/halves.sp,%,$(wildcard cells/*/halves.sp))
-CHARACTERISED := whs_schmittbuf_1
+CHARACTERISED := whs_schmittbuf_1 whs_sync2_1
+KIT_PAIR := sky130_fd_sc_hd__dfxtp_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 ENERGY_CELL := sky130_fd_sc_hd__inv_1
 
@@ -17,7 +18,7 @@ LAYOUT_SOURCES := whetsync/kit.py whetsync/tech/sky130_hd.py whetsync/cdl.py whe
 HALF_SOURCES := $(LAYOUT_SOURCES) whetsync/layout/draw.py whetsync/layout/stage.py
 LIBS := $(CORNERS:%=build/lib/whetsync__%.lib)
 MODELS := $(CHARACTERISED:%=build/verilog/%.v)
-CHAR_SOURCES := $(wildcard whetsync/char/*.py) whetsync/cdl.py whetsync/extracted.py signoff/whetsync.limits.toml
+CHAR_SOURCES := $(filter-out whetsync/char/crosscheck.py whetsync/char/kitpair.py,$(wildcard whetsync/char/*.py)) whetsync/cdl.py whetsync/extracted.py signoff/whetsync.limits.toml
 
 # Each step prints its own time.
 STEP_START = @start=$$(date +%s%N);
@@ -27,7 +28,7 @@ STEP_END = echo "make: $@ in $$(awk -v t=$$(( $$(date +%s%N) - start )) 'BEGIN {
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(GDS) $(LEF) build/report.md $(LIBS) $(MODELS) build/char/crosscheck.txt
+all: $(GDS) $(LEF) build/report.md $(LIBS) $(MODELS) build/char/crosscheck.txt build/char/kitpair.md
 
 $(VENV)/done: pyproject.toml
 	$(STEP_START) \
@@ -103,9 +104,11 @@ build/extracted/sky130_fd_sc_hd__%.spice: | signoff-tool
 
 # CHARACTERISATION
 # Every run characterises afresh from the extracted netlists, and the writers read only build/char.
-build/char/done: $(CHARACTERISED:%=build/extracted/%.spice) $(CHARACTERISED:%=build/lef/%.lef) $(CHAR_SOURCES) | $(VENV)/done
+# The kit's dfxtp_1 has its constraints found by the same code at tt, beside whs_sync2_1.
+build/char/done: $(CHARACTERISED:%=build/extracted/%.spice) $(CHARACTERISED:%=build/lef/%.lef) \
+                 $(KIT_PAIR:%=build/extracted/%.spice) $(CHAR_SOURCES) | $(VENV)/done
 	$(STEP_START) \
-	rm -f $@ && $(PY) -m whetsync.char $(CHARACTERISED) && touch $@ && \
+	rm -f $@ && $(PY) -m whetsync.char $(CHARACTERISED) $(KIT_PAIR) && touch $@ && \
 	$(STEP_END)
 
 build/lib/whetsync__%.lib: build/char/done whetsync/views/liberty.py
@@ -115,11 +118,16 @@ build/lib/whetsync__%.lib: build/char/done whetsync/views/liberty.py
 build/verilog/%.v: verilog/%.v build/lib/whetsync__tt_025C_1v80.lib whetsync/views/verilog.py | $(VENV)/done
 	$(PY) -m whetsync.views.verilog $* --liberty build/lib/whetsync__tt_025C_1v80.lib --verilog $< --out $@
 
-# Pin capacitance against a gate-area estimate, and the energy integration on the kit's inverter.
-build/char/crosscheck.txt: build/char/done build/extracted/$(ENERGY_CELL).spice cells/whs_schmittbuf_1/whs_schmittbuf_1.cdl
+# Pin capacitance against a gate-area estimate, the energy integration on the kit's inverter, and
+# the searched constraints against the full sweep.
+build/char/crosscheck.txt: build/char/done whetsync/char/crosscheck.py build/extracted/$(ENERGY_CELL).spice \
+                           cells/whs_schmittbuf_1/whs_schmittbuf_1.cdl
 	$(STEP_START) \
-	$(PY) -m whetsync.char.crosscheck whs_schmittbuf_1 --out $@ && \
+	$(PY) -m whetsync.char.crosscheck whs_schmittbuf_1 --sequential whs_sync2_1 --out $@ && \
 	$(STEP_END)
+
+build/char/kitpair.md: build/char/done whetsync/char/kitpair.py
+	$(PY) -m whetsync.char.kitpair whs_sync2_1 --out $@
 
 build/report.md: $(GDS) $(DOUBLE:%=build/extracted/%.spice) whetsync/layout/report.py whetsync/extracted.py whetsync/kit.py $(wildcard cells/*/draw*.py)
 	$(PY) -m whetsync.layout.report $(CELLS) --out $@

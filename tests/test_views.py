@@ -179,3 +179,113 @@ def test_specify_writer_failures(tmp_path, library):
     model.write_text(MODEL.replace("endmodule", block + block + "endmodule"))
     with pytest.raises(verilog.VerilogError, match="2 specify blocks"):
         verilog.rewrite(model, library, "case_buf")
+
+
+# SEQUENTIAL CELLS
+SYNC_MODEL = """// A case synchroniser.
+`timescale 1ns / 1ps
+
+module case_sync (
+    input      CLK,
+    input      D,
+    output reg Q
+);
+
+`ifndef FUNCTIONAL
+    specify
+    endspecify
+`endif
+
+endmodule
+"""
+
+
+def constraint(kind, rise, fall, template="scalar"):
+    return (f'            timing () {{\n                related_pin : "CLK";\n                timing_type : "{kind}";\n'
+            f'                rise_constraint ("{template}") {{ values ("{rise}"); }}\n'
+            f'                fall_constraint ("{template}") {{ values ("{fall}"); }}\n            }}\n')
+
+
+def sync_library(folder, *groups):
+    tables = liberty.table("cell_rise", "delay_5x5", SLEWS, LOADS, grid(0.3), 16)
+    tables += liberty.table("cell_fall", "delay_5x5", SLEWS, LOADS, grid(0.4), 16)
+    path = folder / "whetsync__tt_025C_1v80.lib"
+    path.write_text(f"""library ("whetsync__tt_025C_1v80") {{
+    cell ("case_sync") {{
+        pin ("CLK") {{
+            direction : "input";
+            clock : "true";
+        }}
+        pin ("D") {{
+            direction : "input";
+{"".join(groups)}        }}
+        pin ("Q") {{
+            direction : "output";
+            timing () {{
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+{tables}            }}
+        }}
+    }}
+}}
+""")
+    return path
+
+
+def specify_of(text):
+    lines = text.splitlines()
+    start, end = lines.index("    specify"), lines.index("    endspecify")
+    return lines[start - 1], [line.strip() for line in lines[start + 1:end]]
+
+
+def test_sequential_cell_gets_an_edge_path_and_signed_checks(tmp_path):
+    library = sync_library(tmp_path, constraint("setup_rising", -0.124, -0.124), constraint("hold_rising", 0.175, 0.175))
+    model = tmp_path / "case_sync.v"
+    model.write_text(SYNC_MODEL)
+    written = verilog.rewrite(model, library, "case_sync")
+    comment, lines = specify_of(written)
+    assert lines == ["(posedge CLK => (Q : D)) = (0.420, 0.520);",
+                     "$setuphold (posedge CLK, posedge D, -0.124, 0.175, notifier, awake, awake, CLK_delayed, D_delayed);",
+                     "$setuphold (posedge CLK, negedge D, -0.124, 0.175, notifier, awake, awake, CLK_delayed, D_delayed);"]
+    assert "whetsync__tt_025C_1v80 at 0.04 ns input slew and 0.008 pF with its scalar setup and hold" in comment
+    kept = [line for line in written.splitlines(keepends=True) if line.strip() not in lines and line != comment + "\n"]
+    assert "".join(kept) == SYNC_MODEL
+
+
+@pytest.mark.parametrize("first, second", [(-0.124, -0.08), (-0.08, -0.124)])
+def test_rise_constraints_go_to_posedge_and_fall_to_negedge(tmp_path, first, second):
+    library = sync_library(tmp_path, constraint("setup_rising", first, second), constraint("hold_rising", -second, -first))
+    model = tmp_path / "case_sync.v"
+    model.write_text(SYNC_MODEL)
+    _, lines = specify_of(verilog.rewrite(model, library, "case_sync"))
+    assert f"posedge D, {first:.3f}, {-second:.3f}," in lines[1]
+    assert f"negedge D, {second:.3f}, {-first:.3f}," in lines[2]
+
+
+TABLE = ('            timing () {\n                related_pin : "CLK";\n                timing_type : "hold_rising";\n'
+         '                rise_constraint ("constraint_2x2") { index_1("0.01, 0.5"); index_2("0.01, 0.5"); values("0.1, 0.2", "0.3, 0.4"); }\n'
+         '                fall_constraint ("scalar") { values ("0.175"); }\n            }\n')
+
+
+@pytest.mark.parametrize("groups, message", [
+    ([constraint("setup_rising", -0.124, -0.124)], "has a setup of D to posedge CLK and no hold"),
+    ([constraint("setup_rising", -0.124, -0.124), TABLE], "rise_constraint of the hold_rising of D to CLK in case_sync is a table"),
+    ([constraint("setup_rising", -0.124, -0.124), constraint("hold_rising", 0.175, 0.175), constraint("recovery_rising", 0.1, 0.1)],
+     "timing_type 'recovery_rising', which this writer does not know"),
+])
+def test_sequential_writer_failures(tmp_path, groups, message):
+    library = sync_library(tmp_path, *groups)
+    model = tmp_path / "case_sync.v"
+    model.write_text(SYNC_MODEL)
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.rewrite(model, library, "case_sync")
+
+
+def test_garbled_sequential_liberty_fails(tmp_path):
+    library = sync_library(tmp_path, constraint("setup_rising", -0.124, -0.124), constraint("hold_rising", 0.175, 0.175))
+    library.write_text(library.read_text().replace('values ("-0.124"); }', 'values ("-0.124");', 1))
+    model = tmp_path / "case_sync.v"
+    model.write_text(SYNC_MODEL)
+    with pytest.raises(verilog.VerilogError):
+        verilog.rewrite(model, library, "case_sync")

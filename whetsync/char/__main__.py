@@ -7,14 +7,37 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from whetsync.char import cells, combinational, measure, spice
+from whetsync.char import cells, combinational, measure, sequential, spice
+
+KIT_PREFIX = "sky130_fd_sc_hd__"
+KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+
+
+def kinds(cell):
+    if cell in sequential.SEQUENTIAL:
+        return sequential.SEQUENTIAL[cell].jobs
+    return tuple(combinational.JOBS)
 
 
 def job(cell, corner, kind, extracted, folder):
     started = time.monotonic()
-    result = combinational.JOBS[kind](cell, corner, extracted, folder)
+    jobs = sequential.JOBS if cell in sequential.SEQUENTIAL else combinational.JOBS
+    result = jobs[kind](cell, corner, extracted, folder)
     result["seconds"] = round(time.monotonic() - started, 1)
     return result
+
+
+def corners_of(cell, chosen):
+    if cell in sequential.SEQUENTIAL and sequential.SEQUENTIAL[cell].corners:
+        return [name for name in chosen if name in sequential.SEQUENTIAL[cell].corners]
+    return chosen
+
+
+def lef_of(cell, folder):
+    """Our cells' LEF is built, the kit's comes with the PDK."""
+    if cell.startswith(KIT_PREFIX):
+        return spice.pdk_root() / KIT_LEF
+    return Path(folder) / f"{cell}.lef"
 
 
 def main(argv=None):
@@ -35,25 +58,28 @@ def main(argv=None):
         if unknown:
             raise spice.SpiceError(f"no corner {' '.join(unknown)} in {arguments.limits}")
         for cell in arguments.cells:
-            if cell not in cells.COMBINATIONAL:
+            if cell not in cells.COMBINATIONAL and cell not in sequential.SEQUENTIAL:
                 raise cells.CellError(f"{cell}: no characterisation is defined for it")
-        areas = {cell: cells.area(Path(arguments.lef) / f"{cell}.lef", cell) for cell in arguments.cells}
+        areas = {cell: cells.area(lef_of(cell, arguments.lef), cell) for cell in arguments.cells}
     except (spice.SpiceError, cells.CellError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 2
 
     out = Path(arguments.out)
+    wanted = [(name, cell) for name in chosen for cell in arguments.cells if name in corners_of(cell, chosen)]
+    for name, cell in wanted:
+        # nothing is carried over from an earlier run
+        shutil.rmtree(out / name / cell, ignore_errors=True)
+        (out / name / f"{cell}.json").unlink(missing_ok=True)
+
+    # The constraint searches take longest, so they go to the pool first.
+    order = sorted(((name, cell, kind) for name, cell in wanted for kind in kinds(cell)), key=lambda key: key[2] != "constraint")
     jobs = {}
     started = time.monotonic()
     with ProcessPoolExecutor(max_workers=max(1, arguments.workers)) as pool:
-        for name in chosen:
-            for cell in arguments.cells:
-                # nothing is carried over from an earlier run
-                shutil.rmtree(out / name / cell, ignore_errors=True)
-                (out / name / f"{cell}.json").unlink(missing_ok=True)
-                for kind in combinational.JOBS:
-                    extracted = Path(arguments.extracted) / f"{cell}.spice"
-                    jobs[name, cell, kind] = pool.submit(job, cell, known[name], kind, extracted, out / name / cell / kind)
+        for name, cell, kind in order:
+            extracted = Path(arguments.extracted) / f"{cell}.spice"
+            jobs[name, cell, kind] = pool.submit(job, cell, known[name], kind, extracted, out / name / cell / kind)
 
         failed = False
         results = {}
@@ -66,23 +92,25 @@ def main(argv=None):
     if failed:
         return 1
 
-    for name in chosen:
+    for name, cell in wanted:
         corner = known[name]
-        for cell in arguments.cells:
-            parts = [results[name, cell, kind] for kind in combinational.JOBS]
-            record = {
-                "cell": cell,
-                "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
-                "netlist": str(Path(arguments.extracted) / f"{cell}.spice"),
-                "area_um2": areas[cell],
-                "runs": sum(part["runs"] for part in parts),
-                "seconds": round(sum(part["seconds"] for part in parts), 1),
-            }
-            for part in parts:
-                record.update({key: value for key, value in part.items() if key not in ("runs", "seconds")})
-            path = out / name / f"{cell}.json"
-            path.write_text(json.dumps(record, indent=1) + "\n")
-            print(f"char: {path}, {record['runs']} runs, {record['seconds']} s of ngspice")
+        parts = [results[name, cell, kind] for kind in kinds(cell)]
+        record = {
+            "cell": cell,
+            "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+            "netlist": str(Path(arguments.extracted) / f"{cell}.spice"),
+            "area_um2": areas[cell],
+            "runs": sum(part["runs"] for part in parts),
+            "seconds": round(sum(part["seconds"] for part in parts), 1),
+        }
+        if cell in sequential.SEQUENTIAL:
+            roles = sequential.SEQUENTIAL[cell]
+            record["sequential"] = {"clock": roles.clock, "data": roles.data, "output": roles.output, "stages": roles.stages}
+        for part in parts:
+            record.update({key: value for key, value in part.items() if key not in ("runs", "seconds")})
+        path = out / name / f"{cell}.json"
+        path.write_text(json.dumps(record, indent=1) + "\n")
+        print(f"char: {path}, {record['runs']} runs, {record['seconds']} s of ngspice")
     print(f"char: {len(jobs)} jobs in {time.monotonic() - started:.1f} s")
     return 0
 

@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -18,6 +19,9 @@ GATE = {
 }
 CAPACITANCE_TOLERANCE = 0.25        # gate-area estimate against charge over swing
 ENERGY_TOLERANCE = 0.05             # C VDD2 plus the unloaded inverter against the loaded one
+CONSTRAINT_AGREEMENT = 2e-12        # s, secant search against the full sweep at the same entry
+SWEPT = ("setup_rise", "hold_rise", "setup_fall", "hold_fall")
+EDGE_NAMES = {"rise": "rising", "fall": "falling"}
 
 # ENERGY CHECK
 ENERGY_CELL = "sky130_fd_sc_hd__inv_1"
@@ -78,6 +82,32 @@ def characterised_capacitance(record_path, pin):
         raise CrossCheckError(f"{path}: no capacitance of pin {pin} ({error})") from None
 
 
+def constraint_agreement(record_path):
+    """Constraints that the searches found against those of the full sweep."""
+    path = Path(record_path)
+    if not path.is_file():
+        raise CrossCheckError(f"{path}: no characterisation record")
+    try:
+        record = json.loads(path.read_text())
+        constraints = record["constraints"]
+        pairs = {name: (constraints["searches"][name]["constraint_s"], constraints["sweep"][name.split("_")[1]][name.split("_")[0]]["constraint_s"])
+                 for name in SWEPT}
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise CrossCheckError(f"{path}: no searched and swept constraints ({type(error).__name__}: {error})") from None
+    lines = []
+    for name, (searched, swept) in pairs.items():
+        if not all(type(value) in (int, float) and math.isfinite(value) for value in (searched, swept)):
+            raise CrossCheckError(f"{path}: {name} is not a number in both methods")
+        side, edge = name.split("_")
+        what = f"{record.get('cell')} {side} of D {EDGE_NAMES[edge]} at {record.get('corner', {}).get('name')}"
+        if abs(searched - swept) > CONSTRAINT_AGREEMENT:
+            raise CrossCheckError(f"{what}: {searched * 1e12:.2f} ps by the search, {swept * 1e12:.2f} ps by the sweep, "
+                                  f"beyond {CONSTRAINT_AGREEMENT * 1e12:g} ps")
+        lines.append(f"{what}: {searched * 1e12:.2f} ps by the search, {swept * 1e12:.2f} ps by the full sweep "
+                     f"({(searched - swept) * 1e12:+.2f} ps, limit {CONSTRAINT_AGREEMENT * 1e12:g} ps)")
+    return lines
+
+
 def cycle_energy(corner, netlist, folder):
     """Energy from the supply over one 100 MHz input cycle of the kit's inverter, unloaded and at
     100 fF, by the characteriser's own netlist and integration."""
@@ -104,6 +134,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m whetsync.char.crosscheck",
                                      description="Check the characteriser's pin capacitance and energy by a second method.")
     parser.add_argument("cell", help="cell whose input capacitance is checked against an estimate from gate area")
+    parser.add_argument("--sequential", nargs="*", default=[], help="cells whose searched constraints are checked against their sweep")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--char", default="build/char")
     parser.add_argument("--extracted", default="build/extracted")
@@ -126,6 +157,9 @@ def main(argv=None):
         lines.append(f"{ENERGY_CELL} at {corner.name}, 100 MHz: {loaded * 1e15:.2f} fJ a cycle into {ENERGY_LOAD * 1e15:g} fF, "
                      f"{expected * 1e15:.2f} fJ from C VDD2 ({ENERGY_LOAD * corner.vdd ** 2 * 1e15:.2f} fJ) and the unloaded "
                      f"inverter ({unloaded * 1e15:.2f} fJ) ({error:+.1%}, limit {ENERGY_TOLERANCE:.0%})")
+        for cell in arguments.sequential:
+            for name in spice.corners():
+                lines += constraint_agreement(Path(arguments.char) / name / f"{cell}.json")
     except (KeyError, CrossCheckError, CellError, spice.SpiceError, measure.MeasureError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import json
 import sys
 from pathlib import Path
@@ -18,7 +19,9 @@ class LibertyError(Exception):
 
 def library_name(corner):
     voltage = f"{corner['vdd']:.2f}".replace(".", "v")
-    return f"whetsync__{corner['process']}_{round(corner['temp']):03d}C_{voltage}"
+    temp = round(corner["temp"])
+    degrees = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
+    return f"whetsync__{corner['process']}_{degrees}C_{voltage}"
 
 
 def number(value):
@@ -92,6 +95,10 @@ def header(name, corner, slews, loads, sources):
         f"        index_1({row(slews)});",
         f"        index_2({row(loads)});",
         "    }",
+        '    power_lut_template ("energy_5") {',
+        '        variable_1 : "input_transition_time";',
+        f"        index_1({row(slews)});",
+        "    }",
         '    power_lut_template ("energy_5x5") {',
         '        variable_1 : "input_transition_time";',
         '        variable_2 : "total_output_net_capacitance";',
@@ -132,7 +139,7 @@ def cell_group(path, record):
         raise LibertyError(f"{path}: incomplete characterisation ({type(error).__name__}: {error})") from None
 
 
-def _cell_group(record):
+def cell_head(record):
     text = f'    cell ("{record["cell"]}") {{\n'
     text += f"        area : {record['area_um2']:.4f};\n"
     leakage = record["leakage"]
@@ -141,15 +148,27 @@ def _cell_group(record):
     for state in leakage:
         text += f'        leakage_power () {{\n            when : "{state["when"]}";\n            value : {number(state["nw"])};\n        }}\n'
     text += f"        cell_leakage_power : {number(sum(state['nw'] for state in leakage) / len(leakage))};\n"
-    text += PG_PINS
+    return text
+
+
+def pin_head(name, pin):
+    text = f'        pin ("{name}") {{\n            direction : "{pin["direction"]}";\n'
+    text += '            related_power_pin : "VPWR";\n            related_ground_pin : "VGND";\n'
+    if pin["direction"] == "input":
+        rise, fall = pin["rise_capacitance_pf"], pin["fall_capacitance_pf"]
+        text += f"            capacitance : {number((rise + fall) / 2)};\n"
+        text += f"            rise_capacitance : {number(rise)};\n            fall_capacitance : {number(fall)};\n"
+    return text
+
+
+def _cell_group(record):
+    if "sequential" in record:
+        return sequential_group(record)
+    text = cell_head(record) + PG_PINS
     arcs = record["arcs"]
     for name, pin in record["pins"].items():
-        text += f'        pin ("{name}") {{\n            direction : "{pin["direction"]}";\n'
-        text += '            related_power_pin : "VPWR";\n            related_ground_pin : "VGND";\n'
+        text += pin_head(name, pin)
         if pin["direction"] == "input":
-            rise, fall = pin["rise_capacitance_pf"], pin["fall_capacitance_pf"]
-            text += f"            capacitance : {number((rise + fall) / 2)};\n"
-            text += f"            rise_capacitance : {number(rise)};\n            fall_capacitance : {number(fall)};\n"
             text += f"            max_transition : {max(arcs[0]['slews_ns']):.4f};\n"
         else:
             text += f'            function : "{pin["function"]}";\n'
@@ -158,6 +177,84 @@ def _cell_group(record):
             for arc in (arc for arc in arcs if arc["pin"] == name):
                 text += arc_groups(arc)
         text += "        }\n"
+    return text + "    }\n"
+
+
+# SEQUENTIAL CELLS
+# A cell of several stages holds one state variable a stage, which an ff group can't, so its
+# function is a statetable whose internal nodes IQ1 to IQn shift on each rising clock edge.
+
+def statetable(inputs, stages):
+    nodes = [f"IQ{index}" for index in range(1, stages + 1)]
+    rows = []
+    for data in "LH":
+        for held in itertools.product("LH", repeat=stages - 1):
+            current = " ".join((*held, "-"))
+            following = " ".join((data, *held))
+            rows.append(f"R {data} : {current} : {following}")
+    rows.append(f"~R - : {' '.join('-' * stages)} : {' '.join('N' * stages)}")
+    table = ", \\\n                     ".join(rows)
+    return (f'        statetable ("{" ".join(inputs)}", "{" ".join(nodes)}") {{\n'
+            f'            table : "{table}";\n'
+            "        }\n"), nodes
+
+
+def scalar(name, value, indent):
+    return f'{" " * indent}{name} ("scalar") {{\n{" " * indent}    values ("{number(value)}");\n{" " * indent}}}\n'
+
+
+def constraint_groups(clock, constraints):
+    text = ("            /* Setup and hold of the first stage: the data-to-clock offset at which clock-to-q1 has risen "
+            f"{constraints['pushout']:.0%} above its least value, at CLK {constraints['clock_slew_ns']:g} ns and D "
+            f"{constraints['data_slew_ns']:g} ns. */\n")
+    for kind in ("setup_rising", "hold_rising"):
+        values = constraints[kind]
+        text += f'            timing () {{\n                related_pin : "{clock}";\n                timing_type : "{kind}";\n'
+        text += scalar("rise_constraint", values["rise_ns"], 16) + scalar("fall_constraint", values["fall_ns"], 16)
+        text += "            }\n"
+    return text
+
+
+def sequential_group(record):
+    roles = record["sequential"]
+    clock, data, output = roles["clock"], roles["data"], roles["output"]
+    pins = record["pins"]
+    arcs = record["arcs"]
+    if sorted(pins) != sorted((clock, data, output)):
+        raise ValueError(f"pins {' '.join(sorted(pins))} are not {clock} {data} {output}")
+    slews = arcs[0]["slews_ns"]
+    table, nodes = statetable((clock, data), roles["stages"])
+    text = cell_head(record) + table + PG_PINS
+
+    text += pin_head(clock, pins[clock]) + '            clock : "true";\n'
+    text += f"            max_transition : {max(slews):.4f};\n"
+    energy = pins[clock]["energy_pj"]
+    if energy["slews_ns"] != slews:
+        raise ValueError(f"the energy of {clock} is not indexed by the delay tables' slews")
+    text += "            internal_power () {\n"
+    for side in ("rise", "fall"):
+        text += (f'                {side}_power ("energy_5") {{\n                    index_1({row(slews)});\n'
+                 f"                    values({row(energy[side])});\n                }}\n")
+    text += "            }\n        }\n"
+
+    text += pin_head(data, pins[data]) + f"            max_transition : {max(slews):.4f};\n"
+    text += "            internal_power () {\n"
+    text += scalar("rise_power", pins[data]["energy_pj"]["rise"], 16) + scalar("fall_power", pins[data]["energy_pj"]["fall"], 16)
+    text += "            }\n"
+    text += constraint_groups(clock, record["constraints"]) + "        }\n"
+
+    text += pin_head(output, pins[output])
+    text += f'            state_function : "{nodes[-1]}";\n'
+    text += f"            max_capacitance : {number(pins[output]['max_capacitance_pf'])};\n"
+    text += '            power_down_function : "(!VPWR + VGND)";\n'
+    for arc in arcs:
+        if arc["pin"] != output or arc["related_pin"] != clock or arc["timing_type"] != "rising_edge":
+            raise ValueError(f"an arc from {arc['related_pin']} to {arc['pin']} of type {arc['timing_type']}")
+        text += arc_groups(arc)
+    text += "        }\n"
+    for node in nodes:
+        text += (f'        pin ("{node}") {{\n            direction : "internal";\n            internal_node : "{node}";\n'
+                 '            related_power_pin : "VPWR";\n            related_ground_pin : "VGND";\n        }\n')
     return text + "    }\n"
 
 
@@ -171,7 +268,7 @@ def arc_groups(arc):
     text = '            timing () {\n'
     text += f'                related_pin : "{arc["related_pin"]}";\n'
     text += f'                timing_sense : "{arc["timing_sense"]}";\n'
-    text += '                timing_type : "combinational";\n'
+    text += f'                timing_type : "{arc.get("timing_type", "combinational")}";\n'
     for key in DELAY_TABLES:
         text += table(key, "delay_5x5", slews, loads, tables[key], 16)
     text += "            }\n"
@@ -188,7 +285,10 @@ def write(char, corner, cells, out):
     corners = {json.dumps(record["corner"], sort_keys=True) for _, record in records}
     if len(corners) != 1:
         raise LibertyError(f"the cells were characterised under different conditions at {corner}")
-    indexes = {json.dumps([arc["slews_ns"], arc["loads_pf"]]) for _, record in records for arc in record["arcs"]}
+    try:
+        indexes = {json.dumps([arc["slews_ns"], arc["loads_pf"]]) for _, record in records for arc in record["arcs"]}
+    except (KeyError, TypeError) as error:
+        raise LibertyError(f"a record at {corner} has no table indexes ({type(error).__name__}: {error})") from None
     if len(indexes) != 1:
         raise LibertyError(f"the tables at {corner} do not share one pair of indexes")
     slews, loads = json.loads(indexes.pop())

@@ -1,0 +1,450 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from whetsync.char import combinational, constraint, crosscheck, measure, sequential
+from whetsync.char.constraint import Point
+
+VDD = 1.8
+PS = 1e-12
+LEAST = 300 * PS                    # clock-to-q1 far from the critical offset
+TAU = 8 * PS                        # rise of clock-to-q1 towards the critical offset
+
+
+def ramp(t, start, duration, rising=True):
+    share = np.clip((t - start) / duration, 0, 1)
+    return VDD * (share if rising else 1 - share)
+
+
+def knee(side, point, dip=0.0):
+    """Clock-to-q1 that is exactly 5% above LEAST at point and fails three TAU past it. A dip
+    lowers the curve by that share 40 ps on the working side of point."""
+    sign = constraint.SIDES[side]
+
+    def delay(offset):
+        distance = sign * (offset - point)
+        if distance < -3 * TAU:
+            return None
+        value = LEAST * (1 + constraint.PUSHOUT * math.exp(-distance / TAU))
+        return value * (1 - dip * math.exp(-((distance - 40 * PS) / (30 * PS)) ** 2))
+
+    return delay
+
+
+def curve(side, distances, delays):
+    """Points at sign times each distance (ps), the distances listed from the far side towards the critical one."""
+    sign = constraint.SIDES[side]
+    return [Point(sign * distance * PS, None if delay is None else delay * PS) for distance, delay in zip(distances, delays)]
+
+
+# CAPTURE
+T = np.linspace(0, 4e-9, 4001)
+CLOCK = ramp(T, 1e-9, 0.1e-9)
+
+
+@pytest.mark.parametrize("edge", [1, -1])
+def test_capture_of_a_clean_edge(edge):
+    node = ramp(T, 1.2e-9, 0.1e-9, rising=edge > 0)
+    assert constraint.capture(T, CLOCK, node, VDD, 0.5e-9, 3.5e-9, edge) == pytest.approx(0.2e-9, abs=1e-14)
+
+
+def test_runt_before_the_real_edge_does_not_shorten_the_delay():
+    runt = 0.7 * VDD * np.exp(-(((T - 1.15e-9) / 0.05e-9) ** 2))
+    node = np.maximum(ramp(T, 1.6e-9, 0.1e-9), runt)
+    assert measure.crossings(T, node, VDD / 2)[0][0] < 1.2e-9
+    assert constraint.capture(T, CLOCK, node, VDD, 0.5e-9, 3.5e-9, 1) == pytest.approx(0.6e-9, abs=1e-14)
+
+
+def test_runt_that_falls_back_is_a_failed_capture():
+    runt = 0.7 * VDD * np.exp(-(((T - 1.15e-9) / 0.05e-9) ** 2))
+    assert constraint.capture(T, CLOCK, runt, VDD, 0.5e-9, 3.5e-9, 1) is None
+
+
+def test_node_short_of_its_new_rail_is_a_failed_capture():
+    node = 0.85 * VDD * np.clip((T - 1.2e-9) / 0.1e-9, 0, 1)
+    assert constraint.capture(T, CLOCK, node, VDD, 0.5e-9, 3.5e-9, 1) is None
+
+
+@pytest.mark.parametrize("level", [VDD, 0.5 * VDD, 0.105 * VDD])
+def test_node_away_from_the_opposite_rail_at_the_edge_fails(level):
+    node = np.maximum(ramp(T, 1.2e-9, 0.1e-9), level)
+    with pytest.raises(measure.MeasureError, match="first stage's output at the capturing edge"):
+        constraint.capture(T, CLOCK, node, VDD, 0.5e-9, 3.5e-9, 1)
+
+
+def test_nan_in_either_waveform_fails():
+    node = ramp(T, 1.2e-9, 0.1e-9)
+    for index in (0, 1):
+        waves = [CLOCK.copy(), node.copy()]
+        waves[index][2000] = np.nan
+        with pytest.raises(measure.MeasureError, match="not a number"):
+            constraint.capture(T, *waves, VDD, 0.5e-9, 3.5e-9, 1)
+
+
+def test_clock_must_rise_once_in_the_cycle():
+    clock = CLOCK - ramp(T, 2e-9, 0.1e-9) + ramp(T, 3e-9, 0.1e-9)
+    with pytest.raises(measure.MeasureError, match="2 times"):
+        constraint.capture(T, clock, ramp(T, 1.2e-9, 0.1e-9), VDD, 0.5e-9, 3.5e-9, 1)
+
+
+# SWEEP FIGURES
+
+def test_points_are_ordered_towards_the_critical_offset():
+    points = [Point(offset * PS, 1.0) for offset in (10, -30, 50, 0)]
+    assert [point.offset / PS for point in constraint.toward_critical(points, "setup")] == pytest.approx([50, 10, 0, -30])
+    assert [point.offset / PS for point in constraint.toward_critical(points, "hold")] == pytest.approx([-30, 0, 10, 50])
+
+
+@pytest.mark.parametrize("side", ["setup", "hold"])
+@pytest.mark.parametrize("point", [-40 * PS, 30 * PS])
+def test_sweep_finds_the_5_percent_point_of_either_sign(side, point):
+    sign = constraint.SIDES[side]
+    delay = knee(side, point)
+    distances = [800, 300, 100, 40, 15, 4.5, 1.5, 0.5, -0.5, -1.5, -4.5, -10, -20, -30, -40]
+    points = [Point(point + sign * distance * PS, delay(point + sign * distance * PS)) for distance in distances]
+    assert points[-1].delay is None and points[-4].delay is not None
+    figures = constraint.sweep_figures(points[::-1], side)
+    assert figures["constraint_s"] == pytest.approx(sign * point, abs=0.05 * PS)
+    assert figures["least_delay_s"] == pytest.approx(LEAST)
+    assert figures["least_offset_s"] == pytest.approx(point + sign * 800 * PS)
+    assert figures["critical_bracket_s"] == pytest.approx([point - sign * 20 * PS, point - sign * 30 * PS])
+    assert ("least_data_to_output_s" in figures) == (side == "setup")
+
+
+@pytest.mark.parametrize("side", ["setup", "hold"])
+def test_point_just_past_5_percent_sets_the_constraint(side):
+    points = curve(side, [100, 50, 20, 10], [300, 303, 309, 300 * 1.0501])
+    figures = constraint.sweep_figures(points, side)
+    # 5% of 300 ps is crossed 0.02 / 0.0201 of the way from 20 ps to 10 ps
+    assert figures["constraint_s"] == pytest.approx((20 - 10 * 0.02 / 0.0201) * PS)
+
+
+@pytest.mark.parametrize("side", ["setup", "hold"])
+def test_point_just_short_of_5_percent_never_reaches_it(side):
+    points = curve(side, [100, 50, 20, 10, 5], [300, 303, 309, 300 * 1.0499, None])
+    with pytest.raises(measure.MeasureError, match="never reaches 5%"):
+        constraint.sweep_figures(points, side)
+
+
+@pytest.mark.parametrize("side", ["setup", "hold"])
+@pytest.mark.parametrize("fall, passes", [(0.11, False), (0.09, True)])
+def test_fall_after_the_least_point_is_limited(side, fall, passes):
+    points = curve(side, [100, 50, 20, 15, 10, 5], [300, 300.5, 301, 301 - fall, 310, 330])
+    if passes:
+        constraint.sweep_figures(points, side)
+    else:
+        with pytest.raises(measure.MeasureError, match="falls by"):
+            constraint.sweep_figures(points, side)
+
+
+@pytest.mark.parametrize("side", ["setup", "hold"])
+def test_hump_before_the_least_point_is_allowed(side):
+    points = curve(side, [300, 200, 100, 50, 20, 10], [300.3, 302, 297, 297.5, 305, 320])
+    figures = constraint.sweep_figures(points, side)
+    assert figures["least_delay_s"] == pytest.approx(297 * PS)
+    assert figures["least_offset_s"] == pytest.approx(constraint.SIDES[side] * 100 * PS)
+
+
+@pytest.mark.parametrize("quickest", [20, 10])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_data_to_q1_is_the_quickest_point_in_either_order(quickest, reverse):
+    # D-to-q1 is 321 ps at 20 ps and 320 ps at 10 ps, or the other way round
+    delays = [300, 301, 310, 334] if quickest == 10 else [300, 300, 311, 336]
+    points = curve("setup", [40, 20, 10, 5], delays)
+    figures = constraint.sweep_figures(points[::-1] if reverse else points, "setup")
+    assert figures["least_data_to_output_offset_s"] == pytest.approx(quickest * PS)
+    assert figures["least_data_to_output_s"] == pytest.approx(320 * PS)
+
+
+@pytest.mark.parametrize("distances, delays, message", [
+    ([100, 50, 20, 10], [300, 301, None, 320], "past a failed capture"),
+    ([100, 50, 50, 10], [300, 301, 302, 320], "one offset twice"),
+    ([100, 50, 20], [300, None, None], "captures at 1 offsets"),
+    ([100, 50, 20, 10], [300, math.nan, 302, 320], "not a number"),
+])
+def test_broken_sweeps_fail(distances, delays, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        constraint.sweep_figures(curve("setup", distances, delays), "setup")
+
+
+# LEAST DELAY
+
+@pytest.mark.parametrize("side", ["setup", "hold"])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_point_at_either_end_is_taken_as_it_is(side, reverse):
+    far = curve(side, [100, 50, 20], [299, 300, 310])
+    near = curve(side, [100, 50, 20], [310, 300, 299])
+    for points in (far, near):
+        points = points[::-1] if reverse else points
+        assert constraint.least_delay(points, side) == pytest.approx(299 * PS)
+
+
+def test_least_delay_is_never_above_the_least_point():
+    for middle, far, near in [(300, 300, 300), (300, 301, 330), (300, 330, 300.01), (300, 300.001, 300.002)]:
+        points = curve("setup", [40, 20, 10], [far, middle, near])
+        assert constraint.least_delay(points, "setup") <= middle * PS
+
+
+def test_least_delay_skips_failures_and_needs_a_capture():
+    points = curve("setup", [40, 20, 10], [300, 299, None])
+    assert constraint.least_delay(points, "setup") == pytest.approx(299 * PS)
+    with pytest.raises(constraint.SearchError, match="no capture"):
+        constraint.least_delay(curve("setup", [40, 20], [None, None]), "setup")
+
+
+# SEARCH
+
+def counted(delay):
+    calls = []
+
+    def evaluate(offset):
+        calls.append(offset)
+        return delay(offset)
+
+    return evaluate, calls
+
+
+def exact_offset(delay, side, point):
+    """5% point of an analytic curve against its least value, by a dense scan and halving."""
+    sign = constraint.SIDES[side]
+    grid = point + sign * np.linspace(-3 * TAU, 800 * PS, 100001)
+    target = (1 + constraint.PUSHOUT) * min(value for value in map(delay, grid) if value is not None)
+    good, bad = point + sign * 10 * PS, point - sign * 10 * PS
+    for _ in range(80):
+        middle = (good + bad) / 2
+        good, bad = (middle, bad) if delay(middle) < target else (good, middle)
+    return good
+
+
+@pytest.mark.parametrize("side", ["setup", "hold"])
+@pytest.mark.parametrize("point", [-40 * PS, 30 * PS])
+@pytest.mark.parametrize("start", [0.0, -200 * PS, 200 * PS])
+def test_search_finds_the_5_percent_point_of_either_sign(side, point, start):
+    sign = constraint.SIDES[side]
+    evaluate, calls = counted(knee(side, point))
+    found = constraint.search(evaluate, side, sign * sequential.FAR, start, sequential.SEARCH_STEP)
+    assert abs(found["offset_s"] - point) < 0.5 * PS
+    assert found["constraint_s"] == pytest.approx(sign * found["offset_s"])
+    assert found["far_delay_s"] == pytest.approx(LEAST)
+    assert found["runs"] == len(calls) < constraint.SEARCH_RUNS
+
+
+@pytest.mark.parametrize("side, point, start", [
+    ("setup", -40 * PS, 0.0), ("setup", 30 * PS, 0.0), ("hold", -40 * PS, 0.0), ("hold", 30 * PS, 0.0),
+    ("setup", -40 * PS, 200 * PS), ("setup", 30 * PS, 200 * PS), ("hold", 30 * PS, -200 * PS),
+    ("hold", -40 * PS, -200 * PS),
+])
+def test_search_takes_the_dip_before_the_knee_as_the_least(side, point, start):
+    delay = knee(side, point, dip=0.01)
+    evaluate, calls = counted(delay)
+    found = constraint.search(evaluate, side, constraint.SIDES[side] * sequential.FAR, start, sequential.SEARCH_STEP)
+    exact = exact_offset(delay, side, point)
+    assert abs(exact - point) > 1 * PS
+    assert abs(found["offset_s"] - exact) < 0.5 * PS
+    assert found["least_delay_s"] < found["far_delay_s"]
+    assert found["runs"] == len(calls) < constraint.SEARCH_RUNS
+
+
+def test_search_scans_the_working_side_in_one_call():
+    delay = knee("setup", -40 * PS)
+    scans = []
+
+    def scan(offsets):
+        scans.append(offsets)
+        return [delay(offset) for offset in offsets]
+
+    found = constraint.search(delay, "setup", sequential.FAR, 0.0, sequential.SEARCH_STEP, scan)
+    assert len(scans) == 1
+    assert [offset - found["offset_s"] for offset in scans[0]] == pytest.approx(list(constraint.LEAST_SCAN), abs=1 * PS)
+
+
+def test_search_fails_where_the_far_offset_fails():
+    with pytest.raises(constraint.SearchError, match="far offset"):
+        constraint.search(lambda offset: None, "hold", -sequential.FAR, 0.0, sequential.SEARCH_STEP)
+
+
+def test_search_that_never_brackets_fails():
+    with pytest.raises(constraint.SearchError, match=f"{constraint.SEARCH_RUNS} runs"):
+        constraint.search(lambda offset: LEAST, "setup", sequential.FAR, 0.0, sequential.SEARCH_STEP)
+
+
+def test_failing_search_runs_no_more_than_its_limit():
+    evaluate, calls = counted(lambda offset: LEAST)
+    with pytest.raises(constraint.SearchError):
+        constraint.search(evaluate, "setup", sequential.FAR, 0.0, sequential.SEARCH_STEP)
+    assert len(calls) <= constraint.SEARCH_RUNS
+
+
+# SWEEP OFFSETS
+
+def searched(side, root, failed):
+    sign = constraint.SIDES[side]
+    points = [[root + sign * 100 * PS, LEAST], [root, 1.05 * LEAST]]
+    return {"offset_s": root, "points": points + [[root - sign * distance * PS, None] for distance in failed]}
+
+
+@pytest.mark.parametrize("side", ["setup", "hold"])
+@pytest.mark.parametrize("failed", [[30, 8, 60], [60, 30, 8], [8, 30, 60]])
+def test_sweep_tail_runs_to_the_nearest_failed_capture(side, failed):
+    sign = constraint.SIDES[side]
+    root = -40 * PS
+    offsets = sequential.sweep_offsets(side, searched(side, root, failed))
+    near = root - sign * sequential.SWEEP_SPAN
+    step = (8 * PS - sequential.SWEEP_SPAN) / (sequential.SWEEP_TAIL + 1)
+    tail = [near - sign * index * step for index in range(1, sequential.SWEEP_TAIL + 1)]
+    assert offsets[-sequential.SWEEP_TAIL:] == pytest.approx(tail)
+
+
+@pytest.mark.parametrize("side", ["setup", "hold"])
+def test_sweep_offsets_run_from_far_to_critical(side):
+    sign = constraint.SIDES[side]
+    root = 30 * PS
+    offsets = sequential.sweep_offsets(side, searched(side, root, []))
+    assert len(offsets) == len(sequential.SWEEP_FAR) + sequential.SWEEP_NEAR + sequential.SWEEP_TAIL
+    assert offsets[0] == pytest.approx(root + sign * sequential.SWEEP_FAR[0])
+    assert offsets[len(sequential.SWEEP_FAR) + sequential.SWEEP_NEAR // 2] == pytest.approx(root)
+    assert offsets[-1] == pytest.approx(root - sign * sequential.SWEEP_SPAN * (1 + 4 * sequential.SWEEP_TAIL / (sequential.SWEEP_TAIL + 1)))
+    steps = np.diff([sign * offset for offset in offsets])
+    assert np.all(steps < 0)
+
+
+def test_failed_capture_inside_the_near_span_does_not_end_the_tail():
+    offsets = sequential.sweep_offsets("setup", searched("setup", 0.0, [2, 12]))
+    assert offsets[-1] < -sequential.SWEEP_SPAN
+    assert offsets[-1] > -12 * PS
+
+
+# CAPTURE TIMING
+
+@pytest.mark.parametrize("clock_slew", combinational.SLEWS_NS)
+@pytest.mark.parametrize("data_slew", combinational.SLEWS_NS)
+def test_offset_limits_keep_the_data_edge_inside_the_capturing_cycle(clock_slew, data_slew):
+    clock_slew, data_slew = clock_slew * 1e-9, data_slew * 1e-9
+    low, high = sequential.offset_limits(clock_slew, data_slew)
+    start, middle, end = sequential.capture_schedule(clock_slew)
+    data_ramp = combinational.ramp_time(data_slew)
+    loaded = sequential.EDGE_START + sequential.LOADING_HIGH + data_ramp
+    assert middle - high - data_ramp / 2 > loaded
+    assert middle - low + data_ramp / 2 <= end
+
+
+def test_far_offset_lies_inside_the_limits_of_the_constraint_entry():
+    low, high = sequential.offset_limits(sequential.CONSTRAINT_CLOCK_SLEW_NS * 1e-9, sequential.CONSTRAINT_DATA_SLEW_NS * 1e-9)
+    assert low < -sequential.FAR and sequential.FAR < high
+
+
+# DELAY TABLES
+
+@pytest.mark.parametrize("name, rise, fall, idle, first", [
+    ("whs_sync2_1", 3, 5, 6, (2, 4)),
+    ("sky130_fd_sc_hd__dfxtp_1", 2, 3, 4, (2, 3)),
+])
+def test_output_and_first_stage_edges(name, rise, fall, idle, first):
+    cell = sequential.SEQUENTIAL[name]
+    assert sequential.output_edges(cell) == (rise, fall, idle)
+    assert sequential.first_stage_edges(cell) == first
+
+
+@pytest.mark.parametrize("name", sorted(sequential.SEQUENTIAL))
+@pytest.mark.parametrize("slew", [combinational.SLEWS_NS[0], combinational.SLEWS_NS[-1]])
+@pytest.mark.parametrize("load", [combinational.LOADS_PF[0], combinational.LOADS_PF[-1]])
+def test_delay_schedule_gives_the_slow_edges_equal_long_cycles(name, slew, load):
+    cell = sequential.SEQUENTIAL[name]
+    slew, load = slew * 1e-9, load * 1e-12
+    ramp = combinational.ramp_time(slew)
+    rises, falls, end = sequential.delay_schedule(cell, slew, load)
+    slow = sequential.output_edges(cell)
+    assert len(rises) == len(falls) == slow[-1] + 1
+    following = rises[1:] + [end]
+    for rise, fall, after in zip(rises, falls, following):
+        assert rise + ramp < fall and fall + ramp < after
+    cycles = {round((following[edge] - rises[edge]) * 1e15) for edge in slow}
+    assert len(cycles) == 1
+    settle = combinational.SETTLE_BASE + sequential.SETTLE_PER_FARAD * load
+    assert all(falls[edge] - rises[edge] - ramp > settle for edge in slow)
+
+
+@pytest.mark.parametrize("name", sorted(sequential.SEQUENTIAL))
+def test_data_edges_fall_in_the_low_phase_before_their_capture(name):
+    cell = sequential.SEQUENTIAL[name]
+    slew, load = combinational.SLEWS_NS[-1] * 1e-9, combinational.LOADS_PF[-1] * 1e-12
+    ramp, data_ramp = combinational.ramp_time(slew), combinational.ramp_time(sequential.DATA_SLEW_NS * 1e-9)
+    rises, falls, _ = sequential.delay_schedule(cell, slew, load)
+    _, _, edges = sequential.delay_run(cell, "case.raw", slew, load, VDD)
+    for edge, moved in zip(sequential.first_stage_edges(cell), edges):
+        assert falls[edge - 1] + ramp < moved and moved + data_ramp < rises[edge]
+
+
+# LEAKAGE STATES
+
+@pytest.mark.parametrize("clock", [0, 1])
+@pytest.mark.parametrize("data", [0, 1])
+@pytest.mark.parametrize("output", [0, 1])
+def test_sync2_nets_of_each_state(clock, data, output):
+    nets = sequential.sync2_nets(clock, data, output)
+    assert nets["q1"] == nets["m1"] == data
+    assert nets["s2_b"] == output
+    assert nets["m2"] == (output if clock else data)
+    for net in ("m1", "m2", "s2"):
+        assert nets[net] + nets[f"{net}_b"] == 1
+    assert nets["s1"] == 1 - data
+
+
+# SEARCH AGAINST SWEEP
+
+def agreement_record(path, setup=(-40 * PS, -40 * PS), hold=(50 * PS, 50 * PS), edge="rise"):
+    pairs = {"rise": {"setup": (-40 * PS, -40 * PS), "hold": (50 * PS, 50 * PS)},
+             "fall": {"setup": (30 * PS, 30 * PS), "hold": (35 * PS, 35 * PS)}}
+    pairs[edge] = {"setup": setup, "hold": hold}
+    record = {"cell": "whs_sync2_1", "corner": {"name": "tt"}, "constraints": {
+        "searches": {f"{side}_{name}": {"constraint_s": pairs[name][side][0]} for name in pairs for side in pairs[name]},
+        "sweep": {name: {side: {"constraint_s": pairs[name][side][1]} for side in pairs[name]} for name in pairs},
+    }}
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_agreeing_constraints_give_one_line_each(tmp_path):
+    lines = crosscheck.constraint_agreement(agreement_record(tmp_path / "case.json", hold=(50 * PS, 49 * PS)))
+    assert len(lines) == 4
+    assert lines[0].startswith("whs_sync2_1 setup of D rising at tt: -40.00 ps")
+    assert "+1.00 ps" in lines[1]
+    assert lines[3].startswith("whs_sync2_1 hold of D falling at tt: 35.00 ps")
+
+
+@pytest.mark.parametrize("edge, word", [("rise", "rising"), ("fall", "falling")])
+@pytest.mark.parametrize("name", ["setup", "hold"])
+@pytest.mark.parametrize("difference, passes", [(2.01, False), (-2.01, False), (1.99, True), (-1.99, True)])
+def test_search_and_sweep_agree_within_2_ps(tmp_path, name, difference, passes, edge, word):
+    pair = (-124 * PS + difference * PS, -124 * PS)
+    path = agreement_record(tmp_path / "case.json", edge=edge, **{name: pair})
+    if passes:
+        crosscheck.constraint_agreement(path)
+    else:
+        with pytest.raises(crosscheck.CrossCheckError, match=f"{name} of D {word} .* beyond 2 ps"):
+            crosscheck.constraint_agreement(path)
+
+
+def test_missing_or_incomplete_record_fails(tmp_path):
+    with pytest.raises(crosscheck.CrossCheckError, match="no characterisation record"):
+        crosscheck.constraint_agreement(tmp_path / "none.json")
+    path = agreement_record(tmp_path / "case.json")
+    record = json.loads(path.read_text())
+    del record["constraints"]["sweep"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(crosscheck.CrossCheckError, match="no searched and swept constraints"):
+        crosscheck.constraint_agreement(path)
+    path.write_text('{"constraints": ')
+    with pytest.raises(crosscheck.CrossCheckError, match="no searched and swept constraints"):
+        crosscheck.constraint_agreement(path)
+    agreement_record(path, setup=("-40", -40 * PS))
+    with pytest.raises(crosscheck.CrossCheckError, match="not a number"):
+        crosscheck.constraint_agreement(path)
+
+
+def test_nan_constraint_fails(tmp_path):
+    path = agreement_record(tmp_path / "case.json", setup=(math.nan, -40 * PS))
+    with pytest.raises(crosscheck.CrossCheckError):
+        crosscheck.constraint_agreement(path)

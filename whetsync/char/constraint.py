@@ -1,0 +1,206 @@
+import math
+from dataclasses import dataclass
+
+from whetsync.char import measure
+
+PUSHOUT = 0.05                      # clock-to-q1 above its least value that defines setup and hold
+MONOTONIC = 0.1e-12                 # s that clock-to-q1 may fall on its way to the critical offset
+CONVERGED = 0.5e-12                 # s, bracket width at which a search stops
+ROUGH = 4e-12                       # s, the same before the least delay is known
+SETTLED_EXCESS = 0.02e-12           # s of clock-to-q1 from the target at which a search stops
+SEARCH_RUNS = 24                    # runs a search may take before it fails
+LEAST_SCAN = (6e-12, 12e-12, 24e-12, 48e-12, 96e-12, 192e-12)   # s on the working side of the first result
+
+# SIDES
+# The data-to-clock offset is the time from the data edge to the capturing clock edge, both at 50%,
+# so it is positive where data moves before the clock. On the setup side the new level must be
+# captured, and the critical offset lies below the working offsets. On the hold side the old
+# level must be kept, and the critical offset lies above them. Hold is minus the offset.
+SIDES = {"setup": 1, "hold": -1}
+
+
+@dataclass
+class Point:
+    offset: float                   # s, data to clock
+    delay: float | None             # s, clock to the first stage's output, None for a failed capture
+
+
+def capture(t, clock, node, vdd, start, stop, edge):
+    """Clock-to-node delay of one capturing edge, or None where the node ends the cycle at the
+    wrong level. The node must start the cycle at the opposite rail, and the delay runs to its last
+    50% crossing, so a runt that crosses and falls back does not count."""
+    times, values = measure.window(t, node, start, stop)
+    measure.check_settled(values[0], vdd, -edge, "the first stage's output at the capturing edge")
+    clock_times, clock_values = measure.window(t, clock, start, stop)
+    rising = [time for time, sense in measure.crossings(clock_times, clock_values, measure.DELAY_LEVEL * vdd) if sense > 0]
+    if len(rising) != 1:
+        raise measure.MeasureError(f"the clock rises through 50% {len(rising)} times in the cycle, where one edge is needed")
+    rail = vdd if edge > 0 else 0.0
+    if abs(values[-1] - rail) > measure.SETTLED * vdd:
+        return None
+    end = measure.last_crossing(times, values, measure.DELAY_LEVEL * vdd, edge)
+    if end is None or end <= rising[0]:
+        raise measure.MeasureError(f"the first stage's output crosses 50% {measure.sense_name(edge)} before the clock edge")
+    return float(end - rising[0])
+
+
+def toward_critical(points, side):
+    """Points ordered from the far offset towards the critical one."""
+    return sorted(points, key=lambda point: -SIDES[side] * point.offset)
+
+
+def sweep_figures(points, side):
+    """Constraint of one side from a swept curve: the offset at which clock-to-q1 has risen by
+    PUSHOUT above its least value, interpolated between neighbouring points."""
+    ordered = toward_critical(points, side)
+    if len({point.offset for point in ordered}) != len(ordered):
+        raise measure.MeasureError("the sweep holds one offset twice")
+    captured = [point for point in ordered if point.delay is not None]
+    if len(captured) < 2:
+        raise measure.MeasureError(f"the {side} sweep captures at {len(captured)} offsets, two or more are needed")
+    if any(not math.isfinite(point.delay) for point in captured):
+        raise measure.MeasureError(f"the {side} sweep holds a delay that is not a number")
+    first_failure = next((index for index, point in enumerate(ordered) if point.delay is None), len(ordered))
+    if any(point.delay is not None for point in ordered[first_failure:]):
+        late = next(point for point in ordered[first_failure:] if point.delay is not None)
+        raise measure.MeasureError(f"the {side} sweep captures at {late.offset * 1e12:.2f} ps, past a failed capture at {ordered[first_failure].offset * 1e12:.2f} ps")
+    least_index = min(range(len(captured)), key=lambda index: captured[index].delay)
+    least = captured[least_index].delay
+    if least <= 0:
+        raise measure.MeasureError(f"the {side} sweep holds a clock-to-q1 of {least * 1e12:.2f} ps")
+
+    # MONOTONIC RISE
+    # From the least delay on, the curve must rise towards the critical offset. Before it the
+    # cell may dip (see the README), which the 5% rule does not use.
+    for before, after in zip(captured[least_index:], captured[least_index + 1:]):
+        if after.delay < before.delay - MONOTONIC:
+            raise measure.MeasureError(
+                f"clock-to-q1 falls by {(before.delay - after.delay) * 1e12:.3f} ps between offsets "
+                f"{before.offset * 1e12:.2f} and {after.offset * 1e12:.2f} ps on the {side} side")
+
+    target = (1 + PUSHOUT) * least
+    for before, after in zip(captured[least_index:], captured[least_index + 1:]):
+        if after.delay >= target:
+            share = (target - before.delay) / (after.delay - before.delay)
+            offset = before.offset + share * (after.offset - before.offset)
+            break
+    else:
+        raise measure.MeasureError(f"the {side} sweep never reaches {PUSHOUT:.0%} above its least clock-to-q1 before the critical offset")
+    figures = {
+        "constraint_s": SIDES[side] * offset,
+        "least_delay_s": least,
+        "least_offset_s": captured[least_index].offset,
+        "critical_bracket_s": [captured[-1].offset, ordered[first_failure].offset] if first_failure < len(ordered) else None,
+    }
+    if side == "setup":
+        quickest = min(captured, key=lambda point: point.offset + point.delay)
+        figures["least_data_to_output_s"] = quickest.offset + quickest.delay
+        figures["least_data_to_output_offset_s"] = quickest.offset
+    return figures
+
+
+class SearchError(Exception):
+    pass
+
+
+def least_delay(points, side):
+    """Least clock-to-q1 that the working side's captures show."""
+    captured = [point.delay for point in points if point.delay is not None]
+    if not captured:
+        raise SearchError(f"no capture on the {side} side")
+    return min(captured)
+
+
+def search(evaluate, side, far, start, step, scan=None):
+    """Offset at which clock-to-q1 has risen by PUSHOUT above its least value, by false-position
+    searches that fall back to halving the bracket.
+
+    evaluate(offset) gives the delay or None, and scan(offsets) gives a list of them from one run
+    of the simulator. The search starts at start, and moves by step (tripled each time) towards
+    the critical offset or away from it until it brackets the target. It first takes the delay at
+    the far offset as the least, and stops at a rough bracket. Then it scans the working side next
+    to the offset found, and searches on against the least delay of all its points."""
+    sign = SIDES[side]
+    points = []
+
+    def afford(count):
+        if len(points) + count > SEARCH_RUNS:
+            raise SearchError(f"the {side} search needs more than {SEARCH_RUNS} runs")
+
+    def run(offset):
+        afford(1)
+        point = Point(offset, evaluate(offset))
+        points.append(point)
+        return point
+
+    reference = run(far)
+    if reference.delay is None:
+        raise SearchError(f"the cell fails to capture at the far offset {far * 1e12:.1f} ps on the {side} side")
+    least = reference.delay
+    offset = converge(points, run, side, (1 + PUSHOUT) * least, start, step, ROUGH)
+
+    # LEAST DELAY
+    # A cell can dip below its far delay before the knee (whs_sync2_1 does, by up to 1%), and
+    # the constraint is taken against the curve's least value.
+    offsets = [offset + sign * distance for distance in LEAST_SCAN]
+    afford(len(offsets))
+    delays = scan(offsets) if scan else [evaluate(item) for item in offsets]
+    points.extend(Point(item, delay) for item, delay in zip(offsets, delays))
+    least = min(least, least_delay(points, side))
+    offset = converge(points, run, side, (1 + PUSHOUT) * least, None, step, CONVERGED)
+    return {"constraint_s": sign * offset, "offset_s": offset, "far_delay_s": reference.delay, "least_delay_s": least,
+            "runs": len(points), "points": [[point.offset, point.delay] for point in points]}
+
+
+def converge(points, run, side, target, start, step, width):
+    """Offset at which clock-to-q1 reaches target, to within width, from the points so far and new runs."""
+    sign = SIDES[side]
+
+    def excess(point):
+        return math.inf if point.delay is None else point.delay - target
+
+    def bracket():
+        # good lies on the far side of the target, bad at or past it, each nearest the other
+        good = [point for point in points if excess(point) < 0]
+        good = max(good, key=lambda point: -sign * point.offset) if good else None
+        if good is None:
+            return None, None
+        bad = [point for point in points if excess(point) >= 0 and sign * point.offset < sign * good.offset]
+        return good, (max(bad, key=lambda point: sign * point.offset) if bad else None)
+
+    # BRACKET
+    # From a start past the target, step back towards the far offset (the first point, which
+    # captures below the target). From one short of it, step on towards the critical offset.
+    distance = abs(step)
+    if start is not None and excess(run(start)) >= 0:
+        probe = start
+        while True:
+            probe += sign * distance
+            distance *= 3
+            if sign * probe >= sign * points[0].offset or excess(run(probe)) < 0:
+                break
+    good, bad = bracket()
+    while bad is None:
+        run(good.offset - sign * distance)
+        good, bad = bracket()
+        distance *= 3
+
+    # FALSE POSITION
+    # The chord between the bracket's ends, or its middle while the bad end is a failed capture.
+    # Two steps that land on one side mean the chord is creeping in from that side, so the next
+    # step halves the bracket instead.
+    sides = []
+    while abs(bad.offset - good.offset) > width:
+        probe = (good.offset + bad.offset) / 2
+        if bad.delay is not None and sides[-2:] not in ([True, True], [False, False]):
+            probe = good.offset - excess(good) * (bad.offset - good.offset) / (bad.delay - good.delay)
+        point = run(probe)
+        if abs(excess(point)) <= SETTLED_EXCESS:
+            return point.offset
+        sides.append(excess(point) < 0)
+        good, bad = bracket()
+
+    if bad.delay is None:
+        return good.offset
+    share = (target - good.delay) / (bad.delay - good.delay)
+    return good.offset + share * (bad.offset - good.offset)

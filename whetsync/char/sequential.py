@@ -1,0 +1,453 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from whetsync.char import constraint, measure, spice
+from whetsync.char.cells import instance
+from whetsync.char.combinational import CAPACITANCE_SLEW_NS, LOADS_PF, SETTLE_BASE, SETTLE_PER_FARAD, SLEWS_NS, ramp_time
+
+# The block's slews, at which the synchronisers' scalar setup and hold are found. Their D pins
+# take asynchronous data, so STA never uses a constraint's dependence on slew.
+CONSTRAINT_CLOCK_SLEW_NS = 0.15
+CONSTRAINT_DATA_SLEW_NS = 0.04
+CONSTRAINT_LOAD_PF = LOADS_PF[1]
+DATA_SLEW_NS = CAPACITANCE_SLEW_NS  # data edges of the delay tables, which also give D's capacitance
+
+# TIMING OF ONE CAPTURE
+# A loading cycle puts the first stage at the level opposite to the one that the capturing edge
+# must give it. The capturing cycle then runs at 250 MHz, and q1 must be at its new level by its end.
+EDGE_START = 0.1e-9
+LOADING_HIGH = 1e-9
+LOADING_LOW = 1e-9
+PERIOD = 4e-9
+FAR = 0.8e-9                        # offset at which clock-to-q1 is taken as unaffected
+MAX_STEP = 3e-12                    # within 0.02 ps of clock-to-q1 at 1 ps, in a trial at tt
+
+# TIMING OF THE DELAY TABLES
+SHORT_SETTLE = 1.5e-9
+DATA_LEAD = 0.5e-9                  # D moves this long before the clock rises again
+SETTLE_PER_RAMP = 1                 # the output's edge starts about half a ramp after the clock's
+DELAY_MAX_STEP = 10e-12
+TAIL = 20e-12                       # past the last window, so no window ends on the last time point
+
+# SWEEP OF THE DATASHEET ENTRY
+# Each curve has far points on the working side of the searched constraint, close ones around it,
+# and a few on to the nearest failed capture that the search saw.
+SWEEP_FAR = (800e-12, 192e-12, 96e-12, 48e-12, 24e-12)   # the search's scan distances, so both see a dip
+SWEEP_NEAR = 5
+SWEEP_SPAN = 3e-12                  # each side of the searched constraint
+SWEEP_TAIL = 2
+SEARCH_STEP = 20e-12
+
+# D before the loading edge, D before the capturing edge, and the level it moves to at the offset
+STIMULI = {
+    ("setup", 1): (0, 0, 1),
+    ("setup", -1): (1, 1, 0),
+    ("hold", 1): (1, 0, 1),
+    ("hold", -1): (0, 1, 0),
+}
+
+
+@dataclass(frozen=True)
+class Sequential:
+    name: str
+    clock: str
+    data: str
+    output: str
+    first_stage: str                # the first stage's output: an inner net, or the output pin of a flop
+    stages: int                     # rising edges from D to the output
+    jobs: tuple
+    corners: tuple | None = None    # None for every corner of the specification
+
+
+# CELLS
+# dfxtp_1 is characterised for its constraints alone at tt, beside whs_sync2_1.
+SEQUENTIAL = {
+    "whs_sync2_1": Sequential("whs_sync2_1", "CLK", "D", "Q", "q1", 2, ("delay", "pin", "constraint")),
+    "sky130_fd_sc_hd__dfxtp_1": Sequential("sky130_fd_sc_hd__dfxtp_1", "CLK", "D", "Q", "Q", 1, ("constraint",), ("tt",)),
+}
+
+
+def probe(cell):
+    return cell.first_stage if cell.first_stage == cell.output else f"xcell.{cell.first_stage}"
+
+
+def deck_head(cell, corner, extracted, title):
+    return f"* {title} of {cell.name} at {corner.name}\n{spice.header(corner)}.include {Path(extracted).resolve()}\n"
+
+
+# CONSTRAINTS
+
+def capture_schedule(clock_slew):
+    """Start of the capturing clock ramp, its 50% time, and the end of the capturing cycle."""
+    ramp = ramp_time(clock_slew)
+    start = EDGE_START + LOADING_HIGH + LOADING_LOW
+    return start, start + ramp / 2, start + PERIOD
+
+
+def capture_deck(cell, head, extracted, clock_slew, data_slew, load, levels):
+    ramp, data_ramp = ramp_time(clock_slew), ramp_time(data_slew)
+    start, middle, end = capture_schedule(clock_slew)
+    loading, before, after = levels
+    clock = (f"0 0 {EDGE_START!r} 0 {EDGE_START + ramp!r} {{vdd}} {EDGE_START + LOADING_HIGH!r} {{vdd}} "
+             f"{EDGE_START + LOADING_HIGH + ramp!r} 0 {start!r} 0 {start + ramp!r} {{vdd}} "
+             f"{start + PERIOD / 2!r} {{vdd}} {start + PERIOD / 2 + ramp!r} 0")
+    moved = EDGE_START + LOADING_HIGH
+    data = (f"0 {{{loading}*vdd}} {moved!r} {{{loading}*vdd}} {moved + data_ramp!r} {{{before}*vdd}} "
+            f"{{{middle!r}-offset-{data_ramp / 2!r}}} {{{before}*vdd}} {{{middle!r}-offset+{data_ramp / 2!r}}} {{{after}*vdd}}")
+    return f"""{head}.param offset=0
+vsupply VPWR 0 {{vdd}}
+vclock {cell.clock} 0 pwl({clock})
+vdata {cell.data} 0 pwl({data})
+{instance(extracted, cell.name)}
+cload {cell.output} 0 {load!r}
+"""
+
+
+def whole_steps(end, step):
+    """Time step and end of a transient in whole femtoseconds, the end on the step grid."""
+    step = max(1, round(step * 1e15))
+    return step, -(-round(end * 1e15) // step) * step
+
+
+def capture_run(cell, name, offset, end):
+    step, stop = whole_steps(end, MAX_STEP)
+    return f"""alterparam offset={float(offset)!r}
+reset
+tran {step}f {stop}f 0 {step}f
+write {name} v({cell.clock}) v({cell.data}) v({probe(cell)})
+destroy all
+"""
+
+
+def offset_limits(clock_slew, data_slew):
+    """Offsets that keep the data edge after the loading cycle and inside the capturing one."""
+    start, middle, end = capture_schedule(clock_slew)
+    data_ramp = ramp_time(data_slew)
+    earliest = EDGE_START + LOADING_HIGH + 2 * data_ramp
+    return middle - (end - data_ramp), middle - earliest - data_ramp / 2
+
+
+def captures(cell, corner, extracted, folder, offsets, side, edge, clock_slew=CONSTRAINT_CLOCK_SLEW_NS * 1e-9,
+             data_slew=CONSTRAINT_DATA_SLEW_NS * 1e-9, load=CONSTRAINT_LOAD_PF * 1e-12, head=None):
+    """Clock-to-q1 at each offset, in one ngspice process, None for a failed capture. head holds
+    the models and the netlist, by default the characteriser's."""
+    low, high = offset_limits(clock_slew, data_slew)
+    for offset in offsets:
+        if not low <= offset <= high:
+            raise measure.MeasureError(f"offset {offset * 1e12:.1f} ps lies outside {low * 1e12:.1f} to {high * 1e12:.1f} ps")
+    start, middle, end = capture_schedule(clock_slew)
+    levels = STIMULI[side, edge]
+    node = probe(cell)
+    names = [f"capture_{index}.raw" for index in range(len(offsets))]
+    control = "".join(capture_run(cell, name, offset, end) for name, offset in zip(names, offsets))
+    head = head or deck_head(cell, corner, extracted, "capture")
+    deck = capture_deck(cell, head, extracted, clock_slew, data_slew, load, levels) + f".control\n{control}.endc\n.end\n"
+    stops = {name: whole_steps(end, MAX_STEP)[1] * 1e-15 for name in names}
+    waves = spice.run(deck, folder, names, stops)
+    # the first stage moves to the captured level: the new one on the setup side, the old on the hold side
+    moves = edge if side == "setup" else -edge
+    delays = []
+    for offset, name in zip(offsets, names):
+        wave = waves[name]
+        try:
+            delays.append(constraint.capture(wave["time"], wave[f"v({cell.clock.lower()})"], wave[f"v({node.lower()})"],
+                                             corner.vdd, start, end, moves))
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{folder}: offset {offset * 1e12:.2f} ps: {error}") from None
+    return delays
+
+
+def constraint_job(cell, corner, extracted, folder):
+    """Setup and hold of each data edge by false-position searches, and the full sweep of both
+    data edges on both sides at the same entry. Setup is searched from the clock edge, and hold
+    from the setup of the same data edge, its neighbour across the critical offset."""
+    cell = SEQUENTIAL[cell]
+    folder = Path(folder)
+    counter = iter(range(1000))
+    runs = 0
+
+    def searched(side, edge, start):
+        nonlocal runs
+
+        def scan(offsets):
+            return captures(cell, corner, extracted, folder / f"run_{next(counter):02d}", offsets, side, edge)
+
+        far = constraint.SIDES[side] * FAR
+        try:
+            found = constraint.search(lambda offset: scan([offset])[0], side, far, start, SEARCH_STEP, scan)
+        except constraint.SearchError as error:
+            raise measure.MeasureError(f"{folder}: {side} of D {measure.sense_name(edge)}: {error}") from None
+        runs += found["runs"]
+        return found
+
+    setup_rise = searched("setup", 1, 0.0)
+    hold_rise = searched("hold", 1, setup_rise["offset_s"])
+    setup_fall = searched("setup", -1, 0.0)
+    hold_fall = searched("hold", -1, setup_fall["offset_s"])
+
+    # FULL SWEEP
+    # Both data edges on both sides at the one entry, the second simulation of each constraint.
+    searches = {(1, "setup"): setup_rise, (1, "hold"): hold_rise, (-1, "setup"): setup_fall, (-1, "hold"): hold_fall}
+    low, high = offset_limits(CONSTRAINT_CLOCK_SLEW_NS * 1e-9, CONSTRAINT_DATA_SLEW_NS * 1e-9)
+    sweep = {"rise": {}, "fall": {}}
+    for (edge, side), found in searches.items():
+        offsets = [min(max(offset, low), high) for offset in sweep_offsets(side, found)]
+        name = measure.sense_name(edge)
+        delays = captures(cell, corner, extracted, folder / f"sweep_{side}_{name}", offsets, side, edge)
+        runs += len(delays)
+        points = [constraint.Point(offset, delay) for offset, delay in zip(offsets, delays)]
+        try:
+            figures = constraint.sweep_figures(points, side)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{folder}: sweep of D {name}, {side} side: {error}") from None
+        sweep["rise" if edge > 0 else "fall"][side] = {
+            "points": [[point.offset, point.delay] for point in constraint.toward_critical(points, side)], **figures}
+
+    def ns(found):
+        return found["constraint_s"] * 1e9
+
+    return {"runs": runs, "constraints": {
+        "first_stage": cell.first_stage,
+        "clock_slew_ns": CONSTRAINT_CLOCK_SLEW_NS, "data_slew_ns": CONSTRAINT_DATA_SLEW_NS, "load_pf": CONSTRAINT_LOAD_PF,
+        "pushout": constraint.PUSHOUT,
+        "setup_rising": {"rise_ns": ns(setup_rise), "fall_ns": ns(setup_fall)},
+        "hold_rising": {"rise_ns": ns(hold_rise), "fall_ns": ns(hold_fall)},
+        "searches": {"setup_rise": setup_rise, "hold_rise": hold_rise, "setup_fall": setup_fall, "hold_fall": hold_fall},
+        "sweep": sweep,
+    }}
+
+
+def sweep_offsets(side, found):
+    sign = constraint.SIDES[side]
+    root = found["offset_s"]
+    near = [root + sign * SWEEP_SPAN * (1 - 2 * index / (SWEEP_NEAR - 1)) for index in range(SWEEP_NEAR)]
+    failed = [offset for offset, delay in found["points"] if delay is None and sign * (offset - near[-1]) < 0]
+    stop = max(failed, key=lambda offset: sign * offset) if failed else near[-1] - sign * 4 * SWEEP_SPAN
+    tail = [near[-1] + (stop - near[-1]) * index / (SWEEP_TAIL + 1) for index in range(1, SWEEP_TAIL + 1)]
+    return [root + sign * distance for distance in SWEEP_FAR] + near + tail
+
+
+# DELAY TABLES
+
+def output_edges(cell):
+    """Rising clock edges, counted from 0, at which the output rises, at which it falls, and one
+    after them with nothing moving. D stays high for as many edges as the cell has stages, so the
+    output rises with D still high and falls with D low, the slower side state of each edge."""
+    rise = cell.stages + 1
+    fall = rise + cell.stages
+    return rise, fall, fall + 1
+
+
+def first_stage_edges(cell):
+    """Edges at which the first stage rises and falls."""
+    rise = output_edges(cell)[0] - cell.stages + 1
+    return rise, rise + cell.stages
+
+
+def delay_schedule(cell, slew, load):
+    """Rising clock ramps, falling ones and the end of the transient. The cycles of the output's
+    edges and the idle one are long enough for the output to settle, and equally long."""
+    ramp = ramp_time(slew)
+    short = 2 * (ramp + SHORT_SETTLE)
+    high = ramp + SETTLE_BASE + SETTLE_PER_RAMP * ramp + SETTLE_PER_FARAD * load
+    long = high + ramp + SHORT_SETTLE
+    rises, falls = [], []
+    time = EDGE_START
+    slow = output_edges(cell)
+    for edge in range(slow[-1] + 1):
+        rises.append(time)
+        falls.append(time + (high if edge in slow else short / 2))
+        time += long if edge in slow else short
+    return rises, falls, time
+
+
+def delay_deck(cell, corner, extracted, title):
+    return f"""{deck_head(cell, corner, extracted, title)}.param load=1e-15
+vsupply VPWR 0 {{vdd}}
+vclock {cell.clock} 0 pwl(0 0 1 0)
+vdata {cell.data} 0 pwl(0 0 1 0)
+{instance(extracted, cell.name)}
+cload {cell.output} 0 {{load}}
+"""
+
+
+def delay_run(cell, name, slew, load, vdd):
+    """Control lines of one table entry, and the end of its transient and its data edges. D moves
+    late in the low phase before the edge that takes it, once most of the clock's own current has
+    died away."""
+    ramp, data_ramp = ramp_time(slew), ramp_time(DATA_SLEW_NS * 1e-9)
+    rises, falls, end = delay_schedule(cell, slew, load)
+    clock = "0 0"
+    for rise, fall in zip(rises, falls):
+        clock += f" {rise!r} 0 {rise + ramp!r} {vdd!r} {fall!r} {vdd!r} {fall + ramp!r} 0"
+    first_rise, first_fall = first_stage_edges(cell)
+    up = falls[first_rise - 1] + ramp + SHORT_SETTLE - DATA_LEAD
+    down = falls[first_fall - 1] + ramp + SHORT_SETTLE - DATA_LEAD
+    data = f"0 0 {up!r} 0 {up + data_ramp!r} {vdd!r} {down!r} {vdd!r} {down + data_ramp!r} 0"
+    step, stop = whole_steps(end + TAIL, DELAY_MAX_STEP)
+    # reset puts the sources back as the netlist gives them, so the new edges come after it
+    return f"""alterparam load={load!r}
+reset
+alter @vclock[pwl] = [ {clock} ]
+alter @vdata[pwl] = [ {data} ]
+tran {step}f {stop}f 0 {step}f
+write {name} v({cell.clock}) v({cell.data}) v({cell.output}) v({probe(cell)}) i(vsupply) i(vclock) i(vdata)
+destroy all
+""", stop * 1e-15, (up, down)
+
+
+def delay_job(cell, corner, extracted, folder):
+    """Clock-to-output delay, transition and energy tables, the clock's energy with nothing else
+    moving, and the capacitance and energy of both pins, from 25 transients."""
+    cell = SEQUENTIAL[cell]
+    points = [(i, j, slew * 1e-9, load * 1e-12) for i, slew in enumerate(SLEWS_NS) for j, load in enumerate(LOADS_PF)]
+    names = {(i, j): f"delay_{i}_{j}.raw" for i, j, _, _ in points}
+    control, ends, data_edges = "", {}, {}
+    for i, j, slew, load in points:
+        lines, end, data_edges[i, j] = delay_run(cell, names[i, j], slew, load, corner.vdd)
+        control += lines
+        ends[names[i, j]] = end
+    deck = delay_deck(cell, corner, extracted, "delay tables") + f".control\n{control}.endc\n.end\n"
+    waves = spice.run(deck, folder, names.values(), ends)
+
+    vdd = corner.vdd
+    size = (len(SLEWS_NS), len(LOADS_PF))
+    keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "output_rise", "output_fall",
+            "first_rise", "first_fall", "clock_rise", "clock_fall")
+    tables = {key: [[None] * size[1] for _ in range(size[0])] for key in keys}
+    up_edge, down_edge, idle_edge = output_edges(cell)
+    first_up, first_down = first_stage_edges(cell)
+    pins = {}
+    for i, j, slew, load in points:
+        wave = waves[names[i, j]]
+        t, clock, output, supply = wave["time"], wave[f"v({cell.clock.lower()})"], wave[f"v({cell.output.lower()})"], wave["i(vsupply)"]
+        rises, falls, end = delay_schedule(cell, slew, load)
+        cycles = rises[1:] + [end]
+
+        def cycle_energy(edge):
+            return measure.supply_energy(t, supply, vdd, rises[edge], cycles[edge])
+
+        try:
+            for index, sense in ((up_edge, 1), (down_edge, -1)):
+                side = "rise" if sense > 0 else "fall"
+                tables[f"cell_{side}"][i][j] = measure.delay(t, clock, output, vdd, rises[index], falls[index], 1, sense) * 1e9
+                tables[f"{side}_transition"][i][j] = measure.transition(t, output, vdd, rises[index], falls[index], sense) * 1e9
+            measure.check_settled(float(output[-1]), vdd, -1, "the output at the end")
+
+            # ENERGY
+            # Each figure is a cycle's energy less that of the idle cycle, and less C VDD2 where
+            # the output charges its load. The output's own figures hold the first stage's edge
+            # a cycle earlier too, because every edge of the output has one.
+            idle = [measure.supply_energy(t, supply, vdd, rises[idle_edge], falls[idle_edge]),
+                    measure.supply_energy(t, supply, vdd, falls[idle_edge], cycles[idle_edge])]
+            tables["clock_rise"][i][j], tables["clock_fall"][i][j] = idle[0] * 1e12, idle[1] * 1e12
+            tables["output_rise"][i][j] = (cycle_energy(up_edge) - sum(idle) - load * vdd ** 2) * 1e12
+            tables["output_fall"][i][j] = (cycle_energy(down_edge) - sum(idle)) * 1e12
+            tables["first_rise"][i][j] = (cycle_energy(first_up) - sum(idle)) * 1e12
+            tables["first_fall"][i][j] = (cycle_energy(first_down) - sum(idle)) * 1e12
+            if (slew / 1e-9, load / 1e-12) == (CAPACITANCE_SLEW_NS, LOADS_PF[0]):
+                pins = pin_figures(cell, wave, vdd, rises, falls, idle_edge, cycles, data_edges[i, j])
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{folder}: slew {slew:.3g} s, load {load:.3g} F: {error}") from None
+
+    output_energy = {side: [[tables[f"output_{side}"][i][j] + tables[f"first_{side}"][i][j] for j in range(size[1])]
+                            for i in range(size[0])] for side in ("rise", "fall")}
+    clock_energy = {side: [sum(tables[f"clock_{side}"][i]) / size[1] for i in range(size[0])] for side in ("rise", "fall")}
+    pins[cell.clock]["energy_pj"] = {"slews_ns": list(SLEWS_NS), **clock_energy}
+    pins[cell.output] = {"direction": "output", "max_capacitance_pf": LOADS_PF[-1]}
+    return {"runs": len(points), "pins": pins, "arcs": [{
+        "related_pin": cell.clock, "pin": cell.output, "timing_type": "rising_edge", "timing_sense": "non_unate",
+        "slews_ns": list(SLEWS_NS), "loads_pf": list(LOADS_PF),
+        "delay_ns": {key: tables[key] for key in ("cell_rise", "cell_fall")},
+        "transition_ns": {key: tables[key] for key in ("rise_transition", "fall_transition")},
+        "energy_pj": output_energy,
+        "output_stage_energy_pj": {"rise": tables["output_rise"], "fall": tables["output_fall"]},
+        "first_stage_energy_pj": {"rise": tables["first_rise"], "fall": tables["first_fall"]},
+    }]}
+
+
+def pin_figures(cell, wave, vdd, rises, falls, idle_edge, cycles, data_edges):
+    """Clock capacitance on the idle edge, data capacitance and energy on the data edges, which
+    come while the clock is low and the first stage's master follows D. At the slow corner the
+    clock's own current still flows when D moves, so D's energy is taken less that of the same
+    stretch of the first low phase, where D stays."""
+    t = wave["time"]
+    clock, data, supply = wave[f"v({cell.clock.lower()})"], wave[f"v({cell.data.lower()})"], wave["i(vsupply)"]
+    clock_current, data_current = wave["i(vclock)"], wave["i(vdata)"]
+    up, down = data_edges
+    baseline_start = rises[1] - DATA_LEAD
+    baseline = measure.supply_energy(t, supply, vdd, baseline_start, rises[1])
+    next_rise = {edge: min(rise for rise in rises if rise > edge) for edge in data_edges}
+    for edge in data_edges:
+        if abs(next_rise[edge] - edge - DATA_LEAD) > 1e-15:
+            raise measure.MeasureError(f"D moves {(next_rise[edge] - edge) * 1e9:.3f} ns before the clock, not {DATA_LEAD * 1e9:g} ns")
+    return {
+        cell.clock: {
+            "direction": "input", "clock": True,
+            "rise_capacitance_pf": measure.charge_over_swing(t, clock_current, clock, vdd, rises[idle_edge], falls[idle_edge]) * 1e12,
+            "fall_capacitance_pf": measure.charge_over_swing(t, clock_current, clock, vdd, falls[idle_edge], cycles[idle_edge]) * 1e12,
+            "capacitance_at": {"slew_ns": CAPACITANCE_SLEW_NS, "load_pf": LOADS_PF[0]},
+        },
+        cell.data: {
+            "direction": "input",
+            "rise_capacitance_pf": measure.charge_over_swing(t, data_current, data, vdd, up, next_rise[up]) * 1e12,
+            "fall_capacitance_pf": measure.charge_over_swing(t, data_current, data, vdd, down, next_rise[down]) * 1e12,
+            "capacitance_at": {"slew_ns": DATA_SLEW_NS, "clock": "low"},
+            "energy_pj": {"rise": (measure.supply_energy(t, supply, vdd, up, next_rise[up]) - baseline) * 1e12,
+                          "fall": (measure.supply_energy(t, supply, vdd, down, next_rise[down]) - baseline) * 1e12},
+        },
+    }
+
+
+# LEAKAGE
+# The inner nets of whs_sync2_1 for each state of CLK, D and Q, with the first stage holding D.
+# With CLK low the second stage's master follows q1, and with CLK high it holds Q.
+
+def sync2_nets(clock, data, output):
+    nets = {"m1": data, "m1_b": 1 - data, "s1": 1 - data, "q1": data, "s2": 1 - output, "s2_b": output}
+    held = output if clock else data
+    nets.update({"m2": held, "m2_b": 1 - held})
+    return nets
+
+
+STATE_NETS = {"whs_sync2_1": sync2_nets}
+
+
+def pin_job(cell, corner, extracted, folder):
+    """Leakage in each state of the pins, from operating points with the inner nets set to it."""
+    cell = SEQUENTIAL[cell]
+    nets = STATE_NETS[cell.name]
+    states = [(clock, data, output) for clock in (0, 1) for data in (0, 1) for output in (0, 1)]
+    names = [f"leakage_{index}.raw" for index in range(len(states))]
+    nodeset = " ".join(f"v(xcell.{net})={{{net}_level*vdd}}" for net in nets(0, 0, 0))
+    parameters = " ".join(f"{net}_level=0" for net in nets(0, 0, 0))
+    control = ""
+    for (clock, data, output), name in zip(states, names):
+        levels = {**nets(clock, data, output), "clock": clock, "data": data, "output": output}
+        control += "".join(f"alterparam {net}_level={level}\n" for net, level in levels.items() if net not in ("output",))
+        control += f"reset\nop\nwrite {name} i(vsupply) v({cell.output}) v({probe(cell)})\ndestroy all\n"
+    deck = f"""{deck_head(cell, corner, extracted, "leakage")}.param clock_level=0 data_level=0 {parameters}
+vsupply VPWR 0 {{vdd}}
+vclock {cell.clock} 0 dc {{clock_level*vdd}}
+vdata {cell.data} 0 dc {{data_level*vdd}}
+{instance(extracted, cell.name)}
+.nodeset {nodeset}
+.control
+{control}.endc
+.end
+"""
+    waves = spice.run(deck, folder, names)
+    leakage = []
+    for (clock, data, output), name in zip(states, names):
+        wave = waves[name]
+        try:
+            measure.check_settled(float(wave[f"v({cell.output.lower()})"][0]), corner.vdd, 1 if output else -1, f"{cell.output} in its leakage state")
+            measure.check_settled(float(wave[f"v({probe(cell).lower()})"][0]), corner.vdd, 1 if data else -1, f"{cell.first_stage} in its leakage state")
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{folder}: {error}") from None
+        when = "&".join(("" if level else "!") + pin for pin, level in ((cell.clock, clock), (cell.data, data), (cell.output, output)))
+        leakage.append({"when": when, "nw": -corner.vdd * float(wave["i(vsupply)"][0]) * 1e9})
+    return {"runs": len(states), "leakage": leakage}
+
+
+JOBS = {"delay": delay_job, "pin": pin_job, "constraint": constraint_job}
