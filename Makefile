@@ -126,6 +126,7 @@ build/char/crosscheck.txt: build/char/done whetsync/char/crosscheck.py build/ext
 	$(PY) -m whetsync.char.crosscheck whs_schmittbuf_1 --sequential whs_sync2_1 --out $@ && \
 	$(STEP_END)
 
+# Setup, hold and aperture beside the kit's dfxtp_1, simulated and from its own Liberty.
 build/char/kitpair.md: build/char/done whetsync/char/kitpair.py
 	$(PY) -m whetsync.char.kitpair whs_sync2_1 --out $@
 

@@ -21,12 +21,12 @@ Severity is one of two grades.
      - whs_sync2_1 with D 90 ps before the clock edge. q1 settles 15 ps late, but Q still moves one period later with its usual delay. Clock-to-Q shows no pushout until the first stage misses outright, so setup and hold both land on the critical offset and the aperture reads near zero.
      - high
      - Every constraint of a multi-stage cell is timed on clock-to-q1 from the capturing edge, and the delays of Q come from the last stage. Where signoff's arcs check, which simulates at Q, can't see the 30% disturbance, the item is pending with a ``tool:`` reason and our own re-simulation of q1 at 0.7 times the constraint stands in.
-     - Not covered yet. Sequential characterisation of whs_sync2_1 (issue 9), pending key ``todo:review:O1``.
+     - ``whetsync/char/sequential.py`` times every constraint of whs_sync2_1 on clock-to-q1 through the extracted net q1, and Q's tables from the last stage. signoff's arcs check does not simulate this cell's setup and hold, so the bench ``constraints_sync2_1`` (``whetsync/study/constraints.py``) simulates q1 at each Liberty limit and 30% short of it at tt and ss, under the spec rows ``constraints_sync2_1_capture`` and ``constraints_sync2_1_disturbed``, with the pending row ``tool:arcs:whs_sync2_1/constraints``. The fault setup_hold_exchanged is caught by the first row in ``signoff run``. ``tests/test_study_constraints.py`` holds the bench's verdicts just inside and just past 5% and its reading of the Liberty.
    * - O2, CI time
      - The characterisation, the metastability benches and the datasheets as first planned run far past 60 minutes on 2 cores (B1 to B3).
      - medium
      - The fixes of B1 to B3. Every ``make`` step prints its time and ``.ci/run`` prints the total, so each issue that lands a step reports it against the plan's budget.
-     - Partly. Every ``make`` step prints its time. A clean-clone run of ``.ci/run`` on commit 7c39ade, held to two cores by ``taskset``, took 169 s in all: characterisation of whs_schmittbuf_1 at both corners (56 runs) 24.6 s and ``signoff run`` with the Schmitt benches and their 30 mismatch samples 47.0 s (the README gives each step). The sequential characterisation, the metastability and clock benches and the block are still to land, pending key ``todo:review:O2``.
+     - Partly. Every ``make`` step prints its time. A clean-clone run of ``.ci/run`` on commit 871f681, held to two cores by ``taskset``, took 580 s in all: characterisation of whs_schmittbuf_1 and whs_sync2_1 at both corners and of dfxtp_1's constraints at tt (482 runs) 301.1 s, and ``signoff run`` with the Schmitt benches, their 30 mismatch samples, the constraints bench and two faults 169.0 s (the README gives each step). At that rate the seven synchronisers would need about 25 minutes of characterisation against 15. The metastability and clock benches and the block are still to land, pending key ``todo:review:O2``.
    * - O3, no li1 path for nets that cross between halves
      - lclayout places the q1 pin wherever it finds room. A li1 wire from there to the middle rail must cross the p-device row, where contacted columns on the 0.46 um pitch leave 0.29 um between li1 strips and a wire with its spacing needs 0.51 um. q1 stays open and lvs fails.
      - medium
@@ -46,17 +46,17 @@ Severity is one of two grades.
      - The hold of dfxtp_1 ranges from +141 ps to -518 ps. A sweep that moves D only after the edge finds no 5% point and reports zero, which fails the arcs check's 30% probe and gives a false aperture.
      - high
      - One signed data-to-clock offset is swept through the edge, the aperture is the signed sum of setup and hold, the Verilog models use ``$setuphold`` and ``$recrem``, and synthetic test curves carry negative setup and hold.
-     - Not covered yet. Sequential characterisation of whs_sync2_1 (issue 9), pending key ``todo:review:L1``.
+     - ``whetsync/char/constraint.py`` sweeps and searches one signed data-to-clock offset. ``tests/test_constraint.py`` holds synthetic curves whose 5% point lies at -40 ps and +30 ps on both sides, through the sweep figures and the search, and curves just past and just short of 5%. whs_sync2_1 has a negative setup for D rising (-124.3 ps at tt), and dfxtp_1 run through the same searches has a negative hold for D rising (-9.5 ps). The Verilog model carries both signs in ``$setuphold``.
    * - L2, runt pulses and non-monotonic curves near the critical offset
      - q1 crosses 50% in a runt and falls back. Clock-to-q1 comes out falsely short and the curve's minimum is a glitch.
      - high
      - A failed capture is q1 ending the cycle at the wrong level, clock-to-q1 is timed at the last 50% crossing within the cycle, and a job fails when the curve does not rise monotonically to within 0.1 ps.
-     - Not covered yet. Sequential characterisation of whs_sync2_1 (issue 9), pending key ``todo:review:L2``.
+     - ``constraint.capture`` counts a capture only where q1 ends the cycle within 10% of its new rail, and times it at the last 50% crossing. ``constraint.sweep_figures`` fails where clock-to-q1 falls by more than 0.1 ps between the curve's least point and the critical offset. whs_sync2_1 dips up to 2% before its knee, so the rule starts at the least point, and a hump before it is accepted. ``tests/test_constraint.py`` holds a runt before the real edge, a runt that falls back, falls of 0.11 ps and 0.09 ps, and a hump before the least point. Every make run sweeps all four curves of whs_sync2_1 at both corners.
    * - L3, the metastability sweep goes below the solver's floor
      - At 10 fs past the critical offset the loop imbalance is under a millivolt, close to ngspice's own error at default tolerances. Clock-to-q1 flattens and tau comes out low. A 1 uV start on the isolated pair can land on either side of its balance point.
      - high
      - The deck states its tolerances. The smallest offset is run again ten times tighter and only stable points past the knee enter the fit. The bisection stops at a tenth of the smallest offset, about 20 steps. The pair's balance point is bisected on v(m1) - v(m1_b), and each pair run is timed to 10% from the rail.
-     - Not covered yet. The metastability study of whs_sync2_1 (issue 10), pending key ``todo:review:L3``.
+     - Not covered yet. The metastability study of whs_sync2_1 (issue 16), pending key ``todo:review:L3``.
    * - L5, the cut stage net can be missed
      - whs_sync2_1 drawn whole by gdstk, or with both stages in one half. The patch that cuts q1 in the stitcher applies but changes nothing, lvs passes and the faults check does not catch it.
      - medium
@@ -71,12 +71,12 @@ Severity is one of two grades.
      - Setup and hold tables of 3 by 3 for both data edges, each entry a 20-offset sweep, come to about 3,000 runs a corner for wave 1. That is 64 minutes for both corners on 2 cores against a budget of 15.
      - medium
      - A secant search started from the neighbouring entry finds each entry in about 6 runs, and the full sweep runs only at the entry the datasheet quotes. The asynchronous pins of the synchronisers get scalar constraints at the block's slews (the README gives the reason), and only whs_dfmh_1 keeps 3 by 3 tables. There is one job for each cell, corner and kind of table, nothing is cached, and the budget is stated in runs.
-     - Partly. ``whetsync/char`` runs one ngspice process with one thread for each cell, corner and kind of table in its own folder, sweeps inside the process with ``alterparam`` and ``reset``, deletes a cell's records before it runs, and prints the runs and ngspice seconds of each record. whs_schmittbuf_1 takes 28 runs a corner (25 delay transients, one capacitance transient and two leakage points). The secant search, the single full sweep and the scalar constraints come with sequential characterisation (issue 9), pending key ``todo:review:B1``.
+     - ``whetsync/char`` runs one ngspice process with one thread for each cell, corner and kind of table in its own folder, sweeps inside the process with ``alterparam`` and ``reset``, deletes a cell's records before it runs, and prints the runs and ngspice seconds of each record. whs_schmittbuf_1 takes 28 runs a corner. whs_sync2_1 takes 151 at tt and 155 at ss: 25 delay transients, 8 leakage points, four scalar constraints found by search in 13 to 22 runs each, and the full sweep of its four curves in 48 runs. A search costs more than the 6 runs planned, because a scan of 6 offsets finds the dip before the knee. The README gives the time of each step.
    * - B2, metastability benches fill the signoff run
      - A 40-step bisection for the cell and again for its kit reference in every bench takes about 7 minutes a cell and corner, 51 minutes for the library on 2 cores.
      - medium
      - About 20 bisection steps with only the last 8 tight, and three offsets a decade. Each kit reference is measured once a corner by ``make`` into ``build/study/``, and a cell bench fails when that file is missing or was made at another corner.
-     - Not covered yet. The metastability study of whs_sync2_1 (issue 10), pending key ``todo:review:B2``.
+     - Not covered yet. The metastability study of whs_sync2_1 (issue 16), pending key ``todo:review:B2``.
    * - B3, benches run twice for the datasheets
      - ``make`` writes the datasheets from bench figures, and ``signoff run`` then runs the same benches again.
      - medium
@@ -86,22 +86,22 @@ Severity is one of two grades.
      - The patch that cuts q1 in ``stitch.py`` makes ``make`` stitch every synchroniser again, characterise again and route the block again, about 22 minutes. A failed extraction inside that build counts as a crash, not a catch.
      - medium
      - Each fault has a narrow build (one GDS, the Liberty from ``build/char``, or the datasheet writer on a figure set in ``tests/cases``) and one named check, about a minute each. A GDS target pulls in no extraction.
-     - Partly. A GDS target draws and stitches the halves and nothing more, which ``test_gds_target_pulls_in_no_extraction`` in ``tests/test_make.py`` holds with a dry run of ``make``. The fault cut_stage_net builds only ``make build/gds/whs_sync2_1.gds`` and is judged by lvs alone. The other faults come with their parts, pending keys ``todo:fault:swapped_reset_d``, ``todo:fault:setup_hold_exchanged`` and ``todo:fault:tau_halved_datasheet``.
+     - Partly. A GDS target draws and stitches the halves and nothing more, which ``test_gds_target_pulls_in_no_extraction`` in ``tests/test_make.py`` holds with a dry run of ``make``. The fault cut_stage_net builds only ``make build/gds/whs_sync2_1.gds`` and is judged by lvs alone. The fault setup_hold_exchanged writes only the Liberty from ``build/char``. The other faults come with their parts, pending keys ``todo:fault:swapped_reset_d`` and ``todo:fault:tau_halved_datasheet``.
    * - B5, issues larger than a session
      - The first landing with a row cell would need the technology file, the lclayout driver, LEF, a characteriser, the Liberty writer, the flow and the configuration at once, well over three hours of work.
      - medium
      - Wave 1 is split into issues of one step each: the foundation with the Schmitt layout, the stitcher with whs_sync2_1, characterisation, benches, the block, then the reset cells and whs_dfmh_1. Each works through ``signoff run --only`` while the rest stays pending.
-     - The issue list, in which issues 3, 4, 9 and 10 each take one step. The foundation issue landed in one session.
+     - The issue list, in which issues 3, 4, 9 and 15 to 18 each take one step. The foundation issue landed in one session.
    * - S1, MTBF takes the master loop's tau for the whole period
      - Master tau 40 ps and slave tau 80 ps at 100 MHz and 50% duty. The exponent is 5000/40 + 5000/80 = 187.5, but the master's tau over the whole period gives 250. MTBF is overstated by about e\ :sup:`62` and no row sees the slave loop.
      - high
      - The slave loop's tau is measured with CLK low in the cell and in the kit reference. Each loop's tau counts for its own clock phase, and the slower loop of the two is held to the tau_vs_ref row.
-     - Not covered yet. The metastability study of whs_sync2_1 (issue 10), pending key ``todo:case:slave_loop_tau``.
+     - Not covered yet. The metastability study of whs_sync2_1 (issue 16), pending key ``todo:case:slave_loop_tau``.
    * - S2, the tight bisection inherits a bracket that may not hold the critical offset
      - Twelve halvings of 100 ps leave a 24 fs bracket. The tight tolerances move the critical offset 30 fs outside it, the search converges on the bracket's edge, and tau comes out about 17% low while the agreement row still passes.
      - high
      - On the change to tight tolerances both bracket ends are run again and the bracket is widened until they resolve to opposite rails. The bench fails when they never do.
-     - Not covered yet. The metastability study of whs_sync2_1 (issue 10), pending key ``todo:case:tight_bracket``.
+     - Not covered yet. The metastability study of whs_sync2_1 (issue 16), pending key ``todo:case:tight_bracket``.
    * - S3, the reset synchroniser's toggling stimulus never lets Q rise
      - With RESET_B asserted one cycle in two, Q of two chained dfrtp_1 never rises, so the toggling energy holds no output transition.
      - high

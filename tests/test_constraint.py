@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from whetsync.char import combinational, constraint, crosscheck, measure, sequential
+from whetsync.char import combinational, constraint, crosscheck, measure, sequential, spice
 from whetsync.char.constraint import Point
 
 VDD = 1.8
@@ -145,6 +145,18 @@ def test_hump_before_the_least_point_is_allowed(side):
     figures = constraint.sweep_figures(points, side)
     assert figures["least_delay_s"] == pytest.approx(297 * PS)
     assert figures["least_offset_s"] == pytest.approx(constraint.SIDES[side] * 100 * PS)
+
+
+@pytest.mark.parametrize("side", ["setup", "hold"])
+@pytest.mark.parametrize("hump, passes", [(313.9, True), (314.0, False)])
+def test_hump_that_passes_5_percent_before_the_least_point_fails(side, hump, passes):
+    # least 299 ps gives a target of 313.95 ps
+    points = curve(side, [300, 200, 100, 50, 20, 10], [300, hump, 299, 300, 305, 330])
+    if passes:
+        constraint.sweep_figures(points, side)
+    else:
+        with pytest.raises(measure.MeasureError, match="far side of its least point"):
+            constraint.sweep_figures(points, side)
 
 
 @pytest.mark.parametrize("quickest", [20, 10])
@@ -448,3 +460,62 @@ def test_nan_constraint_fails(tmp_path):
     path = agreement_record(tmp_path / "case.json", setup=(math.nan, -40 * PS))
     with pytest.raises(crosscheck.CrossCheckError):
         crosscheck.constraint_agreement(path)
+
+
+# CAPTURES FROM NGSPICE OUTPUT
+
+def fake_run(waves):
+    def run(deck, folder, names, ends=None):
+        return {name: waves(name) for name in names}
+    return run
+
+
+def capture_wave(end_level, length=None):
+    start, middle, stop = sequential.capture_schedule(sequential.CONSTRAINT_CLOCK_SLEW_NS * 1e-9)
+    time = np.linspace(0, stop + 1e-12, 4001)
+    clock = np.interp(time, [0, middle - 0.1e-9, middle + 0.1e-9, stop + 1e-12], [0, 0, 1.8, 1.8])
+    node = np.interp(time, [0, middle + 0.4e-9, middle + 0.6e-9, stop + 1e-12], [0, 0, end_level, end_level])
+    wave = {"time": time, "v(clk)": clock, "v(xcell.q1)": node, "v(d)": clock}
+    if length:
+        wave = {key: value[:length] for key, value in wave.items()}
+    return wave
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "whs_sync2_1.spice"
+    path.write_text(".subckt whs_sync2_1 CLK D VGND VNB VPB VPWR Q\n.ends\n")
+    return path
+
+
+def test_captures_read_each_run(tmp_path, monkeypatch, netlist):
+    cell = sequential.SEQUENTIAL["whs_sync2_1"]
+    corner = spice.Corner("tt", "tt", 1.8, 25.0)
+    monkeypatch.setattr(spice, "run", fake_run(lambda name: capture_wave(1.8 if name.endswith("0.raw") else 0.0)))
+    delays = sequential.captures(cell, corner, netlist, tmp_path, [100 * PS, -100 * PS], "setup", 1, head="* head\n")
+    assert delays[0] == pytest.approx(0.5e-9, abs=2 * PS)
+    assert delays[1] is None
+
+
+def test_captures_fail_on_a_missing_vector_or_a_short_run(tmp_path, monkeypatch, netlist):
+    cell = sequential.SEQUENTIAL["whs_sync2_1"]
+    corner = spice.Corner("tt", "tt", 1.8, 25.0)
+
+    def without_q1(name):
+        wave = capture_wave(1.8)
+        del wave["v(xcell.q1)"]
+        return wave
+
+    monkeypatch.setattr(spice, "run", fake_run(without_q1))
+    with pytest.raises(spice.SpiceError, match="no vector v\\(xcell.q1\\)"):
+        sequential.captures(cell, corner, netlist, tmp_path, [100 * PS], "setup", 1, head="* head\n")
+    monkeypatch.setattr(spice, "run", fake_run(lambda name: capture_wave(1.8, length=1000)))
+    with pytest.raises(measure.MeasureError, match="outside the waveform"):
+        sequential.captures(cell, corner, netlist, tmp_path, [100 * PS], "setup", 1, head="* head\n")
+
+
+def test_captures_refuse_an_offset_outside_the_cycle(tmp_path, netlist):
+    cell = sequential.SEQUENTIAL["whs_sync2_1"]
+    corner = spice.Corner("tt", "tt", 1.8, 25.0)
+    with pytest.raises(measure.MeasureError, match="lies outside"):
+        sequential.captures(cell, corner, netlist, tmp_path, [5e-9], "setup", 1, head="* head\n")

@@ -94,7 +94,7 @@ def test_table_of_another_shape_fails():
 def test_kit_setup_of_dfxtp_1_at_the_block_slews():
     found = kitpair.kit_constraints(KIT_TT, CONSTRAINT_CLOCK_SLEW_NS, CONSTRAINT_DATA_SLEW_NS)
     assert set(found) == set(kitpair.NAMES)
-    # by hand from the 3 by 3 table, CLK slew on index_1 and D slew on index_2
+    # interpolated linearly in the 3 by 3 table, CLK slew on index_1 and D slew on index_2
     assert found["setup_rising", "rise_constraint"] == pytest.approx(0.0379, abs=5e-5)
 
 

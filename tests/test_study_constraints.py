@@ -3,15 +3,10 @@ import pytest
 from whetsync.char import constraint, measure, sequential
 from whetsync.study import constraints
 from whetsync.study.schmitt import StudyError
+from liberty_cases import constraint_group
 
 PS = 1e-12
 FAR_DELAY = 300 * PS
-
-
-def check(kind, rise, fall, template="scalar"):
-    return (f'            timing () {{\n                related_pin : "CLK";\n                timing_type : "{kind}";\n'
-            f'                rise_constraint ("{template}") {{ values ("{rise}"); }}\n'
-            f'                fall_constraint ("{template}") {{ values ("{fall}"); }}\n            }}\n')
 
 
 def library(folder, *groups, cell="case_sync"):
@@ -34,7 +29,7 @@ def library(folder, *groups, cell="case_sync"):
     return path
 
 
-BOTH = (check("setup_rising", -0.0124, 0.031), check("hold_rising", 0.0175, -0.008))
+BOTH = (constraint_group("setup_rising", -0.0124, 0.031), constraint_group("hold_rising", 0.0175, -0.008))
 TABLE = ('            timing () {\n                related_pin : "CLK";\n                timing_type : "hold_rising";\n'
          '                rise_constraint ("constraint_2x2") { index_1("0.01, 0.5"); index_2("0.01, 0.5"); values("0.1, 0.2", "0.3, 0.4"); }\n'
          '                fall_constraint ("scalar") { values ("0.175"); }\n            }\n')
@@ -49,7 +44,7 @@ def test_constraints_are_read_by_side_and_edge_in_seconds(tmp_path):
 
 
 def test_checks_against_another_clock_are_left_out(tmp_path):
-    other = check("setup_rising", 0.5, 0.5).replace('"CLK"', '"CLK2"')
+    other = constraint_group("setup_rising", 0.5, 0.5).replace('"CLK"', '"CLK2"')
     found = constraints.read_constraints(library(tmp_path, other, *BOTH), "case_sync", "D", "CLK")
     assert found[("setup", 1)] == pytest.approx(-12.4 * PS)
 
@@ -69,11 +64,11 @@ def test_cell_that_is_not_there_fails(tmp_path):
 
 
 @pytest.mark.parametrize("groups, message", [
-    ([check("setup_rising", -0.0124, 0.031)], "has no hold of D rising, hold of D falling"),
-    ([check("hold_rising", 0.0175, -0.008)], "has no setup of D rising, setup of D falling"),
+    ([constraint_group("setup_rising", -0.0124, 0.031)], "has no hold of D rising, hold of D falling"),
+    ([constraint_group("hold_rising", 0.0175, -0.008)], "has no setup of D rising, setup of D falling"),
     ([], "has no setup of D rising, setup of D falling, hold of D rising, hold of D falling"),
     ([BOTH[0], TABLE], "the hold_rising rise_constraint of case_sync D is not one number"),
-    ([BOTH[0], check("hold_rising", "nan", -0.008)], "is not one number"),
+    ([BOTH[0], constraint_group("hold_rising", "nan", -0.008)], "is not one number"),
     ([BOTH[0], BOTH[0], BOTH[1]], "holds two setup_rising"),
     ([BOTH[0], BOTH[1].replace("                fall_constraint", "                other_constraint")], "fall_constraint .* is not one number"),
 ])
@@ -84,7 +79,7 @@ def test_incomplete_checks_fail(tmp_path, groups, message):
 
 def test_constraint_value_that_is_not_a_number_fails(tmp_path):
     with pytest.raises(StudyError):
-        constraints.read_constraints(library(tmp_path, BOTH[0], check("hold_rising", "abc", -0.008)), "case_sync", "D", "CLK")
+        constraints.read_constraints(library(tmp_path, BOTH[0], constraint_group("hold_rising", "abc", -0.008)), "case_sync", "D", "CLK")
 
 
 # OFFSETS
@@ -112,15 +107,15 @@ def test_short_offset_lies_nearer_the_critical_offset(side, value):
 @pytest.mark.parametrize("short, disturbed", [(1.0501, True), (1.0499, False), (None, True)])
 def test_capture_at_the_limit_and_disturbance_short_of_it(side, short, disturbed):
     short = None if short is None else short * FAR_DELAY
-    assert constraints.judge(side, 1, 12 * PS, FAR_DELAY, 1.04 * FAR_DELAY, short) == (True, disturbed)
+    assert constraints.judge(side, 1, FAR_DELAY, 1.04 * FAR_DELAY, short) == (True, disturbed)
 
 
 @pytest.mark.parametrize("short", [None, 1.2 * FAR_DELAY])
 def test_failed_capture_at_the_limit_does_not_work(short):
-    works, disturbed = constraints.judge("hold", -1, 12 * PS, FAR_DELAY, None, short)
+    works, disturbed = constraints.judge("hold", -1, FAR_DELAY, None, short)
     assert not works and disturbed
 
 
 def test_failed_capture_at_the_far_offset_fails():
     with pytest.raises(measure.MeasureError, match="far offset on the setup side of D falling"):
-        constraints.judge("setup", -1, 12 * PS, None, FAR_DELAY, FAR_DELAY)
+        constraints.judge("setup", -1, None, FAR_DELAY, FAR_DELAY)

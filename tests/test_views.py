@@ -5,6 +5,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from whetsync.views import liberty, verilog
+from liberty_cases import constraint_group
 
 SLEWS = [0.01, 0.04, 0.15, 0.5, 1.5]
 LOADS = [0.0005, 0.002, 0.008, 0.03, 0.12]
@@ -200,12 +201,6 @@ endmodule
 """
 
 
-def constraint(kind, rise, fall, template="scalar"):
-    return (f'            timing () {{\n                related_pin : "CLK";\n                timing_type : "{kind}";\n'
-            f'                rise_constraint ("{template}") {{ values ("{rise}"); }}\n'
-            f'                fall_constraint ("{template}") {{ values ("{fall}"); }}\n            }}\n')
-
-
 def sync_library(folder, *groups):
     tables = liberty.table("cell_rise", "delay_5x5", SLEWS, LOADS, grid(0.3), 16)
     tables += liberty.table("cell_fall", "delay_5x5", SLEWS, LOADS, grid(0.4), 16)
@@ -240,7 +235,7 @@ def specify_of(text):
 
 
 def test_sequential_cell_gets_an_edge_path_and_signed_checks(tmp_path):
-    library = sync_library(tmp_path, constraint("setup_rising", -0.124, -0.124), constraint("hold_rising", 0.175, 0.175))
+    library = sync_library(tmp_path, constraint_group("setup_rising", -0.124, -0.124), constraint_group("hold_rising", 0.175, 0.175))
     model = tmp_path / "case_sync.v"
     model.write_text(SYNC_MODEL)
     written = verilog.rewrite(model, library, "case_sync")
@@ -255,7 +250,7 @@ def test_sequential_cell_gets_an_edge_path_and_signed_checks(tmp_path):
 
 @pytest.mark.parametrize("first, second", [(-0.124, -0.08), (-0.08, -0.124)])
 def test_rise_constraints_go_to_posedge_and_fall_to_negedge(tmp_path, first, second):
-    library = sync_library(tmp_path, constraint("setup_rising", first, second), constraint("hold_rising", -second, -first))
+    library = sync_library(tmp_path, constraint_group("setup_rising", first, second), constraint_group("hold_rising", -second, -first))
     model = tmp_path / "case_sync.v"
     model.write_text(SYNC_MODEL)
     _, lines = specify_of(verilog.rewrite(model, library, "case_sync"))
@@ -269,9 +264,9 @@ TABLE = ('            timing () {\n                related_pin : "CLK";\n       
 
 
 @pytest.mark.parametrize("groups, message", [
-    ([constraint("setup_rising", -0.124, -0.124)], "has a setup of D to posedge CLK and no hold"),
-    ([constraint("setup_rising", -0.124, -0.124), TABLE], "rise_constraint of the hold_rising of D to CLK in case_sync is a table"),
-    ([constraint("setup_rising", -0.124, -0.124), constraint("hold_rising", 0.175, 0.175), constraint("recovery_rising", 0.1, 0.1)],
+    ([constraint_group("setup_rising", -0.124, -0.124)], "has a setup of D to posedge CLK and no hold"),
+    ([constraint_group("setup_rising", -0.124, -0.124), TABLE], "rise_constraint of the hold_rising of D to CLK in case_sync is a table"),
+    ([constraint_group("setup_rising", -0.124, -0.124), constraint_group("hold_rising", 0.175, 0.175), constraint_group("recovery_rising", 0.1, 0.1)],
      "timing_type 'recovery_rising', which this writer does not know"),
 ])
 def test_sequential_writer_failures(tmp_path, groups, message):
@@ -283,7 +278,7 @@ def test_sequential_writer_failures(tmp_path, groups, message):
 
 
 def test_garbled_sequential_liberty_fails(tmp_path):
-    library = sync_library(tmp_path, constraint("setup_rising", -0.124, -0.124), constraint("hold_rising", 0.175, 0.175))
+    library = sync_library(tmp_path, constraint_group("setup_rising", -0.124, -0.124), constraint_group("hold_rising", 0.175, 0.175))
     library.write_text(library.read_text().replace('values ("-0.124"); }', 'values ("-0.124");', 1))
     model = tmp_path / "case_sync.v"
     model.write_text(SYNC_MODEL)

@@ -71,7 +71,7 @@ def sweep_figures(points, side):
 
     # MONOTONIC RISE
     # From the least delay on, the curve must rise towards the critical offset. Before it the
-    # cell may dip (see the README), which the 5% rule does not use.
+    # cell may dip (see the README), but never by so much that it passes the target there.
     for before, after in zip(captured[least_index:], captured[least_index + 1:]):
         if after.delay < before.delay - MONOTONIC:
             raise measure.MeasureError(
@@ -79,6 +79,10 @@ def sweep_figures(points, side):
                 f"{before.offset * 1e12:.2f} and {after.offset * 1e12:.2f} ps on the {side} side")
 
     target = (1 + PUSHOUT) * least
+    early = [point for point in captured[:least_index] if point.delay >= target]
+    if early:
+        raise measure.MeasureError(f"clock-to-q1 passes {PUSHOUT:.0%} above its least value at {early[0].offset * 1e12:.2f} ps, "
+                                   f"on the far side of its least point on the {side} side")
     for before, after in zip(captured[least_index:], captured[least_index + 1:]):
         if after.delay >= target:
             share = (target - before.delay) / (after.delay - before.delay)

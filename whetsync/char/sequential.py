@@ -149,6 +149,9 @@ def captures(cell, corner, extracted, folder, offsets, side, edge, clock_slew=CO
     delays = []
     for offset, name in zip(offsets, names):
         wave = waves[name]
+        missing = [vector for vector in ("time", f"v({cell.clock.lower()})", f"v({node.lower()})") if vector not in wave]
+        if missing:
+            raise spice.SpiceError(f"{folder / name}: no vector {' '.join(missing)}")
         try:
             delays.append(constraint.capture(wave["time"], wave[f"v({cell.clock.lower()})"], wave[f"v({node.lower()})"],
                                              corner.vdd, start, end, moves))

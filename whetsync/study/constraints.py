@@ -60,7 +60,7 @@ def short_of(value):
     return value - SHORT * abs(value)
 
 
-def judge(side, edge, value, far, at_limit, short):
+def judge(side, edge, far, at_limit, short):
     """Verdicts of one constraint: the cell captures at it, and is disturbed SHORT of it (a failed
     capture, or clock-to-q1 more than the pushout above its value at the far offset)."""
     if far is None:
@@ -103,7 +103,7 @@ def main(argv=None):
         for (side, edge), value in sorted(limits.items()):
             delays = sequential.captures(cell, corner, netlist, folder / f"{side}_{measure.sense_name(edge)}",
                                          offsets_of(side, value), side, edge, head=head)
-            works, disturbed = judge(side, edge, value, *delays)
+            works, disturbed = judge(side, edge, *delays)
             failed += not works
             undisturbed += not disturbed
             shown = ", ".join("failed" if delay is None else f"{delay * 1e12:.1f} ps" for delay in delays)

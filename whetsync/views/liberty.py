@@ -247,6 +247,7 @@ def sequential_group(record):
     text += f'            state_function : "{nodes[-1]}";\n'
     text += f"            max_capacitance : {number(pins[output]['max_capacitance_pf'])};\n"
     text += '            power_down_function : "(!VPWR + VGND)";\n'
+    text += "            /* The internal energy of each edge of Q holds that of the first stage's edge a cycle earlier. */\n"
     for arc in arcs:
         if arc["pin"] != output or arc["related_pin"] != clock or arc["timing_type"] != "rising_edge":
             raise ValueError(f"an arc from {arc['related_pin']} to {arc['pin']} of type {arc['timing_type']}")

@@ -2,7 +2,7 @@
 
 whetsync is an add-on standard-cell library for SKY130 that abuts sky130_fd_sc_hd. It will hold double-height synchronisers, a metastability-hardened flop and Schmitt-input buffers, each with a CDL netlist, layout, LEF, Liberty from our own ngspice runs, a Verilog model and a datasheet.
 
-Two cells are drawn so far, and whs_schmittbuf_1 also has its Liberty at tt and ss and a Verilog model with a specify block.
+Two cells are drawn so far, and both have their Liberty at tt and ss and a Verilog model with a specify block.
 
 | cell | function | rows | site |
 |---|---|---|---|
@@ -30,17 +30,19 @@ The project needs these tools on PATH, as the chip machine provides them:
 
 The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, numpy, liberty-parser, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
 
-Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit 7c39ade, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 169 s.
+Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit 871f681, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 580 s. The figures in this README come from that run. The plan's budget for each step is beside it.
 
-| step | time on 2 cores |
-|---|---|
-| .venv | 65.4 s |
-| tests (258) | 19.6 s |
-| GDS and LEF of both cells | 2.8 s |
-| extraction of both cells and inv_1 | 6.3 s |
-| characterisation, 56 runs | 24.6 s |
-| cross-checks | 1.3 s |
-| signoff run, with the Schmitt benches and 30 mismatch samples | 47.0 s |
+| step | time on 2 cores | budget |
+|---|---|---|
+| .venv | 65.6 s | 2 min |
+| tests (476) | 25.3 s | 1 min |
+| GDS and LEF of both cells | 3.2 s | 1 min |
+| extraction of both cells, dfxtp_1 and inv_1 | 9.8 s | 1 min |
+| characterisation, 482 runs | 301.1 s | 15 min |
+| cross-checks | 1.9 s | |
+| signoff run, with the Schmitt benches, their 30 mismatch samples, the constraints bench and two faults | 169.0 s | 22 min |
+
+Characterisation took 5 minutes for whs_schmittbuf_1, whs_sync2_1 and dfxtp_1's constraints at tt. whs_sync2_1 alone took 427 s of ngspice time for both corners, so the seven synchronisers of the plan would need about 25 minutes on 2 cores at this rate, against 15. Most of it is the constraint searches, which run one ngspice process for each point.
 
 The specification, `signoff/whetsync.limits.toml`, is a copy of the locked one, and `signoff run` compares the two. When the lock changes it is copied again from the repository's root with `rsync -rl --exclude pending ../shared/lock/ .`.
 
@@ -120,9 +122,46 @@ The tables follow hd. The input is a straight ramp whose 20% to 80% time is the 
 | pin capacitance | charge delivered by the input source over a full edge, over the swing, at 0.04 ns and 0.5 fF, both edges |
 | leakage | power from VPWR at an operating point for each input state |
 
-The Verilog model's specify block is written by `whetsync/views/verilog.py` from the tt Liberty at 0.04 ns input slew and 8 fF. The rest of `verilog/CELL.v` is kept as source and is not generated. `make` writes both views under `build/`, and `make update-views` copies them to `lib/` and `verilog/`, which signoff's rebuilt check holds to the fresh build.
+The Verilog model's specify block is written by `whetsync/views/verilog.py` from the tt Liberty at 0.04 ns input slew and 8 fF, with a synchroniser's scalar setup and hold as signed `$setuphold` limits. The rest of `verilog/CELL.v` is kept as source and is not generated. The model of whs_sync2_1 follows hd: a plain two-stage body under `` `ifdef FUNCTIONAL ``, and otherwise a body clocked on the delayed copies of CLK and D that `$setuphold` drives, with a notifier that makes q1 unknown on a violation. Icarus Verilog, which signoff's logic check runs, copies the delayed signals and never fires a timing check, so that check exercises neither the unknown level nor the negative window. Yosys must read the model with `-DFUNCTIONAL`, because it leaves the delayed copies undriven. `make` writes both views under `build/`, and `make update-views` copies them to `lib/` and `verilog/`, which signoff's rebuilt check holds to the fresh build.
 
 ngspice 45 sometimes stops a transient on its very last point with a timestep too small, when the time that it has summed ends a few hundred zeptoseconds short of the end time. The runner lets such a stop through only where the reported time is the end of that transient and its raw file reaches it. Any other error line, a missing raw file or a truncated one fails the job.
+
+### Sequential cells
+
+A synchroniser has three jobs at each corner.
+
+| job | runs | figures |
+|---|---|---|
+| delay | 25 transients | CLK to Q delay, slew and internal energy, 5 clock slews by 5 loads; capacitance and energy of CLK and D |
+| pin | 8 operating points | leakage in each state of CLK, D and Q, with the inner nets set to that state |
+| constraint | about 125 | setup and hold of D for both data edges by search, and the full sweep of each |
+
+- In each delay transient D stays high for two clock edges, so Q rises with D still high and falls with D low. signoff names these the slower side states of the two edges. A third long cycle in which nothing moves gives the clock's own energy.
+- Q's internal energy is the energy of its cycle less that of the idle cycle, less C VDD<sup>2</sup> on a rising Q. It also holds the first stage's edge a cycle earlier, because every edge of Q has one, so a power tool that counts Q's edges counts the whole cell.
+- D moves 0.5 ns before the next rising clock edge. At ss the clock's own current still flows then, so D's energy is taken less that of the same stretch of a low phase in which D stays.
+- The CLK capacitance is charge over swing on the idle cycle, at 0.04 ns and 0.5 fF. D's is taken while the clock is low and the first stage's master is open, which is the larger of its two states.
+
+Setup and hold follow Lecture 11 ("Characterizing Delays") and refer to the first stage. They are timed on clock-to-q1, because Q moves a whole cycle after q1 and shows no pushout until the first stage misses outright.
+
+- The data-to-clock offset is one signed quantity, from D's 50% point to CLK's, positive where D moves first. One clock cycle loads q1 with the level opposite to the one that the capturing edge must give it, and the capturing cycle then runs at 250 MHz.
+- A point is a failed capture where q1 ends that cycle more than 10% of VDD from the level it must reach. Clock-to-q1 runs to q1's last 50% crossing in the cycle, so a runt does not count.
+- Setup is the offset at which clock-to-q1 has risen 5% above its least value. Hold is found the same way on the other side, where D moves after the clock and the old level must be kept, and it is minus that offset. The aperture of a data edge is the signed sum of its setup and hold.
+- The curve of whs_sync2_1 is not monotonic far from the critical offset. Coming in from far, clock-to-q1 rises by up to 8 ps, falls to up to 2% below its far value some 20 to 50 ps before the knee, and only then rises steeply. Early data meets the first stage's slave feedback while the slow clock phases overlap, and late data arrives after that feedback has turned off. So the 5% rule takes the least value of the whole curve, and a job fails where the curve falls by more than 0.1 ps between that least point and the critical offset. A hump before the least point is accepted.
+- Each constraint is found by a false-position search (`whetsync/char/constraint.py`). The delay at 0.8 ns on the working side first stands in for the least value. A scan of six offsets, 6 to 192 ps on the working side of the first result and in one ngspice process, then finds the dip, and the search goes on against the least delay that any of its points shows. Setup is searched from the clock edge, and hold from the setup of the same data edge, its neighbour across the critical offset.
+- A search takes 13 to 22 runs, not the 6 that the plan budgets. The scan costs six, and a start on the wrong side of the target costs about four to bracket it.
+- The full sweep runs all four curves at the one entry, 12 offsets each, as the second simulation of every constraint. Its points lie around the searched figure, and `build/char/crosscheck.txt` holds both figures, which must agree within 2 ps.
+- D only ever takes asynchronous data, so STA never uses the slew dependence of its constraints. Setup and hold are scalars found at the block's slews, 0.15 ns on CLK and 0.04 ns on D, and the comment above them in the Liberty says that they refer to the first stage.
+
+A two-stage cell has two state variables, one more than a Liberty `ff` group holds. Both forms were tried on whs_sync2_1 with the same tables, in a scratch copy of the project.
+
+| form | OpenSTA | Yosys `read_liberty -lib` | signoff logic | signoff arcs |
+|---|---|---|---|---|
+| `ff` with next_state D, the latency in Verilog alone | reads it | reads it | fails: 13 of 23 steps differ, because Q moves an edge earlier than the cell's | sees no Q edge within one clock edge, so every delay and constraint fails |
+| statetable of IQ1 and IQ2, Q from IQ2 | reads it with no warning, and times CLK to Q as a register's clock-to-Q arc with setup and hold checks on D | reads it | passes, with the start state below | simulates delays, slews, capacitance, energy and leakage, but not setup and hold |
+
+We use the statetable. The cell has no reset, so signoff's logic and arcs checks need a power-up state, and `start` in `signoff/whetsync.toml` puts both stages at 0 through the extracted nets q1, s1, s2 and s2_b.
+
+signoff's arcs check does not simulate the setup and hold of whs_sync2_1 ("not simulated, since no allowed input sequence shows them"), because it looks at Q one edge after the capture. The bench `constraints_sync2_1` (`whetsync/study/constraints.py`) stands in. At each corner it reads setup and hold from that corner's Liberty and simulates q1 on the netlist that signoff hands it, at the far offset, at each limit and 30% short of it (moved towards failure by 30% of its size, whatever its sign). q1 must capture at every limit, and 30% short it must miss or be pushed out more than 5% above its far value. Its two rows, `constraints_sync2_1_capture` and `constraints_sync2_1_disturbed`, are the project's own, and the pending row `tool:arcs:whs_sync2_1/constraints` keeps the gap in sight.
 
 The pin capacitance and the energy integration are also checked by a second method in `whetsync/char/crosscheck.py`, which `make` runs into `build/char/crosscheck.txt` and which fails the build when a limit is passed.
 
@@ -130,12 +169,13 @@ The pin capacitance and the energy integration are also checked by a second meth
 |---|---|---|
 | pin capacitance of A | an estimate from the CDL: C<sub>ox</sub> W L plus both overlaps (cgso, cgdo) of every gate on A, with the model cards' values, plus the extracted wiring capacitance on A | 25% |
 | energy per cycle | the kit's inv_1, extracted by `signoff extract`, through one 100 MHz cycle into an ideal 100 fF and unloaded, by the same deck and integration code. The loaded cycle must equal C VDD<sup>2</sup> plus the unloaded one. | 5% |
+| setup and hold of a synchroniser | the full sweep of each curve at the same entry | 2 ps |
 
-In that CI run the pin capacitance was 3.854 fF by charge over swing and 4.122 fF by the estimate (-6.5%). The inverter took 331.12 fJ a cycle into 100 fF against 324.00 fJ plus 5.68 fJ unloaded (+0.4%).
+In the CI run named above the pin capacitance was 3.854 fF by charge over swing and 4.122 fF by the estimate (-6.5%). The inverter took 331.12 fJ a cycle into 100 fF against 324.00 fJ plus 5.68 fJ unloaded (+0.4%).
 
 ### whs_schmittbuf_1
 
-The figures are those of the same CI run. The kit's buf_1 is read from its own tt Liberty, interpolated linearly to the same slew and load.
+The figures are those of the CI run named in "Setting up and testing". The kit's buf_1 is read from its own tt Liberty, interpolated linearly to the same slew and load.
 
 | figure | tt | ss | buf_1 at tt |
 |---|---|---|---|
@@ -146,7 +186,35 @@ The figures are those of the same CI run. The kit's buf_1 is read from its own t
 | internal energy, X rise and fall, at 0.01 ns and 0.5 fF (fJ) | 12.6, 23.2 | 10.1, 18.4 | |
 | ngspice runs, and ngspice seconds | 28, 20.4 s | 28, 24.1 s | |
 
-Against buf_1 the cell is 75 ps slower on a rising edge and 169 ps slower on a falling one at that entry, and A is 1.75 fF heavier on average. A drives four gates, and the trigger's input devices are stacked in pairs. signoff's liberty, logic and arcs checks pass for the cell at both corners. The two jobs of both corners took 24.3 s on 2 cores.
+Against buf_1 the cell is 75 ps slower on a rising edge and 169 ps slower on a falling one at that entry, and A is 1.75 fF heavier on average. A drives four gates, and the trigger's input devices are stacked in pairs. signoff's liberty, logic and arcs checks pass for the cell at both corners.
+
+### whs_sync2_1
+
+The figures are those of the CI run named in "Setting up and testing". The kit's dfxtp_1 comes from its own Liberty, interpolated linearly, and a synchroniser replaces two of them.
+
+| figure | tt | ss | dfxtp_1 at tt |
+|---|---|---|---|
+| CLK to Q delay, rise and fall, at 0.04 ns and 8 fF (ns) | 0.566, 0.451 | 0.983, 0.794 | 0.332, 0.311 |
+| Q slew, rise and fall, at 0.04 ns and 8 fF (ns) | 0.141, 0.105 | 0.228, 0.178 | 0.088, 0.049 |
+| CLK capacitance (fF) | 1.62 | 1.57 | 1.79 |
+| D capacitance, rise and fall, CLK low (fF) | 5.12, 5.12 | 5.19, 5.24 | 1.67, 1.68 |
+| clock energy with nothing else moving, rise and fall, at 0.04 ns (fJ) | 28.3, 40.7 | 22.6, 32.1 | |
+| leakage, least and greatest of 8 states (pW) | 92.0, 111.0 | 87.4, 102.6 | 8.0, 9.2 |
+| ngspice runs | 151 | 155 | |
+
+Setup, hold and aperture are those of the first stage, from `build/char/kitpair.md`. dfxtp_1 is also run through the same searches at tt, on the netlist that `signoff extract` writes from the kit's layout. Its own Liberty takes a 10% pushout of clock-to-Q (violation_delay_degrade_pct), where ours takes 5%, so its figures are smaller than the same flop's in our column.
+
+| figure (ps) | tt | ss | dfxtp_1 at tt, our searches | dfxtp_1 at tt, kit Liberty |
+|---|---|---|---|---|
+| setup, D rising | -124.3 | -166.0 | 53.4 | 37.9 |
+| setup, D falling | 26.4 | 87.4 | 91.5 | 83.8 |
+| hold, D rising | 171.0 | 282.8 | -9.5 | -16.4 |
+| hold, D falling | 38.1 | 38.9 | 12.3 | -27.8 |
+| aperture, D rising | 46.7 | 116.8 | 44.0 | 21.5 |
+| aperture, D falling | 64.5 | 126.3 | 103.8 | 56.0 |
+| offset of least D-to-q1, D rising | -121.3 | -142.0 | 50.4 | |
+
+The cell is slow, because every device is 0.42 um and every p-device is hvt. Its first stage closes late, as the single clk_n inverter drives eight gates, so a rising D is still captured when it comes up to 124 ps after CLK, and an old low level is kept only when D rises 171 ps or more after CLK. Clock-to-q1 is 508 ps for a rising q1 and 338 ps for a falling one at tt. CLK to Q is 234 ps (rise) and 140 ps (fall) slower than dfxtp_1 at 0.04 ns and 8 fF, and D is three times as heavy. The first stage is resized in a later issue. signoff's liberty, logic and arcs checks pass at both corners, apart from setup and hold, which the constraints bench stands in for.
 
 ## Schmitt benches
 
@@ -176,6 +244,7 @@ Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose 
 | fault | patch | build | must fail |
 |---|---|---|---|
 | the net between the two stages cut | `cut_stage_net.patch`, in the stitcher's crossing code | `make build/gds/whs_sync2_1.gds` | lvs of whs_sync2_1 |
+| setup and hold exchanged in Liberty | `setup_hold_exchanged.patch`, in the Liberty writer | both Liberty files written again from `build/char` | the spec row `constraints_sync2_1_capture`, because signoff's arcs check does not simulate this cell's setup and hold |
 
 ## Views
 
@@ -185,8 +254,8 @@ Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose 
 | half netlists | `cells/CELL/halves.sp` | kept as source, for a double-height cell |
 | GDS | `build/gds/CELL.gds` | built by `make`, not committed |
 | LEF | `lef/CELL.lef`, `lef/whs_site.lef` | the cells' LEF committed and rebuilt by `make`, the site written once |
-| Verilog | `verilog/CELL.v` | behavioural model kept as source, with the specify block of whs_schmittbuf_1 written from the tt Liberty; whs_sync2_1 has none yet (pending) |
-| Liberty | `lib/whetsync__tt_025C_1v80.lib`, `lib/whetsync__ss_100C_1v60.lib` | written from `build/char` and committed; whs_schmittbuf_1 only, whs_sync2_1 is pending |
+| Verilog | `verilog/CELL.v` | behavioural model kept as source, with its specify block written from the tt Liberty |
+| Liberty | `lib/whetsync__tt_025C_1v80.lib`, `lib/whetsync__ss_100C_1v60.lib` | written from `build/char` and committed |
 
 ## Repository
 
@@ -195,9 +264,9 @@ Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose 
 | whetsync/tech/ | the lclayout technology file |
 | whetsync/layout/ | lclayout driver, post-pass, gdstk helpers, synchroniser stage, stitcher, Magic LEF script, build report |
 | whetsync/cdl.py | CDL reader, which stops the build on a garbled netlist with its file and line |
-| whetsync/char/ | ngspice runner, figure extraction, combinational jobs, the pin capacitance and energy cross-checks |
+| whetsync/char/ | ngspice runner, figure extraction, combinational and sequential jobs, constraint searches and sweeps, the cross-checks, the comparison with dfxtp_1 |
 | whetsync/views/ | Liberty and Verilog writers |
-| whetsync/study/ | the Schmitt benches that signoff runs |
+| whetsync/study/ | the Schmitt benches and the constraints bench that signoff runs |
 | cells/CELL/ | CDL, half netlists and, where lclayout fails, the gdstk scripts |
 | lef/, lib/, verilog/ | committed views |
 | doc/design_review.rst | the review table: each finding's failing case, severity, fix, and the test or run that covers it |
