@@ -4,10 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from whetsync.char import cells, constraint, measure, sequential, spice
 from whetsync.study.schmitt import ENVIRONMENT, StudyError, fail, report
+from whetsync.views import verilog
 from whetsync.views.liberty import library_name
 
 SHORT = 0.3                         # share of a constraint by which the data edge is moved towards failure
@@ -19,12 +18,10 @@ FAILURES = (StudyError, cells.CellError, spice.SpiceError, measure.MeasureError,
 def read_constraints(path, cell, data, clock):
     """Setup and hold of data against clock from a Liberty file, by side and data edge, in s."""
     path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path}: no Liberty")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise StudyError(f"{path}: {error}") from None
+        library = verilog.read_library(path)
+    except verilog.VerilogError as error:
+        raise StudyError(str(error)) from None
     groups = [group for group in library.get_groups("cell") if group.args and str(group.args[0]).strip('"') == cell]
     if len(groups) != 1:
         raise StudyError(f"{path}: {len(groups)} cells named {cell}")
