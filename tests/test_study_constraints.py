@@ -3,30 +3,10 @@ import pytest
 from whetsync.char import constraint, measure, sequential
 from whetsync.study import constraints
 from whetsync.study.schmitt import StudyError
-from liberty_cases import constraint_group
+from liberty_cases import constraint_group, sync_library
 
 PS = 1e-12
 FAR_DELAY = 300 * PS
-
-
-def library(folder, *groups, cell="case_sync"):
-    path = folder / "whetsync__tt_025C_1v80.lib"
-    path.write_text(f"""library ("whetsync__tt_025C_1v80") {{
-    cell ("{cell}") {{
-        pin ("CLK") {{
-            direction : "input";
-            clock : "true";
-        }}
-        pin ("D") {{
-            direction : "input";
-{"".join(groups)}        }}
-        pin ("Q") {{
-            direction : "output";
-        }}
-    }}
-}}
-""")
-    return path
 
 
 BOTH = (constraint_group("setup_rising", -0.0124, 0.031), constraint_group("hold_rising", 0.0175, -0.008))
@@ -38,21 +18,21 @@ TABLE = ('            timing () {\n                related_pin : "CLK";\n       
 # LIBERTY
 
 def test_constraints_are_read_by_side_and_edge_in_seconds(tmp_path):
-    found = constraints.read_constraints(library(tmp_path, *BOTH), "case_sync", "D", "CLK")
+    found = constraints.read_constraints(sync_library(tmp_path, *BOTH), "case_sync", "D", "CLK")
     assert found == {("setup", 1): pytest.approx(-12.4 * PS), ("setup", -1): pytest.approx(31 * PS),
                      ("hold", 1): pytest.approx(17.5 * PS), ("hold", -1): pytest.approx(-8 * PS)}
 
 
 def test_checks_against_another_clock_are_left_out(tmp_path):
     other = constraint_group("setup_rising", 0.5, 0.5).replace('"CLK"', '"CLK2"')
-    found = constraints.read_constraints(library(tmp_path, other, *BOTH), "case_sync", "D", "CLK")
+    found = constraints.read_constraints(sync_library(tmp_path, other, *BOTH), "case_sync", "D", "CLK")
     assert found[("setup", 1)] == pytest.approx(-12.4 * PS)
 
 
 def test_missing_or_garbled_liberty_fails(tmp_path):
     with pytest.raises(StudyError, match="no Liberty"):
         constraints.read_constraints(tmp_path / "none.lib", "case_sync", "D", "CLK")
-    path = library(tmp_path, *BOTH)
+    path = sync_library(tmp_path, *BOTH)
     path.write_text(path.read_text()[:-40])
     with pytest.raises(StudyError, match=str(path)):
         constraints.read_constraints(path, "case_sync", "D", "CLK")
@@ -60,7 +40,7 @@ def test_missing_or_garbled_liberty_fails(tmp_path):
 
 def test_cell_that_is_not_there_fails(tmp_path):
     with pytest.raises(StudyError, match="0 cells named nokit_sync"):
-        constraints.read_constraints(library(tmp_path, *BOTH), "nokit_sync", "D", "CLK")
+        constraints.read_constraints(sync_library(tmp_path, *BOTH), "nokit_sync", "D", "CLK")
 
 
 @pytest.mark.parametrize("groups, message", [
@@ -74,12 +54,12 @@ def test_cell_that_is_not_there_fails(tmp_path):
 ])
 def test_incomplete_checks_fail(tmp_path, groups, message):
     with pytest.raises(StudyError, match=message):
-        constraints.read_constraints(library(tmp_path, *groups), "case_sync", "D", "CLK")
+        constraints.read_constraints(sync_library(tmp_path, *groups), "case_sync", "D", "CLK")
 
 
 def test_constraint_value_that_is_not_a_number_fails(tmp_path):
     with pytest.raises(StudyError):
-        constraints.read_constraints(library(tmp_path, BOTH[0], constraint_group("hold_rising", "abc", -0.008)), "case_sync", "D", "CLK")
+        constraints.read_constraints(sync_library(tmp_path, BOTH[0], constraint_group("hold_rising", "abc", -0.008)), "case_sync", "D", "CLK")
 
 
 # OFFSETS

@@ -5,6 +5,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from whetsync.views import liberty, verilog
+import liberty_cases
 from liberty_cases import constraint_group
 
 SLEWS = [0.01, 0.04, 0.15, 0.5, 1.5]
@@ -204,28 +205,9 @@ endmodule
 def sync_library(folder, *groups):
     tables = liberty.table("cell_rise", "delay_5x5", SLEWS, LOADS, grid(0.3), 16)
     tables += liberty.table("cell_fall", "delay_5x5", SLEWS, LOADS, grid(0.4), 16)
-    path = folder / "whetsync__tt_025C_1v80.lib"
-    path.write_text(f"""library ("whetsync__tt_025C_1v80") {{
-    cell ("case_sync") {{
-        pin ("CLK") {{
-            direction : "input";
-            clock : "true";
-        }}
-        pin ("D") {{
-            direction : "input";
-{"".join(groups)}        }}
-        pin ("Q") {{
-            direction : "output";
-            timing () {{
-                related_pin : "CLK";
-                timing_type : "rising_edge";
-                timing_sense : "non_unate";
-{tables}            }}
-        }}
-    }}
-}}
-""")
-    return path
+    output = ('            timing () {\n                related_pin : "CLK";\n                timing_type : "rising_edge";\n'
+              f'                timing_sense : "non_unate";\n{tables}            }}\n')
+    return liberty_cases.sync_library(folder, *groups, output=output)
 
 
 def specify_of(text):
