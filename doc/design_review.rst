@@ -71,7 +71,7 @@ Severity is one of two grades.
      - Setup and hold tables of 3 by 3 for both data edges, each entry a 20-offset sweep, come to about 3,000 runs a corner for wave 1. That is 64 minutes for both corners on 2 cores against a budget of 15.
      - medium
      - A secant search started from the neighbouring entry finds each entry in about 6 runs, and the full sweep runs only at the entry the datasheet quotes. The asynchronous pins of the synchronisers get scalar constraints at the block's slews (the README gives the reason), and only whs_dfmh_1 keeps 3 by 3 tables. There is one job for each cell, corner and kind of table, nothing is cached, and the budget is stated in runs.
-     - ``whetsync/char`` runs one ngspice process with one thread for each cell, corner and kind of table in its own folder, sweeps inside the process with ``alterparam`` and ``reset``, deletes a cell's records before it runs, and prints the runs and ngspice seconds of each record. whs_schmittbuf_1 takes 28 runs a corner. whs_sync2_1 takes 151 at tt and 155 at ss: 25 delay transients, 8 leakage points, four scalar constraints found by search in 13 to 22 runs each, and the full sweep of its four curves in 48 runs. A search costs more than the 6 runs planned, because a scan of 6 offsets finds the dip before the knee. The README gives the time of each step.
+     - ``whetsync/char`` runs one ngspice process with one thread for each cell, corner and kind of table in its own folder, sweeps inside the process with ``alterparam`` and ``reset``, deletes a cell's records before it runs, and prints the runs and ngspice seconds of each record. whs_schmittbuf_1 takes 28 runs a corner. whs_sync2_1 takes 151 at tt and 155 at ss: 25 delay transients, 8 leakage points, four scalar constraints found by a false-position search (the bracketed form of the secant search) in 13 to 22 runs each, and the full sweep of its four curves in 48 runs. A search costs more than the 6 runs planned, because a scan of 6 offsets finds the dip before the knee. The README gives the time of each step.
    * - B2, metastability benches fill the signoff run
      - A 40-step bisection for the cell and again for its kit reference in every bench takes about 7 minutes a cell and corner, 51 minutes for the library on 2 cores.
      - medium

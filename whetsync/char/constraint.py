@@ -144,7 +144,7 @@ def search(evaluate, side, far, start, step, scan=None):
     offset = converge(points, run, side, (1 + PUSHOUT) * least, start, step, ROUGH)
 
     # LEAST DELAY
-    # A cell can dip below its far delay before the knee (whs_sync2_1 does, by up to 1%), and
+    # A cell can dip below its far delay before the knee (whs_sync2_1 does, by up to 2%), and
     # the constraint is taken against the curve's least value.
     offsets = [offset + sign * distance for distance in LEAST_SCAN]
     afford(len(offsets))

@@ -19,7 +19,7 @@ GATE = {
 }
 CAPACITANCE_TOLERANCE = 0.25        # gate-area estimate against charge over swing
 ENERGY_TOLERANCE = 0.05             # C VDD2 plus the unloaded inverter against the loaded one
-CONSTRAINT_AGREEMENT = 2e-12        # s, secant search against the full sweep at the same entry
+CONSTRAINT_AGREEMENT = 2e-12        # s, search against the full sweep at the same entry
 SWEPT = ("setup_rise", "hold_rise", "setup_fall", "hold_fall")
 EDGE_NAMES = {"rise": "rising", "fall": "falling"}
 
