@@ -28,7 +28,7 @@ STEP_END = echo "make: $@ in $$(awk -v t=$$(( $$(date +%s%N) - start )) 'BEGIN {
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(GDS) $(LEF) build/report.md $(LIBS) $(MODELS) build/char/crosscheck.txt build/char/kitpair.md
+all: $(GDS) $(LEF) build/report.md $(LIBS) $(MODELS) build/char/crosscheck.txt build/char/kitpair.md build/study/done
 
 $(VENV)/done: pyproject.toml
 	$(STEP_START) \
@@ -129,6 +129,17 @@ build/char/crosscheck.txt: build/char/done whetsync/char/crosscheck.py build/ext
 # Setup, hold and aperture beside the kit's dfxtp_1, simulated and from its own Liberty.
 build/char/kitpair.md: build/char/done whetsync/char/kitpair.py
 	$(PY) -m whetsync.char.kitpair whs_sync2_1 --out $@
+
+# KIT REFERENCES
+# Two chained dfxtp_1 from the kit's layout, measured once a corner by the metastability bench's own
+# code into build/study/dfxtp_1_CORNER.json, which the bench of whs_sync2_1 reads in signoff run.
+# Its bisection starts from dfxtp_1's characterisation points.
+STUDY_SOURCES := whetsync/study/meta.py whetsync/study/constraints.py whetsync/study/schmitt.py whetsync/char/spice.py \
+                 whetsync/char/measure.py whetsync/char/sequential.py whetsync/char/kitpair.py signoff/whetsync.limits.toml
+build/study/done: build/char/done $(KIT_PAIR:%=build/extracted/%.spice) $(STUDY_SOURCES) | $(VENV)/done
+	$(STEP_START) \
+	rm -f $@ && $(PY) -m whetsync.study.meta reference $(KIT_PAIR) --netlist build/extracted/$(KIT_PAIR).spice --out build/study && \
+	touch $@ && $(STEP_END)
 
 build/report.md: $(GDS) $(DOUBLE:%=build/extracted/%.spice) whetsync/layout/report.py whetsync/extracted.py whetsync/kit.py $(wildcard cells/*/draw*.py)
 	$(PY) -m whetsync.layout.report $(CELLS) --out $@

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of whetsync was read once for ordinary operation (O), for limits, errors and mode changes (L) and for the budgets (B), and a second reading after the first landing gave four more cases (S). The findings are those of the Design review of the whetsync plan. We keep one row for each, with the case that fails without the fix, how bad that failure is, the fix, and the test or run that shows the fix works. A finding that nothing covers yet names the part that will cover it and its key in ``signoff/pending``, so it stays on the pending list until that part lands.
+The plan of whetsync was read once for ordinary operation (O), for limits, errors and mode changes (L) and for the budgets (B), a second reading after the first landing gave four more cases (S), and a third reading after the central cell was drawn gave five more (T), of which T1 and T4 have rows here so far. The findings are those of the Design review of the whetsync plan. We keep one row for each, with the case that fails without the fix, how bad that failure is, the fix, and the test or run that shows the fix works. A finding that nothing covers yet names the part that will cover it and its key in ``signoff/pending``, so it stays on the pending list until that part lands.
 
 Severity is one of two grades.
 
@@ -56,7 +56,7 @@ Severity is one of two grades.
      - At 10 fs past the critical offset the loop imbalance is under a millivolt, close to ngspice's own error at default tolerances. Clock-to-q1 flattens and tau comes out low. A 1 uV start on the isolated pair can land on either side of its balance point.
      - high
      - The deck states its tolerances. The smallest offset is run again ten times tighter and only stable points past the knee enter the fit. The bisection stops at a tenth of the smallest offset, about 20 steps. The pair's balance point is bisected on v(m1) - v(m1_b), and each pair run is timed to 10% from the rail.
-     - Not covered yet. The metastability study of whs_sync2_1 (issue 16), pending key ``todo:review:L3``.
+     - The bench ``meta_sync2_1`` and the kit reference (``whetsync/study/meta.py``) state three sets of tolerances. Points that resolve to the other side at tight tolerances leave the fit with every point below them, and from the smallest offset up each point is run again ten times tighter until one moves by less than 1%. The bisection runs below a tenth of the smallest offset. Each isolated loop is bisected on the starting value of its first net and timed to 10% from the rail. The trials behind the tolerances are in the README: with ngspice's own step control runs below about 2e-17 s resolved to either side in no order, so the tight runs take a fixed time grid. ``tests/test_meta.py`` leaves out points whose tighter rerun moves (rerun critical offset 2e-18 s off) and points that resolve to the other side, and holds the rerun limit at 0.99% and 1.01% on both sides. In the runs named in the README, dfxtp_1 left out its 1e-18 s point at both corners (1.08% and 2.01%) and whs_sync2_1 none.
    * - L5, the cut stage net can be missed
      - whs_sync2_1 drawn whole by gdstk, or with both stages in one half. The patch that cuts q1 in the stitcher applies but changes nothing, lvs passes and the faults check does not catch it.
      - medium
@@ -76,7 +76,7 @@ Severity is one of two grades.
      - A 40-step bisection for the cell and again for its kit reference in every bench takes about 7 minutes a cell and corner, 51 minutes for the library on 2 cores.
      - medium
      - About 20 bisection steps with only the last 8 tight, and three offsets a decade. Each kit reference is measured once a corner by ``make`` into ``build/study/``, and a cell bench fails when that file is missing or was made at another corner.
-     - Not covered yet. The metastability study of whs_sync2_1 (issue 16), pending key ``todo:review:B2``.
+     - Partly. ``make`` measures dfxtp_1 once a corner into ``build/study/dfxtp_1_CORNER.json`` (``build/study/done``), and the bench reads it and fails when it is missing or made at another corner, process, VDD or temperature (``tests/test_meta.py``). The bisection starts from the characteriser's points and runs ordinary to 100 fs, then tight below 1e-19 s: 29 to 32 runs, not 20, because T1 took the fit to 1e-18 s. A subject takes 145 to 148 runs a corner with both loops. The minutes are under T4.
    * - B3, benches run twice for the datasheets
      - ``make`` writes the datasheets from bench figures, and ``signoff run`` then runs the same benches again.
      - medium
@@ -96,12 +96,12 @@ Severity is one of two grades.
      - Master tau 40 ps and slave tau 80 ps at 100 MHz and 50% duty. The exponent is 5000/40 + 5000/80 = 187.5, but the master's tau over the whole period gives 250. MTBF is overstated by about e\ :sup:`62` and no row sees the slave loop.
      - high
      - The slave loop's tau is measured with CLK low in the cell and in the kit reference. Each loop's tau counts for its own clock phase, and the slower loop of the two is held to the tau_vs_ref row.
-     - Not covered yet. The metastability study of whs_sync2_1 (issue 16), pending key ``todo:case:slave_loop_tau``.
+     - ``meta.mtbf_exponent`` takes the slope's tau for the high phase and the slave loop's for the low phase less the next stage's setup, and ``meta.summary`` holds the slower of the two. ``test_the_two_phase_exponent_of_review_s1`` gives 187.5 for this case and 250 for one tau, and ``test_summary_holds_the_slower_loop_in_either_order`` holds both orders. The bench measures the slave loop with CLK low in whs_sync2_1 and in dfxtp_1, and at both corners the slave loop is the slower one of whs_sync2_1.
    * - S2, the tight bisection inherits a bracket that may not hold the critical offset
      - Twelve halvings of 100 ps leave a 24 fs bracket. The tight tolerances move the critical offset 30 fs outside it, the search converges on the bracket's edge, and tau comes out about 17% low while the agreement row still passes.
      - high
      - On the change to tight tolerances both bracket ends are run again and the bracket is widened until they resolve to opposite rails. The bench fails when they never do.
-     - Not covered yet. The metastability study of whs_sync2_1 (issue 16), pending key ``todo:case:tight_bracket``.
+     - ``meta.bracket_ends`` runs both ends at tight tolerances and widens the bracket by its own width up to six times, and fails when they never resolve to opposite rails. ``tests/test_meta.py`` moves a stand-in's tight critical offset 130 fs and 300 fs above and below the ordinary one, outside the bracket that the ordinary bisection leaves, and finds it each time. A stand-in whose tight critical offset lies 1 ns away fails, and so does a bracket that resolves the wrong way round.
    * - S3, the reset synchroniser's toggling stimulus never lets Q rise
      - With RESET_B asserted one cycle in two, Q of two chained dfrtp_1 never rises, so the toggling energy holds no output transition.
      - high
@@ -112,3 +112,13 @@ Severity is one of two grades.
      - high
      - Each stage after the second adds the clock period less that stage's least clock-to-Q and the next stage's setup. One point is checked against a separately derived two-step probability.
      - Not covered yet. whs_sync3_1 and its metastability bench, in wave 2, pending key ``todo:case:sync3_mtbf``.
+   * - T1, the slope still bends where the fit is taken
+     - The slope of clock-to-q1 against ln(offset) of whs_sync2_1 is 43, 55, 65, 73 and 78 ps a decade from 10 ps down to 0.1 fs, while two dfxtp_1 are straight at 69 to 71 ps from 1 ps down. A fit from 10 ps to 10 fs gives the cell 60 ps against the pair's 68 ps (88%, passes), where the settled slopes put the cell above the pair (fails), and MTBF at 100 MHz comes out about a million times too long.
+     - high
+     - Offsets go down to 1e-18 s past the critical offset, the fit takes the deepest two decades, and the bench fails when their local slopes differ by more than 5%. The bisection resolves the critical offset below a tenth of the smallest offset.
+     - ``meta.fit`` takes the deepest two decades that are left after the reruns and fails where their local slopes differ by more than 5% of the deeper one. ``tests/test_meta.py`` fails a curve of 78, 73 and 65 ps in its deepest decades, passes decades 4.99% apart and fails 5.01% apart in both orders, and fails a stand-in whose knee lies at 1e-17 s. The bench prints every decade's local tau. In the runs named in the README whs_sync2_1 gave 40.9, 54.3, 63.8, 72.4, 77.3, 79.3 and 80.3 ps at tt from 10 ps down to 1e-18 s, and dfxtp_1 34.7, 67.0, 69.0, 70.0, 70.4, 70.7 and 71.2 ps. The fit gave the cell 79.8 ps against the pair's 70.8 ps (112.6%), and the row held to the slower loop 126.9% (pending key ``whetsync:spec:sync2_1_tau_vs_ref``).
+   * - T4, kit references do not fit their budget
+     - One metastability reference is about 33 tight runs at about 4 s, 1.7 minutes at least. Four references at two corners and seven clock chains do not fit 4 minutes on 2 cores, and the budget table already summed to 60 with nothing for the venv.
+     - medium
+     - The kit references get 12 minutes, the layout line 1 minute and the venv its own line. Bisections start from the characteriser's critical offset. The first cut, if a step passes its line, is the clock bench's length.
+     - Partly. A run takes about 1 s, not 4, on the fixed time grid with early stops, but a subject takes 145 to 148 runs a corner, not 33, with 55 to 58 for the slope and 45 for each loop. In the runs named in the README, dfxtp_1 took 1.56 minutes at tt and 2.71 at ss, and the bench of whs_sync2_1 1.52 and 3.09 minutes, on the 8-core work machine with one thread a run. The README gives the 2-core times. At that rate the four references take about 17 minutes of one core, 9 on 2 cores of the 12, before the seven clock chains, and the seven metastability benches about 32 minutes of one core, 16 on 2 cores of the signoff line's 22, pending key ``todo:review:O2``.

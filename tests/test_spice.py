@@ -17,7 +17,13 @@ write rc.raw v(in) v(out) i(v1)
 .end
 """
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+
+@pytest.fixture
+def ngspice():
+    """A test that runs ngspice fails where there is none, never skips."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
 
 
 @pytest.fixture(scope="module")
@@ -65,21 +71,18 @@ def test_missing_raw_file_fails(tmp_path):
         spice.read_raw(tmp_path / "none.raw")
 
 
-@needs_ngspice
-def test_run_fails_when_a_vector_is_missing(tmp_path):
+def test_run_fails_when_a_vector_is_missing(ngspice, tmp_path):
     deck = RC_DECK.replace("i(v1)", "v(nowhere)")
     with pytest.raises(spice.SpiceError):
         spice.run(deck, tmp_path, ["rc.raw"])
 
 
-@needs_ngspice
-def test_run_fails_when_the_raw_file_is_not_written(tmp_path):
+def test_run_fails_when_the_raw_file_is_not_written(ngspice, tmp_path):
     with pytest.raises(spice.SpiceError, match="no raw file"):
         spice.run(RC_DECK, tmp_path, ["rc.raw", "other.raw"])
 
 
-@needs_ngspice
-def test_run_fails_on_a_failed_analysis(tmp_path):
+def test_run_fails_on_a_failed_analysis(ngspice, tmp_path):
     deck = RC_DECK.replace("r1 in out 1k", "r1 in out 1k\nv2 in 0 2")
     with pytest.raises(spice.SpiceError):
         spice.run(deck, tmp_path, ["rc.raw"])
@@ -115,6 +118,60 @@ def test_late_stop_needs_a_raw_file_that_reaches_the_end():
 def test_error_line_fails():
     with pytest.raises(spice.SpiceError):
         spice.check_log("Error: no such vector v(x)\n", [], "run")
+
+
+def test_an_operating_point_that_does_not_converge_fails():
+    with pytest.raises(spice.SpiceError, match="without convergence"):
+        spice.check_log("doAnalyses: Too many iterations without convergence\n", [], "run")
+
+
+# SESSIONS
+SESSION_DECK = """* session rc
+.param x=0.5
+v1 in 0 pwl(0 0 1n 1)
+r1 in out 1k
+c1 out 0 1p
+.ic v(out)={x}
+.end
+"""
+
+
+def test_a_session_runs_many_analyses_in_one_process(ngspice, tmp_path):
+    with spice.Session(SESSION_DECK, tmp_path) as session:
+        starts = []
+        for value in (0.25, 0.75):
+            session.batch(f"alterparam x={value}\nreset\ntran 10p 2n\nwrite rc.raw v(out)\ndestroy all")
+            starts.append(spice.read_raw(tmp_path / "rc.raw")["v(out)"][0])
+        pid = session.process.pid
+    assert starts == pytest.approx([0.25, 0.75])
+    assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1\n")
+    assert "tran 10p 2n" in (tmp_path / "ngspice.out").read_text()
+    assert pid > 0
+
+
+def test_a_failed_command_in_a_session_fails(ngspice, tmp_path):
+    with spice.Session(SESSION_DECK, tmp_path) as session:
+        with pytest.raises(spice.SpiceError):
+            session.batch("tran 10p 2n\nprint v(nowhere)")
+
+
+def test_a_session_whose_ngspice_exits_fails(ngspice, tmp_path):
+    session = spice.Session(SESSION_DECK, tmp_path)
+    session.process.kill()
+    session.process.wait()
+    with pytest.raises(spice.SpiceError, match="exited"):
+        session.batch("tran 10p 2n")
+    session.close()
+
+
+def test_a_session_without_ngspice_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="does not start"):
+        spice.Session(SESSION_DECK, tmp_path, program=str(tmp_path / "no-ngspice"))
+
+
+def test_a_deck_that_ngspice_cannot_read_fails_the_session(ngspice, tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.Session(SESSION_DECK.replace("r1 in out 1k", "r1 in out"), tmp_path)
 
 
 def test_corners_of_the_specification():

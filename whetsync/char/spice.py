@@ -10,8 +10,11 @@ import numpy as np
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 LIMITS = "signoff/whetsync.limits.toml"
 
-# ngspice reports a failed analysis in its log and still exits 0.
-FAILURE = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*singular matrix)", re.IGNORECASE)
+# ngspice reports a failed analysis, a deck line that it ignores and an unknown command in its log
+# and still exits 0.
+FAILURE = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*singular matrix"
+                     r"|.*iterations without convergence|.*is not a valid .* line|.*no such command available"
+                     r"|.*vector .* is not available)", re.IGNORECASE)
 TOO_SMALL = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 ABORTED = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
 
@@ -161,3 +164,75 @@ def read_raw(path):
         raise SpiceError(f"{path}: {len(data)} bytes of data, {8 * count * points} declared")
     values = np.frombuffer(data, dtype="<f8").reshape(points, count)
     return {name: values[:, index].copy() for index, name in enumerate(names)}
+
+
+# SESSIONS
+# A search decides each run from the one before, so it drives one ngspice process through a pipe
+# and reads the models once. Each batch of commands ends with an echo of a marker, and the output
+# up to the marker is that batch's log.
+MARKER = "@@whetsync-batch-done"
+SESSION_INIT = "set num_threads=1\nset nomoremode\nset noaskquit\n"
+
+
+class Session:
+    """One ngspice process in pipe mode, with one thread, in its own run folder."""
+
+    def __init__(self, deck, folder, program="ngspice"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "deck.sp").write_text(deck)
+        (self.folder / ".spiceinit").write_text(SESSION_INIT)
+        self.log = open(self.folder / "ngspice.out", "w")
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen([program, "-p", "deck.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1, env=env)
+        except OSError as error:
+            self.log.close()
+            raise SpiceError(f"{self.folder}: {program} does not start: {error}") from None
+        self.batch("")
+
+    def batch(self, commands, ends=()):
+        """Run commands and return their log. A failure line fails the batch, except a stop on the
+        last point of a transient that ends at one of ends (see check_log)."""
+        if self.process.poll() is not None:
+            raise SpiceError(f"{self.folder}: ngspice has exited ({self.process.returncode})")
+        try:
+            self.process.stdin.write(f"{commands}\necho {MARKER}\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise SpiceError(f"{self.folder}: ngspice takes no more commands ({self.process.poll()})") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise SpiceError(f"{self.folder}: ngspice exited ({self.process.wait()}) in a batch")
+            if line.strip() == MARKER:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self.log.write(text)
+        self.log.flush()
+        late_stops = check_log(text, ends, self.folder)
+        return text, late_stops
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+        status = self.process.wait()
+        self.log.close()
+        return status
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is not None and self.process.poll() is None:
+            self.process.kill()
+        self.close()
+        return False

@@ -14,7 +14,7 @@ Two cells are drawn so far, and both have their Liberty at tt and ss and a Veril
 Two commands do all the set-up on a fresh machine, from the repository's root:
 
 ```
-make         # sets up .venv, builds every layout and LEF, characterises, writes Liberty and Verilog, and writes build/report.md
+make         # sets up .venv, builds every layout and LEF, characterises, writes Liberty and Verilog, measures the kit references and writes build/report.md
 make check   # runs the tests, builds, runs signoff and prints its verdict and signoff/pending
 ```
 
@@ -24,7 +24,7 @@ The project needs these tools on PATH, as the chip machine provides them:
 |---|---|
 | signoff | sign-off of the library (`signoff run signoff/whetsync.toml`) |
 | magic | writing LEF from GDS |
-| ngspice | characterisation and the Schmitt benches, and used by signoff |
+| ngspice | characterisation, the kit references and the benches, and used by signoff |
 | netgen, klayout | used by signoff |
 | /usr/bin/python3, 3.12 or newer | the virtual environment in .venv |
 
@@ -237,6 +237,34 @@ The DC bench holds only the sweeps, because its rows also run in 30 mismatch sam
 
 The ramp's threshold lies about 12 mV beyond the DC one. In scratch runs at tt during this work, ramps 10, 100 and 1,000 times slower gave a rising threshold of 1.1559, 1.1536 and 1.1530 V, closing on the DC fold at 1.1527 V, so the difference is the trigger's lag behind the ramp.
 
+## Metastability study
+
+The bench `meta_sync2_1` (`whetsync/study/meta.py`) is a `[[bench]]` of `signoff/whetsync.toml`, so only `signoff run` starts it, at each corner on signoff's extracted netlist. `make` runs the same code once a corner on two chained sky130_fd_sc_hd__dfxtp_1 from the netlist that `signoff extract` writes from the kit's layout, into `build/study/dfxtp_1_CORNER.json`. The bench reads that file and fails when it is missing or was made at another corner, process, VDD or temperature. It follows Lecture 11 ("Metastability", "Synchronizers").
+
+Each subject runs in one ngspice process with one thread, driven through a pipe so that the models are read once and each run is decided from the one before. The process holds three circuits, because `.ic` cannot be changed between runs: the capture, the master loop and the slave loop.
+
+1. **Capture.** The clock and data edges and the load are those of the constraint search (CLK 0.15 ns, D 0.04 ns, 2 fF on Q), so the characteriser's critical offset holds. D rises as a tanh with the same 20% to 80% time, which puts no breakpoint into a run that moves with the offset. A run starts from an operating point with CLK and D low and every loop at its level, and stops as soon as q1 passes 95% of VDD (captured) or the master loop's first net is back within 5% of its old rail after both edges (missed). A run that does neither in 10 ns fails.
+2. **Critical offset.** Bisection starts from the characteriser's points of D rising on the setup side: the greatest offset that misses below the least that captures (for dfxtp_1 at ss, which is not characterised, 100 ps about its tt bracket). It runs at ordinary tolerances down to 100 fs. Then both ends are run at tight tolerances and the bracket is widened by its own width, up to six times, until they resolve to opposite rails (review S2), and the bisection goes on below 1e-19 s, a tenth of the fit's smallest offset.
+3. **Slope.** Clock-to-q1 is run at three offsets a decade from 10 ps down to 1e-18 s past the critical offset. A point that resolves to the other side, and every point below it, is left out as under the solver's floor. From the smallest offset up, each point is run again ten times tighter until one moves by less than 1%, and the points below it are left out (review L3). The fit is a least-squares line of clock-to-q1 against the natural log of the offset over the deepest two decades that are left, and the bench fails when the local slopes of those two decades differ by more than 5% of the deeper one (review T1). Tau is minus the slope. The window in which a run is still unresolved at time t is 2 exp((intercept - t) / tau), both sides of the critical offset counted alike, so T0 = 2 exp(intercept / tau).
+4. **Isolated loops.** The master loop (m1, m1_b; a_466_413 and a_634_159 in dfxtp_1) with CLK held high and the slave loop (s1, q1; a_891_413 and a_1059_315) with CLK held low each start from `.ic` on their first net. Its value is bisected between 0.2 and 0.8 of VDD to the balance point, with the same tolerances, reruns and fit, at three values a decade from 1 mV down to 0.1 uV past it, each run timed to 10% from the rail (review L3). The offset is that of the first net, which the operating point holds; the second follows through its inverter, so the difference of the two moves in proportion and the slope is the same.
+5. **MTBF.** MTBF = Tc e^E / (N T0), Lecture 11 ("Synchronizers"), with Tc = 10 ns at 50% duty and N = 10 MHz. E = T_high / tau + (T_low - t_setup) / tau_slave: the high phase resolves in the master loop at the slope's tau, the low phase in the slave loop, less the setup of the next stage (review S1). t_setup is the greater of the two data edges' setup of the corner's Liberty, ours for whs_sync2_1 (its first stage, which the second repeats) and the kit's for dfxtp_1 at CLK 0.15 ns and D 0.04 ns.
+6. **Figures.** tau_ps and ref_tau_ps are the slower of the slope's tau and the slave loop's, which tau_vs_ref_pct compares. tau_agreement_pct compares the slope's tau with the isolated master loop's (tau_pair_ps). The bench also prints tau_slope_ps, tau_slave_ps, t0_ps, the exponent, mtbf_years and the reference's figures, and the local tau of every decade.
+
+| tolerances | reltol | vntol | chgtol | step | trtol | itl1 |
+|---|---|---|---|---|---|---|
+| ordinary, which rail wins | 1e-3 | 1 uV | 1e-14 C | 3 ps | 7 | 100 |
+| tight, the rest of the bisection and the points | 1e-7 | 10 pV | 1e-19 C | 1 ps | 1e6 | 1000 |
+| rerun of the smallest points | 1e-8 | 1 pV | 1e-20 C | 1 ps | 1e6 | 1000 |
+
+The tight trtol is so large that the step is never cut for truncation error, so every tight run has the same time points. The reasons, each from a trial at tt in this work:
+
+- With ngspice's own step control the runs' time points differed with the offset, and below about 2e-17 s (reltol 1e-6) or 5e-18 s (1e-7) runs resolved to either side in no order. On the fixed grid the curve was smooth down to 1e-18 s.
+- On the fixed grid the critical offset moved by 4.3e-18 s from reltol 1e-6 to 1e-7, and by 1e-19 s from 1e-7 to 1e-8, so the tight runs take 1e-7.
+- The rerun keeps the 1 ps step. A step of 0.1 ps moves the critical offset by 0.31 fs by itself, which would leave out every point below about 30 fs for a shift that does not touch the slope. abstol keeps ngspice's 1 pA: a tenth of it with a 0.1 ps step stopped ngspice with a timestep too small at the clock edge.
+- At reltol 1e-8 ngspice found no operating point within 100 iterations, and did within 1000.
+
+FIGURES_HERE
+
 ## Faults
 
 Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff's faults check applies it to a copy of the project, runs the entry's narrow build there and expects the named check to fail.
@@ -266,7 +294,7 @@ Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose 
 | whetsync/cdl.py | CDL reader, which stops the build on a garbled netlist with its file and line |
 | whetsync/char/ | ngspice runner, figure extraction, combinational and sequential jobs, constraint searches and sweeps, the cross-checks, the comparison with dfxtp_1 |
 | whetsync/views/ | Liberty and Verilog writers |
-| whetsync/study/ | the Schmitt benches and the constraints bench that signoff runs |
+| whetsync/study/ | the Schmitt benches, the constraints bench and the metastability bench that signoff runs, and the kit references that `make` measures with the last |
 | cells/CELL/ | CDL, half netlists and, where lclayout fails, the gdstk scripts |
 | lef/, lib/, verilog/ | committed views |
 | doc/design_review.rst | the review table: each finding's failing case, severity, fix, and the test or run that covers it |
