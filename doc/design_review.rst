@@ -26,7 +26,7 @@ Severity is one of two grades.
      - The characterisation, the metastability benches and the datasheets as first planned run far past 60 minutes on 2 cores (B1 to B3).
      - medium
      - The fixes of B1 to B3. Every ``make`` step prints its time and ``.ci/run`` prints the total, so each issue that lands a step reports it against the plan's budget.
-     - Partly. Every ``make`` step prints its time. A clean-clone run of ``.ci/run`` on commit 871f681, held to two cores by ``taskset``, took 580 s in all: characterisation of whs_schmittbuf_1 and whs_sync2_1 at both corners and of dfxtp_1's constraints at tt (482 runs) 301.1 s, and ``signoff run`` with the Schmitt benches, their 30 mismatch samples, the constraints bench and two faults 169.0 s (the README gives each step). At that rate the seven synchronisers would need about 25 minutes of characterisation against 15. The metastability and clock benches and the block are still to land, pending key ``todo:review:O2``.
+     - Partly. Every ``make`` step prints its time. A clean-clone run of ``.ci/run`` on commit eeb5c38, held to two cores by ``taskset``, took 1101 s in all: characterisation of whs_schmittbuf_1 and whs_sync2_1 at both corners and of dfxtp_1's constraints at tt (482 runs) 340.1 s, the kit references of dfxtp_1 219.7 s, and ``signoff run`` with the Schmitt benches, their 30 mismatch samples, the constraints bench, the metastability bench and two faults 421.1 s (the README gives each step). At that rate the seven synchronisers would need about 25 minutes of characterisation against 15, and the metastability references and benches of the whole library would fill their lines before the clock chains and benches (row T4). The clock benches and the block are still to land, pending key ``todo:review:O2``.
    * - O3, no li1 path for nets that cross between halves
      - lclayout places the q1 pin wherever it finds room. A li1 wire from there to the middle rail must cross the p-device row, where contacted columns on the 0.46 um pitch leave 0.29 um between li1 strips and a wire with its spacing needs 0.51 um. q1 stays open and lvs fails.
      - medium
@@ -121,4 +121,4 @@ Severity is one of two grades.
      - One metastability reference is about 33 tight runs at about 4 s, 1.7 minutes at least. Four references at two corners and seven clock chains do not fit 4 minutes on 2 cores, and the budget table already summed to 60 with nothing for the venv.
      - medium
      - The kit references get 12 minutes, the layout line 1 minute and the venv its own line. Bisections start from the characteriser's critical offset. The first cut, if a step passes its line, is the clock bench's length.
-     - Partly. A run takes about 1 s, not 4, on the fixed time grid with early stops, but a subject takes 145 to 148 runs a corner, not 33, with 55 to 58 for the slope and 45 for each loop. In the runs named in the README, dfxtp_1 took 1.56 minutes at tt and 2.71 at ss, and the bench of whs_sync2_1 1.52 and 3.09 minutes, on the 8-core work machine with one thread a run. The README gives the 2-core times. At that rate the four references take about 17 minutes of one core, 9 on 2 cores of the 12, before the seven clock chains, and the seven metastability benches about 32 minutes of one core, 16 on 2 cores of the signoff line's 22, pending key ``todo:review:O2``.
+     - Partly. A run takes about 1 s on the 8-core machine, not 4, on the fixed time grid with early stops, but a subject takes 145 to 148 runs a corner, not 33, with 55 to 58 for the slope and 45 for each loop. In the 2-core CI run named in the README the kit reference of dfxtp_1 took 2.1 minutes at tt and 3.6 at ss side by side (219.7 s for the make step, against 12 minutes for all references), and the bench of whs_sync2_1 2.0 and 3.9 minutes inside ``signoff run``, which took 421.1 s against 22 minutes. At that rate the four references take about 11 of their 12 minutes before the seven clock chains, and the seven metastability benches about 21 of the signoff line's 22 minutes before the clock benches, pending key ``todo:review:O2``.

@@ -454,3 +454,39 @@ def test_the_bench_without_signoff_s_environment_fails(monkeypatch, capsys):
 def test_a_reference_of_a_cell_that_has_none_fails(capsys):
     assert meta.main(["reference", "whs_sync2_1", "--netlist", "x.spice"]) == 1
     assert "not a kit reference" in capsys.readouterr().err
+
+
+def fake_measurement(subject, corner, netlist, head, folder, char):
+    curve = {"tau": 70 * PS, "intercept": INTERCEPT, "critical": 22 * PS, "bracket": [21 * PS, 23 * PS],
+             "points": [], "lost": [], "moved": [], "fitted": [], "runs": 55}
+    loops = {"tau": 72 * PS, "critical": 0.79, "bracket": [0.78, 0.8], "points": [], "lost": [], "moved": [], "fitted": [], "runs": 45}
+    return {"capture": curve, "master": loops, "slave": {**loops, "tau": 68 * PS}, "runs": 145, "minutes": 1.5}, ["lines"]
+
+
+def test_a_reference_is_written_for_every_corner_and_read_back(tmp_path, monkeypatch):
+    netlist = tmp_path / "dfxtp_1.spice"
+    netlist.write_text("* netlist\n")
+    monkeypatch.setattr(meta, "measure_subject", fake_measurement)
+    monkeypatch.setattr(meta, "every_decade", lambda curve: [])
+    monkeypatch.setattr(meta.kitpair, "kit_constraints",
+                        lambda path, clock, data: {("setup_rising", "rise_constraint"): 0.038, ("setup_rising", "fall_constraint"): 0.084})
+    assert meta.main(["reference", "sky130_fd_sc_hd__dfxtp_1", "--netlist", str(netlist), "--out", str(tmp_path)]) == 0
+    for corner in spice.corners().values():
+        figures = meta.read_reference(tmp_path / f"dfxtp_1_{corner.name}.json", corner)
+        assert figures["slower_tau_s"] == pytest.approx(70 * PS)
+        assert figures["mtbf_exponent"] == pytest.approx(5000 / 70 + (5000 - 84) / 68)
+    with pytest.raises(StudyError, match="not at tt"):
+        meta.read_reference(tmp_path / "dfxtp_1_ss.json", TT)
+
+
+def test_a_reference_whose_measurement_fails_fails(tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "dfxtp_1.spice"
+    netlist.write_text("* netlist\n")
+
+    def failed(*arguments):
+        raise spice.SpiceError("ngspice exited (-9) in a batch")
+
+    monkeypatch.setattr(meta, "measure_subject", failed)
+    assert meta.main(["reference", "sky130_fd_sc_hd__dfxtp_1", "--netlist", str(netlist), "--out", str(tmp_path)]) == 1
+    assert "ngspice exited" in capsys.readouterr().err
+    assert not list(tmp_path.glob("dfxtp_1_*.json"))

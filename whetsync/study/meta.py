@@ -1,7 +1,3 @@
-"""Metastability of a synchroniser's first stage, after Lecture 11 ("Metastability", "Synchronizers"):
-the critical offset by bisection, tau and T0 from the slope of clock-to-q1 against the log of the
-offset, tau of the isolated master and slave loops, and MTBF. The same code measures the kit pair
-(two chained dfxtp_1) into a reference file, which the cell's bench reads."""
 import argparse
 import json
 import math
@@ -21,13 +17,10 @@ from whetsync.study.schmitt import ENVIRONMENT, StudyError, fail
 from whetsync.views.liberty import library_name
 
 # STIMULUS
-# The clock and data edges and the load of the characteriser's constraint search, so that the
-# critical offset of its sweep holds here. The run starts from an operating point with CLK low and
-# D low, every loop at the level of that state, and the capturing edge comes at once. D rises as a
-# tanh with the 20% to 80% time of the characteriser's ramp, so its edge puts no breakpoint into a
-# run that moves with the offset (see TOLERANCES). The clock then stays high for as long as the
-# slowest run near the critical offset needs at ss (a trial run there was still undecided 5 ns
-# after the edge), and a run that has not decided by its end fails. The 100 MHz clock is the MTBF figure's.
+# The edges and load of the constraint search, so that its critical offset holds here. D rises as
+# a tanh with the same 20% to 80% time, because a pwl corner is a breakpoint that moves with the
+# offset. CLK stays high to the end of a run, 10 ns, as a run near the critical offset at ss was
+# still undecided 5 ns after the edge.
 CLOCK_SLEW = sequential.CONSTRAINT_CLOCK_SLEW_NS * 1e-9
 DATA_SLEW = sequential.CONSTRAINT_DATA_SLEW_NS * 1e-9
 LOAD = sequential.CONSTRAINT_LOAD_PF * 1e-12
@@ -45,22 +38,12 @@ SECONDS_A_YEAR = 365.25 * 86400
 
 
 # TOLERANCES
-# The deck's own tolerances. The ordinary ones only decide which rail wins. The tight ones take
-# the bisection below the smallest offset of the fit and measure the fit's points: reltol, vntol
-# and chgtol, a 1 ps step, and a trtol so large that the step is never cut for truncation error,
-# so that the tight runs share their time points. The rerun of the smallest offsets is ten
-# times tighter in reltol, vntol and chgtol, on the same time points. In trials at tt:
-# - With ngspice's own step control the runs' time points differed, and below about 2e-17 s past
-#   the critical offset (reltol 1e-6) or 5e-18 s (1e-7) runs resolved to either side in no
-#   order. On the fixed grid the curve was smooth down to 1e-18 s.
-# - On the fixed grid the critical offset moved by 4.3e-18 s from reltol 1e-6 to 1e-7, and by
-#   1e-19 s from 1e-7 to 1e-8. So the tight runs take 1e-7 and the rerun 1e-8, at which the run
-#   1e-18 s past the critical offset moved 0.65%.
-# - A step ten times shorter moves the critical offset by itself, 0.31 fs from 1 ps to 0.1 ps at
-#   reltol 1e-7, which would drop every point below about 30 fs from the fit for a shift that does
-#   not touch the slope. So the rerun keeps the step.
-# - At reltol 1e-8 ngspice found no operating point within its 100 iterations (itl1), and did
-#   within 1000. abstol keeps ngspice's 1 pA.
+# The tight runs take a trtol so large that the step is never cut for truncation error, because
+# with ngspice's own step control the time points moved with the offset and runs from about
+# 1e-17 s past the critical offset down resolved to either side in no order. The rerun tightens
+# reltol, vntol and chgtol only, because a shorter step moves the critical offset by itself
+# (0.31 fs from 1 ps to 0.1 ps at tt). At reltol 1e-8 ngspice needs itl1 1000 to find an
+# operating point. abstol stays at ngspice's 1 pA.
 @dataclass(frozen=True)
 class Tolerance:
     name: str
@@ -86,8 +69,6 @@ RERUN = TIGHT.tighter(10)
 
 
 # SEARCH AND FIT
-# The fit's offsets are three a decade past the critical offset. The bisection runs at ordinary
-# tolerances down to SWITCH, then at tight ones down to a tenth of the smallest offset of the fit.
 @dataclass(frozen=True)
 class Plan:
     unit: str                       # of the swept quantity: "s" of data-to-clock offset, "V" of a loop's start

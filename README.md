@@ -30,19 +30,22 @@ The project needs these tools on PATH, as the chip machine provides them:
 
 The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, numpy, liberty-parser, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
 
-Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit 871f681, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 580 s. The figures in this README come from that run. The plan's budget for each step is beside it.
+Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit eeb5c38, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 1101 s. The figures in this README come from that run, and where the earlier run on commit 871f681 gave the same figure it was equal. The plan's budget for each step is beside it.
 
 | step | time on 2 cores | budget |
 |---|---|---|
-| .venv | 65.6 s | 2 min |
-| tests (476) | 25.3 s | 1 min |
-| GDS and LEF of both cells | 3.2 s | 1 min |
-| extraction of both cells, dfxtp_1 and inv_1 | 9.8 s | 1 min |
-| characterisation, 482 runs | 301.1 s | 15 min |
-| cross-checks | 1.9 s | |
-| signoff run, with the Schmitt benches, their 30 mismatch samples, the constraints bench and two faults | 169.0 s | 22 min |
+| .venv | 73.0 s | 2 min |
+| tests (541) | 26.8 s | 1 min |
+| GDS and LEF of both cells | 3.1 s | 1 min |
+| extraction of both cells, dfxtp_1 and inv_1 | 10.2 s | 1 min |
+| characterisation, 482 runs | 340.1 s | 15 min |
+| cross-checks | 1.8 s | |
+| kit references, dfxtp_1 at both corners, 293 runs | 219.7 s | 12 min |
+| signoff run, with the Schmitt benches, their 30 mismatch samples, the constraints bench, the metastability bench and two faults | 421.1 s | 22 min |
 
-Characterisation took 5 minutes for whs_schmittbuf_1, whs_sync2_1 and dfxtp_1's constraints at tt. whs_sync2_1 alone took 427 s of ngspice time for both corners, so the seven synchronisers of the plan would need about 25 minutes on 2 cores at this rate, against 15. Most of it is the constraint searches, which run one ngspice process for each point.
+Characterisation took 6 minutes for whs_schmittbuf_1, whs_sync2_1 and dfxtp_1's constraints at tt. whs_sync2_1 alone took 427 s of ngspice time for both corners in the run on 871f681, so the seven synchronisers of the plan would need about 25 minutes on 2 cores at this rate, against 15. Most of it is the constraint searches, which run one ngspice process for each point.
+
+The kit reference of dfxtp_1 took 2.1 minutes at tt and 3.6 at ss, side by side on the two cores, and the metastability bench of whs_sync2_1 2.0 and 3.9 minutes inside `signoff run`, which took 252 s longer than before it. At that rate the plan's four metastability references would take about 11 minutes of the 12 before the seven clock chains, and its seven metastability benches about 21 minutes of the signoff line's 22 before the clock benches, the Schmitt samples and the faults.
 
 The specification, `signoff/whetsync.limits.toml`, is a copy of the locked one, and `signoff run` compares the two. When the lock changes it is copied again from the repository's root with `rsync -rl --exclude pending ../shared/lock/ .`.
 
@@ -263,7 +266,38 @@ The tight trtol is so large that the step is never cut for truncation error, so 
 - The rerun keeps the 1 ps step. A step of 0.1 ps moves the critical offset by 0.31 fs by itself, which would leave out every point below about 30 fs for a shift that does not touch the slope. abstol keeps ngspice's 1 pA: a tenth of it with a 0.1 ps step stopped ngspice with a timestep too small at the clock edge.
 - At reltol 1e-8 ngspice found no operating point within 100 iterations, and did within 1000.
 
-FIGURES_HERE
+The figures below come from the CI run named in "Setting up and testing", and the runs of this work on the 8-core machine printed the same. A subject takes one ngspice process with one thread at each corner, and the minutes are those of that run on 2 cores.
+
+| figure | whs_sync2_1 tt | dfxtp_1 pair tt | whs_sync2_1 ss | dfxtp_1 pair ss |
+|---|---|---|---|---|
+| tau from the slope (ps) | 79.75 | 70.80 | 245.14 | 165.45 |
+| tau of the isolated master loop (ps) | 85.75 | 72.39 | 253.07 | 168.55 |
+| tau of the isolated slave loop (ps) | 89.83 | 68.30 | 266.28 | 186.86 |
+| slower of the slope's and the slave's (ps) | 89.83 | 70.80 | 266.28 | 186.86 |
+| T0 (ps) | 1202 | 1257 | 134.5 | 567.2 |
+| exponent of the MTBF | 118.06 | 142.60 | 38.85 | 55.72 |
+| MTBF at 100 MHz and 10 MHz of data (years) | 4.9e37 | 2.2e48 | 1.7e4 | 8.8e10 |
+| critical offset, D rising (ps) | -136.28 | 22.02 | -201.67 | 59.41 |
+| ngspice runs | 145 | 145 | 148 | 148 |
+| minutes | 2.03 | 2.12 | 3.89 | 3.59 |
+
+tau_vs_ref_pct is 126.9% at tt and 142.5% at ss against at most 100%, so the row stands in `signoff/pending`. On the slope alone the cell is 112.6% and 148.2% of the pair. tau_agreement_pct is 7.0% at tt and 3.1% at ss against at most 25%. Every device of the cell is 0.42 um and every p-device hvt, and the loops are sized in a later issue.
+
+The local tau of each decade shows the bend that the fit must be clear of. The fit takes the deepest two decades that pass their reruns: 1e-18 to 1e-16 s for whs_sync2_1, and 2.15e-18 to 2.15e-16 s for dfxtp_1, whose 1e-18 s point moved 1.08% at tt and 2.01% at ss in its rerun.
+
+| decade (s) | whs_sync2_1 tt | dfxtp_1 tt | whs_sync2_1 ss | dfxtp_1 ss |
+|---|---|---|---|---|
+| 1e-11 to 1e-12 | 40.86 | 34.68 | 123.77 | 117.63 |
+| 1e-12 to 1e-13 | 54.31 | 66.96 | 187.40 | 161.01 |
+| 1e-13 to 1e-14 | 63.80 | 68.98 | 224.61 | 164.44 |
+| 1e-14 to 1e-15 | 72.37 | 69.99 | 237.80 | 165.79 |
+| 1e-15 to 1e-16 | 77.27 | 70.44 | 242.36 | 166.00 |
+| 1e-16 to 1e-17 | 79.26 | 70.73 | 244.46 | 165.81 |
+| 1e-17 to 1e-18 | 80.26 | 71.21 | 245.87 | 163.28 |
+
+T0 is large and moves with the corner because the fit's line is carried back from 1e-18 s, past the bend, to the clock edge. The isolated loops run from 1 mV to 0.1 uV, where their local tau stays within 2% from decade to decade.
+
+A subject costs about 30 bisection runs, 22 points and one or two reruns for the slope, and 45 runs for each loop, not the 33 runs that the plan expected, because the fit reaches 1e-18 s and the loops have their own bisections.
 
 ## Faults
 
