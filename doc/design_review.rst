@@ -76,7 +76,7 @@ Severity is one of two grades.
      - A 40-step bisection for the cell and again for its kit reference in every bench takes about 7 minutes a cell and corner, 51 minutes for the library on 2 cores.
      - medium
      - About 20 bisection steps with only the last 8 tight, and three offsets a decade. Each kit reference is measured once a corner by ``make`` into ``build/study/``, and a cell bench fails when that file is missing or was made at another corner.
-     - Partly. ``make`` measures dfxtp_1 once a corner into ``build/study/dfxtp_1_CORNER.json`` (``build/study/done``), and the bench reads it and fails when it is missing or made at another corner, process, VDD or temperature (``tests/test_meta.py``). The bisection starts from the characteriser's points and runs ordinary to 100 fs, then tight below 1e-19 s: 29 to 32 runs, not 20, because T1 took the fit to 1e-18 s. A subject takes 145 to 148 runs a corner with both loops. The minutes are under T4.
+     - Partly. ``make`` measures dfxtp_1 once a corner into ``build/study/dfxtp_1_CORNER.json`` (``build/study/done``), and the bench reads it and fails when it is missing or made at another corner, process, VDD or temperature (``tests/test_meta.py``). The bisection starts from the characteriser's points and runs ordinary to 100 fs, then tight below 1e-19 s: 31 to 35 runs, not 20, because T1 took the fit to 1e-18 s. A subject takes 145 to 148 runs a corner with both loops. The minutes are under T4.
    * - B3, benches run twice for the datasheets
      - ``make`` writes the datasheets from bench figures, and ``signoff run`` then runs the same benches again.
      - medium

@@ -30,7 +30,7 @@ The project needs these tools on PATH, as the chip machine provides them:
 
 The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, numpy, liberty-parser, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
 
-Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit eeb5c38, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 1101 s. The figures in this README come from that run, and where the earlier run on commit 871f681 gave the same figure it was equal. The plan's budget for each step is beside it.
+Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit eeb5c38, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 1101 s. The figures in this README come from that run. Those that the earlier run on commit 871f681 also gave were equal in both. The plan's budget for each step is beside it.
 
 | step | time on 2 cores | budget |
 |---|---|---|
@@ -249,7 +249,7 @@ Each subject runs in one ngspice process with one thread, driven through a pipe 
 1. **Capture.** The clock and data edges and the load are those of the constraint search (CLK 0.15 ns, D 0.04 ns, 2 fF on Q), so the characteriser's critical offset holds. D rises as a tanh with the same 20% to 80% time, which puts no breakpoint into a run that moves with the offset. A run starts from an operating point with CLK and D low and every loop at its level, and stops as soon as q1 passes 95% of VDD (captured) or the master loop's first net is back within 5% of its old rail after both edges (missed). A run that does neither in 10 ns fails.
 2. **Critical offset.** Bisection starts from the characteriser's points of D rising on the setup side: the greatest offset that misses below the least that captures (for dfxtp_1 at ss, which is not characterised, 100 ps about its tt bracket). It runs at ordinary tolerances down to 100 fs. Then both ends are run at tight tolerances and the bracket is widened by its own width, up to six times, until they resolve to opposite rails (review S2), and the bisection goes on below 1e-19 s, a tenth of the fit's smallest offset.
 3. **Slope.** Clock-to-q1 is run at three offsets a decade from 10 ps down to 1e-18 s past the critical offset. A point that resolves to the other side, and every point below it, is left out as under the solver's floor. From the smallest offset up, each point is run again ten times tighter until one moves by less than 1%, and the points below it are left out (review L3). The fit is a least-squares line of clock-to-q1 against the natural log of the offset over the deepest two decades that are left, and the bench fails when the local slopes of those two decades differ by more than 5% of the deeper one (review T1). Tau is minus the slope. The window in which a run is still unresolved at time t is 2 exp((intercept - t) / tau), both sides of the critical offset counted alike, so T0 = 2 exp(intercept / tau).
-4. **Isolated loops.** The master loop (m1, m1_b; a_466_413 and a_634_159 in dfxtp_1) with CLK held high and the slave loop (s1, q1; a_891_413 and a_1059_315) with CLK held low each start from `.ic` on their first net. Its value is bisected between 0.2 and 0.8 of VDD to the balance point, with the same tolerances, reruns and fit, at three values a decade from 1 mV down to 0.1 uV past it, each run timed to 10% from the rail (review L3). The offset is that of the first net, which the operating point holds; the second follows through its inverter, so the difference of the two moves in proportion and the slope is the same.
+4. **Isolated loops.** The master loop (m1 and m1_b, or a_466_413 and a_634_159 in dfxtp_1) with CLK held high and the slave loop (s1 and q1, or a_891_413 and a_1059_315) with CLK held low each start from `.ic` on their first net. Its value is bisected between 0.2 and 0.8 of VDD to the balance point, with the same tolerances, reruns and fit, at three values a decade from 1 mV down to 0.1 uV past it, each run timed to 10% from the rail (review L3). The offset is that of the first net, which `.ic` holds at the operating point. The second net follows through its inverter, so near the balance point the difference of the two moves in proportion and the slope is the same.
 5. **MTBF.** MTBF = Tc e^E / (N T0), Lecture 11 ("Synchronizers"), with Tc = 10 ns at 50% duty and N = 10 MHz. E = T_high / tau + (T_low - t_setup) / tau_slave: the high phase resolves in the master loop at the slope's tau, the low phase in the slave loop, less the setup of the next stage (review S1). t_setup is the greater of the two data edges' setup of the corner's Liberty, ours for whs_sync2_1 (its first stage, which the second repeats) and the kit's for dfxtp_1 at CLK 0.15 ns and D 0.04 ns.
 6. **Figures.** tau_ps and ref_tau_ps are the slower of the slope's tau and the slave loop's, which tau_vs_ref_pct compares. tau_agreement_pct compares the slope's tau with the isolated master loop's (tau_pair_ps). The bench also prints tau_slope_ps, tau_slave_ps, t0_ps, the exponent, mtbf_years and the reference's figures, and the local tau of every decade.
 
@@ -259,7 +259,7 @@ Each subject runs in one ngspice process with one thread, driven through a pipe 
 | tight, the rest of the bisection and the points | 1e-7 | 10 pV | 1e-19 C | 1 ps | 1e6 | 1000 |
 | rerun of the smallest points | 1e-8 | 1 pV | 1e-20 C | 1 ps | 1e6 | 1000 |
 
-The tight trtol is so large that the step is never cut for truncation error, so every tight run has the same time points. The reasons, each from a trial at tt in this work:
+The tight trtol is so large that the step is never cut for truncation error, so the tight runs share their time points. The reasons, each from a trial at tt in this work:
 
 - With ngspice's own step control the runs' time points differed with the offset, and below about 2e-17 s (reltol 1e-6) or 5e-18 s (1e-7) runs resolved to either side in no order. On the fixed grid the curve was smooth down to 1e-18 s.
 - On the fixed grid the critical offset moved by 4.3e-18 s from reltol 1e-6 to 1e-7, and by 1e-19 s from 1e-7 to 1e-8, so the tight runs take 1e-7.
@@ -297,7 +297,7 @@ The local tau of each decade shows the bend that the fit must be clear of. The f
 
 T0 is large and moves with the corner because the fit's line is carried back from 1e-18 s, past the bend, to the clock edge. The isolated loops run from 1 mV to 0.1 uV, where their local tau stays within 2% from decade to decade.
 
-A subject costs about 30 bisection runs, 22 points and one or two reruns for the slope, and 45 runs for each loop, not the 33 runs that the plan expected, because the fit reaches 1e-18 s and the loops have their own bisections.
+A subject costs 31 to 35 bisection runs, 22 points and one or two reruns for the slope, and 45 runs for each loop, not the 33 runs that the plan expected, because the fit reaches 1e-18 s and the loops have their own bisections.
 
 ## Faults
 
