@@ -52,6 +52,22 @@ def read_constraints(path, cell, data, clock):
     return found
 
 
+def signoff_corner(arguments=None):
+    """The files and the corner that signoff hands a bench command, each of the first also given
+    by an option of the same name where arguments has one."""
+    values = {key: getattr(arguments, key, None) or os.environ.get(variable) for key, variable in ENVIRONMENT.items()}
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_TEMP"):
+        values[name] = os.environ.get(name)
+    missing = [key for key, value in values.items() if not value]
+    if missing:
+        raise StudyError(f"no {' '.join(missing)} given")
+    return values, spice.Corner(values["SIGNOFF_CORNER"], values["SIGNOFF_PROCESS"], float(values["vdd"]), float(values["SIGNOFF_TEMP"]))
+
+
+def corner_liberty(folder, corner):
+    return Path(folder) / f"{library_name({'process': corner.process, 'temp': corner.temp, 'vdd': corner.vdd})}.lib"
+
+
 def short_of(value):
     """The constraint moved by SHORT of its size towards failure, whatever its sign."""
     return value - SHORT * abs(value)
@@ -84,16 +100,9 @@ def main(argv=None):
         cell = sequential.SEQUENTIAL.get(arguments.cell)
         if cell is None:
             raise StudyError(f"{arguments.cell}: not a sequential cell")
-        values = {key: getattr(arguments, key) or os.environ.get(variable) for key, variable in ENVIRONMENT.items()}
-        for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_TEMP"):
-            values[name] = os.environ.get(name)
-        missing = [key for key, value in values.items() if not value]
-        if missing:
-            raise StudyError(f"no {' '.join(missing)} given")
-        corner = spice.Corner(values["SIGNOFF_CORNER"], values["SIGNOFF_PROCESS"], float(values["vdd"]), float(values["SIGNOFF_TEMP"]))
+        values, corner = signoff_corner(arguments)
         header, netlist, folder = (Path(values[key]).resolve() for key in ("header", "netlist", "dir"))
-        liberty = Path(arguments.liberty) / f"{library_name({'process': corner.process, 'temp': corner.temp, 'vdd': corner.vdd})}.lib"
-        limits = read_constraints(liberty, cell.name, cell.data, cell.clock)
+        limits = read_constraints(corner_liberty(arguments.liberty, corner), cell.name, cell.data, cell.clock)
         head = f"* constraints of {cell.name} at {corner.name}\n.include {header}\n.param vdd={corner.vdd!r}\n.include {netlist}\n"
 
         failed, undisturbed = 0, 0

@@ -12,9 +12,8 @@ import numpy as np
 
 from whetsync.char import cells, kitpair, measure, sequential, spice
 from whetsync.char.combinational import ramp_time
-from whetsync.study.constraints import read_constraints
-from whetsync.study.schmitt import ENVIRONMENT, StudyError, fail
-from whetsync.views.liberty import library_name
+from whetsync.study.constraints import corner_liberty, read_constraints, signoff_corner
+from whetsync.study.schmitt import StudyError, fail
 
 # STIMULUS
 # The edges and load of the constraint search, so that its critical offset holds here. D rises as
@@ -671,16 +670,9 @@ def bench_main(arguments):
     subject = SUBJECTS.get(arguments.cell)
     if subject is None or arguments.cell not in REFERENCE:
         raise StudyError(f"{arguments.cell}: not a synchroniser with a kit reference")
-    values = {key: os.environ.get(variable) for key, variable in ENVIRONMENT.items()}
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_TEMP"):
-        values[name] = os.environ.get(name)
-    missing = [key for key, value in values.items() if not value]
-    if missing:
-        raise StudyError(f"no {' '.join(missing)} given")
-    corner = spice.Corner(values["SIGNOFF_CORNER"], values["SIGNOFF_PROCESS"], float(values["vdd"]), float(values["SIGNOFF_TEMP"]))
+    values, corner = signoff_corner()
     reference = read_reference(Path(arguments.out) / f"{SUBJECTS[REFERENCE[arguments.cell]].name}_{corner.name}.json", corner)
-    liberty = Path(arguments.liberty) / f"{library_name({'process': corner.process, 'temp': corner.temp, 'vdd': corner.vdd})}.lib"
-    limits = read_constraints(liberty, subject.cell, "D", "CLK")
+    limits = read_constraints(corner_liberty(arguments.liberty, corner), subject.cell, "D", "CLK")
     setup = max(value for (side, _), value in limits.items() if side == "setup")
     netlist = Path(values["netlist"]).resolve()
     head = (f"* metastability of {subject.cell} at {corner.name}\n.include {Path(values['header']).resolve()}\n"
