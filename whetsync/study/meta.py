@@ -93,18 +93,14 @@ WIDEN_RUNS = 6                      # widenings of a bracket whose ends resolve 
 BISECTION_RUNS = 60
 
 
+@dataclass(frozen=True)
 class Outcome:
     """One run: side +1 where it resolves to the side of the fit (captured, or the loop's first
-    node high), -1 otherwise; time is clock-to-q1 of a captured run or a loop's time to 10% from
+    net high), -1 otherwise; time is clock-to-q1 of a captured run or a loop's time to 10% from
     its rail, None for a run that misses."""
-
-    def __init__(self, side, time=None, start=None):
-        self.side = side
-        self.time = time
-        self.start = start              # a loop's starting difference of its two nodes, V
-
-    def __repr__(self):
-        return f"Outcome({self.side}, {self.time}, {self.start})"
+    side: int
+    time: float | None = None
+    start: float | None = None      # a loop's starting difference of its two nets, V
 
 
 def bracket_ends(run, low, high, tolerance, counter):
@@ -260,7 +256,7 @@ def measure_curve(run, low, high, plan):
 
     kept, moved = stable_points(points, rerun)
     figures = fit(kept)
-    return {"critical": centre, "bracket": [low, high], "points": points, "lost": lost, "kept": kept, "moved": moved,
+    return {"critical": centre, "bracket": [low, high], "points": points, "lost": lost, "moved": moved,
             "runs": runs + reruns, **figures}
 
 
