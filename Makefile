@@ -24,11 +24,11 @@ CHAR_SOURCES := $(filter-out whetsync/char/crosscheck.py whetsync/char/kitpair.p
 STEP_START = @start=$$(date +%s%N);
 STEP_END = echo "make: $@ in $$(awk -v t=$$(( $$(date +%s%N) - start )) 'BEGIN { printf "%.1f", t / 1e9 }') s"
 
-.PHONY: all check test signoff signoff-tool update-views clean tools lclayout-trial
+.PHONY: all check test signoff datasheets datasheet-figures signoff-tool update-views clean tools lclayout-trial
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(GDS) $(LEF) build/report.md $(LIBS) $(MODELS) build/char/crosscheck.txt build/char/kitpair.md build/study/done
+all: $(GDS) $(LEF) build/report.md $(LIBS) $(MODELS) build/char/crosscheck.txt build/char/kitpair.md build/study/done build/study/clock.done
 
 $(VENV)/done: pyproject.toml
 	$(STEP_START) \
@@ -118,12 +118,14 @@ build/lib/whetsync__%.lib: build/char/done whetsync/views/liberty.py
 build/verilog/%.v: verilog/%.v build/lib/whetsync__tt_025C_1v80.lib whetsync/views/verilog.py | $(VENV)/done
 	$(PY) -m whetsync.views.verilog $* --liberty build/lib/whetsync__tt_025C_1v80.lib --verilog $< --out $@
 
-# Pin capacitance against a gate-area estimate, the energy integration on the kit's inverter, and
-# the searched constraints against the full sweep.
+# Pin capacitance against a gate-area estimate, the energy integration on the kit's inverter, the
+# searched constraints against the full sweep, and the clock bench's clock pin capacitance of
+# whs_sync2_1 at tt against its gate-area estimate.
 build/char/crosscheck.txt: build/char/done whetsync/char/crosscheck.py build/extracted/$(ENERGY_CELL).spice \
-                           cells/whs_schmittbuf_1/whs_schmittbuf_1.cdl
+                           cells/whs_schmittbuf_1/whs_schmittbuf_1.cdl cells/whs_sync2_1/whs_sync2_1.cdl \
+                           build/extracted/whs_sync2_1.spice whetsync/study/clock.py whetsync/study/meta.py
 	$(STEP_START) \
-	$(PY) -m whetsync.char.crosscheck whs_schmittbuf_1 --sequential whs_sync2_1 --out $@ && \
+	$(PY) -m whetsync.char.crosscheck whs_schmittbuf_1 --sequential whs_sync2_1 --clock whs_sync2_1 --out $@ && \
 	$(STEP_END)
 
 # Setup, hold and aperture beside the kit's dfxtp_1, simulated and from its own Liberty.
@@ -132,13 +134,19 @@ build/char/kitpair.md: build/char/done whetsync/char/kitpair.py
 
 # KIT REFERENCES
 # Two chained dfxtp_1 from the kit's layout, measured once a corner by the metastability bench's own
-# code into build/study/dfxtp_1_CORNER.json, which the bench of whs_sync2_1 reads in signoff run.
-# Its bisection starts from dfxtp_1's characterisation points.
+# code into build/study/dfxtp_1_CORNER.json and by the clock bench's own code into
+# build/study/clock_dfxtp_1_CORNER.json, which the benches of whs_sync2_1 read in signoff run.
+# The bisection starts from dfxtp_1's characterisation points.
 STUDY_SOURCES := whetsync/study/meta.py whetsync/study/constraints.py whetsync/study/schmitt.py whetsync/char/spice.py \
                  whetsync/char/measure.py whetsync/char/sequential.py whetsync/char/kitpair.py signoff/whetsync.limits.toml
 build/study/done: build/char/done $(KIT_PAIR:%=build/extracted/%.spice) $(STUDY_SOURCES) | $(VENV)/done
 	$(STEP_START) \
 	rm -f $@ && $(PY) -m whetsync.study.meta reference $(KIT_PAIR) --netlist build/extracted/$(KIT_PAIR).spice --out build/study && \
+	touch $@ && $(STEP_END)
+
+build/study/clock.done: $(KIT_PAIR:%=build/extracted/%.spice) whetsync/study/clock.py $(STUDY_SOURCES) | $(VENV)/done
+	$(STEP_START) \
+	rm -f $@ && $(PY) -m whetsync.study.clock reference $(KIT_PAIR) --netlist build/extracted/$(KIT_PAIR).spice --out build/study && \
 	touch $@ && $(STEP_END)
 
 build/report.md: $(GDS) $(DOUBLE:%=build/extracted/%.spice) whetsync/layout/report.py whetsync/extracted.py whetsync/kit.py $(wildcard cells/*/draw*.py)
@@ -150,11 +158,14 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl whetsync/layout/write_lef.tcl
 	    --site $(if $(filter $*,$(DOUBLE)),whs_dbl,unithd) && \
 	$(STEP_END)
 
-# The committed views are what signoff's rebuilt check holds the fresh build to.
+# The committed views are what signoff's rebuilt check holds the fresh build to, and the committed
+# datasheets what make check holds the pages of its own signoff run to.
 update-views: $(LEF) $(LIBS) $(MODELS)
 	cp $(LEF) lef/
 	mkdir -p lib && cp $(LIBS) lib/
 	cp $(MODELS) verilog/
+	@test -n "$$(ls build/datasheets/*.md 2>/dev/null)" || { echo "make: no datasheets in build/datasheets; make check writes them"; exit 1; }
+	mkdir -p docs/datasheets && cp build/datasheets/*.md build/datasheets/*.svg docs/datasheets/
 
 test: | $(VENV)/done
 	$(STEP_START) \
@@ -169,7 +180,21 @@ signoff: signoff-tool all
 	signoff run signoff/whetsync.toml | tee build/signoff.out; \
 	status=$${PIPESTATUS[0]}; $(STEP_END); exit $$status
 
-check: test signoff
+# The pages are written from the signoff run just made, and kept when they differ from the
+# committed ones, so that update-views can take them.
+datasheets: signoff
+	$(STEP_START) \
+	rm -rf build/datasheets && \
+	$(PY) -m whetsync.datasheet write $(CELLS) --out build/datasheets && \
+	$(PY) -m whetsync.datasheet check $(CELLS) --built build/datasheets --committed docs/datasheets && \
+	$(STEP_END)
+
+# The figure set of the datasheet tests and of the fault tau_halved_datasheet, from the last
+# signoff run, with the pages that the writer makes from it.
+datasheet-figures: | $(VENV)/done
+	$(PY) -m whetsync.datasheet figures $(CELLS) --out tests/cases/datasheet
+
+check: test signoff datasheets
 	@echo "signoff: $$(tail -n 1 build/signoff.out)"
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending

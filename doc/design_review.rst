@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of whetsync was read once for ordinary operation (O), for limits, errors and mode changes (L) and for the budgets (B), a second reading after the first landing gave four more cases (S), and a third reading after the central cell was drawn gave five more (T), of which T1 and T4 have rows here so far. The findings are those of the Design review of the whetsync plan. We keep one row for each, with the case that fails without the fix, how bad that failure is, the fix, and the test or run that shows the fix works. A finding that nothing covers yet names the part that will cover it and its key in ``signoff/pending``, so it stays on the pending list until that part lands.
+The plan of whetsync was read once for ordinary operation (O), for limits, errors and mode changes (L) and for the budgets (B), a second reading after the first landing gave four more cases (S), and a third reading after the central cell was drawn gave five more (T), of which T1, T2, T4 and T5 have rows here so far. The findings are those of the Design review of the whetsync plan. We keep one row for each, with the case that fails without the fix, how bad that failure is, the fix, and the test or run that shows the fix works. A finding that nothing covers yet names the part that will cover it and its key in ``signoff/pending``, so it stays on the pending list until that part lands.
 
 Severity is one of two grades.
 
@@ -81,7 +81,7 @@ Severity is one of two grades.
      - ``make`` writes the datasheets from bench figures, and ``signoff run`` then runs the same benches again.
      - medium
      - The benches run once, inside ``signoff run``. ``make check`` then writes the datasheets from its ``report.json``, ``spec/values.csv`` and the benches' run folders.
-     - Partly. The two Schmitt benches of whs_schmittbuf_1 are ``[[bench]]`` entries that only ``signoff run`` starts, and no ``make`` target runs them. The datasheet writer, which must read that run, is not built yet, pending key ``todo:review:B3``.
+     - Every bench of the library is a ``[[bench]]`` entry that only ``signoff run`` starts, and no ``make`` target runs one. Each writes ``record.json`` into its run folder, and ``make check`` writes the datasheets after ``signoff run`` from those records, ``report.json`` and ``spec/values.csv`` (``whetsync/datasheet.py``). ``make`` measures only the kit references. ``tests/test_datasheet.py`` writes the pages from a figure set taken from a signoff run, and fails a missing record, a record from another corner, a garbled ``report.json`` and a garbled values table.
    * - B4, faults that rebuild everything
      - The patch that cuts q1 in ``stitch.py`` makes ``make`` stitch every synchroniser again, characterise again and route the block again, about 22 minutes. A failed extraction inside that build counts as a crash, not a catch.
      - medium
@@ -117,8 +117,18 @@ Severity is one of two grades.
      - high
      - Offsets go down to 1e-18 s past the critical offset, the fit takes the deepest two decades, and the bench fails when their local slopes differ by more than 5%. The bisection resolves the critical offset below a tenth of the smallest offset.
      - ``meta.fit`` takes the deepest two decades that are left after the reruns and fails where their local slopes differ by more than 5% of the deeper one. ``tests/test_meta.py`` fails a curve of 78, 73 and 65 ps in its deepest decades, passes decades 4.99% apart and fails 5.01% apart in both orders, and fails a stand-in whose knee lies at 1e-17 s. The bench prints every decade's local tau. In the runs named in the README whs_sync2_1 gave 40.9, 54.3, 63.8, 72.4, 77.3, 79.3 and 80.3 ps at tt from 10 ps down to 1e-18 s, and dfxtp_1 34.7, 67.0, 69.0, 70.0, 70.4, 70.7 and 71.2 ps. The fit gave the cell 79.8 ps against the pair's 70.8 ps (112.6%), and the row held to the slower loop 126.9% (pending key ``whetsync:spec:sync2_1_tau_vs_ref``).
+   * - T2, a datasheet can't name the commit that holds it
+     - A page committed in commit C can't name C. A check that reads the pages that ``make check`` has just written always passes, so a resized cell keeps its old tau on the committed page. A check that looks for the run that a committed page names finds none on a clean clone. A tolerance of 0.5 ps on a tau of 60 ps moves an MTBF exponent of 168 by 1.4, a factor of 4.
+     - high
+     - Pages name their run by a digest of its inputs, are written into ``build/datasheets`` and compared with the committed pages as a rebuilt view. MTBF is compared as its exponent with a tolerance that follows from tau's. Every issue that changes a cell writes its pages again.
+     - Each bench hashes its extracted netlist, its model section, every ``whetsync`` module that it loaded and the corner's name into its ``record.json`` (``whetsync/study/runrecord.py``), and each page names a digest of its benches' digests for each corner. ``make check`` writes the pages into ``build/datasheets`` and ``python -m whetsync.datasheet check`` compares them with ``docs/datasheets`` figure by figure, within 1% or 0.5 ps, with the run digests and the text exactly, and ln(MTBF) within E r plus T0's share, where r is tau's share. ``tests/test_datasheet.py`` holds figures just inside and just past 1% and 0.5 ps on both sides, an MTBF just inside and just past its tolerance on both sides, a figure on one page only, a figure that can't be read as a number, a page that names another digest and a missing committed page.
    * - T4, kit references do not fit their budget
      - One metastability reference is about 33 tight runs at about 4 s, 1.7 minutes at least. Four references at two corners and seven clock chains do not fit 4 minutes on 2 cores, and the budget table already summed to 60 with nothing for the venv.
      - medium
      - The kit references get 12 minutes, the layout line 1 minute and the venv its own line. Bisections start from the characteriser's critical offset. The first cut, if a step passes its line, is the clock bench's length.
      - Partly. A run takes about 1 s on the 8-core machine, not 4, on the fixed time grid with early stops, but a subject takes 145 to 148 runs a corner, not 33, with 55 to 58 for the slope and 45 for each loop. In the 2-core CI run named in the README the kit reference of dfxtp_1 took 2.1 minutes at tt and 3.6 at ss side by side (219.7 s for the make step, against 12 minutes for all references), and the bench of whs_sync2_1 2.0 and 3.9 minutes inside ``signoff run``, which took 421.1 s against 22 minutes. At that rate the four references take about 11 of their 12 minutes before the seven clock chains, and the seven metastability benches about 21 of the signoff line's 22 minutes before the clock benches, pending key ``todo:review:O2``.
+   * - T5, the tau-halved fault fails a clean copy
+     - The fault runs the datasheet check in a copy of the project where no ``report.json`` exists, so the check fails with or without the patch, and signoff's faults check refuses a fault that fails a clean copy.
+     - medium
+     - The writer and the check both take the figure set in ``tests/cases`` explicitly, and a test shows the unpatched writer passing the check on it.
+     - The ``[[fault]]`` entry tau_halved_datasheet runs the writer on ``tests/cases/datasheet`` and the check against the pages in ``tests/cases/datasheet/pages``, which the unpatched writer made from the same set (``make datasheet-figures``). ``test_the_unpatched_writer_passes_the_check_on_the_figure_set`` runs the same two commands and passes, and ``test_a_halved_tau_fails_the_check`` halves the figure on a built page and fails.

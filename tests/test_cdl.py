@@ -168,8 +168,8 @@ def test_to_spice_read_by_lclayout(tmp_path):
     for device in cdl.devices:
         transistor = by_name[device.name[1:].upper()]  # KLayout drops the element letter
         assert transistor.channel_type.name == ("NMOS" if "nfet" in device.model else "PMOS")
-        assert transistor.channel_width == pytest.approx(device.w * 1e-6)
-        assert transistor.channel_length == pytest.approx(device.l * 1e-6)
+        assert transistor.channel_width == pytest.approx(device.w * 1e-6, rel=1e-6, abs=0)
+        assert transistor.channel_length == pytest.approx(device.l * 1e-6, rel=1e-6, abs=0)
         # KLayout's reader turns net names to upper case
         assert (transistor.drain_net, transistor.gate_net, transistor.source_net) == \
             (device.drain.upper(), device.gate.upper(), device.source.upper())

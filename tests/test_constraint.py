@@ -93,8 +93,8 @@ def test_clock_must_rise_once_in_the_cycle():
 
 def test_points_are_ordered_towards_the_critical_offset():
     points = [Point(offset * PS, 1.0) for offset in (10, -30, 50, 0)]
-    assert [point.offset / PS for point in constraint.toward_critical(points, "setup")] == pytest.approx([50, 10, 0, -30])
-    assert [point.offset / PS for point in constraint.toward_critical(points, "hold")] == pytest.approx([-30, 0, 10, 50])
+    assert [point.offset / PS for point in constraint.toward_critical(points, "setup")] == pytest.approx([50, 10, 0, -30], rel=1e-6, abs=0)
+    assert [point.offset / PS for point in constraint.toward_critical(points, "hold")] == pytest.approx([-30, 0, 10, 50], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("side", ["setup", "hold"])
@@ -107,9 +107,9 @@ def test_sweep_finds_the_5_percent_point_of_either_sign(side, point):
     assert points[-1].delay is None and points[-4].delay is not None
     figures = constraint.sweep_figures(points[::-1], side)
     assert figures["constraint_s"] == pytest.approx(sign * point, abs=0.05 * PS)
-    assert figures["least_delay_s"] == pytest.approx(LEAST)
-    assert figures["least_offset_s"] == pytest.approx(point + sign * 800 * PS)
-    assert figures["critical_bracket_s"] == pytest.approx([point - sign * 20 * PS, point - sign * 30 * PS])
+    assert figures["least_delay_s"] == pytest.approx(LEAST, rel=1e-6, abs=0)
+    assert figures["least_offset_s"] == pytest.approx(point + sign * 800 * PS, rel=1e-6, abs=0)
+    assert figures["critical_bracket_s"] == pytest.approx([point - sign * 20 * PS, point - sign * 30 * PS], rel=1e-6, abs=0)
     assert ("least_data_to_output_s" in figures) == (side == "setup")
 
 
@@ -118,7 +118,7 @@ def test_point_just_past_5_percent_sets_the_constraint(side):
     points = curve(side, [100, 50, 20, 10], [300, 303, 309, 300 * 1.0501])
     figures = constraint.sweep_figures(points, side)
     # 5% of 300 ps is crossed 0.02 / 0.0201 of the way from 20 ps to 10 ps
-    assert figures["constraint_s"] == pytest.approx((20 - 10 * 0.02 / 0.0201) * PS)
+    assert figures["constraint_s"] == pytest.approx((20 - 10 * 0.02 / 0.0201) * PS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("side", ["setup", "hold"])
@@ -143,8 +143,8 @@ def test_fall_after_the_least_point_is_limited(side, fall, passes):
 def test_hump_before_the_least_point_is_allowed(side):
     points = curve(side, [300, 200, 100, 50, 20, 10], [300.3, 302, 297, 297.5, 305, 320])
     figures = constraint.sweep_figures(points, side)
-    assert figures["least_delay_s"] == pytest.approx(297 * PS)
-    assert figures["least_offset_s"] == pytest.approx(constraint.SIDES[side] * 100 * PS)
+    assert figures["least_delay_s"] == pytest.approx(297 * PS, rel=1e-6, abs=0)
+    assert figures["least_offset_s"] == pytest.approx(constraint.SIDES[side] * 100 * PS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("side", ["setup", "hold"])
@@ -166,8 +166,8 @@ def test_least_data_to_q1_is_the_quickest_point_in_either_order(quickest, revers
     delays = [300, 301, 310, 334] if quickest == 10 else [300, 300, 311, 336]
     points = curve("setup", [40, 20, 10, 5], delays)
     figures = constraint.sweep_figures(points[::-1] if reverse else points, "setup")
-    assert figures["least_data_to_output_offset_s"] == pytest.approx(quickest * PS)
-    assert figures["least_data_to_output_s"] == pytest.approx(320 * PS)
+    assert figures["least_data_to_output_offset_s"] == pytest.approx(quickest * PS, rel=1e-6, abs=0)
+    assert figures["least_data_to_output_s"] == pytest.approx(320 * PS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("distances, delays, message", [
@@ -190,7 +190,7 @@ def test_least_point_at_either_end_is_taken_as_it_is(side, reverse):
     near = curve(side, [100, 50, 20], [310, 300, 299])
     for points in (far, near):
         points = points[::-1] if reverse else points
-        assert constraint.least_delay(points, side) == pytest.approx(299 * PS)
+        assert constraint.least_delay(points, side) == pytest.approx(299 * PS, rel=1e-6, abs=0)
 
 
 def test_least_delay_is_never_above_the_least_point():
@@ -201,7 +201,7 @@ def test_least_delay_is_never_above_the_least_point():
 
 def test_least_delay_skips_failures_and_needs_a_capture():
     points = curve("setup", [40, 20, 10], [300, 299, None])
-    assert constraint.least_delay(points, "setup") == pytest.approx(299 * PS)
+    assert constraint.least_delay(points, "setup") == pytest.approx(299 * PS, rel=1e-6, abs=0)
     with pytest.raises(constraint.SearchError, match="no capture"):
         constraint.least_delay(curve("setup", [40, 20], [None, None]), "setup")
 
@@ -238,8 +238,8 @@ def test_search_finds_the_5_percent_point_of_either_sign(side, point, start):
     evaluate, calls = counted(knee(side, point))
     found = constraint.search(evaluate, side, sign * sequential.FAR, start, sequential.SEARCH_STEP)
     assert abs(found["offset_s"] - point) < 0.5 * PS
-    assert found["constraint_s"] == pytest.approx(sign * found["offset_s"])
-    assert found["far_delay_s"] == pytest.approx(LEAST)
+    assert found["constraint_s"] == pytest.approx(sign * found["offset_s"], rel=1e-6, abs=0)
+    assert found["far_delay_s"] == pytest.approx(LEAST, rel=1e-6, abs=0)
     assert found["runs"] == len(calls) < constraint.SEARCH_RUNS
 
 
@@ -306,7 +306,7 @@ def test_sweep_tail_runs_to_the_nearest_failed_capture(side, failed):
     near = root - sign * sequential.SWEEP_SPAN
     step = (8 * PS - sequential.SWEEP_SPAN) / (sequential.SWEEP_TAIL + 1)
     tail = [near - sign * index * step for index in range(1, sequential.SWEEP_TAIL + 1)]
-    assert offsets[-sequential.SWEEP_TAIL:] == pytest.approx(tail)
+    assert offsets[-sequential.SWEEP_TAIL:] == pytest.approx(tail, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("side", ["setup", "hold"])
@@ -315,9 +315,9 @@ def test_sweep_offsets_run_from_far_to_critical(side):
     root = 30 * PS
     offsets = sequential.sweep_offsets(side, searched(side, root, []))
     assert len(offsets) == len(sequential.SWEEP_FAR) + sequential.SWEEP_NEAR + sequential.SWEEP_TAIL
-    assert offsets[0] == pytest.approx(root + sign * sequential.SWEEP_FAR[0])
-    assert offsets[len(sequential.SWEEP_FAR) + sequential.SWEEP_NEAR // 2] == pytest.approx(root)
-    assert offsets[-1] == pytest.approx(root - sign * sequential.SWEEP_SPAN * (1 + 4 * sequential.SWEEP_TAIL / (sequential.SWEEP_TAIL + 1)))
+    assert offsets[0] == pytest.approx(root + sign * sequential.SWEEP_FAR[0], rel=1e-6, abs=0)
+    assert offsets[len(sequential.SWEEP_FAR) + sequential.SWEEP_NEAR // 2] == pytest.approx(root, rel=1e-6, abs=0)
+    assert offsets[-1] == pytest.approx(root - sign * sequential.SWEEP_SPAN * (1 + 4 * sequential.SWEEP_TAIL / (sequential.SWEEP_TAIL + 1)), rel=1e-6, abs=0)
     steps = np.diff([sign * offset for offset in offsets])
     assert np.all(steps < 0)
 

@@ -73,7 +73,7 @@ def test_bilinear_value_is_exact_on_a_bilinear_table():
     first, second = [0.01, 0.5, 1.5], [0.02, 0.4, 1.2]
     values = [[plane(x, y) for y in second] for x in first]
     for x, y in [(0.15, 0.04), (0.01, 0.02), (1.5, 1.2), (0.7, 0.3), (0.5, 0.4)]:
-        assert kitpair.interpolate(first, second, values, x, y) == pytest.approx(plane(x, y))
+        assert kitpair.interpolate(first, second, values, x, y) == pytest.approx(plane(x, y), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("first, second", [(0.009, 0.1), (1.51, 0.1), (0.1, 0.009), (0.1, 1.51)])
@@ -102,8 +102,8 @@ def test_constraints_from_a_small_kit(tmp_path):
     rising = ["0.01, 0.11, 0.21", "0.02, 0.12, 0.22", "0.03, 0.13, 0.23"]
     path = kit(tmp_path, check("setup_rising", rising, FLAT), BOTH[1])
     found = kitpair.kit_constraints(path, 0.5, 0.5)
-    assert found["setup_rising", "rise_constraint"] == pytest.approx(0.12)
-    assert found["hold_rising", "fall_constraint"] == pytest.approx(0.1)
+    assert found["setup_rising", "rise_constraint"] == pytest.approx(0.12, rel=1e-6, abs=0)
+    assert found["hold_rising", "fall_constraint"] == pytest.approx(0.1, rel=1e-6, abs=0)
 
 
 def test_kit_without_hold_fails(tmp_path):
@@ -146,9 +146,9 @@ def record(folder, drop=None):
 
 def test_record_constraints_in_ns(tmp_path):
     values = kitpair.record_constraints(record(tmp_path))
-    assert values["setup_rising", "rise_constraint"] == pytest.approx(-0.0124)
-    assert values["hold_rising", "fall_constraint"] == pytest.approx(-0.008)
-    assert values["least"] == pytest.approx((-0.003, 0.29))
+    assert values["setup_rising", "rise_constraint"] == pytest.approx(-0.0124, rel=1e-6, abs=0)
+    assert values["hold_rising", "fall_constraint"] == pytest.approx(-0.008, rel=1e-6, abs=0)
+    assert values["least"] == pytest.approx((-0.003, 0.29), rel=1e-6, abs=0)
     assert values["runs"] == 161
 
 

@@ -96,19 +96,19 @@ def test_setup_and_hold_are_signed_scalars_on_d(tmp_path, setup, hold):
             group = timing.get_groups(name)[0]
             assert [text(arg) for arg in group.args] == ["scalar"]
             found[text(timing["timing_type"]), name] = float(group.get_array("values")[0, 0])
-    assert found == {("setup_rising", "rise_constraint"): pytest.approx(setup[0]),
-                     ("setup_rising", "fall_constraint"): pytest.approx(setup[1]),
-                     ("hold_rising", "rise_constraint"): pytest.approx(hold[0]),
-                     ("hold_rising", "fall_constraint"): pytest.approx(hold[1])}
+    assert found == {("setup_rising", "rise_constraint"): pytest.approx(setup[0], rel=1e-6, abs=0),
+                     ("setup_rising", "fall_constraint"): pytest.approx(setup[1], rel=1e-6, abs=0),
+                     ("hold_rising", "rise_constraint"): pytest.approx(hold[0], rel=1e-6, abs=0),
+                     ("hold_rising", "fall_constraint"): pytest.approx(hold[1], rel=1e-6, abs=0)}
 
 
 def test_pins_keep_their_capacitance_and_clock_flag(tmp_path):
     cell = cell_of(written(tmp_path, record()))
     clock = cell.get_groups("pin", "CLK")[0]
     assert text(clock["clock"]) == "true"
-    assert float(clock["capacitance"]) == pytest.approx(0.00175)
-    assert float(cell.get_groups("pin", "D")[0]["rise_capacitance"]) == pytest.approx(0.0017)
-    assert float(cell["cell_leakage_power"]) == pytest.approx(0.6)
+    assert float(clock["capacitance"]) == pytest.approx(0.00175, rel=1e-6, abs=0)
+    assert float(cell.get_groups("pin", "D")[0]["rise_capacitance"]) == pytest.approx(0.0017, rel=1e-6, abs=0)
+    assert float(cell["cell_leakage_power"]) == pytest.approx(0.6, rel=1e-6, abs=0)
 
 
 def test_every_table_template_is_defined(tmp_path):

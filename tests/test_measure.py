@@ -103,10 +103,10 @@ def test_supply_energy_and_charge_over_swing():
     capacitance = 3e-15
     vin = ramp(t, 1e-9, 1e-9)
     current = -capacitance * np.gradient(vin, t)
-    assert measure.charge_over_swing(t, current, vin, VDD, 0.5e-9, 3e-9) == pytest.approx(capacitance, rel=1e-3)
+    assert measure.charge_over_swing(t, current, vin, VDD, 0.5e-9, 3e-9) == pytest.approx(capacitance, rel=1e-3, abs=0)
     falling = VDD - vin
-    assert measure.charge_over_swing(t, -current, falling, VDD, 0.5e-9, 3e-9) == pytest.approx(capacitance, rel=1e-3)
-    assert measure.supply_energy(t, np.full_like(t, -1e-3), VDD, 1e-9, 3e-9) == pytest.approx(VDD * 2e-12)
+    assert measure.charge_over_swing(t, -current, falling, VDD, 0.5e-9, 3e-9) == pytest.approx(capacitance, rel=1e-3, abs=0)
+    assert measure.supply_energy(t, np.full_like(t, -1e-3), VDD, 1e-9, 3e-9) == pytest.approx(VDD * 2e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("low, passes", [(0.095 * VDD, True), (0.105 * VDD, False)])

@@ -62,17 +62,17 @@ def points_with_local_taus(taus, top=10 * PS):
 
 def test_fit_returns_the_slope_of_a_synthetic_curve_within_one_percent():
     found = meta.measure_curve(StandIn(exact_criticals()), *BRACKET, meta.CAPTURE_PLAN)
-    assert found["tau"] == pytest.approx(TAU, rel=0.01)
-    assert found["fitted"][0].offset == pytest.approx(1e-18)
+    assert found["tau"] == pytest.approx(TAU, rel=0.01, abs=0)
+    assert found["fitted"][0].offset == pytest.approx(1e-18, rel=1e-6, abs=0)
     assert found["critical"] == pytest.approx(CRITICAL, abs=1e-19)
 
 
 def test_the_fit_gives_t0_by_hand():
     points = [meta.Point(delta, INTERCEPT - TAU * math.log(delta)) for delta in meta.CAPTURE_PLAN.offsets()[-7:]]
     found = meta.fit(points)
-    assert found["tau"] == pytest.approx(TAU, rel=1e-9)
+    assert found["tau"] == pytest.approx(TAU, rel=1e-9, abs=0)
     # window at time t: 2 exp((intercept - t) / tau) = T0 e^(-t / tau), so T0 = 2 * 25 ps
-    assert meta.aperture_t0(found["tau"], found["intercept"]) == pytest.approx(50 * PS, rel=1e-6)
+    assert meta.aperture_t0(found["tau"], found["intercept"]) == pytest.approx(50 * PS, rel=1e-6, abs=0)
 
 
 def test_a_point_below_the_numerical_floor_is_left_out():
@@ -85,7 +85,7 @@ def test_a_point_below_the_numerical_floor_is_left_out():
     assert found["moved"][0][2] is None                  # 1e-18 s resolves to the other side
     assert all(change >= meta.RERUN_MOVE for *_, change in found["moved"][:-1])
     assert found["moved"][-1][3] < meta.RERUN_MOVE
-    assert found["tau"] == pytest.approx(TAU, rel=0.01)
+    assert found["tau"] == pytest.approx(TAU, rel=0.01, abs=0)
 
 
 def test_points_that_resolve_to_the_other_side_at_tight_tolerances_are_left_out():
@@ -98,8 +98,8 @@ def test_points_that_resolve_to_the_other_side_at_tight_tolerances_are_left_out(
             return outcome
 
     found = meta.measure_curve(Floor(exact_criticals()), *BRACKET, meta.CAPTURE_PLAN)
-    assert found["lost"] == pytest.approx([2.154e-18, 1e-18], rel=1e-3)
-    assert found["fitted"][0].offset == pytest.approx(4.64e-18, rel=1e-3)
+    assert found["lost"] == pytest.approx([2.154e-18, 1e-18], rel=1e-3, abs=0)
+    assert found["fitted"][0].offset == pytest.approx(4.64e-18, rel=1e-3, abs=0)
 
 
 def test_a_slope_still_rising_in_its_deepest_decades_fails():
@@ -117,7 +117,7 @@ def test_a_curve_still_bending_at_its_deepest_offsets_fails_the_curve():
 @pytest.mark.parametrize("upper", [0.9501, 1.0499])
 def test_last_two_decades_just_under_five_percent_apart_pass(upper):
     found = meta.fit(points_with_local_taus([TAU, upper * TAU, 0.8 * TAU]))
-    assert found["local"][:2] == pytest.approx([TAU, upper * TAU], rel=1e-9)
+    assert found["local"][:2] == pytest.approx([TAU, upper * TAU], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("upper", [0.9499, 1.0501])
@@ -128,8 +128,8 @@ def test_last_two_decades_just_over_five_percent_apart_fail(upper):
 
 def test_the_fit_takes_the_deepest_two_decades_in_either_order_of_points():
     points = points_with_local_taus([TAU, TAU, 0.5 * TAU])
-    assert meta.fit(points)["tau"] == pytest.approx(TAU, rel=1e-9)
-    assert meta.fit(list(reversed(points)))["tau"] == pytest.approx(TAU, rel=1e-9)
+    assert meta.fit(points)["tau"] == pytest.approx(TAU, rel=1e-9, abs=0)
+    assert meta.fit(list(reversed(points)))["tau"] == pytest.approx(TAU, rel=1e-9, abs=0)
 
 
 def test_a_fit_point_that_is_not_a_number_fails():
@@ -211,13 +211,13 @@ def test_the_bisection_stops_at_its_run_limit():
 
 def test_the_two_phase_exponent_of_review_s1():
     # master tau 40 ps in the high phase, slave tau 80 ps in the low one, 100 MHz at 50% duty
-    assert meta.mtbf_exponent(10e-9, 0.5, 0.0, 40 * PS, 80 * PS) == pytest.approx(5000 / 40 + 5000 / 80)
-    assert meta.mtbf_exponent(10e-9, 0.5, 0.0, 40 * PS, 80 * PS) == pytest.approx(187.5)
-    assert meta.mtbf_exponent(10e-9, 0.5, 0.0, 40 * PS, 40 * PS) == pytest.approx(250)
+    assert meta.mtbf_exponent(10e-9, 0.5, 0.0, 40 * PS, 80 * PS) == pytest.approx(5000 / 40 + 5000 / 80, rel=1e-6, abs=0)
+    assert meta.mtbf_exponent(10e-9, 0.5, 0.0, 40 * PS, 80 * PS) == pytest.approx(187.5, rel=1e-6, abs=0)
+    assert meta.mtbf_exponent(10e-9, 0.5, 0.0, 40 * PS, 40 * PS) == pytest.approx(250, rel=1e-6, abs=0)
 
 
 def test_the_next_stage_setup_comes_off_the_low_phase():
-    assert meta.mtbf_exponent(10e-9, 0.5, 100 * PS, 40 * PS, 80 * PS) == pytest.approx(5000 / 40 + 4900 / 80)
+    assert meta.mtbf_exponent(10e-9, 0.5, 100 * PS, 40 * PS, 80 * PS) == pytest.approx(5000 / 40 + 4900 / 80, rel=1e-6, abs=0)
     with pytest.raises(measure.MeasureError, match="longer than the low phase"):
         meta.mtbf_exponent(10e-9, 0.5, 5001 * PS, 40 * PS, 80 * PS)
 
@@ -225,7 +225,7 @@ def test_the_next_stage_setup_comes_off_the_low_phase():
 def test_mtbf_equals_a_hand_calculation_from_the_lecture_formula():
     # MTBF = Tc e^E / (N T0): Tc 10 ns, N 10 MHz, T0 20 ps, E 50
     by_hand = 10e-9 * 5.184705528587072e21 / (10e6 * 20e-12) / SECONDS_A_YEAR
-    assert 10 ** meta.mtbf_log10_years(10e-9, 10e6, 20 * PS, 50.0) == pytest.approx(by_hand, rel=1e-9)
+    assert 10 ** meta.mtbf_log10_years(10e-9, 10e6, 20 * PS, 50.0) == pytest.approx(by_hand, rel=1e-9, abs=0)
     assert meta.years_text(math.log10(by_hand)) == f"{by_hand / 1e9:.3f}e+9"
 
 
@@ -236,17 +236,17 @@ def test_summary_holds_the_slower_loop_in_either_order():
 
     assert meta.summary(found(40 * PS, 80 * PS), 0.0)["slower_tau_s"] == 80 * PS
     assert meta.summary(found(80 * PS, 40 * PS), 0.0)["slower_tau_s"] == 80 * PS
-    assert meta.summary(found(40 * PS, 80 * PS), 0.0)["mtbf_exponent"] == pytest.approx(187.5)
+    assert meta.summary(found(40 * PS, 80 * PS), 0.0)["mtbf_exponent"] == pytest.approx(187.5, rel=1e-6, abs=0)
 
 
 def test_the_figures_set_the_cell_beside_the_reference():
     cell = {"slower_tau_s": 90 * PS, "tau_s": 80 * PS, "tau_pair_s": 86 * PS, "tau_slave_s": 90 * PS, "t0_s": 1e-9, "mtbf_exponent": 100}
     reference = {"slower_tau_s": 72 * PS, "tau_s": 72 * PS, "tau_pair_s": 71 * PS, "tau_slave_s": 68 * PS, "t0_s": 1e-9, "mtbf_exponent": 120}
     figures = meta.figures_of(cell, reference)
-    assert figures["tau_vs_ref_pct"] == pytest.approx(125)
-    assert figures["tau_agreement_pct"] == pytest.approx(100 * 6 / 86)
+    assert figures["tau_vs_ref_pct"] == pytest.approx(125, rel=1e-6, abs=0)
+    assert figures["tau_agreement_pct"] == pytest.approx(100 * 6 / 86, rel=1e-6, abs=0)
     swapped = meta.figures_of({**cell, "tau_s": 86 * PS, "tau_pair_s": 80 * PS}, reference)
-    assert swapped["tau_agreement_pct"] == pytest.approx(100 * 6 / 80)
+    assert swapped["tau_agreement_pct"] == pytest.approx(100 * 6 / 80, rel=1e-6, abs=0)
 
 
 # RUNS
@@ -297,9 +297,9 @@ def test_a_loop_is_timed_to_ten_percent_from_the_rail_it_reaches():
     high = meta.classify_loop(loop_wave(0.9, 1.8), ["xcell.m1", "xcell.m1_b"], 1.8)
     low = meta.classify_loop(loop_wave(0.9, 0.0), ["xcell.m1", "xcell.m1_b"], 1.8)
     assert (high.side, low.side) == (1, -1)
-    assert high.time == pytest.approx(1.5e-9 * (1.62 - 0.9) / 0.9, rel=1e-3)
-    assert low.time == pytest.approx(1.5e-9 * (0.9 - 0.18) / 0.9, rel=1e-3)
-    assert high.start == pytest.approx(0.0)
+    assert high.time == pytest.approx(1.5e-9 * (1.62 - 0.9) / 0.9, rel=1e-3, abs=0)
+    assert low.time == pytest.approx(1.5e-9 * (0.9 - 0.18) / 0.9, rel=1e-3, abs=0)
+    assert high.start == pytest.approx(0.0, rel=1e-6, abs=0)
 
 
 def test_an_undecided_loop_or_one_that_starts_at_a_rail_fails():
@@ -329,18 +329,18 @@ def test_the_bracket_is_the_greatest_miss_below_the_least_capture_in_any_order(t
     points = [[-100 * PS, 5e-10], [-141.5 * PS, None], [-127.3 * PS, 5.3e-10], [-150 * PS, None], [-50 * PS, 5e-10]]
     for order in (points, list(reversed(points))):
         path = write_record(tmp_path / "tt" / "cell.json", order[:2], order[2:])
-        assert meta.char_bracket(path) == pytest.approx((-141.5 * PS, -127.3 * PS))
+        assert meta.char_bracket(path) == pytest.approx((-141.5 * PS, -127.3 * PS), rel=1e-6, abs=0)
 
 
 def test_a_record_with_no_miss_gives_a_100_ps_bracket(tmp_path):
     path = write_record(tmp_path / "tt" / "cell.json", [[20 * PS, 5e-10]], [[30 * PS, 4e-10]])
-    assert meta.char_bracket(path) == pytest.approx((-80 * PS, 20 * PS))
+    assert meta.char_bracket(path) == pytest.approx((-80 * PS, 20 * PS), rel=1e-6, abs=0)
 
 
 def test_a_corner_without_a_record_takes_100_ps_about_the_typical_one(tmp_path):
     write_record(tmp_path / "tt" / "cell.json", [[20 * PS, None]], [[30 * PS, 4e-10]])
     bracket, source = meta.starting_bracket(tmp_path, "ss", "cell")
-    assert bracket == pytest.approx((-25 * PS, 75 * PS))
+    assert bracket == pytest.approx((-25 * PS, 75 * PS), rel=1e-6, abs=0)
     assert "tt" in source
     with pytest.raises(StudyError, match="no characterisation record"):
         meta.starting_bracket(tmp_path, "ss", "other")
@@ -364,7 +364,8 @@ TT = spice.Corner("tt", "tt", 1.8, 25.0)
 
 def write_reference(path, **changes):
     data = {"corner": "tt", "process": "tt", "vdd": 1.8, "temp": 25.0,
-            "figures": {key: 70 * PS if key.endswith("_s") else 3.0 for key in meta.FIGURES}}
+            "figures": {key: 70 * PS if key.endswith("_s") else 3.0 for key in meta.FIGURES},
+            "curves": {"capture": {"points": [[1e-12, 1e-9], [1e-13, 1.1e-9]]}}}
     data["figures"].update({key: value for key, value in changes.items() if key in meta.FIGURES})
     data.update({key: value for key, value in changes.items() if key not in meta.FIGURES})
     path.write_text(json.dumps(data))
@@ -372,7 +373,7 @@ def write_reference(path, **changes):
 
 
 def test_a_reference_made_at_the_corner_is_read(tmp_path):
-    assert meta.read_reference(write_reference(tmp_path / "r.json"), TT)["tau_s"] == pytest.approx(70 * PS)
+    assert meta.read_reference(write_reference(tmp_path / "r.json"), TT)[0]["tau_s"] == pytest.approx(70 * PS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("change", [{"corner": "ss"}, {"process": "ss"}, {"vdd": 1.6}, {"temp": 100.0}])
@@ -384,6 +385,8 @@ def test_a_reference_made_elsewhere_fails(tmp_path, change):
 def test_a_missing_or_garbled_reference_fails(tmp_path):
     with pytest.raises(StudyError, match="no kit reference"):
         meta.read_reference(tmp_path / "none.json", TT)
+    with pytest.raises(StudyError, match="not a kit reference"):
+        meta.read_reference(write_reference(tmp_path / "r.json", curves={}), TT)
     path = write_reference(tmp_path / "r.json")
     path.write_text(path.read_text()[:-20])
     with pytest.raises(StudyError, match="not a kit reference"):
@@ -400,22 +403,33 @@ def test_the_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
     liberty.mkdir()
     sync_library(liberty, constraint_group("setup_rising", -0.124, 0.026), constraint_group("hold_rising", 0.171, 0.038), cell="whs_sync2_1")
 
+    def curve(tau, critical):
+        points = [meta.Point(1e-12 * 10 ** (-index / 3), 1e-9 + tau * index / 3 * math.log(10)) for index in range(7)]
+        return {"tau": tau, "intercept": INTERCEPT, "critical": critical, "bracket": [critical, critical], "points": points,
+                "lost": [], "moved": [], "fitted": points, "runs": 50}
+
     def measured(subject, corner, netlist, head, folder, char):
-        curve = {"tau": 80 * PS, "intercept": INTERCEPT, "critical": CRITICAL}
-        return {"capture": curve, "master": {"tau": 86 * PS}, "slave": {"tau": 90 * PS}, "runs": 150, "minutes": 1.8}, ["lines"]
+        return {"capture": curve(80 * PS, CRITICAL), "master": curve(86 * PS, 0.9), "slave": curve(90 * PS, 0.8),
+                "runs": 150, "minutes": 1.8}, ["lines"]
 
     monkeypatch.setattr(meta, "measure_subject", measured)
-    for name, value in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8",
-                        "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "25"}.items():
+    (tmp_path / "h").write_text("* header\n")
+    (tmp_path / "n").write_text("* netlist\n")
+    for name, value in {"SIGNOFF_HEADER": str(tmp_path / "h"), "SIGNOFF_NETLIST": str(tmp_path / "n"), "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "25"}.items():
         monkeypatch.setenv(name, value)
     assert meta.main(["bench", "whs_sync2_1", "--out", str(tmp_path), "--liberty", str(liberty)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["tau_ps"]) == pytest.approx(90)
+    assert float(printed["tau_ps"]) == pytest.approx(90, rel=1e-6, abs=0)
     assert float(printed["tau_vs_ref_pct"]) == pytest.approx(100 * 90 / 70, abs=1e-3)
     assert float(printed["tau_agreement_pct"]) == pytest.approx(100 * 6 / 86, abs=1e-3)
     # setup of the next stage: the greater of the two data edges, 26 ps
     assert float(printed["mtbf_exponent"]) == pytest.approx(5000 / 80 + (5000 - 26) / 90, abs=1e-3)
     assert set(printed) >= {"ref_tau_ps", "tau_pair_ps", "tau_slave_ps", "t0_ps", "mtbf_years"}
+    written = json.loads((tmp_path / "record.json").read_text())
+    assert (written["bench"], written["corner"]) == ("meta_sync2_1", "tt")
+    assert written["figures"]["tau_ps"] == pytest.approx(90, rel=1e-6, abs=0)
+    assert len(written["capture"]["points"]) == 7 and len(written["digest"]) == 64
 
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     assert meta.main(["bench", "whs_sync2_1", "--out", str(tmp_path), "--liberty", str(liberty)]) == 1
@@ -472,9 +486,9 @@ def test_a_reference_is_written_for_every_corner_and_read_back(tmp_path, monkeyp
                         lambda path, clock, data: {("setup_rising", "rise_constraint"): 0.038, ("setup_rising", "fall_constraint"): 0.084})
     assert meta.main(["reference", "sky130_fd_sc_hd__dfxtp_1", "--netlist", str(netlist), "--out", str(tmp_path)]) == 0
     for corner in spice.corners().values():
-        figures = meta.read_reference(tmp_path / f"dfxtp_1_{corner.name}.json", corner)
-        assert figures["slower_tau_s"] == pytest.approx(70 * PS)
-        assert figures["mtbf_exponent"] == pytest.approx(5000 / 70 + (5000 - 84) / 68)
+        figures = meta.read_reference(tmp_path / f"dfxtp_1_{corner.name}.json", corner)[0]
+        assert figures["slower_tau_s"] == pytest.approx(70 * PS, rel=1e-6, abs=0)
+        assert figures["mtbf_exponent"] == pytest.approx(5000 / 70 + (5000 - 84) / 68, rel=1e-6, abs=0)
     with pytest.raises(StudyError, match="not at tt"):
         meta.read_reference(tmp_path / "dfxtp_1_ss.json", TT)
 

@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 import sys
@@ -178,13 +179,13 @@ def test_sweep_garbled(garble):
 # THRESHOLD FIGURES
 def test_threshold_figures():
     found = schmitt.threshold_figures(1.15, 0.6, VDD)
-    assert found == pytest.approx({"vt_rise_above_mid_mv": 250.0, "vt_fall_below_mid_mv": 300.0})
+    assert found == pytest.approx({"vt_rise_above_mid_mv": 250.0, "vt_fall_below_mid_mv": 300.0}, rel=1e-6, abs=0)
 
 
 def test_threshold_figures_without_hysteresis():
     found = schmitt.threshold_figures(0.9, 0.9 + 0.999 * schmitt.RESOLUTION, VDD)
-    assert found["vt_rise_above_mid_mv"] == pytest.approx(0.0)
-    assert found["vt_fall_below_mid_mv"] == pytest.approx(-0.999)
+    assert found["vt_rise_above_mid_mv"] == pytest.approx(0.0, rel=1e-6, abs=0)
+    assert found["vt_fall_below_mid_mv"] == pytest.approx(-0.999, rel=1e-6, abs=0)
 
 
 def test_threshold_figures_fall_above_rise():
@@ -226,7 +227,7 @@ def test_ramp_threshold_between_samples():
     t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     vin = np.array([0.0, 0.0, 1.0, 1.8, 1.8])
     vout = np.array([0.0, 0.0, 0.0, 1.8, 1.8])
-    assert slowedge.ramp_threshold(t, vin, vout, VDD, 0.0, 4.0, 1, 1) == pytest.approx(1.4)
+    assert slowedge.ramp_threshold(t, vin, vout, VDD, 0.0, 4.0, 1, 1) == pytest.approx(1.4, rel=1e-6, abs=0)
 
 
 def test_ramp_threshold_wrong_direction():
@@ -376,15 +377,15 @@ def test_extra_edges_garbled(garble):
 
 # LARGEST DIFFERENCE
 def test_largest_difference_rise_larger():
-    assert slowedge.largest_difference((1.15, 0.6), (1.165, 0.592)) == pytest.approx(0.015)
+    assert slowedge.largest_difference((1.15, 0.6), (1.165, 0.592)) == pytest.approx(0.015, rel=1e-6, abs=0)
 
 
 def test_largest_difference_fall_larger():
-    assert slowedge.largest_difference((1.15, 0.6), (1.158, 0.585)) == pytest.approx(0.015)
+    assert slowedge.largest_difference((1.15, 0.6), (1.158, 0.585)) == pytest.approx(0.015, rel=1e-6, abs=0)
 
 
 def test_largest_difference_ramp_below_dc():
-    assert slowedge.largest_difference((1.15, 0.6), (1.13, 0.601)) == pytest.approx(0.02)
+    assert slowedge.largest_difference((1.15, 0.6), (1.13, 0.601)) == pytest.approx(0.02, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("dc, ramp", [((1.15,), (1.165, 0.592)), ((1.15, 0.6), (1.165,)), ((), ())])
@@ -402,8 +403,8 @@ def test_largest_difference_not_numbers(dc, ramp):
 # SCHEDULE
 def test_schedule():
     (rise, top, fall, bottom), turn, stop, end_fs = slowedge.schedule()
-    assert top - rise == pytest.approx(slowedge.RAMP)
-    assert bottom - fall == pytest.approx(slowedge.RAMP)
+    assert top - rise == pytest.approx(slowedge.RAMP, rel=1e-6, abs=0)
+    assert bottom - fall == pytest.approx(slowedge.RAMP, rel=1e-6, abs=0)
     assert top < turn < fall < bottom < stop < end_fs * 1e-15
     assert end_fs % slowedge.STEP_FS == 0
     assert end_fs * 1e-15 - stop >= slowedge.STEP_FS * 1e-15
@@ -446,6 +447,13 @@ def test_schmitt_bench_from_environment(buffer_run, tmp_path, monkeypatch, capsy
     assert status == 0, err
     assert figures(out) == figures(buffer_run[1].stdout)
     assert (tmp_path / "deck.sp").read_text().startswith("* Schmitt thresholds of whs_schmittbuf_1 at tt\n")
+    record = json.loads((tmp_path / "record.json").read_text())
+    assert (record["bench"], record["corner"], record["vdd"]) == ("schmitt_schmittbuf_1", "tt", VDD)
+    assert record["figures"] == pytest.approx(figures(out), abs=0.01)
+    assert record["thresholds_v"]["rise"] - VDD / 2 == pytest.approx(figures(out)["vt_rise_above_mid_mv"] / 1e3, abs=1e-5)
+    up, down = record["curves"]["up"], record["curves"]["down"]
+    assert 100 <= len(up) <= 102 and (up[0][0], up[-1][0]) == pytest.approx((0, VDD), rel=1e-6, abs=0)
+    assert (down[0][0], down[-1][0]) == pytest.approx((VDD, 0), rel=1e-6, abs=0)
 
 
 def test_schmitt_bench_inverter(buffer_run, tmp_path, capsys):
@@ -472,9 +480,11 @@ def test_slowedge_bench(tmp_path, capsys):
     assert set(found) == {"dc_vs_ramp_mv", "extra_edges"}
     assert 0 <= found["dc_vs_ramp_mv"] < 20
     assert found["extra_edges"] == 0
+    record = json.loads((tmp_path / "record.json").read_text())
+    assert record["bench"] == "slowedge_schmittbuf_1" and record["figures"]["extra_edges"] == 0
     wave = spice.read_raw(tmp_path / slowedge.TRANSIENT)
     swing = wave["v(a_rippled)"] - wave["v(a)"]
-    assert swing.max() - swing.min() == pytest.approx(slowedge.RIPPLE, rel=0.01)
+    assert swing.max() - swing.min() == pytest.approx(slowedge.RIPPLE, rel=0.01, abs=0)
 
 
 def test_slowedge_bench_inverter(tmp_path, capsys):

@@ -38,7 +38,7 @@ def rc_raw(tmp_path_factory):
 def test_raw_file_of_a_real_run(rc_raw):
     _, wave = rc_raw
     assert set(wave) == {"time", "v(in)", "v(out)", "i(v1)"}
-    assert wave["time"][-1] == pytest.approx(5e-9)
+    assert wave["time"][-1] == pytest.approx(5e-9, rel=1e-6, abs=0)
     assert wave["v(out)"][-1] == pytest.approx(1 - np.exp(-4), abs=0.02)
 
 
@@ -143,7 +143,7 @@ def test_a_session_runs_many_analyses_in_one_process(ngspice, tmp_path):
             session.batch(f"alterparam x={value}\nreset\ntran 10p 2n\nwrite rc.raw v(out)\ndestroy all")
             starts.append(spice.read_raw(tmp_path / "rc.raw")["v(out)"][0])
         pid = session.process.pid
-    assert starts == pytest.approx([0.25, 0.75])
+    assert starts == pytest.approx([0.25, 0.75], rel=1e-6, abs=0)
     assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1\n")
     assert "tran 10p 2n" in (tmp_path / "ngspice.out").read_text()
     assert pid > 0

@@ -19,14 +19,14 @@ TABLE = ('            timing () {\n                related_pin : "CLK";\n       
 
 def test_constraints_are_read_by_side_and_edge_in_seconds(tmp_path):
     found = constraints.read_constraints(sync_library(tmp_path, *BOTH), "case_sync", "D", "CLK")
-    assert found == {("setup", 1): pytest.approx(-12.4 * PS), ("setup", -1): pytest.approx(31 * PS),
-                     ("hold", 1): pytest.approx(17.5 * PS), ("hold", -1): pytest.approx(-8 * PS)}
+    assert found == {("setup", 1): pytest.approx(-12.4 * PS, rel=1e-6, abs=0), ("setup", -1): pytest.approx(31 * PS, rel=1e-6, abs=0),
+                     ("hold", 1): pytest.approx(17.5 * PS, rel=1e-6, abs=0), ("hold", -1): pytest.approx(-8 * PS, rel=1e-6, abs=0)}
 
 
 def test_checks_against_another_clock_are_left_out(tmp_path):
     other = constraint_group("setup_rising", 0.5, 0.5).replace('"CLK"', '"CLK2"')
     found = constraints.read_constraints(sync_library(tmp_path, other, *BOTH), "case_sync", "D", "CLK")
-    assert found[("setup", 1)] == pytest.approx(-12.4 * PS)
+    assert found[("setup", 1)] == pytest.approx(-12.4 * PS, rel=1e-6, abs=0)
 
 
 def test_missing_or_garbled_liberty_fails(tmp_path):
@@ -66,7 +66,7 @@ def test_constraint_value_that_is_not_a_number_fails(tmp_path):
 
 @pytest.mark.parametrize("value, short", [(-100 * PS, -130 * PS), (100 * PS, 70 * PS), (-0.5 * PS, -0.65 * PS)])
 def test_short_of_moves_towards_failure_whatever_the_sign(value, short):
-    assert constraints.short_of(value) == pytest.approx(short)
+    assert constraints.short_of(value) == pytest.approx(short, rel=1e-6, abs=0)
     assert constraints.short_of(value) < value
 
 
@@ -75,8 +75,8 @@ def test_short_of_moves_towards_failure_whatever_the_sign(value, short):
 def test_short_offset_lies_nearer_the_critical_offset(side, value):
     sign = constraint.SIDES[side]
     far, limit, short = constraints.offsets_of(side, value)
-    assert far == pytest.approx(sign * sequential.FAR)
-    assert sign * limit == pytest.approx(value)
+    assert far == pytest.approx(sign * sequential.FAR, rel=1e-6, abs=0)
+    assert sign * limit == pytest.approx(value, rel=1e-6, abs=0)
     # the critical offset lies below the working ones on the setup side and above them on the hold side
     assert sign * short < sign * limit < sign * far
 

@@ -48,16 +48,16 @@ def test_liberty_holds_the_records_figures(tmp_path):
     assert liberty.write(tmp_path, "tt", ["case_buf"], out) == "whetsync__tt_025C_1v80"
     library = parse_liberty(out.read_text())
     cell = library.get_groups("cell")[0]
-    assert float(cell["area"]) == pytest.approx(3.7536)
-    assert float(cell["cell_leakage_power"]) == pytest.approx(0.03)
+    assert float(cell["area"]) == pytest.approx(3.7536, rel=1e-6, abs=0)
+    assert float(cell["cell_leakage_power"]) == pytest.approx(0.03, rel=1e-6, abs=0)
     pin = cell.get_groups("pin", "A")[0]
-    assert float(pin["capacitance"]) == pytest.approx(0.0037)
-    assert float(pin["max_transition"]) == pytest.approx(1.5)
+    assert float(pin["capacitance"]) == pytest.approx(0.0037, rel=1e-6, abs=0)
+    assert float(pin["max_transition"]) == pytest.approx(1.5, rel=1e-6, abs=0)
     timing = cell.get_groups("pin", "X")[0].get_groups("timing")[0]
     values = timing.get_groups("cell_fall")[0].get_array("values")
-    assert values[1, 2] == pytest.approx(0.2 + 0.1 + 0.02)
+    assert values[1, 2] == pytest.approx(0.2 + 0.1 + 0.02, rel=1e-6, abs=0)
     power = cell.get_groups("pin", "X")[0].get_groups("internal_power")[0]
-    assert power.get_groups("rise_power")[0].get_array("values")[0, 0] == pytest.approx(0.012)
+    assert power.get_groups("rise_power")[0].get_array("values")[0, 0] == pytest.approx(0.012, rel=1e-6, abs=0)
 
 
 def test_missing_or_garbled_record_fails(tmp_path):
@@ -112,7 +112,7 @@ def test_max_transition_is_the_largest_slew_in_either_order(tmp_path, slews):
     out = tmp_path / "out.lib"
     liberty.write(tmp_path, "tt", ["case_buf"], out)
     pin = parse_liberty(out.read_text()).get_groups("cell")[0].get_groups("pin", "A")[0]
-    assert float(pin["max_transition"]) == pytest.approx(1.5)
+    assert float(pin["max_transition"]) == pytest.approx(1.5, rel=1e-6, abs=0)
 
 
 def test_writer_refuses_a_file_named_for_another_corner(tmp_path):

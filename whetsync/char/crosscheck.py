@@ -8,6 +8,8 @@ from whetsync import extracted
 from whetsync.cdl import CdlError, read_cdl
 from whetsync.char import combinational, measure, spice
 from whetsync.char.cells import COMBINATIONAL, CellError
+from whetsync.study import clock, meta
+from whetsync.study.schmitt import StudyError
 
 EPSILON_OX = 3.9 * 8.854e-12        # F/m
 
@@ -108,6 +110,19 @@ def constraint_agreement(record_path):
     return lines
 
 
+def clock_agreement(cell, corner, cdl, netlist, folder):
+    """Clock pin capacitance by the clock bench's own code against the gate-area estimate."""
+    if cell not in meta.REFERENCE:
+        raise CrossCheckError(f"{cell}: no clock bench")
+    netlist = Path(netlist).resolve()
+    estimate = estimate_capacitance(cdl, cell, "CLK", netlist)
+    head = f"* clock pin of {cell} at {corner.name}\n{spice.header(corner)}.include {netlist}\n"
+    measured = clock.pin_capacitance(meta.SUBJECTS[cell], corner, netlist, head, folder)
+    error = agreement(measured, estimate, CAPACITANCE_TOLERANCE, f"{cell} pin CLK capacitance")
+    return (f"{cell} pin CLK at {corner.name}: {measured * 1e15:.3f} fF by the clock bench's charge over swing, "
+            f"{estimate * 1e15:.3f} fF estimated from gate area, overlap and wiring ({error:+.1%}, limit {CAPACITANCE_TOLERANCE:.0%})")
+
+
 def cycle_energy(corner, netlist, folder):
     """Energy from the supply over one 100 MHz input cycle of the kit's inverter, unloaded and at
     100 fF, by the characteriser's own netlist and integration."""
@@ -135,6 +150,7 @@ def main(argv=None):
                                      description="Check the characteriser's pin capacitance and energy by a second method.")
     parser.add_argument("cell", help="cell whose input capacitance is checked against an estimate from gate area")
     parser.add_argument("--sequential", nargs="*", default=[], help="cells whose searched constraints are checked against their sweep")
+    parser.add_argument("--clock", nargs="*", default=[], help="synchronisers whose clock pin capacitance by the clock bench is checked against an estimate from gate area")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--char", default="build/char")
     parser.add_argument("--extracted", default="build/extracted")
@@ -160,7 +176,10 @@ def main(argv=None):
         for cell in arguments.sequential:
             for name in spice.corners():
                 lines += constraint_agreement(Path(arguments.char) / name / f"{cell}.json")
-    except (KeyError, CrossCheckError, CellError, spice.SpiceError, measure.MeasureError) as error:
+        for cell in arguments.clock:
+            lines.append(clock_agreement(cell, corner, f"cells/{cell}/{cell}.cdl", Path(arguments.extracted) / f"{cell}.spice",
+                                         Path(arguments.out).parent / "crosscheck" / f"clock_{cell}"))
+    except (KeyError, CrossCheckError, CellError, StudyError, spice.SpiceError, measure.MeasureError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 1
     Path(arguments.out).write_text("\n".join(lines) + "\n")

@@ -12,6 +12,7 @@ import numpy as np
 
 from whetsync.char import cells, kitpair, measure, sequential, spice
 from whetsync.char.combinational import ramp_time
+from whetsync.study import runrecord
 from whetsync.study.constraints import corner_liberty, read_constraints, signoff_corner
 from whetsync.study.schmitt import StudyError, fail
 
@@ -571,15 +572,18 @@ def record(subject, corner, netlist, figures, found, lines):
 FIGURES = ("tau_s", "tau_pair_s", "tau_slave_s", "slower_tau_s", "t0_s", "mtbf_exponent", "mtbf_log10_years", "runs", "minutes")
 
 
-def read_reference(path, corner):
-    """A kit reference's figures, made at this corner's process, VDD and temperature."""
+def read_reference(path, corner, keys=FIGURES):
+    """A kit reference's figures, made at this corner's process, VDD and temperature, and the whole
+    record."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"{path}: no kit reference; make writes it")
     try:
         data = json.loads(path.read_text())
         made = (data["corner"], data["process"], float(data["vdd"]), float(data["temp"]))
-        figures = {key: float(data["figures"][key]) for key in FIGURES}
+        figures = {key: float(data["figures"][key]) for key in keys}
+        if keys == FIGURES:
+            [(float(offset), float(delay)) for offset, delay in data["curves"]["capture"]["points"]]
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise StudyError(f"{path}: not a kit reference ({type(error).__name__}: {error})") from None
     wanted = (corner.name, corner.process, float(corner.vdd), float(corner.temp))
@@ -589,7 +593,7 @@ def read_reference(path, corner):
     for key, value in figures.items():
         if not math.isfinite(value) or (key.endswith("_s") and value <= 0):
             raise StudyError(f"{path}: {key} is {value}")
-    return figures
+    return figures, data
 
 
 def figures_of(cell, reference):
@@ -667,21 +671,33 @@ def bench_main(arguments):
     if subject is None or arguments.cell not in REFERENCE:
         raise StudyError(f"{arguments.cell}: not a synchroniser with a kit reference")
     values, corner = signoff_corner()
-    reference = read_reference(Path(arguments.out) / f"{SUBJECTS[REFERENCE[arguments.cell]].name}_{corner.name}.json", corner)
+    reference, reference_data = read_reference(Path(arguments.out) / f"{SUBJECTS[REFERENCE[arguments.cell]].name}_{corner.name}.json", corner)
     limits = read_constraints(corner_liberty(arguments.liberty, corner), subject.cell, "D", "CLK")
     setup = max(value for (side, _), value in limits.items() if side == "setup")
     netlist = Path(values["netlist"]).resolve()
     head = (f"* metastability of {subject.cell} at {corner.name}\n.include {Path(values['header']).resolve()}\n"
             f".param vdd={corner.vdd!r}\n.include {netlist}\n")
-    found, lines = measure_subject(subject, corner, netlist, head, Path(values["dir"]).resolve(), arguments.char)
+    folder = Path(values["dir"]).resolve()
+    found, lines = measure_subject(subject, corner, netlist, head, folder, arguments.char)
     cell = summary(found, setup)
+    figures = figures_of(cell, reference)
     print("\n".join(lines))
-    for name, value in figures_of(cell, reference).items():
+    for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     print(f"mtbf_years = {years_text(cell['mtbf_log10_years'])}")
     print(f"ref_mtbf_years = {years_text(reference['mtbf_log10_years'])}")
     print(f"runs = {cell['runs']}")
     print(f"minutes = {cell['minutes']:.2f}")
+
+    # The datasheet's figures and curves. The minutes are left out, as they differ from run to run.
+    kept = {key: value for key, value in cell.items() if key != "minutes"}
+    curves = record(subject, corner, netlist, kept, found, lines)["curves"]
+    runrecord.write(folder, f"meta_{subject.name}", corner, netlist, values["header"],
+                    {**figures, "setup_ps": setup * 1e12, "mtbf_log10_years": cell["mtbf_log10_years"],
+                     "ref_mtbf_log10_years": reference["mtbf_log10_years"]},
+                    cell=kept, reference={key: value for key, value in reference.items() if key != "minutes"},
+                    capture=curves["capture"], reference_capture=reference_data["curves"]["capture"],
+                    conditions={"period_s": PERIOD, "duty": DUTY, "data_rate_hz": DATA_RATE})
 
 
 def main(argv=None):

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from whetsync.char import cells, measure, spice
+from whetsync.study import runrecord
 
 # DC SWEEPS
 # A fixed count of steps from rail to rail gives 0.45 mV at 1.8 V and 0.4 mV at 1.6 V, inside the
@@ -18,6 +19,7 @@ SWEEP_STEPS = 4000
 RESOLUTION = 1e-3                   # V, largest step a threshold may be read from
 ROUNDING = 1e-12                    # V, over RESOLUTION, as ngspice sums the swept value
 SWEEPS = {"up.raw": 1, "down.raw": -1}
+CURVE_POINTS = 100                  # of each sweep kept for the datasheet's plot
 
 ENVIRONMENT = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "dir": "SIGNOFF_DIR", "vdd": "SIGNOFF_VDD"}
 
@@ -150,6 +152,30 @@ def setup(arguments):
                  header, netlist, Path(values["dir"]).resolve(), vdd, corner)
 
 
+def short_name(cell):
+    return cell.removeprefix("whs_")
+
+
+def write_record(bench, name, figures, **extra):
+    """The run's record for the datasheet. The corner's process and temperature come from signoff,
+    and stay empty when the bench runs without it."""
+    temp = os.environ.get("SIGNOFF_TEMP")
+    corner = spice.Corner(bench.corner, os.environ.get("SIGNOFF_PROCESS"), bench.vdd, float(temp) if temp else None)
+    return runrecord.write(bench.folder, f"{name}_{short_name(bench.cell)}", corner, bench.netlist, bench.header, figures, **extra)
+
+
+def transfer_curves(waves, bench):
+    """Each DC sweep cut down to about CURVE_POINTS points, for the plot."""
+    curves = {}
+    for name, edge in SWEEPS.items():
+        vin = np.asarray(vector(waves[name], f"v({bench.input})", bench.folder / name), dtype=float)
+        vout = np.asarray(vector(waves[name], f"v({bench.output})", bench.folder / name), dtype=float)
+        step = max(1, vin.size // CURVE_POINTS)
+        kept = sorted(set(range(0, vin.size, step)) | {vin.size - 1})
+        curves["up" if edge > 0 else "down"] = [[round(float(vin[index]), 6), round(float(vout[index]), 6)] for index in kept]
+    return curves
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
@@ -168,6 +194,7 @@ def main(argv=None):
         waves = spice.run(deck, bench.folder, SWEEPS)
         rise, fall = dc_thresholds(waves, bench)
         figures = threshold_figures(rise, fall, bench.vdd)
+        write_record(bench, "schmitt", figures, thresholds_v={"rise": rise, "fall": fall}, curves=transfer_curves(waves, bench))
     except FAILURES as error:
         return fail("schmitt", error)
     report(figures)

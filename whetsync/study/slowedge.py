@@ -123,6 +123,7 @@ def main(argv=None):
         dc = schmitt.dc_thresholds(waves, bench)
         ramp, extra = ramp_figures(waves[TRANSIENT], bench)
         figures = {"dc_vs_ramp_mv": largest_difference(dc, ramp) * 1e3, "extra_edges": extra}
+        schmitt.write_record(bench, "slowedge", figures, thresholds_v={"dc": list(dc), "ramp": list(ramp)})
     except schmitt.FAILURES as error:
         return schmitt.fail("slowedge", error)
     schmitt.report(figures)
