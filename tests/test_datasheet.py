@@ -254,6 +254,18 @@ def test_a_missing_committed_page_fails(tmp_path, capsys):
     assert "no committed page" in capsys.readouterr().err
 
 
+def test_a_missing_page_does_not_hide_a_difference_in_another(tmp_path, capsys):
+    assert write_from(FIGURES, tmp_path / "built") == 0
+    committed = tmp_path / "committed"
+    shutil.copytree(FIGURES / "pages", committed)
+    (committed / "whs_schmittbuf_1.svg").unlink()
+    page = committed / "whs_sync2_1.md"
+    page.write_text(page.read_text().replace("| CLK capacitance (fF) | ", "| CLK capacitance (fF) | 9", 1))
+    assert datasheet.main(["check", *CELLS, "--built", str(tmp_path / "built"), "--committed", str(committed)]) == 1
+    errors = capsys.readouterr().err
+    assert "no committed page" in errors and "CLK capacitance (fF)" in errors
+
+
 def test_a_page_that_names_another_run_fails(tmp_path, capsys):
     assert write_from(FIGURES, tmp_path / "built") == 0
     committed = tmp_path / "committed"

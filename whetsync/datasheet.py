@@ -241,7 +241,7 @@ def specification_rows(sheet, report):
     return rows
 
 
-def common_head(sheet, inputs, records):
+def common_head(sheet, inputs):
     corners = list(inputs.corners.values())
     lines = [f"# {sheet.cell}", "", NOTICE, "", sheet.function, ""]
 
@@ -278,7 +278,7 @@ def synchroniser_page(sheet, inputs, report, values):
     meta = {corner.name: read_record(inputs.signoff, sheet.benches[0], corner) for corner in corners}
     clock = {corner.name: read_record(inputs.signoff, sheet.benches[1], corner) for corner in corners}
     records = {corner.name: [meta[corner.name], clock[corner.name]] for corner in corners}
-    lines, libraries = common_head(sheet, inputs, records)
+    lines, libraries = common_head(sheet, inputs)
     names = [corner.name for corner in corners]
     pair = [f"two dfxtp_1 {name}" for name in names]
 
@@ -360,7 +360,7 @@ def schmitt_page(sheet, inputs, report, values):
     dc = {name: read_record(inputs.signoff, sheet.benches[0], inputs.corners[name]) for name in names}
     ramp = {name: read_record(inputs.signoff, sheet.benches[1], inputs.corners[name]) for name in names}
     records = {name: [dc[name], ramp[name]] for name in names}
-    lines, libraries = common_head(sheet, inputs, records)
+    lines, libraries = common_head(sheet, inputs)
     short = sheet.cell.removeprefix("whs_")
     data, output = list(sheet.ports)
 
@@ -644,11 +644,10 @@ def svg_digests(text):
 def check(cell_names, built, committed):
     problems = []
     for name in cell_names:
-        for suffix in (".md", ".svg"):
-            for folder, what in ((built, "built"), (committed, "committed")):
-                if not (Path(folder) / f"{name}{suffix}").is_file():
-                    problems.append(f"{Path(folder) / f'{name}{suffix}'}: no {what} page")
-        if problems:
+        missing = [f"{Path(folder) / f'{name}{suffix}'}: no {what} page" for suffix in (".md", ".svg")
+                   for folder, what in ((built, "built"), (committed, "committed")) if not (Path(folder) / f"{name}{suffix}").is_file()]
+        problems += missing
+        if missing:
             continue
         problems += compare((Path(committed) / f"{name}.md").read_text(), (Path(built) / f"{name}.md").read_text(), f"{name}.md")
         old, new = (svg_digests((Path(folder) / f"{name}.svg").read_text()) for folder in (committed, built))

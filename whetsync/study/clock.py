@@ -1,8 +1,6 @@
 import argparse
 import json
 import math
-import multiprocessing
-import os
 import sys
 import time
 from pathlib import Path
@@ -207,7 +205,7 @@ def read_reference(path, corner):
 
 def reference_job(job):
     """One kit reference at one corner, for the pool: its record's path, or the error's text."""
-    cell, corner, netlist, out = job
+    cell, corner, netlist, out, _ = job
     subject = meta.SUBJECTS[cell]
     try:
         head = f"* clock load and energy of {cell} at {corner.name}\n{spice.header(corner)}.include {netlist}\n"
@@ -221,27 +219,6 @@ def reference_job(job):
     path = reference_path(out, cell, corner)
     path.write_text(json.dumps(data, indent=1) + "\n")
     return path, "\n".join(lines + [f"{subject.name} at {corner.name}: {found['runs']} runs in {found['minutes']:.2f} minutes"])
-
-
-def reference_main(arguments):
-    """Every corner of a kit reference, one worker a corner up to the machine's cores."""
-    if arguments.cell not in meta.SUBJECTS or arguments.cell in meta.REFERENCE:
-        raise StudyError(f"{arguments.cell}: not a kit reference")
-    if not arguments.netlist:
-        raise StudyError("a kit reference needs --netlist")
-    netlist = Path(arguments.netlist).resolve()
-    if not netlist.is_file():
-        raise StudyError(f"{netlist}: no extracted netlist")
-    out = Path(arguments.out)
-    out.mkdir(parents=True, exist_ok=True)
-    jobs = [(arguments.cell, corner, netlist, out) for corner in spice.corners().values()]
-    with multiprocessing.Pool(min(len(jobs), os.cpu_count() or 1)) as pool:
-        results = pool.map(reference_job, jobs)
-    for path, text in results:
-        print(text)
-    failed = [text for path, text in results if path is None]
-    if failed:
-        raise StudyError("; ".join(failed))
 
 
 # BENCH
@@ -304,7 +281,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.mode == "reference":
-            reference_main(arguments)
+            meta.reference_main(arguments, reference_job)
         else:
             bench_main(arguments)
     except (ValueError, StudyError, cells.CellError, spice.SpiceError, measure.MeasureError, OSError) as error:

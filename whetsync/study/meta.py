@@ -644,8 +644,9 @@ def reference_job(job):
     return path, "\n".join(lines + [f"{subject.name} at {corner.name}: {figures['runs']} runs in {figures['minutes']:.2f} minutes"])
 
 
-def reference_main(arguments):
-    """Every corner of a kit reference, one worker a corner up to the machine's cores."""
+def reference_main(arguments, job=reference_job):
+    """Every corner of a kit reference, one worker a corner up to the machine's cores. Each job
+    gets the cell, the corner, the netlist, the output folder and the characterisation folder."""
     if arguments.cell not in SUBJECTS or arguments.cell in REFERENCE:
         raise StudyError(f"{arguments.cell}: not a kit reference")
     if not arguments.netlist:
@@ -655,9 +656,9 @@ def reference_main(arguments):
         raise StudyError(f"{netlist}: no extracted netlist")
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    jobs = [(arguments.cell, corner, netlist, out, arguments.char) for corner in spice.corners().values()]
+    jobs = [(arguments.cell, corner, netlist, out, getattr(arguments, "char", None)) for corner in spice.corners().values()]
     with multiprocessing.Pool(min(len(jobs), os.cpu_count() or 1)) as pool:
-        results = pool.map(reference_job, jobs)
+        results = pool.map(job, jobs)
     failed = [text for path, text in results if path is None]
     for path, text in results:
         print(text)

@@ -2,7 +2,7 @@
 
 whetsync is an add-on standard-cell library for SKY130 that abuts sky130_fd_sc_hd. It will hold double-height synchronisers, a metastability-hardened flop and Schmitt-input buffers, each with a CDL netlist, layout, LEF, Liberty from our own ngspice runs, a Verilog model and a datasheet.
 
-Two cells are drawn so far, and both have their Liberty at tt and ss and a Verilog model with a specify block.
+Two cells are drawn so far, and both have their Liberty at tt and ss, a Verilog model with a specify block and a datasheet in `docs/datasheets/`.
 
 | cell | function | rows | site |
 |---|---|---|---|
@@ -15,7 +15,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 
 ```
 make         # sets up .venv, builds every layout and LEF, characterises, writes Liberty and Verilog, measures the kit references and writes build/report.md
-make check   # runs the tests, builds, runs signoff and prints its verdict and signoff/pending
+make check   # runs the tests, builds, runs signoff, writes and checks the datasheets, and prints signoff's verdict and signoff/pending
 ```
 
 The project needs these tools on PATH, as the chip machine provides them:
@@ -372,7 +372,7 @@ Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose 
 | whetsync/views/ | Liberty and Verilog writers |
 | whetsync/datasheet.py | datasheet writer and check |
 | docs/datasheets/ | generated datasheets and their plots |
-| whetsync/study/ | the Schmitt benches, the constraints bench and the metastability bench that signoff runs, and the kit references that `make` measures with the last |
+| whetsync/study/ | the Schmitt benches, the constraints bench, the metastability bench and the clock bench that signoff runs, the kit references that `make` measures with the last two, and the run record that every bench writes for the datasheets |
 | cells/CELL/ | CDL, half netlists and, where lclayout fails, the gdstk scripts |
 | lef/, lib/, verilog/ | committed views |
 | doc/design_review.rst | the review table: each finding's failing case, severity, fix, and the test or run that covers it |
