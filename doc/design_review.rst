@@ -26,7 +26,7 @@ Severity is one of two grades.
      - The characterisation, the metastability benches and the datasheets as first planned run far past 60 minutes on 2 cores (B1 to B3).
      - medium
      - The fixes of B1 to B3. Every ``make`` step prints its time and ``.ci/run`` prints the total, so each issue that lands a step reports it against the plan's budget.
-     - Partly. Every ``make`` step prints its time. A clean-clone run of ``.ci/run`` on commit eeb5c38, held to two cores by ``taskset``, took 1101 s in all: characterisation of whs_schmittbuf_1 and whs_sync2_1 at both corners and of dfxtp_1's constraints at tt (482 runs) 340.1 s, the kit references of dfxtp_1 219.7 s, and ``signoff run`` with the Schmitt benches, their 30 mismatch samples, the constraints bench, the metastability bench and two faults 421.1 s (the README gives each step). At that rate the seven synchronisers would need about 25 minutes of characterisation against 15, and the metastability references and benches of the whole library would fill their lines before the clock chains and benches (row T4). The clock benches and the block are still to land, pending key ``todo:review:O2``.
+     - Partly. Every ``make`` step prints its time. A clean-clone run of ``.ci/run`` on commit bf8614a, held to two cores by ``taskset``, took 884 s in all: characterisation of whs_schmittbuf_1 and whs_sync2_1 at both corners and of dfxtp_1's constraints at tt (482 runs) 293.5 s, the metastability and clock references of dfxtp_1 172.8 s, ``signoff run`` with the Schmitt benches, their 30 mismatch samples, the constraints, metastability and clock benches and three faults 299.6 s, and the datasheets 2.0 s (the README gives each step). At the rate of the run on commit 871f681 the seven synchronisers would need about 25 minutes of characterisation against 15, and the seven metastability benches would take about 15 of the signoff line's 22 minutes (row T4). The block is still to land, pending key ``todo:review:O2``.
    * - O3, no li1 path for nets that cross between halves
      - lclayout places the q1 pin wherever it finds room. A li1 wire from there to the middle rail must cross the p-device row, where contacted columns on the 0.46 um pitch leave 0.29 um between li1 strips and a wire with its spacing needs 0.51 um. q1 stays open and lvs fails.
      - medium
@@ -86,7 +86,7 @@ Severity is one of two grades.
      - The patch that cuts q1 in ``stitch.py`` makes ``make`` stitch every synchroniser again, characterise again and route the block again, about 22 minutes. A failed extraction inside that build counts as a crash, not a catch.
      - medium
      - Each fault has a narrow build (one GDS, the Liberty from ``build/char``, or the datasheet writer on a figure set in ``tests/cases``) and one named check, about a minute each. A GDS target pulls in no extraction.
-     - Partly. A GDS target draws and stitches the halves and nothing more, which ``test_gds_target_pulls_in_no_extraction`` in ``tests/test_make.py`` holds with a dry run of ``make``. The fault cut_stage_net builds only ``make build/gds/whs_sync2_1.gds`` and is judged by lvs alone. The fault setup_hold_exchanged writes only the Liberty from ``build/char``. The other faults come with their parts, pending keys ``todo:fault:swapped_reset_d`` and ``todo:fault:tau_halved_datasheet``.
+     - Partly. A GDS target draws and stitches the halves and nothing more, which ``test_gds_target_pulls_in_no_extraction`` in ``tests/test_make.py`` holds with a dry run of ``make``. The fault cut_stage_net builds only ``make build/gds/whs_sync2_1.gds`` and is judged by lvs alone. The fault setup_hold_exchanged writes only the Liberty from ``build/char``. The fault tau_halved_datasheet builds nothing and runs the datasheet writer and check on the figure set in ``tests/cases/datasheet``, which took 33 s for all three faults in the CI run on commit bf8614a. swapped_reset_d comes with whs_sync2r_1, pending key ``todo:fault:swapped_reset_d``.
    * - B5, issues larger than a session
      - The first landing with a row cell would need the technology file, the lclayout driver, LEF, a characteriser, the Liberty writer, the flow and the configuration at once, well over three hours of work.
      - medium
@@ -126,9 +126,9 @@ Severity is one of two grades.
      - One metastability reference is about 33 tight runs at about 4 s, 1.7 minutes at least. Four references at two corners and seven clock chains do not fit 4 minutes on 2 cores, and the budget table already summed to 60 with nothing for the venv.
      - medium
      - The kit references get 12 minutes, the layout line 1 minute and the venv its own line. Bisections start from the characteriser's critical offset. The first cut, if a step passes its line, is the clock bench's length.
-     - Partly. A run takes about 1 s on the 8-core machine, not 4, on the fixed time grid with early stops, but a subject takes 145 to 148 runs a corner, not 33, with 55 to 58 for the slope and 45 for each loop. In the 2-core CI run named in the README the kit reference of dfxtp_1 took 2.1 minutes at tt and 3.6 at ss side by side (219.7 s for the make step, against 12 minutes for all references), and the bench of whs_sync2_1 2.0 and 3.9 minutes inside ``signoff run``, which took 421.1 s against 22 minutes. At that rate the four references take about 11 of their 12 minutes before the seven clock chains, and the seven metastability benches about 21 of the signoff line's 22 minutes before the clock benches, pending key ``todo:review:O2``.
+     - Partly. A run takes about 1 s on the 8-core machine, not 4, on the fixed time grid with early stops, but a subject takes 145 to 148 runs a corner, not 33, with 55 to 58 for the slope and 45 for each loop. In the 2-core CI run on commit bf8614a the metastability reference of dfxtp_1 took 1.6 minutes at tt and 2.6 at ss side by side and its clock reference 0.2 a corner (172.8 s for both make steps, against 12 minutes for all references), and the metastability bench of whs_sync2_1 1.6 and 2.8 minutes and its clock bench 0.23 and 0.16 minutes inside ``signoff run``, which took 299.6 s against 22 minutes. Counting each subject's core minutes over two cores, the four metastability references take about 8 minutes of their 12 and the seven clock chains under 2, and the seven metastability benches about 15 minutes of the signoff line's 22 and the seven clock benches under 2. The earlier run on commit eeb5c38 was about a third slower (11 and 21 minutes on the same count), so the margin is small, pending key ``todo:review:O2``.
    * - T5, the tau-halved fault fails a clean copy
      - The fault runs the datasheet check in a copy of the project where no ``report.json`` exists, so the check fails with or without the patch, and signoff's faults check refuses a fault that fails a clean copy.
      - medium
      - The writer and the check both take the figure set in ``tests/cases`` explicitly, and a test shows the unpatched writer passing the check on it.
-     - The ``[[fault]]`` entry tau_halved_datasheet runs the writer on ``tests/cases/datasheet`` and the check against the pages in ``tests/cases/datasheet/pages``, which the unpatched writer made from the same set (``make datasheet-figures``). ``test_the_unpatched_writer_passes_the_check_on_the_figure_set`` runs the same two commands and passes, and ``test_a_halved_tau_fails_the_check`` halves the figure on a built page and fails.
+     - The ``[[fault]]`` entry tau_halved_datasheet runs the writer on ``tests/cases/datasheet`` and the check against the pages in ``tests/cases/datasheet/pages``, which the unpatched writer made from the same set (``make datasheet-figures``). ``test_the_unpatched_writer_passes_the_check_on_the_figure_set`` runs the same two commands and passes, and ``test_a_halved_tau_fails_the_check`` halves the figure on a built page and fails. In ``signoff run`` the faults check caught the patched writer: the command exited with 1 and printed the tau of the slower loop at tt and ss beyond its tolerance.

@@ -30,22 +30,23 @@ The project needs these tools on PATH, as the chip machine provides them:
 
 The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, numpy, liberty-parser, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
 
-Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit eeb5c38, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 1101 s. The figures in this README come from that run. Those that the earlier run on commit 871f681 also gave were equal in both. The plan's budget for each step is beside it.
+Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit bf8614a, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 884 s. The figures in this README come from that run, and the runs of commit 16cd55b, which changed only how the kit references are pooled, gave the same. The plan's budget for each step is beside it.
 
 | step | time on 2 cores | budget |
 |---|---|---|
-| .venv | 73.0 s | 2 min |
-| tests (541) | 26.8 s | 1 min |
+| .venv | 61.2 s | 2 min |
+| tests (632) | 31.4 s | 1 min |
 | GDS and LEF of both cells | 3.1 s | 1 min |
-| extraction of both cells, dfxtp_1 and inv_1 | 10.2 s | 1 min |
-| characterisation, 482 runs | 340.1 s | 15 min |
-| cross-checks | 1.8 s | |
-| kit references, dfxtp_1 at both corners, 293 runs | 219.7 s | 12 min |
-| signoff run, with the Schmitt benches, their 30 mismatch samples, the constraints bench, the metastability bench and two faults | 421.1 s | 22 min |
+| extraction of both cells, dfxtp_1 and inv_1 | 9.2 s | 1 min |
+| characterisation, 482 runs | 293.5 s | 15 min |
+| cross-checks | 6.0 s | |
+| kit references of dfxtp_1 at both corners: metastability (293 runs) and clock (6 runs) | 172.8 s | 12 min |
+| signoff run, with the Schmitt benches, their 30 mismatch samples, the constraints, metastability and clock benches and three faults | 299.6 s | 22 min |
+| datasheets, written and checked | 2.0 s | |
 
-Characterisation took 6 minutes for whs_schmittbuf_1, whs_sync2_1 and dfxtp_1's constraints at tt. whs_sync2_1 alone took 427 s of ngspice time for both corners in the run on 871f681, so the seven synchronisers of the plan would need about 25 minutes on 2 cores at this rate, against 15. Most of it is the constraint searches, which run one ngspice process for each point.
+Characterisation took 5 minutes for whs_schmittbuf_1, whs_sync2_1 and dfxtp_1's constraints at tt. whs_sync2_1 alone took 427 s of ngspice time for both corners in the run on 871f681, so the seven synchronisers of the plan would need about 25 minutes on 2 cores at the rate of that run, against 15. Most of it is the constraint searches, which run one ngspice process for each point.
 
-The kit reference of dfxtp_1 took 2.1 minutes at tt and 3.6 at ss, side by side on the two cores, and the metastability bench of whs_sync2_1 2.0 and 3.9 minutes inside `signoff run`, which took 252 s longer than before it. At that rate the plan's four metastability references would take about 11 minutes of the 12 before the seven clock chains, and its seven metastability benches about 21 minutes of the signoff line's 22 before the clock benches, the Schmitt samples and the faults.
+The metastability reference of dfxtp_1 took 1.6 minutes at tt and 2.6 at ss, side by side on the two cores, and the metastability bench of whs_sync2_1 1.6 and 2.8 minutes inside `signoff run`. The clock reference took 0.2 minutes a corner, and the clock bench 0.23 minutes at tt and 0.16 at ss. At the earlier run's rate on commit eeb5c38 (2.1 and 3.6 minutes a reference, 2.0 and 3.9 a bench) the plan's four metastability references would take about 11 minutes of the 12 before the seven clock chains, and its seven metastability benches about 21 minutes of the signoff line's 22 before the clock benches, the Schmitt samples and the faults. At this run's rate, counting each subject's core minutes over two cores, they take about 8 and 15 minutes (the four references take about 10 if each keeps running its two corners side by side, as now, because ss is the longer), and the seven clock benches and chains about 3 minutes more.
 
 The specification, `signoff/whetsync.limits.toml`, is a copy of the locked one, and `signoff run` compares the two. When the lock changes it is copied again from the repository's root with `rsync -rl --exclude pending ../shared/lock/ .`.
 
@@ -279,7 +280,7 @@ The figures below come from the CI run named in "Setting up and testing", and th
 | MTBF at 100 MHz and 10 MHz of data (years) | 4.9e37 | 2.2e48 | 1.7e4 | 8.8e10 |
 | critical offset, D rising (ps) | -136.28 | 22.02 | -201.67 | 59.41 |
 | ngspice runs | 145 | 145 | 148 | 148 |
-| minutes | 2.03 | 2.12 | 3.89 | 3.59 |
+| minutes | 1.59 | 1.59 | 2.75 | 2.57 |
 
 tau_vs_ref_pct is 126.9% at tt and 142.5% at ss against at most 100%, so the row stands in `signoff/pending`. On the slope alone the cell is 112.6% and 148.2% of the pair. tau_agreement_pct is 7.0% at tt and 3.1% at ss against at most 25%. Every device of the cell is 0.42 um and every p-device hvt, and the loops are sized in a later issue.
 
@@ -318,9 +319,9 @@ The crosscheck (`build/char/crosscheck.txt`) runs the bench's capacitance code o
 | energy a cycle, D low (fJ) | 68.35 | 82.32 | 54.25 | 65.61 |
 | energy a cycle, D high (fJ) | 66.41 | 82.38 | 52.73 | 65.65 |
 | energy a cycle, D idle (fJ) | 67.38 | 82.35 | 53.49 | 65.63 |
-| energy a cycle, D toggling (fJ) | 130.41 | 165.94 | 103.25 | 130.86 |
+| energy a cycle, D toggling (fJ) | 130.41 | 165.94 | 103.24 | 130.86 |
 
-Against the pair the cell's clock pin is 39.7% at tt and 39.5% at ss, its idle energy 81.8% and 81.5%, and its toggling energy 78.6% and 78.9%, so the three rows pass at both corners against at most 100%. The crosscheck gave 1.619 fF against an estimate of 1.688 fF (1.294 fF of gate and 0.394 fF of wiring), -4.1%. The kit's Liberty gives dfxtp_1's CLK 1.794 fF, so 3.588 fF for the pair against the 4.076 fF measured here. That comparison is not a check.
+The figures come from the CI run named in "Setting up and testing". Against the pair the cell's clock pin is 39.7% at tt and 39.5% at ss, its idle energy 81.8% and 81.5%, and its toggling energy 78.6% and 78.9%, so the three rows pass at both corners against at most 100%. The crosscheck gave 1.619 fF against an estimate of 1.688 fF (1.294 fF of gate and 0.394 fF of wiring), -4.1%. The kit's Liberty gives dfxtp_1's CLK 1.794 fF, so 3.588 fF for the pair against the 4.076 fF measured here. That comparison is not a check.
 
 ## Datasheets
 
@@ -341,7 +342,7 @@ make update-views   # copies the views and the pages into the repository
 
 ## Faults
 
-Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff's faults check applies it to a copy of the project, runs the entry's narrow build there and expects the named check to fail.
+Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff's faults check applies it to a copy of the project, runs the entry's narrow build there and expects the named check, or the entry's own command, to fail. A command must pass on a clean copy.
 
 | fault | patch | build | must fail |
 |---|---|---|---|
