@@ -13,11 +13,10 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from whetsync.char import cells, kitpair, spice
-from whetsync.study.constraints import read_constraints
+from whetsync.study import constraints
+from whetsync.study.constraints import corner_liberty, read_constraints
 from whetsync.study.runrecord import RECORD
 from whetsync.study.schmitt import StudyError
-from whetsync.views import verilog
-from whetsync.views.liberty import library_name
 
 DELAY_SLEW_NS = 0.15                # input transition of the quoted delays, an index of every table
 DELAY_LOAD_PF = 0.002               # load of the quoted delays, an index of every table
@@ -158,15 +157,11 @@ def least_sample(values, row, corner):
 
 
 def liberty_cell(folder, corner, cell):
-    path = Path(folder) / f"{library_name({'process': corner.process, 'temp': corner.temp, 'vdd': corner.vdd})}.lib"
+    path = corner_liberty(folder, corner)
     try:
-        library = verilog.read_library(path)
-    except verilog.VerilogError as error:
+        return path, constraints.liberty_cell(path, cell)
+    except StudyError as error:
         raise DatasheetError(str(error)) from None
-    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
-    if len(groups) != 1:
-        raise DatasheetError(f"{path}: {len(groups)} cells named {cell}")
-    return path, groups[0]
 
 
 def pin_group(path, group, name):

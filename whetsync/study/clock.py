@@ -196,7 +196,7 @@ def reference_path(folder, cell, corner):
 
 def read_reference(path, corner):
     """The kit reference's figures at this corner, each a positive number."""
-    figures, data = meta.read_reference(path, corner, keys=KEYS)
+    figures, data = meta.read_reference(path, corner, keys=KEYS, curve=False)
     for key, value in figures.items():
         if not value > 0:
             raise StudyError(f"{path}: {key} is {value}")

@@ -15,8 +15,8 @@ EDGES = {"rise_constraint": 1, "fall_constraint": -1}
 FAILURES = (StudyError, cells.CellError, spice.SpiceError, measure.MeasureError, OSError)
 
 
-def read_constraints(path, cell, data, clock):
-    """Setup and hold of data against clock from a Liberty file, by side and data edge, in s."""
+def liberty_cell(path, cell):
+    """The one group of a cell in a Liberty file."""
     path = Path(path)
     try:
         library = verilog.read_library(path)
@@ -25,8 +25,14 @@ def read_constraints(path, cell, data, clock):
     groups = [group for group in library.get_groups("cell") if group.args and str(group.args[0]).strip('"') == cell]
     if len(groups) != 1:
         raise StudyError(f"{path}: {len(groups)} cells named {cell}")
+    return groups[0]
+
+
+def read_constraints(path, cell, data, clock):
+    """Setup and hold of data against clock from a Liberty file, by side and data edge, in s."""
+    path = Path(path)
     found = {}
-    for pin in groups[0].get_groups("pin"):
+    for pin in liberty_cell(path, cell).get_groups("pin"):
         if str(pin.args[0]).strip('"') != data:
             continue
         for timing in pin.get_groups("timing"):

@@ -572,9 +572,9 @@ def record(subject, corner, netlist, figures, found, lines):
 FIGURES = ("tau_s", "tau_pair_s", "tau_slave_s", "slower_tau_s", "t0_s", "mtbf_exponent", "mtbf_log10_years", "runs", "minutes")
 
 
-def read_reference(path, corner, keys=FIGURES):
+def read_reference(path, corner, keys=FIGURES, curve=True):
     """A kit reference's figures, made at this corner's process, VDD and temperature, and the whole
-    record."""
+    record, which must hold the points of its clock-to-q1 curve where curve is set."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"{path}: no kit reference; make writes it")
@@ -582,8 +582,9 @@ def read_reference(path, corner, keys=FIGURES):
         data = json.loads(path.read_text())
         made = (data["corner"], data["process"], float(data["vdd"]), float(data["temp"]))
         figures = {key: float(data["figures"][key]) for key in keys}
-        if keys == FIGURES:
-            [(float(offset), float(delay)) for offset, delay in data["curves"]["capture"]["points"]]
+        if curve:
+            for offset, delay in data["curves"]["capture"]["points"]:
+                float(offset), float(delay)
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise StudyError(f"{path}: not a kit reference ({type(error).__name__}: {error})") from None
     wanted = (corner.name, corner.process, float(corner.vdd), float(corner.temp))

@@ -30,7 +30,7 @@ The project needs these tools on PATH, as the chip machine provides them:
 
 The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, numpy, liberty-parser, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
 
-Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit bf8614a, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 884 s. The figures in this README come from that run, and the runs of commit 16cd55b, which changed only how the kit references are pooled, gave the same. The plan's budget for each step is beside it.
+Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit bf8614a, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 884 s. The figures in this README come from that run, and the local runs of the later commits, which changed only how the kit references are pooled and read and how a Liberty cell is looked up, gave the same figures. The plan's budget for each step is beside it.
 
 | step | time on 2 cores | budget |
 |---|---|---|

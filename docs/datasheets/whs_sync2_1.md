@@ -86,5 +86,5 @@ Each run is named by a digest of the inputs of its benches (the extracted netlis
 
 | corner | process | VDD (V) | temperature (C) | run digest |
 |---|---|---|---|---|
-| tt | tt | 1.80 | 25 | 597cc657c9aee0c6 |
-| ss | ss | 1.60 | 100 | e7db7aa821103600 |
+| tt | tt | 1.80 | 25 | a4adf7dd2317cfbf |
+| ss | ss | 1.60 | 100 | 723bed5bd8c400dd |
