@@ -149,8 +149,34 @@ build/study/clock.done: $(KIT_PAIR:%=build/extracted/%.spice) whetsync/study/clo
 	rm -f $@ && $(PY) -m whetsync.study.clock reference $(KIT_PAIR) --netlist build/extracted/$(KIT_PAIR).spice --out build/study && \
 	touch $@ && $(STEP_END)
 
-build/report.md: $(GDS) $(DOUBLE:%=build/extracted/%.spice) whetsync/layout/report.py whetsync/extracted.py whetsync/kit.py $(wildcard cells/*/draw*.py)
-	$(PY) -m whetsync.layout.report $(CELLS) --out $@
+build/layout/report.md: $(GDS) $(DOUBLE:%=build/extracted/%.spice) whetsync/layout/report.py whetsync/extracted.py whetsync/kit.py $(wildcard cells/*/draw*.py)
+	mkdir -p $(@D) && $(PY) -m whetsync.layout.report $(CELLS) --out $@
+
+build/report.md: build/layout/report.md build/block/report.md
+	{ cat build/layout/report.md; echo; cat build/block/report.md; } > $@
+
+# THE BLOCK
+# OpenROAD-flow-scripts builds it from the committed LEF and typical Liberty and the built GDS.
+# Each flow step prints its time, and a failed one the end of its log.
+BLOCK_SOURCES := $(wildcard block/*) lef/whs_site.lef $(CELLS:%=lef/%.lef) lib/whetsync__tt_025C_1v80.lib
+build/block/6_final.odb: $(BLOCK_SOURCES) $(GDS)
+	$(STEP_START) \
+	block/flow.sh build/block && \
+	$(STEP_END)
+
+build/block/instances.txt: build/block/6_final.odb block/whetsync_block.v whetsync/block.py | $(VENV)/done
+	$(PY) -m whetsync.block instances --netlist build/block/6_final.v --out $@
+
+# The rows and whs_ instances of the routed block, and its worst slacks by OpenSTA on the flow's own
+# parasitics, which the report holds to the flow's metrics.
+BLOCK_LIBS := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib lib/whetsync__tt_025C_1v80.lib
+build/block/layout.txt: build/block/6_final.odb whetsync/block_layout.tcl
+	BLOCK_ODB=$< BLOCK_SDC=build/block/6_final.sdc BLOCK_SPEF=build/block/6_final.spef BLOCK_LIBS="$(BLOCK_LIBS)" \
+	BLOCK_LAYOUT=$@ openroad -exit -no_splash -no_init whetsync/block_layout.tcl > build/block/layout.out 2>&1 || \
+	    { echo "make: openroad could not list the block's rows and instances:"; tail -n 20 build/block/layout.out; exit 1; }
+
+build/block/report.md: build/block/layout.txt build/block/instances.txt whetsync/block.py $(CELLS:%=lef/%.lef) | $(VENV)/done
+	$(PY) -m whetsync.block report --logs build/block/logs --layout build/block/layout.txt --out $@
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl whetsync/layout/write_lef.tcl whetsync/layout/lef.py | tools $(VENV)/done
 	$(STEP_START) \

@@ -36,7 +36,7 @@ Severity is one of two grades.
      - The flow's buffer removal and timing repair take out whs_schmittbuf_1 as a plain buffer and may swap whs_dfmh_1 for dfxtp_1. The routed check then fails, or passes with the hysteresis gone.
      - high
      - Every whs\_ cell is in DONT_USE_CELLS, a script sourced before floorplanning sets dont_touch on every whs\_ instance, and our own check fails unless the routed netlist holds every expected whs\_ instance by name.
-     - Not covered yet. The 16-input block, pending key ``todo:review:O4``.
+     - ``block/config.mk`` puts every whs\_ cell in DONT_USE_CELLS, and ``block/keep_cells.tcl``, sourced before floorplanning, connects the supplies and then sets dont_touch on every whs\_ instance. ``block/cts_open.tcl`` and ``block/cts_close.tcl`` lift it from the synchronisers for clock tree synthesis alone. The instance check, ``python -m whetsync.block instances``, which ``make`` runs on the routed netlist, fails unless every whs\_ instance of the RTL is there by name and master, with each pin but CLK on the RTL's net and no whs\_ instance added. ``tests/test_block.py`` holds a missing instance, a master swapped for dfxtp_1, a Schmitt buffer removed as a plain buffer, an extra instance, a kit buffer in front of a Schmitt buffer, open pins and garbled or missing netlists. In a probe run without ``keep_cells.tcl`` and DONT_USE_CELLS, global placement's ``remove_buffers`` took out all 16 whs_schmittbuf_1 and the instance check failed on them and on the 16 D pins moved to the inputs. The synchronisers were not swapped in that run. The fault unkept_cells plants the missing ``keep_cells.tcl`` in every ``signoff run``, where the routed check must fail on whs_schmittbuf_1.
    * - O5, energy cross-check against extracted capacitance
      - The extracted netlist holds wiring capacitance only. A sum of C V\ :sup:`2` over its nodes leaves out the device charge and differs from the VPWR integral by a large factor on a correct cell.
      - medium

@@ -54,3 +54,23 @@ def test_gds_target_pulls_in_no_extraction():
     assert "draw_lower.py" in result.stdout and "draw_upper.py" in result.stdout
     for later in ("signoff", "extract", "whetsync.layout.lef", "report"):
         assert later not in result.stdout, later
+
+
+def dry_run(target):
+    make_program = shutil.which("make")
+    result = subprocess.run([make_program, "-C", str(ROOT), "-n", "-B", target], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def test_liberty_target_pulls_in_no_block():
+    commands = dry_run("build/lib/whetsync__tt_025C_1v80.lib")
+    assert "whetsync.views.liberty" in commands
+    assert "block/flow.sh" not in commands
+
+
+def test_block_target_pulls_in_no_characterisation():
+    commands = dry_run("build/block/6_final.odb")
+    assert "block/flow.sh build/block" in commands
+    for later in ("whetsync.char", "whetsync.study", "signoff run"):
+        assert later not in commands, later

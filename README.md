@@ -2,7 +2,7 @@
 
 whetsync is an add-on standard-cell library for SKY130 that abuts sky130_fd_sc_hd. It will hold double-height synchronisers, a metastability-hardened flop and Schmitt-input buffers, each with a CDL netlist, layout, LEF, Liberty from our own ngspice runs, a Verilog model and a datasheet.
 
-Two cells are drawn so far, and both have their Liberty at tt and ss, a Verilog model with a specify block and a datasheet in `docs/datasheets/`.
+Two cells are drawn so far. Both have their Liberty at tt and ss, a Verilog model with a specify block and a datasheet in `docs/datasheets/`, and both are placed and routed in the 16-input block of `block/`.
 
 | cell | function | rows | site |
 |---|---|---|---|
@@ -14,7 +14,7 @@ Two cells are drawn so far, and both have their Liberty at tt and ss, a Verilog 
 Two commands do all the set-up on a fresh machine, from the repository's root:
 
 ```
-make         # sets up .venv, builds every layout and LEF, characterises, writes Liberty and Verilog, measures the kit references and writes build/report.md
+make         # sets up .venv, builds every layout and LEF, characterises, writes Liberty and Verilog, measures the kit references, builds the block and writes build/report.md
 make check   # runs the tests, builds, runs signoff, writes and checks the datasheets, and prints signoff's verdict and signoff/pending
 ```
 
@@ -26,6 +26,7 @@ The project needs these tools on PATH, as the chip machine provides them:
 | magic | writing LEF from GDS |
 | ngspice | characterisation, the kit references and the benches, and used by signoff |
 | netgen, klayout | used by signoff |
+| OpenROAD-flow-scripts under `FLOW_HOME`, with openroad and yosys on PATH | the 16-input block |
 | /usr/bin/python3, 3.12 or newer | the virtual environment in .venv |
 
 The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, numpy, liberty-parser, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
@@ -340,6 +341,54 @@ make update-views   # copies the views and the pages into the repository
 
 `make datasheet-figures` takes the figure set in `tests/cases/datasheet/` from the last signoff run: the parts of the run that the writer reads, the Liberty and LEF files, and the pages that the writer makes from them. The tests and the fault tau_halved_datasheet run the writer and the check on that set, so neither needs a signoff run (review T5).
 
+## The block
+
+`block/` holds a 16-input block that puts every row cell of the library into a real layout. Each input passes through a whs_schmittbuf_1 (`schmitt_00` to `schmitt_15`) and a whs_sync2_1 (`sync_00` to `sync_15`), and a 16-bit counter of kit flops counts the clock cycles in which any synchronised input rose. A rise is the synchronised level against a kit flop that holds it one cycle later.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 100 MHz clock |
+| rst_n | input | clears the counter and the rise flops, asserted low |
+| in[15:0] | input | asynchronous inputs |
+| count[15:0] | output | cycles in which any input rose |
+
+rst_n goes straight to the flops until whs_rstsync2_1 is built. The cells are instantiated by name in `block/whetsync_block.v`.
+
+`make` builds the block with OpenROAD-flow-scripts on sky130hd from `block/config.mk`, which adds the committed LEF of every cell, `lef/whs_site.lef`, the typical Liberty and the built GDS, and makes the double-height rows with ADDITIONAL_SITES = whs_dbl. `block/flow.sh` runs the flow's steps one by one into `build/block/`, prints each step's time, and stops on a failed step with its name and the last lines of its log. The flow's own `make lvs` fails as installed and is not used, because signoff's routed check runs DRC and LVS on the block.
+
+The SDC (`block/constraint.sdc`) gives a 10 ns clock with 0.1 ns uncertainty, 2 ns input and output delays, buf_4 drivers and 10 fF loads. The sixteen data inputs have no timing relation to clk, and each meets it only at the first stage of its synchroniser, so the paths from `in[*]` to each synchroniser's D are false paths.
+
+### Keeping our cells
+
+The flow must keep every whs_ instance as the RTL has it (review O4).
+
+- Every whs_ cell is in DONT_USE_CELLS, so neither synthesis nor the resizer picks one.
+- `block/keep_cells.tcl`, sourced before floorplanning, sets dont_touch on every whs_ instance. In a probe run without it, global placement's `remove_buffers` took out all 16 whs_schmittbuf_1, whose Liberty function is a plain buffer's, and each synchroniser took its input port directly. The synchronisers were not swapped in that run.
+- The same script connects the supplies before it sets dont_touch. `global_connect` skips an instance with dont_touch (ODB-0383), and in a probe run without those lines the PDN step skipped all 32 instances, their supplies stayed open in the database, and signoff's LVS of the block failed.
+- The clock tree builder stops with ODB-0370 where it must reconnect the CLK pin of an instance with dont_touch (sync_15 in a probe run). `block/cts_open.tcl` lifts dont_touch from the whs_ instances that have a CLK pin, and `block/cts_close.tcl` sets it again after the tree and then runs the timing repair that the flow's CTS step skips (SKIP_CTS_REPAIR_TIMING), so that no repair sees a synchroniser without it.
+- dont_touch also keeps port buffers off the data inputs, because `buffer_ports` skips an input whose load has it (RSZ-0085). Each whs_schmittbuf_1 is the first cell from its input, and only rst_n gets a kit input buffer.
+
+The instance check, `python -m whetsync.block instances`, runs after the flow in `make`. It reads the whs_ instances of the RTL and the routed netlist `build/block/6_final.v`, and fails unless each instance is there by name and master with every pin except CLK on the RTL's net, CLK on a net, and no whs_ instance added. So a kit buffer put in front of a Schmitt buffer fails it too. On the probe run without `keep_cells.tcl` it failed on the 16 missing Schmitt buffers and on the 16 D pins moved to the inputs. The fault unkept_cells removes `keep_cells.tcl` from the flow in every `signoff run`, where the routed check must fail on whs_schmittbuf_1.
+
+### Block report
+
+The second part of `build/report.md` is the block report, written by `python -m whetsync.block report` from the flow's metrics and from `whetsync/block_layout.tcl`, which lists the routed block's rows and whs_ instances and runs OpenSTA on the flow's own parasitics. The report fails when OpenSTA's worst slacks differ from the flow's by more than 1 ps, or the die or core area from the flow's metrics by more than 0.01 um2 from the database's. It also fails when a whs_ instance is turned, lies off its rows, or has a VGND or VPWR rail against a rail of the other net. A single-height cell on an R0 row must be R0 or MY and on an MX row MX or R180. A double-height cell must start on an R0 row, in any of the four.
+
+The figures of the local run on the commit that added the block, at tt:
+
+| figure | value |
+|---|---|
+| die area | 6664.27 um2 (81.64 by 81.64 um) |
+| core area | 6025.78 um2 |
+| utilisation of the core | 43.4% |
+| worst setup slack | 6.548 ns |
+| worst hold slack | 0.386 ns |
+| total wire length | 2536 um |
+| nets with an antenna violation after routing | 0 |
+| whs_schmittbuf_1, whs_sync2_1 | 16 each |
+
+Every whs_ instance lies on its rows with its rails on rails of the same nets. signoff's routed check found the block using both cells as now drawn, 2634 devices matching in LVS and no violation in Magic's or KLayout's DRC. It does not check the block's timing, antennas or density. The flow took 36.8 s on the 8-core machine (synthesis 3.4 s, floorplan 5.1 s, placement 5.8 s, clock tree 3.2 s, routing 11.9 s, finishing 7.3 s).
+
 ## Faults
 
 Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff's faults check applies it to a copy of the project, runs the entry's narrow build there and expects the named check, or the entry's own command, to fail. A command must pass on a clean copy.
@@ -349,6 +398,7 @@ Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose 
 | the net between the two stages cut | `cut_stage_net.patch`, in the stitcher's crossing code | `make build/gds/whs_sync2_1.gds` | lvs of whs_sync2_1 |
 | setup and hold exchanged in Liberty | `setup_hold_exchanged.patch`, in the Liberty writer | both Liberty files written again from `build/char` | the spec row `constraints_sync2_1_capture`, because signoff's arcs check does not simulate this cell's setup and hold |
 | tau halved in a datasheet | `tau_halved_datasheet.patch`, in the datasheet writer | none, the writer runs on the figure set in `tests/cases/datasheet` | the datasheet check on the same figure set, against the pages that the unpatched writer made from it, as the entry's command |
+| the flow given no `keep_cells.tcl` | `unkept_cells.patch`, in `block/config.mk` | the flow again, `block/flow.sh build/block` | the routed check, which finds no whs_schmittbuf_1 in the block |
 
 ## Views
 
@@ -372,6 +422,8 @@ Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose 
 | whetsync/char/ | ngspice runner, figure extraction, combinational and sequential jobs, constraint searches and sweeps, the cross-checks, the comparison with dfxtp_1 |
 | whetsync/views/ | Liberty and Verilog writers |
 | whetsync/datasheet.py | datasheet writer and check |
+| whetsync/block.py, whetsync/block_layout.tcl | the block's instance check and report |
+| block/ | the block's RTL, flow configuration, SDC, flow script and the scripts that keep our cells |
 | docs/datasheets/ | generated datasheets and their plots |
 | whetsync/study/ | the Schmitt benches, the constraints bench, the metastability bench and the clock bench that signoff runs, the kit references that `make` measures with the last two, and the run record that every bench writes for the datasheets |
 | cells/CELL/ | CDL, half netlists and, where lclayout fails, the gdstk scripts |
