@@ -60,6 +60,8 @@ def test_an_rtl_with_no_whs_instance_fails():
     (".Q(out[1]));\nendmodule", ".Q(out[1]))\nendmodule", "does not end with a semicolon"),
     (" whs_schmittbuf_1 schmitt_1 (.A(in[1]),", " whs_schmittbuf_1 schmitt_0 (.A(in[1]),", "declared twice"),
     ("module case_block", "module case_block (x); endmodule\nmodule other", "not one module"),
+    (" wire \\cleaned[1] ;\n", " wire \\cleaned[1] \n", "runs into an instance"),
+    ("\n    .Q(out[1]));\nendmodule", "\n    .Q(out[1]));\n wire last\nendmodule", "no semicolon"),
 ])
 def test_a_garbled_routed_netlist_fails(old, new, says):
     with pytest.raises(block.BlockError, match=says):

@@ -103,17 +103,22 @@ def netlist_instances(text, source='netlist'):
     if words.count('module') != 1 or 'endmodule' not in words or words.index('module') != 0 \
             or words[-1] != 'endmodule':
         raise BlockError(f'{source}: not one module from module to endmodule')
-    index = words.index(';') + 1
     found = {}
-    while words[index] != 'endmodule':
-        word = words[index]
-        if word in DECLARATIONS:
-            index = words.index(';', index) + 1
-            continue
-        master, name, pins, index = instance_at(words, index, source)
-        if name in found:
-            raise BlockError(f'{source}: instance {name} is declared twice')
-        found[name] = (master, pins)
+    try:
+        index = words.index(';') + 1
+        while words[index] != 'endmodule':
+            if words[index] in DECLARATIONS:
+                end = words.index(';', index)
+                if '(' in words[index:end]:
+                    raise BlockError(f'{source}: a {words[index]} statement runs into an instance')
+                index = end + 1
+                continue
+            master, name, pins, index = instance_at(words, index, source)
+            if name in found:
+                raise BlockError(f'{source}: instance {name} is declared twice')
+            found[name] = (master, pins)
+    except (ValueError, IndexError):
+        raise BlockError(f'{source}: a statement with no semicolon')
     if not found:
         raise BlockError(f'{source}: no instance')
     return found
