@@ -31,23 +31,28 @@ The project needs these tools on PATH, as the chip machine provides them:
 
 The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, numpy, liberty-parser, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
 
-Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit bf8614a, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 884 s. The figures in this README come from that run, and the local runs of the later commits, which changed only how the kit references are pooled and read and how a Liberty cell is looked up, gave the same figures. The plan's budget for each step is beside it.
+Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit 9607e7d, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 554 s. The step times below come from that run, beside the plan's budget for each step. The cells' figures in this README come from the run on commit bf8614a, and the datasheet check of the run on 9607e7d found them unchanged.
 
 | step | time on 2 cores | budget |
 |---|---|---|
-| .venv | 61.2 s | 2 min |
-| tests (632) | 31.4 s | 1 min |
-| GDS and LEF of both cells | 3.1 s | 1 min |
-| extraction of both cells, dfxtp_1 and inv_1 | 9.2 s | 1 min |
-| characterisation, 482 runs | 293.5 s | 15 min |
-| cross-checks | 6.0 s | |
-| kit references of dfxtp_1 at both corners: metastability (293 runs) and clock (6 runs) | 172.8 s | 12 min |
-| signoff run, with the Schmitt benches, their 30 mismatch samples, the constraints, metastability and clock benches and three faults | 299.6 s | 22 min |
-| datasheets, written and checked | 2.0 s | |
+| .venv | 33.7 s | 2 min |
+| tests (702) | 14.3 s | 1 min |
+| GDS and LEF of both cells | 1.6 s | 1 min |
+| extraction of both cells, dfxtp_1 and inv_1 | 4.4 s | 1 min |
+| the block, through OpenROAD-flow-scripts | 46.9 s | 6 min |
+| characterisation, 482 runs | 137.1 s | 12 min |
+| cross-checks | 3.1 s | |
+| kit references of dfxtp_1 at both corners: metastability (293 runs) and clock (6 runs) | 90.6 s | 10 min |
+| signoff run, with the block's DRC and LVS, the Schmitt benches and their 30 mismatch samples, the constraints, metastability and clock benches and four faults | 219.1 s | 8 min, and 18 min for the benches of the synchronisers |
+| datasheets, written and checked | 1.4 s | |
 
-Characterisation took 5 minutes for whs_schmittbuf_1, whs_sync2_1 and dfxtp_1's constraints at tt. whs_sync2_1 alone took 427 s of ngspice time for both corners in the run on 871f681, so the seven synchronisers of the plan would need about 25 minutes on 2 cores at the rate of that run, against 15. Most of it is the constraint searches, which run one ngspice process for each point.
+The same steps took about half as long as in the run on commit bf8614a, which took 884 s in all with 293.5 s of characterisation, 172.8 s of kit references and 299.6 s of signoff. The work machine's speed differs that much from session to session, so the projections below are given at both rates.
 
-The metastability reference of dfxtp_1 took 1.6 minutes at tt and 2.6 at ss, side by side on the two cores, and the metastability bench of whs_sync2_1 1.6 and 2.8 minutes inside `signoff run`. The clock reference took 0.2 minutes a corner, and the clock bench 0.23 minutes at tt and 0.16 at ss. At the earlier run's rate on commit eeb5c38 (2.1 and 3.6 minutes a reference, 2.0 and 3.9 a bench) the plan's four metastability references would take about 11 minutes of the 12 before the seven clock chains, and its seven metastability benches about 21 minutes of the signoff line's 22 before the clock benches, the Schmitt samples and the faults. At this run's rate, counting each subject's core minutes over two cores, they take about 8 and 15 minutes (the four references take about 10 if each keeps running its two corners side by side, as now, because ss is the longer), and the seven clock benches and chains about 3 minutes more.
+Characterisation of whs_schmittbuf_1, whs_sync2_1 and dfxtp_1's constraints at tt is mostly the constraint searches, which run one ngspice process for each point. whs_sync2_1 alone took 427 s of ngspice time for both corners in the run on 871f681, so the seven synchronisers of the plan would need about 25 minutes on 2 cores at the rate of that run, against 12, and about 12 minutes at the rate of the run on 9607e7d.
+
+The metastability reference of dfxtp_1 took 0.82 minutes at tt and 1.37 at ss in the run on 9607e7d, side by side on the two cores, and the metastability bench of whs_sync2_1 0.80 and 1.51 minutes inside `signoff run`. The clock reference and the clock bench took 0.10 minutes a corner. In the run on bf8614a the same took 1.6 and 2.6 minutes a reference, 1.6 and 2.8 a bench and about 0.2 a clock run. At that rate, counting each subject's core minutes over two cores, the plan's four metastability references would take about 8 minutes of their 10 and its seven metastability benches about 15 of the 18, with the seven clock benches and chains about 3 minutes more. At the rate of the run on 9607e7d each of those is about half.
+
+The block took 46.9 s on 2 cores against 6 minutes. In `signoff run` its routed check took 10.3 s, and the faults check, which now holds the fault unkept_cells that runs the flow once more, took 82.7 s against 33 s in the run on bf8614a.
 
 The specification, `signoff/whetsync.limits.toml`, is a copy of the locked one, and `signoff run` compares the two. When the lock changes it is copied again from the repository's root with `rsync -rl --exclude pending ../shared/lock/ .`.
 
@@ -363,7 +368,7 @@ The SDC (`block/constraint.sdc`) gives a 10 ns clock with 0.1 ns uncertainty, 2 
 The flow must keep every whs_ instance as the RTL has it (review O4).
 
 - Every whs_ cell is in DONT_USE_CELLS, so neither synthesis nor the resizer picks one.
-- `block/keep_cells.tcl`, sourced before floorplanning, sets dont_touch on every whs_ instance. In a probe run without it, global placement's `remove_buffers` took out all 16 whs_schmittbuf_1, whose Liberty function is a plain buffer's, and each synchroniser took its input port directly. The synchronisers were not swapped in that run.
+- `block/keep_cells.tcl`, sourced before floorplanning, sets dont_touch on every whs_ instance. The probe runs named here were made on scratch copies of the block before it was committed. In the one without this script, global placement's `remove_buffers` took out all 16 whs_schmittbuf_1, whose Liberty function is a plain buffer's, and each synchroniser took its input port directly. The synchronisers were not swapped in that run.
 - The same script connects the supplies before it sets dont_touch. `global_connect` skips an instance with dont_touch (ODB-0383), and in a probe run without those lines the PDN step skipped all 32 instances, their supplies stayed open in the database, and signoff's LVS of the block failed.
 - The clock tree builder stops with ODB-0370 where it must reconnect the CLK pin of an instance with dont_touch (sync_15 in a probe run). `block/cts_open.tcl` lifts dont_touch from the whs_ instances that have a CLK pin, and `block/cts_close.tcl` sets it again after the tree and then runs the timing repair that the flow's CTS step skips (SKIP_CTS_REPAIR_TIMING), so that no repair sees a synchroniser without it.
 - dont_touch also keeps port buffers off the data inputs, because `buffer_ports` skips an input whose load has it (RSZ-0085). Each whs_schmittbuf_1 is the first cell from its input, and only rst_n gets a kit input buffer.
@@ -374,7 +379,7 @@ The instance check, `python -m whetsync.block instances`, runs after the flow in
 
 The second part of `build/report.md` is the block report, written by `python -m whetsync.block report` from the flow's metrics and from `whetsync/block_layout.tcl`, which lists the routed block's rows and whs_ instances and runs OpenSTA on the flow's own parasitics. The report fails when OpenSTA's worst slacks differ from the flow's by more than 1 ps, or the die or core area from the flow's metrics by more than 0.01 um2 from the database's. It also fails when a whs_ instance is turned, lies off its rows, or has a VGND or VPWR rail against a rail of the other net. A single-height cell on an R0 row must be R0 or MY and on an MX row MX or R180. A double-height cell must start on an R0 row, in any of the four.
 
-The figures of the local run on the commit that added the block, at tt:
+The figures of the clean-clone CI run on commit 9607e7d, at tt, which equal those of the local run before it:
 
 | figure | value |
 |---|---|
@@ -387,7 +392,17 @@ The figures of the local run on the commit that added the block, at tt:
 | nets with an antenna violation after routing | 0 |
 | whs_schmittbuf_1, whs_sync2_1 | 16 each |
 
-Every whs_ instance lies on its rows with its rails on rails of the same nets. signoff's routed check found the block using both cells as now drawn, 2634 devices matching in LVS and no violation in Magic's or KLayout's DRC. It does not check the block's timing, antennas or density. The flow took 36.8 s on the 8-core machine (synthesis 3.4 s, floorplan 5.1 s, placement 5.8 s, clock tree 3.2 s, routing 11.9 s, finishing 7.3 s).
+Every whs_ instance lies on its rows with its rails on rails of the same nets. signoff's routed check found the block using both cells as now drawn, 2634 devices matching in LVS and no violation in Magic's or KLayout's DRC. It does not check the block's timing, antennas or density. The flow's steps took these times.
+
+| step | 2 cores, CI run on 9607e7d | 8 cores, local run |
+|---|---|---|
+| synthesis | 4.4 s | 3.4 s |
+| floorplan | 5.5 s | 5.1 s |
+| placement | 6.6 s | 5.8 s |
+| clock tree | 3.9 s | 3.2 s |
+| routing | 18.3 s | 11.9 s |
+| finishing | 8.1 s | 7.3 s |
+| in all | 46.9 s | 36.8 s |
 
 ## Faults
 
