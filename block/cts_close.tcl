@@ -1,11 +1,9 @@
-set kept 0
-foreach inst [[ord::get_db_block] getInsts] {
-  if { [string match "whs_*" [[$inst getMaster] getName]] } {
-    $inst setDoNotTouch 1
-    incr kept
-  }
+source [file join [file dirname [info script]] whs_instances.tcl]
+set kept [whs_instances]
+foreach inst $kept {
+  $inst setDoNotTouch 1
 }
-puts "cts_close: dont_touch on $kept whs_ instances again"
+puts "cts_close: dont_touch on [llength $kept] whs_ instances again"
 
 # REPAIR AFTER THE TREE
 # The flow's own repair in its CTS step is skipped (SKIP_CTS_REPAIR_TIMING), because it would run

@@ -9,14 +9,12 @@ add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VNB}
 global_connect
 
 # DONT_TOUCH ON EVERY WHS_ INSTANCE
-set kept 0
-foreach inst [[ord::get_db_block] getInsts] {
-  if { [string match "whs_*" [[$inst getMaster] getName]] } {
-    $inst setDoNotTouch 1
-    incr kept
-  }
-}
-if { $kept == 0 } {
+source [file join [file dirname [info script]] whs_instances.tcl]
+set kept [whs_instances]
+if { [llength $kept] == 0 } {
   error "keep_cells: no whs_ instance in the synthesised netlist"
 }
-puts "keep_cells: dont_touch on $kept whs_ instances"
+foreach inst $kept {
+  $inst setDoNotTouch 1
+}
+puts "keep_cells: dont_touch on [llength $kept] whs_ instances"
