@@ -18,7 +18,8 @@ rm -rf "$out" && mkdir -p "$out/logs"
 number=1
 for step in synth floorplan place cts route finish; do
     start=$(date +%s%N)
-    if ! make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$root/block/config.mk" \
+    # The flow's own make runs alone, because a jobserver handed down by make -j breaks its steps.
+    if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$root/block/config.mk" \
             WORK_HOME="$out" RESULTS_DIR="$out" LOG_DIR="$out/logs" REPORTS_DIR="$out/reports" \
             OBJECTS_DIR="$out/objects" "$step" > "$out/$step.out" 2>&1; then
         log=$(ls -t "$out/logs/$number"_*.log 2>/dev/null | head -n 1)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of whetsync was read once for ordinary operation (O), for limits, errors and mode changes (L) and for the budgets (B), a second reading after the first landing gave four more cases (S), and a third reading after the central cell was drawn gave five more (T), of which T1, T2, T4 and T5 have rows here so far. The findings are those of the Design review of the whetsync plan. We keep one row for each, with the case that fails without the fix, how bad that failure is, the fix, and the test or run that shows the fix works. A finding that nothing covers yet names the part that will cover it and its key in ``signoff/pending``, so it stays on the pending list until that part lands.
+The plan of whetsync was read once for ordinary operation (O), for limits, errors and mode changes (L) and for the budgets (B), a second reading after the first landing gave four more cases (S), and a third reading after the central cell was drawn gave five more (T), each with a row here. The findings are those of the Design review of the whetsync plan. We keep one row for each, with the case that fails without the fix, how bad that failure is, the fix, and the test or run that shows the fix works. A finding that nothing covers yet names the part that will cover it and its key in ``signoff/pending``, so it stays on the pending list until that part lands.
 
 Severity is one of two grades.
 
@@ -116,12 +116,17 @@ Severity is one of two grades.
      - The slope of clock-to-q1 against ln(offset) of whs_sync2_1 is 43, 55, 65, 73 and 78 ps a decade from 10 ps down to 0.1 fs, while two dfxtp_1 are straight at 69 to 71 ps from 1 ps down. A fit from 10 ps to 10 fs gives the cell 60 ps against the pair's 68 ps (88%, passes), where the settled slopes put the cell above the pair (fails), and MTBF at 100 MHz comes out about a million times too long.
      - high
      - Offsets go down to 1e-18 s past the critical offset, the fit takes the deepest two decades, and the bench fails when their local slopes differ by more than 5%. The bisection resolves the critical offset below a tenth of the smallest offset.
-     - ``meta.fit`` takes the deepest two decades that are left after the reruns and fails where their local slopes differ by more than 5% of the deeper one. ``tests/test_meta.py`` fails a curve of 78, 73 and 65 ps in its deepest decades, passes decades 4.99% apart and fails 5.01% apart in both orders, and fails a stand-in whose knee lies at 1e-17 s. The bench prints every decade's local tau. In the runs named in the README whs_sync2_1 gave 40.9, 54.3, 63.8, 72.4, 77.3, 79.3 and 80.3 ps at tt from 10 ps down to 1e-18 s, and dfxtp_1 34.7, 67.0, 69.0, 70.0, 70.4, 70.7 and 71.2 ps. The fit gave the cell 79.8 ps against the pair's 70.8 ps (112.6%), and the row held to the slower loop 126.9% (pending key ``whetsync:spec:sync2_1_tau_vs_ref``).
+     - ``meta.fit`` takes the deepest two decades that are left after the reruns and fails where their local slopes differ by more than 5% of the deeper one. ``tests/test_meta.py`` fails a curve of 78, 73 and 65 ps in its deepest decades, passes decades 4.99% apart and fails 5.01% apart in both orders, and fails a stand-in whose knee lies at 1e-17 s. The bench prints every decade's local tau. In the CI run on commit 25182aa, before the first stage was sized, whs_sync2_1 gave 40.9, 54.3, 63.8, 72.4, 77.3, 79.3 and 80.3 ps at tt from 10 ps down to 1e-18 s, and dfxtp_1 34.7, 67.0, 69.0, 70.0, 70.4, 70.7 and 71.2 ps. The fit gave the cell 79.8 ps against the pair's 70.8 ps (112.6%), and the row held to the slower loop 126.9% (pending key ``whetsync:spec:sync2_1_tau_vs_ref``).
    * - T2, a datasheet can't name the commit that holds it
      - A page committed in commit C can't name C. A check that reads the pages that ``make check`` has just written always passes, so a resized cell keeps its old tau on the committed page. A check that looks for the run that a committed page names finds none on a clean clone. A tolerance of 0.5 ps on a tau of 60 ps moves an MTBF exponent of 168 by 1.4, a factor of 4.
      - high
      - Pages name their run by a digest of its inputs, are written into ``build/datasheets`` and compared with the committed pages as a rebuilt view. MTBF is compared as its exponent with a tolerance that follows from tau's. Every issue that changes a cell writes its pages again.
      - Each bench hashes its extracted netlist, its model section, every ``whetsync`` module that it loaded and the corner's name into its ``record.json`` (``whetsync/study/runrecord.py``), and each page names a digest of its benches' digests for each corner. ``make check`` writes the pages into ``build/datasheets`` and ``python -m whetsync.datasheet check`` compares them with ``docs/datasheets`` figure by figure, within 1% or 0.5 ps, with the run digests and the text exactly, and ln(MTBF) within E r plus T0's share, where r is tau's share. ``tests/test_datasheet.py`` holds figures just inside and just past 1% and 0.5 ps on both sides, an MTBF just inside and just past its tolerance on both sides, a figure on one page only, a figure that can't be read as a number, a page that names another digest and a missing committed page.
+   * - T3, a faster first stage races stage 2
+     - Sizing the phase drivers and giving the first stage's slave loop pfet_01v8 moves q1 earlier, towards the closing of stage 2's input gate, which opens on the same phases. About 85 ps of margin is left at tt, less at ff and -40 C, and no row runs those corners. If q1 gets through, Q follows D after one edge and nothing fails.
+     - high
+     - An internal race bench on the extracted cell at ff, fs and sf, hot and cold, with 50 ps to 1.5 ns clock edges, fails unless stage 2 keeps its old level through the capturing edge (m2 under 10% of VDD, Q unchanged before the next edge). It comes with the resized cell.
+     - The bench ``race_sync2_1`` (``whetsync/study/race.py``) runs the extracted cell that signoff hands it at ff (1.95 V), fs and sf (1.80 V), each at -40 and 125 C, with CLK slews of 50 ps, 400 ps and 1.5 ns and D rising and falling a whole period before the capturing edge, 36 runs. The rows ``race_sync2_1_m2`` (m2's largest move towards the new level until stage 2 opens again, at most 10% of VDD), ``race_sync2_1_q`` and ``race_sync2_1_q_missing`` hold it. ``tests/test_race.py`` fails a synthetic m2 just past 10% at each process's worst point and passes one just under, in both senses, fails Q early or missing and a missing or garbled raw file, and picks the worst run in either order. The README gives the least margin and its run.
    * - T4, kit references do not fit their budget
      - One metastability reference is about 33 tight runs at about 4 s, 1.7 minutes at least. Four references at two corners and seven clock chains do not fit 4 minutes on 2 cores, and the budget table already summed to 60 with nothing for the venv.
      - medium

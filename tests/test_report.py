@@ -11,8 +11,10 @@ from whetsync.layout import report, stage, stitch
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def cell_gds(gds_dir, cell, width, boundary=True, height=2.72, stage_net=None):
+def cell_gds(gds_dir, cell, width, boundary=True, height=2.72, stage_net=None, shapes=()):
     top = gdstk.Cell(cell)
+    for layer, corner, opposite in shapes:
+        top.add(gdstk.rectangle(corner, opposite, layer=layer[0], datatype=layer[1]))
     if boundary:
         top.add(gdstk.rectangle((0, 0), (width, height), layer=kit.PR_BOUNDARY[0], datatype=kit.PR_BOUNDARY[1]))
     top.add(gdstk.rectangle((0, -0.24), (width, 0.24), layer=kit.MET1[0], datatype=kit.MET1[1]))
@@ -109,8 +111,8 @@ def test_missing_gds_stops(tmp_path):
 
 # DOUBLE-HEIGHT CELLS
 
-def double_cell(tmp_path, label=(1.085, 2.0), capacitors=None):
-    cell_gds(tmp_path / "gds", "case_pair", 2.76, height=5.44, stage_net=label)
+def double_cell(tmp_path, label=(1.085, 2.0), capacitors=None, shapes=()):
+    cell_gds(tmp_path / "gds", "case_pair", 2.76, height=5.44, stage_net=label, shapes=shapes)
     folder = tmp_path / "cells" / "case_pair"
     folder.mkdir(parents=True)
     (folder / "halves.sp").write_text("* halves\n")
@@ -138,6 +140,42 @@ def test_double_cell_rows(tmp_path):
     assert "- case_pair lower half: the router split clk_p" in lines
     # li1 of 0.51 um2 over the 0.17 um width; 0.1 + 0.25 fF, with q1 first and second on its lines
     assert "| case_pair | q1 | 3.00 | 0.35 |" in lines
+
+
+# q1 carried on through met1: a second li1 piece of 1 um, joined to the L by a 3.23 um met1 line
+# through one mcon on each piece
+JOINED = (
+    (kit.LI1, (4.0, 1.0), (4.17, 2.0)),
+    (kit.MCON, (1.0, 1.0), (1.17, 1.17)),
+    (kit.MCON, (4.0, 1.0), (4.17, 1.17)),
+    (kit.MET1, (0.97, 0.97), (4.2, 1.2)),
+)
+
+# met1 over the L with no mcon there, landing on the other net's li1 through an mcon of that net
+STRAY = (
+    (kit.MET1, (0.9, 2.0), (3.27, 2.23)),
+    (kit.MCON, (3.0, 2.03), (3.17, 2.2)),
+)
+
+
+def test_stage_net_follows_met1(tmp_path):
+    double_cell(tmp_path, capacitors=CAPACITORS, shapes=JOINED + STRAY)
+    length = report.stage_net_length(tmp_path / "gds" / "case_pair.gds", "case_pair")
+    assert length == pytest.approx(3.00 + 1.00 + 3.23, abs=1e-6)
+    lines = run_report(tmp_path, "case_pair").splitlines()
+    assert "| cell | net | li1 and met1 length (um) | wiring capacitance (fF) |" in lines
+    assert "| case_pair | q1 | 7.23 | 0.35 |" in lines
+
+
+def test_stage_net_leaves_unjoined_met1_out(tmp_path):
+    double_cell(tmp_path, capacitors=CAPACITORS, shapes=STRAY)
+    length = report.stage_net_length(tmp_path / "gds" / "case_pair.gds", "case_pair")
+    assert length == pytest.approx(3.00, abs=1e-6)
+
+
+def test_stage_net_label_on_met1_alone_stops(tmp_path):
+    double_cell(tmp_path, label=(3.5, 1.08), capacitors=CAPACITORS, shapes=JOINED)
+    assert "on no li1" in stopped(tmp_path, "case_pair")
 
 
 def test_stage_net_missing_netlist_stops(tmp_path):
@@ -168,7 +206,7 @@ def test_stage_net_without_label_stops(tmp_path):
 
 
 def test_sync2_stage_net_length_against_its_drawing(tmp_path):
-    """q1's li1 length of whs_sync2_1 against a sum of the centre lines drawn in the stage helpers."""
+    """q1's length in whs_sync2_1 against a sum of the centre lines that the stage helpers draw."""
     for half in ("lower", "upper"):
         subprocess.run([sys.executable, str(ROOT / "cells" / "whs_sync2_1" / f"draw_{half}.py"),
                         "--out", str(tmp_path / f"{half}.gds")], check=True, capture_output=True)
@@ -176,11 +214,25 @@ def test_sync2_stage_net_length_against_its_drawing(tmp_path):
                               tmp_path / "lower.gds", tmp_path / "upper.gds")
     stitch.write(layout, tmp_path / "whs_sync2_1.gds")
 
-    node = stage.NODE_LI1[1] - stage.NODE_LI1[0]
-    data_row = stage.STAGE["out"] - stage.STAGE["data_slave"]
-    link = stage.COLUMN_Q1 - stage.STAGE_END
     column = stage.PIN_TOP - stage.Y_HIGH
+    node = stage.NODE_LI1[1] - stage.NODE_LI1[0]
     crossing = 2 * kit.ROW_HEIGHT - 2 * stage.PIN_TOP
-    by_hand = 2 * (node + link + column) + data_row + crossing
+
+    # LOWER HALF
+    # The sized stage is mirrored from SIZED_END, so its last output column lands on STAGE_START.
+    slave = stage.SIZED["slave"]
+    last_output = stage.SIZED_END - slave["outputs"][-1]
+    link = abs(last_output - stage.COLUMN_Q1)
+    data_row = slave["outputs"][0] - slave["rails"][0]
+    join = slave["outputs"][-1] - slave["outputs"][0]
+    lower = column + link + len(slave["outputs"]) * node + data_row + join
+
+    # UPPER HALF
+    # The second stage takes q1 on its input node alone, as the transmission gate's source.
+    upper = column + abs(stage.STAGE_START - stage.COLUMN_Q1) + node
+
+    by_hand = lower + upper + crossing
     measured = report.stage_net_length(tmp_path / "whs_sync2_1.gds", "whs_sync2_1")
     assert abs(measured - by_hand) < 0.05 * by_hand
+    # the same measure short of the met1 join would fail
+    assert abs(measured - join - by_hand) > 0.05 * by_hand

@@ -7,7 +7,7 @@ sys.path.insert(0, str(ROOT))
 
 from whetsync.layout import stage  # noqa: E402
 from whetsync.layout.draw import LI1_PIN, LI1_LABEL, CellDrawing  # noqa: E402
-from whetsync.layout.stage import BLOCK, HALF, PAD_HALF, Y_HIGH, Y_LOW, Y_MID  # noqa: E402
+from whetsync.layout.stage import BLOCK, HALF, LOW_RUN, PAD_HALF, PHASE, Y_HIGH, Y_LOW, Y_MID, Y_P  # noqa: E402
 
 CELL = 'whs_sync2_1'
 REASON = ('lclayout routed this half on its first placement, but its own LVS refused the result, with '
@@ -29,13 +29,26 @@ def draw():
     stage.node(cell, BLOCK['right'], mcon_at=(Y_HIGH,))
     stage.clock_columns(cell)
 
+    # The clk_p driver's second and third p fingers take their gates from the first along the low
+    # poly run, and the far clk_p node reaches the clk_p bus down its own li1.
+    cell.diff(BLOCK['right'], stage.P_BOTTOM, PHASE['clk_p'] + stage.CONTACT_REACH, stage.P_TOP, 'p')
+    for name in ('gate_c', 'gate_d'):
+        stage.gate(cell, PHASE[name], bottom=LOW_RUN[0])
+    cell.poly(BLOCK['gate_b'] - stage.GATE_LENGTH / 2, LOW_RUN[0], PHASE['gate_d'] + stage.GATE_LENGTH / 2, LOW_RUN[1])
+    cell.diff_contact(PHASE['rail'], Y_P)
+    cell.li1(PHASE['rail'] - HALF, Y_P, PHASE['rail'] + HALF, stage.ROW_HEIGHT)
+    cell.diff_contact(PHASE['clk_p'], Y_P)
+    cell.li1(PHASE['clk_p'] - HALF, Y_HIGH - HALF, PHASE['clk_p'] + HALF, Y_P)
+    cell.mcon(PHASE['clk_p'], Y_HIGH)
+
     # FIRST STAGE
-    x = stage.stage(cell, stage.STAGE_START)
+    # Mirrored, so that q1 leaves next to its column and D enters at the right edge.
+    x = stage.sized_stage(cell, stage.SIZED_END, mirror=True)
     stage.q1_column(cell, x['out'])
 
     # CLOCK BUSES
-    stage.line(cell, BLOCK['left'], x['clock_slave'], Y_LOW)
-    stage.line(cell, BLOCK['right'], x['clock_slave'], Y_HIGH)
+    stage.line(cell, BLOCK['left'], x['tg_master'], Y_LOW)
+    stage.line(cell, BLOCK['right'], x['tg_master'], Y_HIGH)
 
     # PINS
     clk = (BLOCK['gate_a'] - HALF, Y_MID - PAD_HALF, BLOCK['gate_a'] + HALF, Y_MID + PAD_HALF)

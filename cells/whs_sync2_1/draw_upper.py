@@ -15,41 +15,40 @@ REASON = ('lclayout routed this half and its own LVS passed, but mcon pads on ne
           'around one of them')
 PINS = ('clk_n', 'clk_p', 'q1', 'Q')
 
-# The s2 line drops from the middle row to the output gates on the high row between the output
-# block and the clk_n column.
-S2_JOG = round((BLOCK['right'] + stage.COLUMN_CLK_N) / 2, 2)
+# The output driver follows the second stage, and the s2 line drops from the middle row to its
+# gates on the high row half way between them.
+OUTPUT = round(stage.STAGE_END + stage.CONTACT_REACH + stage.DIFF_SPACING + stage.CONTACT_REACH - BLOCK['left'], 3)
+S2_JOG = round((stage.STAGE_END + OUTPUT + BLOCK['left']) / 2, 2)
 
 
 def draw():
     cell = CellDrawing(f'{CELL}_upper', stage.HALF_SITES)
 
     # SECOND STAGE
-    # Mirrored, so that q1 enters next to its column and the stage output faces the driver.
-    x = stage.stage(cell, stage.STAGE_END, mirror=True)
+    x = stage.stage(cell, stage.STAGE_START)
     stage.q1_column(cell, x['in'])
     stage.clock_columns(cell)
 
     # OUTPUT DRIVER
-    stage.rows(cell, BLOCK['left'], BLOCK['right'])
-    stage.node(cell, BLOCK['left'])
-    stage.node(cell, BLOCK['right'])
-    stage.rail_node(cell, BLOCK['rail'])
-    for name in ('gate_a', 'gate_b'):
-        stage.gate(cell, BLOCK[name])
-        stage.pad(cell, BLOCK[name], Y_HIGH, mcon=True)
-    cell.li1(BLOCK['left'] - HALF, Y_LOW - HALF, BLOCK['right'] + HALF, Y_LOW + HALF)
-    stage.line(cell, BLOCK['gate_a'], S2_JOG, Y_HIGH)
+    with cell.placed(OUTPUT):
+        stage.rows(cell, BLOCK['left'], BLOCK['right'])
+        stage.node(cell, BLOCK['left'])
+        stage.node(cell, BLOCK['right'])
+        stage.rail_node(cell, BLOCK['rail'])
+        for name in ('gate_a', 'gate_b'):
+            stage.gate(cell, BLOCK[name])
+            stage.pad(cell, BLOCK[name], Y_HIGH, mcon=True)
+        cell.li1(BLOCK['left'] - HALF, Y_LOW - HALF, BLOCK['right'] + HALF, Y_LOW + HALF)
+        q = (BLOCK['right'] - HALF, stage.NODE_LI1[0], BLOCK['right'] + HALF, stage.NODE_LI1[1])
+        cell.box(LI1_PIN, *q)
+        cell.text(LI1_LABEL, 'Q', BLOCK['right'], Y_MID)
+    stage.line(cell, S2_JOG, OUTPUT + BLOCK['gate_b'], Y_HIGH)
     cell.met1(S2_JOG - BUS_HALF, Y_MID, S2_JOG + BUS_HALF, Y_HIGH)
-    stage.line(cell, S2_JOG, x['inv_slave'], Y_MID)
+    stage.line(cell, x['inv_slave'], S2_JOG, Y_MID)
 
     # CLOCK BUSES
-    stage.line(cell, stage.COLUMN_CLK_N, x['tg_master'], Y_LOW)
-    stage.line(cell, stage.COLUMN_CLK_P, x['tg_master'], Y_HIGH)
-
-    # PINS
-    q = (BLOCK['left'] - HALF, stage.NODE_LI1[0], BLOCK['left'] + HALF, stage.NODE_LI1[1])
-    cell.box(LI1_PIN, *q)
-    cell.text(LI1_LABEL, 'Q', BLOCK['left'], Y_MID)
+    stage.line(cell, stage.COLUMN_CLK_N, x['clock_slave'], Y_LOW)
+    stage.line(cell, stage.COLUMN_CLK_P, x['clock_slave'], Y_HIGH)
 
     stage.finish_row(cell)
     return cell

@@ -8,7 +8,9 @@ MONOTONIC = 0.1e-12                 # s that clock-to-q1 may fall on its way to 
 CONVERGED = 0.5e-12                 # s, bracket width at which a search stops
 ROUGH = 4e-12                       # s, the same before the least delay is known
 SETTLED_EXCESS = 0.02e-12           # s of clock-to-q1 from the target at which a search stops
-SEARCH_RUNS = 24                    # runs a search may take before it fails
+# The sized whs_sync2_1's hold of D falling at ss took 25 runs, as its clock-to-q1 rises by 30 ps
+# over the last 6 ps before the critical offset and the chord creeps in from one side.
+SEARCH_RUNS = 32                    # runs a search may take before it fails
 LEAST_SCAN = (6e-12, 12e-12, 24e-12, 48e-12, 96e-12, 192e-12)   # s on the working side of the first result
 
 # SIDES

@@ -33,6 +33,7 @@ class CellDrawing:
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
         self.cell = self.library.new_cell(name)
         self.poly_contacts = []
+        self.low_vt_spans = []
         self.ndiff = []
         self.pdiff = []
         self.origin = 0.0
@@ -79,6 +80,10 @@ class CellDrawing:
 
     def cut(self, layer, x, y):
         return self.box(layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+    def low_vt(self, x0, x1):
+        """Leave the hvtp band off between x0 and x1, where the p-devices are pfet_01v8."""
+        self.low_vt_spans.append(tuple(sorted((self.cell_x(x0), self.cell_x(x1)))))
 
     # DEVICES
     def diff(self, x0, y0, x1, y1, channel):
@@ -162,7 +167,11 @@ class CellDrawing:
             raise DrawError(f'{self.name}: nsdm and psdm overlap')
         self.box(NSDM, 0, NSDM_BOTTOM, self.width, nsdm_top)
         self.box(PSDM, 0, psdm_bottom, self.width, PSDM_TOP)
-        self.box(HVTP, 0, HVTP_BOTTOM, self.width, ROW_HEIGHT)
+        left = 0.0
+        for x0, x1 in sorted(self.low_vt_spans) + [(self.width, self.width)]:
+            if _nm(x0) > _nm(left):
+                self.box(HVTP, left, HVTP_BOTTOM, x0, ROW_HEIGHT)
+            left = max(left, x1)
 
         if self.poly_contacts:
             bottom = min(box[1] for box in self.poly_contacts) - NPC_ENCLOSURE

@@ -6,6 +6,7 @@ from pathlib import Path
 from klayout import db
 
 from whetsync import extracted, kit
+from whetsync.layout import stage
 
 DESCRIPTION = 'Write the build report: how each cell was drawn, its size and its stage net.'
 ROOT = Path(__file__).resolve().parents[2]
@@ -67,10 +68,7 @@ def outline(gds, cell):
 
 
 # STAGE NET
-def stage_net_length(gds, cell, net=STAGE_NET):
-    """li1 length of the net, as its li1 area over the li1 width; the stage net has no met1."""
-    layout, top = read_layout(gds, cell)
-    li1 = db.Region(top.begin_shapes_rec(layout.layer(*kit.LI1))).merged()
+def label_points(layout, top, net):
     labels = top.begin_shapes_rec(layout.layer(*kit.LI1_LABEL))
     points = []
     while not labels.at_end():
@@ -78,14 +76,41 @@ def stage_net_length(gds, cell, net=STAGE_NET):
         if shape.is_text() and shape.text.string == net:
             points.append(labels.trans() * shape.text.trans.disp)
         labels.next()
+    return points
+
+
+def stage_net_length(gds, cell, net=STAGE_NET):
+    """Length of the net in um, as its li1 area over the li1 width plus its met1 area over the width
+    of the stage's met1 lines (2 * stage.BUS_HALF). Every met1 piece is counted at that width.
+
+    The net is followed from the li1 under its label through mcon to met1 and back to li1, until no
+    new piece is found.
+    """
+    layout, top = read_layout(gds, cell)
+    li1 = db.Region(top.begin_shapes_rec(layout.layer(*kit.LI1))).merged()
+    met1 = db.Region(top.begin_shapes_rec(layout.layer(*kit.MET1))).merged()
+    mcon = db.Region(top.begin_shapes_rec(layout.layer(*kit.MCON)))
+    points = label_points(layout, top, net)
     if not points:
         raise SystemExit(f'report: {gds} has no li1 label {net}')
-    piece = db.Region()
+    on_li1 = db.Region()
     for point in points:
-        piece += li1.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
-    if piece.is_empty():
+        on_li1 += li1.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+    if on_li1.is_empty():
         raise SystemExit(f'report: the label {net} in {gds} is on no li1')
-    return piece.merged().area() * layout.dbu ** 2 / kit.LI1_WIDTH
+
+    # FOLLOW THE NET
+    on_li1 = on_li1.merged()
+    on_met1 = db.Region()
+    while True:
+        grown_met1 = (on_met1 + met1.interacting(mcon.interacting(on_li1))).merged()
+        grown_li1 = (on_li1 + li1.interacting(mcon.interacting(grown_met1))).merged()
+        if grown_li1.area() == on_li1.area() and grown_met1.area() == on_met1.area():
+            break
+        on_li1, on_met1 = grown_li1, grown_met1
+
+    area = layout.dbu ** 2
+    return on_li1.area() * area / kit.LI1_WIDTH + on_met1.area() * area / (2 * stage.BUS_HALF)
 
 
 def wiring_capacitance(spice, net=STAGE_NET):
@@ -127,10 +152,11 @@ def main(argv=None):
     if reasons:
         lines += ['', 'Drawn by gdstk, and why:', ''] + reasons
     if stage_rows:
-        lines += ['', 'The net between the stages. The length is its li1 area over the 0.17 um li1 width, and '
+        lines += ['', 'The net between the stages. Its length is its li1 area over the 0.17 um li1 width plus '
+                      f'its met1 area over the {2 * stage.BUS_HALF:.2f} um width of the stage\'s met1 lines, and '
                       'the capacitance is the sum of the capacitors on it in the netlist that signoff extract '
                       'wrote, to every other net.', '',
-                  '| cell | net | li1 length (um) | wiring capacitance (fF) |', '|---|---|---|---|'] + stage_rows
+                  '| cell | net | li1 and met1 length (um) | wiring capacitance (fF) |', '|---|---|---|---|'] + stage_rows
     Path(args.out).write_text('\n'.join(lines) + '\n')
 
 

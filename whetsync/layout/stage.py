@@ -5,10 +5,11 @@ from pathlib import Path
 from whetsync.cdl import SUPPLIES, CdlError, read_cdl
 from whetsync.kit import (
     CUT, DIFF_LICON_ENCLOSURE, DIFF_SPACING, GATE_LENGTH, IMPLANT_ENCLOSURE, LI1_LICON_END, LI1_RAIL_WIDTH,
-    LI1_SPACING, LI1_WIDTH, MET1_MCON_ENCLOSURE, MET1_MCON_END, MET1_SPACING, POLY_ENDCAP, POLY_LICON_ENCLOSURE,
+    LI1_SPACING, LI1_WIDTH, MET1_MCON_ENCLOSURE, MET1_MCON_END, MET1_RAIL_WIDTH, MET1_SPACING, POLY_ENDCAP, POLY_LICON_ENCLOSURE,
     POLY_LICON_TO_DIFF, POLY_LICON_TO_PSDM, POLY_SPACING, POLY_TO_DIFF, ROW_HEIGHT, SITE_WIDTH,
 )
-from whetsync.layout.draw import DrawError
+HVTP_GATE_CLEAR = 0.18              # hvtp.3 and hvtp.4, a gate inside or outside hvtp
+from whetsync.layout.draw import CONTACT_PITCH, DrawError
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -174,25 +175,138 @@ def stage(cell, origin, mirror=False):
         return {name: cell.cell_x(value) for name, value in x.items()}
 
 
+# SIZED STAGE
+# A first stage whose loops have several inverter and data fingers, all on the straight rows. Each
+# latch runs from its clock device through the stack node, the data fingers and the inverter
+# fingers, with rails between them, to its output. The fingers' gates are joined by a poly bar
+# along the middle row, the stack nodes by met1 over the rows, and the outputs by met1 over the
+# p row.
+Y_STACK_N = Y_N
+Y_OVER_P = ROW_HEIGHT - MET1_RAIL_WIDTH / 2 - MET1_SPACING - BUS_HALF   # met1 over the p row, clear of the VPWR rail
+BAR_HALF = GATE_LENGTH / 2
+LOOP_FINGERS = 3
+
+
+def loop_columns(columns, latch, clock, fingers):
+    """Columns of one latch's loop after its clock device, by kind, in the order drawn."""
+    if fingers < 1 or fingers % 2 == 0:
+        raise DrawError(f'a loop takes an odd number of fingers, not {fingers}')
+    x = clock + CONTACT_PITCH
+    found = {'stack': [x], 'rails': [], 'data': [], 'inverter': [], 'outputs': []}
+    for index in range(fingers):
+        found['data'].append(x + CONTACT_PITCH)
+        x += 2 * CONTACT_PITCH
+        found['rails' if index % 2 == 0 else 'stack'].append(x)
+    for index in range(fingers):
+        found['inverter'].append(x + CONTACT_PITCH)
+        x += 2 * CONTACT_PITCH
+        found['outputs' if index % 2 == 0 else 'rails'].append(x)
+    columns[latch] = {kind: [round(value, 3) for value in values] for kind, values in found.items()}
+    return round(x, 3)
+
+
+def sized_columns(fingers=LOOP_FINGERS):
+    x = {'in': 0.0}
+    x['tg_master'] = PAD_CLEAR
+    x['m'] = x['tg_master'] + JOG
+    x['clock_master'] = x['m'] + JOG
+    x['m_b'] = loop_columns(x, 'master', x['clock_master'], fingers)
+    x['tg_slave'] = x['m_b'] + PAD_CLEAR
+    x['s'] = x['tg_slave'] + JOG
+    x['clock_slave'] = x['s'] + JOG
+    x['out'] = loop_columns(x, 'slave', x['clock_slave'], fingers)
+    return {name: value if isinstance(value, dict) else round(value, 3) for name, value in x.items()}
+
+
+SIZED = sized_columns()
+SIZED_LENGTH = SIZED['out']
+
+
+def loop(cell, columns, latch_node):
+    """A latch's data and inverter fingers, from the latch node's column at latch_node."""
+    for x in columns['rails']:
+        rail_node(cell, x)
+
+    # STACK NODES
+    # The n contacts keep their li1 short, clear of the clock device's pad stripe beside them.
+    for x in columns['stack']:
+        cell.diff_contact(x, Y_N, along='x')
+        cell.mcon(x, Y_STACK_N)
+        cell.diff_contact(x, Y_P)
+        cell.mcon(x, Y_OVER_P)
+    line(cell, columns['stack'][0], columns['stack'][-1], Y_STACK_N)
+    line(cell, columns['stack'][0], columns['stack'][-1], Y_OVER_P)
+
+    # OUTPUTS
+    for x in columns['outputs']:
+        node(cell, x, mcon_at=(Y_OVER_P,))
+    line(cell, columns['outputs'][0], columns['outputs'][-1], Y_OVER_P)
+
+    # DATA FINGERS
+    data = columns['data']
+    for x in data:
+        gate(cell, x)
+    cell.poly(data[0] - BAR_HALF, Y_MID - BAR_HALF, data[-1] + BAR_HALF, Y_MID + BAR_HALF)
+    data_pad = columns['rails'][0]
+    cell.poly_contact(data_pad, Y_MID, along='x', li1_along='x')
+    cell.li1(data_pad, Y_MID - HALF, columns['outputs'][0] + HALF, Y_MID + HALF)
+
+    # INVERTER FINGERS
+    inverter = columns['inverter']
+    for x in inverter:
+        gate(cell, x)
+    cell.poly(inverter[0] - BAR_HALF, Y_MID - BAR_HALF, inverter[-1] + BAR_HALF, Y_MID + BAR_HALF)
+    inverter_pad = columns['rails'][-1]
+    cell.poly_contact(inverter_pad, Y_MID, along='x', li1_along='x')
+    cell.mcon(inverter_pad, Y_MID)
+    line(cell, latch_node, inverter_pad, Y_MID)
+
+
+def sized_stage(cell, origin, mirror=False):
+    """The sized first stage, input node at `origin`; returns the cell x of each single column."""
+    x = SIZED
+    with cell.placed(origin, mirror):
+        rows(cell, x['in'], x['out'])
+        node(cell, x['in'])
+        node(cell, x['m'], mcon_at=(Y_MID,))
+        node(cell, x['s'], mcon_at=(Y_MID,))
+        clock_pair(cell, x['tg_master'], x['m'], x['clock_master'])
+        loop(cell, x['master'], x['m'])
+        clock_pair(cell, x['clock_slave'], x['s'], x['tg_slave'])
+        loop(cell, x['slave'], x['s'])
+        # The loops' p-devices are pfet_01v8, from the clock device's gate to the last inverter's.
+        for latch in ('master', 'slave'):
+            first = x[latch]['stack'][0] - CONTACT_PITCH
+            last = x[latch]['outputs'][-1] - CONTACT_PITCH
+            cell.low_vt(first - GATE_LENGTH / 2 - HVTP_GATE_CLEAR, last + GATE_LENGTH / 2 + HVTP_GATE_CLEAR)
+        return {name: cell.cell_x(value) for name, value in x.items() if not isinstance(value, dict)}
+
+
 # HALF FRAME
-# Both halves of a synchroniser place a four-device block at the left, the clk_n and clk_p columns,
-# one stage and the q1 column, so their columns line up by construction. A column is a site-wide
+# The lower half places the phase drivers at the left, then the clk_n, clk_p and q1 columns, then
+# the sized first stage mirrored, so that q1 leaves it next to its column and D enters at the
+# right edge. The upper half places the same columns, the second stage from q1 and the output
+# driver after it, so both halves' columns line up by construction. A column is a site-wide
 # strip with no p diffusion, placed as soon as the diffusion and li1 beside it allow.
 BLOCK = {'left': DIFF_SPACING / 2 + CONTACT_REACH}
 BLOCK['gate_a'] = BLOCK['left'] + PAD_CLEAR
 BLOCK['rail'] = BLOCK['gate_a'] + PAD_PITCH / 2
 BLOCK['gate_b'] = BLOCK['gate_a'] + PAD_PITCH
 BLOCK['right'] = BLOCK['gate_b'] + PAD_CLEAR
-COLUMN_CLK_N = round(max(BLOCK['right'] + CONTACT_REACH + SITE_WIDTH / 2, BLOCK['right'] + PAD_CLEAR), 3)
-COLUMN_CLK_P = round(COLUMN_CLK_N + SITE_WIDTH, 3)
-STAGE_START = round(COLUMN_CLK_P + SITE_WIDTH / 2 + CONTACT_REACH, 3)
-STAGE_END = round(STAGE_START + STAGE_LENGTH, 3)
 
-# q1 takes the last column, with its wire far enough from the cell edge to keep li.3 from the
-# next cell's li1 rail where it crosses the middle rail.
-EDGE_CLEAR = LI1_WIDTH / 2 + LI1_SPACING
-HALF_SITES = -(-round((STAGE_END + CONTACT_REACH + SITE_WIDTH / 2 + EDGE_CLEAR) * 1000) // round(SITE_WIDTH * 1000))
-COLUMN_Q1 = round(HALF_SITES * SITE_WIDTH - EDGE_CLEAR, 3)
+# The clk_p driver's second and third p fingers, on the p row alone, beyond the clk_p node.
+PHASE = {'gate_c': round(BLOCK['right'] + CONTACT_PITCH, 3)}
+PHASE['rail'] = round(PHASE['gate_c'] + CONTACT_PITCH, 3)
+PHASE['gate_d'] = round(PHASE['rail'] + CONTACT_PITCH, 3)
+PHASE['clk_p'] = round(PHASE['gate_d'] + CONTACT_PITCH, 3)
+
+COLUMN_CLK_N = round(max(PHASE['clk_p'] + CONTACT_REACH + SITE_WIDTH / 2, PHASE['clk_p'] + PAD_CLEAR), 3)
+COLUMN_CLK_P = round(COLUMN_CLK_N + SITE_WIDTH, 3)
+COLUMN_Q1 = round(COLUMN_CLK_P + SITE_WIDTH, 3)
+STAGE_START = round(COLUMN_Q1 + SITE_WIDTH / 2 + CONTACT_REACH, 3)
+STAGE_END = round(STAGE_START + STAGE_LENGTH, 3)
+SIZED_END = round(STAGE_START + SIZED_LENGTH, 3)
+HALF_SITES = -(-round((SIZED_END + CONTACT_REACH + DIFF_SPACING / 2) * 1000) // round(SITE_WIDTH * 1000))
 
 
 def column_pin(cell, net, x, bottom):

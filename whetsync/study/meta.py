@@ -190,9 +190,9 @@ def decades(points):
     return groups
 
 
-def fit(points):
+def fit(points, bend=BEND):
     """tau, the intercept and each decade's local tau (smallest offset first) from the deepest two
-    decades. Fails where their local slopes differ by more than BEND of the deeper one's."""
+    decades. Fails where their local slopes differ by more than bend of the deeper one's."""
     groups = decades(points)
     if len(groups) < FIT_DECADES:
         raise measure.MeasureError(f"{len(groups)} whole decades of points, {FIT_DECADES} are needed for the fit")
@@ -201,10 +201,10 @@ def fit(points):
         if value <= 0:
             raise measure.MeasureError(f"a decade's time falls as the offset shrinks (local slope {value:.4g})")
     deeper, upper = local[0], local[1]
-    if abs(deeper - upper) > BEND * deeper:
+    if abs(deeper - upper) > bend * deeper:
         raise measure.MeasureError(
             f"the local slopes of the deepest two decades differ by {abs(deeper - upper) / deeper:.1%} "
-            f"({deeper * 1e12:.2f} and {upper * 1e12:.2f} ps), more than {BEND:.0%}: the curve has not settled")
+            f"({deeper * 1e12:.2f} and {upper * 1e12:.2f} ps), more than {bend:.0%}: the curve has not settled")
     chosen = sorted({id(point): point for group in groups[:FIT_DECADES] for point in group}.values(), key=lambda point: point.offset)
     gradient, intercept = slope(chosen)
     return {"tau": -gradient, "intercept": intercept, "local": local, "fitted": chosen}
@@ -228,7 +228,7 @@ def stable_points(points, rerun):
                                f"ten times tighter: {', '.join(f'{change:.2%}' for *_, change in moved)}")
 
 
-def measure_curve(run, low, high, plan):
+def measure_curve(run, low, high, plan, bend=BEND):
     """Critical value, the points of the fit, the tighter reruns and the fit of one curve. The
     points run from the largest offset down; where one resolves to the other side, it and the
     points below it lie under the solver's floor and are left out."""
@@ -256,7 +256,7 @@ def measure_curve(run, low, high, plan):
         return outcome.time if outcome.side > 0 else None
 
     kept, moved = stable_points(points, rerun)
-    figures = fit(kept)
+    figures = fit(kept, bend)
     return {"critical": centre, "bracket": [low, high], "points": points, "lost": lost, "moved": moved,
             "runs": runs + reruns, **figures}
 

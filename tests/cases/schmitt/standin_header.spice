@@ -11,3 +11,6 @@ m0 d g s b standin_n w={w*1e-6} l={l*1e-6} ad={ad*1e-12} as={as*1e-12} pd={pd*1e
 .subckt sky130_fd_pr__pfet_01v8_hvt d g s b w=1 l=0.15 ad=0 pd=0 as=0 ps=0
 m0 d g s b standin_p w={w*1e-6} l={l*1e-6} ad={ad*1e-12} as={as*1e-12} pd={pd*1e-6} ps={ps*1e-6}
 .ends
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=0.15 ad=0 pd=0 as=0 ps=0
+m0 d g s b standin_p w={w*1e-6} l={l*1e-6} ad={ad*1e-12} as={as*1e-12} pd={pd*1e-6} ps={ps*1e-6}
+.ends

@@ -1,0 +1,397 @@
+import argparse
+import json
+import math
+import multiprocessing
+import os
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from whetsync.cdl import CHANNELS, CdlError, read_cdl
+from whetsync.char import cells, measure, spice
+from whetsync.study import clock, meta
+from whetsync.study.schmitt import StudyError, fail
+
+CELL = "whs_sync2_1"
+LOW_VT = "sky130_fd_pr__pfet_01v8"
+HIGH_VT = "sky130_fd_pr__pfet_01v8_hvt"
+FINGER = 0.42                       # um
+
+# DEVICE GROUPS
+# The first stage's loops and the phase drivers, by the CDL's device names. A group's n and p
+# devices take their own finger counts.
+GROUPS = {
+    "phase_n": ("MMNck1", "MMPck1"),                    # CLK to clk_n
+    "phase_p": ("MMNck2", "MMPck2"),                    # clk_n to clk_p
+    "master_inv": ("MMN1mi", "MMP1mi"),                 # m1 to m1_b
+    "master_data": ("MMN1md", "MMP1md"),                # m1_b back to m1, data gates
+    "master_clock": ("MMN1mc", "MMP1mc"),               # m1_b back to m1, clock gates
+    "slave_inv": ("MMN1si", "MMP1si"),                  # s1 to q1
+    "slave_data": ("MMN1sd", "MMP1sd"),                 # q1 back to s1, data gates
+    "slave_clock": ("MMN1sc", "MMP1sc"),                # q1 back to s1, clock gates
+}
+LOOPS = {"master": ("master_inv", "master_data", "master_clock"), "slave": ("slave_inv", "slave_data", "slave_clock")}
+
+# Junctions of one finger, as a 0.42 um device with a shared diffusion on one side
+FINGER_AREA = 0.1113                # um2
+FINGER_PERIMETER = 0.95             # um
+
+# Offsets past the critical one at which clock-to-q1 is taken, the least of them reported
+SETTLED_OFFSETS = (25e-12, 50e-12, 100e-12, 200e-12)
+BRACKET = 100e-12                   # s, about the committed cell's critical offset
+
+
+@dataclass(frozen=True)
+class Point:
+    name: str
+    fingers: dict = field(default_factory=dict)     # group: (n fingers, p fingers)
+    low_vt: tuple = ()                              # loops whose p-devices are pfet_01v8
+
+    def describe(self):
+        return {"name": self.name, "fingers": {group: list(count) for group, count in sorted(self.fingers.items())},
+                "low_vt": list(self.low_vt)}
+
+
+KEYS = {"name", "fingers", "low_vt"}
+
+
+def read_point(data):
+    if not isinstance(data, dict) or not isinstance(data.get("name"), str) or not data["name"]:
+        raise StudyError(f"a sizing point is not an object with a name: {data!r}")
+    unread = set(data) - KEYS
+    fingers = data.get("fingers", {})
+    low_vt = data.get("low_vt", [])
+    if unread or not isinstance(fingers, dict) or not isinstance(low_vt, list):
+        raise StudyError(f"point {data['name']}: not readable (keys {' '.join(sorted(data))})")
+    for group, count in fingers.items():
+        if not (isinstance(count, list) and len(count) == 2 and all(type(item) is int for item in count)):
+            raise StudyError(f"point {data['name']}: {group} is not two whole finger counts ({count!r})")
+    point = Point(data["name"], {group: tuple(count) for group, count in fingers.items()}, tuple(low_vt))
+    unknown = [group for group in point.fingers if group not in GROUPS] + [loop for loop in point.low_vt if loop not in LOOPS]
+    if unknown:
+        raise StudyError(f"point {point.name}: unknown groups {' '.join(unknown)}")
+    if any(count < 1 for pair in point.fingers.values() for count in pair):
+        raise StudyError(f"point {point.name}: a group has no finger")
+    return point
+
+
+def read_points(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: no sizing points")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise StudyError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, list):
+        raise StudyError(f"{path}: not a list of points")
+    points = [read_point(entry) for entry in data]
+    names = [point.name for point in points]
+    if len(set(names)) != len(names):
+        raise StudyError(f"{path}: two points share a name")
+    return points
+
+
+# NETLIST
+def group_of(name):
+    """The group of a device, whose fingers in the CDL are named by a letter after the group's name."""
+    for group, names in GROUPS.items():
+        if name in names or (name[:-1] in names and name[-1] in "abcdef"):
+            return group
+    return None
+
+
+def netlist(point, cdl, wiring):
+    """The cell's CDL with each sized device written as its fingers, and the wiring capacitors of
+    an extracted netlist of the cell added as the estimate of the sized cell's wiring."""
+    try:
+        subckt = read_cdl(cdl, CELL)
+    except CdlError as error:
+        raise StudyError(str(error)) from None
+    wiring = Path(wiring)
+    if not wiring.is_file():
+        raise StudyError(f"{wiring}: no extracted netlist for the wiring estimate")
+    capacitors = [line for line in wiring.read_text().splitlines() if line[:1].upper() == "C"]
+    if not capacitors:
+        raise StudyError(f"{wiring}: no wiring capacitors")
+    known = set(subckt.ports) | {net for device in subckt.devices for net in (device.drain, device.gate, device.source)}
+    for line in capacitors:
+        words = line.split()
+        if len(words) != 4 or not set(words[1:3]) <= known:
+            raise StudyError(f"{wiring}: capacitor line {line!r} is not between the cell's nets")
+
+    lines = [f"* {CELL} sized as {point.name}, wiring from {wiring.name}", f".subckt {CELL} {' '.join(subckt.ports)}"]
+    seen = set()
+    for device in subckt.devices:
+        group = group_of(device.name)
+        channel = CHANNELS[device.model]
+        count = device.m
+        model = device.model
+        if group is not None:
+            # one device of each group and channel stands for the CDL's fingers
+            if (group, channel) in seen:
+                continue
+            seen.add((group, channel))
+            count = point.fingers.get(group, (1, 1))[0 if channel == "nmos" else 1]
+            if channel == "pmos":
+                model = LOW_VT if any(group in LOOPS[loop] for loop in point.low_vt) else HIGH_VT
+        if abs(device.w - FINGER) > 1e-9:
+            raise StudyError(f"{cdl}: {device.name} is {device.w:g} um wide, where every device of the template is one finger")
+        for copy in range(count):
+            lines.append(f"X{device.name}_{copy} {device.drain} {device.gate} {device.source} {device.body} {model} "
+                         f"w={device.w:g} l={device.l:g} ad={FINGER_AREA} as={FINGER_AREA} pd={FINGER_PERIMETER} ps={FINGER_PERIMETER}")
+    lines += capacitors
+    lines.append(f".ends {CELL}")
+    return "\n".join(lines) + "\n"
+
+
+def gate_width(point, groups):
+    """Gate width of the groups' devices in um, counting fingers."""
+    total = 0.0
+    for group in groups:
+        n, p = point.fingers.get(group, (1, 1))
+        for name in GROUPS[group]:
+            total += FINGER * (n if name.startswith("MMN") else p)
+    return total
+
+
+# ONE POINT
+def measure_point(job):
+    """Tau from the slope and of both loops, the least clock-to-q1, clock charge and energy of one
+    point at tt, into its own folder. Returns the point's record or the error's text."""
+    point, cdl, wiring, out, centre, corner_name = job
+    folder = Path(out) / corner_name / point.name
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.monotonic()
+    try:
+        corner = spice.corners()[corner_name]
+        path = folder / f"{CELL}.spice"
+        path.write_text(netlist(point, cdl, wiring))
+        subject = meta.SUBJECTS[CELL]
+        head = f"* sizing {point.name}\n{spice.header(corner)}.include {path.resolve()}\n"
+        simulator = meta.Simulator(subject, corner, path, head, folder / "meta")
+        # The settled runs come before the loops', because ngspice loses the capture circuit's
+        # deck for alterparam once the session has moved to another circuit.
+        try:
+            # Every curve is fitted whatever its bend, and the bend is judged here, so that an
+            # unsettled point still shows its local slopes in the table.
+            capture = meta.measure_curve(simulator.capture, centre - BRACKET / 2, centre + BRACKET / 2, meta.CAPTURE_PLAN, math.inf)
+            critical = capture["critical"]
+            settled = [simulator.capture(critical + offset, meta.ORDINARY) for offset in SETTLED_OFFSETS]
+            found = {"capture": capture}
+            for kind in ("master", "slave"):
+                low, high = (share * corner.vdd for share in meta.LOOP_START)
+                found[kind] = meta.measure_curve(lambda value, tolerance, kind=kind: simulator.loop(kind, value, tolerance),
+                                                 low, high, meta.LOOP_PLAN, math.inf)
+        finally:
+            simulator.close()
+        if any(outcome.side < 0 or outcome.time is None for outcome in settled):
+            raise StudyError("a run well past the critical offset does not capture")
+        energy = clock.measure_subject(subject, corner, path, head, folder / "clock")
+    except (StudyError, cells.CellError, spice.SpiceError, measure.MeasureError, OSError) as error:
+        text = " ".join(str(error).split())
+        (folder / "point.json").write_text(json.dumps({"point": point.describe(), "corner": corner_name, "error": text}, indent=1) + "\n")
+        return None, f"{point.name}: {text}"
+    bends = {kind: abs(curve["local"][0] - curve["local"][1]) / curve["local"][0] for kind, curve in found.items()}
+    figures = {"tau_slope_s": found["capture"]["tau"], "local_slope_s": found["capture"]["local"],
+               "bend": bends, "settled": all(value <= meta.BEND for value in bends.values()), "tau_master_s": found["master"]["tau"], "tau_slave_s": found["slave"]["tau"],
+               "critical_s": critical, "clock_to_q1_s": min(outcome.time for outcome in settled),
+               "cap_f": energy["cap_f"], "energy_idle_j": energy["energy_idle_j"], "energy_toggle_j": energy["energy_toggle_j"],
+               "loop_gate_um": gate_width(point, [group for loop in LOOPS.values() for group in loop]),
+               "phase_gate_um": gate_width(point, ("phase_n", "phase_p")),
+               "runs": simulator.runs + energy["runs"], "minutes": (time.monotonic() - started) / 60}
+    data = {"point": point.describe(), "corner": corner.name, "wiring": str(wiring), "figures": figures}
+    (folder / "point.json").write_text(json.dumps(data, indent=1) + "\n")
+    return data, f"{point.name}: slope {figures['tau_slope_s'] * 1e12:.2f} ps (bend {bends['capture']:.1%}), master {figures['tau_master_s'] * 1e12:.2f} ps, " \
+                 f"slave {figures['tau_slave_s'] * 1e12:.2f} ps, clock-to-q1 {figures['clock_to_q1_s'] * 1e12:.1f} ps, " \
+                 f"CLK {figures['cap_f'] * 1e15:.3f} fF, idle {figures['energy_idle_j'] * 1e15:.2f} fJ, " \
+                 f"{figures['runs']} runs in {figures['minutes']:.2f} minutes"
+
+
+def run_main(arguments):
+    points = read_points(arguments.points)
+    if arguments.only:
+        points = [point for point in points if point.name in arguments.only]
+    centre = sum(meta.starting_bracket(arguments.char, arguments.corner, CELL)[0]) / 2
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    jobs = [(point, arguments.cdl, arguments.wiring, out, centre, arguments.corner) for point in points]
+    with multiprocessing.Pool(min(len(jobs), arguments.workers or os.cpu_count() or 1)) as pool:
+        results = pool.map(measure_point, jobs)
+    for _, text in results:
+        print(text)
+    failed = [text for data, text in results if data is None]
+    if failed:
+        raise StudyError(f"{len(failed)} of {len(results)} points failed, each recorded with its error")
+
+
+# AREA
+# The drawn frame: phase drivers, three columns and the first stage, whose length grows by 0.365 um
+# for each gate column beyond one finger a device (4.90 um at one finger, 7.82 um drawn with three
+# inverter and three data fingers in each loop). Points that were not drawn are estimated so.
+GATE_GROWTH = 0.365                 # um a gate column
+PHASE_FINGER = 0.42                 # um, a phase driver's finger beyond its first
+DRAWN_PHASE_FINGERS = 2             # the drawn clk_p driver's p fingers beyond its first
+
+
+def estimated_sites(point):
+    from whetsync.layout import stage
+    extra = 0
+    for loop in LOOPS.values():
+        for group in loop:
+            extra += max(point.fingers.get(group, (1, 1))) - 1
+    phase = max(point.fingers.get("phase_p", (1, 1))) + max(point.fingers.get("phase_n", (1, 1))) - 2
+    start = stage.STAGE_START + (phase - DRAWN_PHASE_FINGERS) * PHASE_FINGER
+    length = stage.STAGE_LENGTH + GATE_GROWTH * extra
+    width = start + length + stage.CONTACT_REACH + stage.DIFF_SPACING / 2
+    return -(-round(width * 1000) // round(stage.SITE_WIDTH * 1000))
+
+
+def estimated_area(point):
+    from whetsync.kit import ROW_HEIGHT, SITE_WIDTH
+    return estimated_sites(point) * SITE_WIDTH * 2 * ROW_HEIGHT
+
+
+# TABLE
+def read_results(out, corner, points):
+    found = {}
+    for point in points:
+        path = Path(out) / corner / point.name / "point.json"
+        if path.is_file():
+            try:
+                found[point.name] = json.loads(path.read_text())
+            except json.JSONDecodeError as error:
+                raise StudyError(f"{path}: not JSON ({error})") from None
+    return found
+
+
+def fingers_text(point, group):
+    n, p = point.fingers.get(group, (1, 1))
+    return f"{n}/{p}"
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule]
+
+
+def figure_rows(points, results, reference, clock_reference):
+    rows = []
+    for point in points:
+        data = results.get(point.name)
+        if data is None:
+            continue
+        if "error" in data:
+            rows.append([point.name, "failed", "", "", "", "", "", "", "", "", ""])
+            continue
+        figures = data["figures"]
+        slower = max(figures["tau_slope_s"], figures["tau_slave_s"])
+        rows.append([point.name, f"{figures['tau_slope_s'] * 1e12:.2f}", f"{100 * figures['bend']['capture']:.1f}",
+                     f"{figures['tau_master_s'] * 1e12:.2f}", f"{figures['tau_slave_s'] * 1e12:.2f}",
+                     f"{100 * slower / reference['slower_tau_s']:.1f}", f"{figures['clock_to_q1_s'] * 1e12:.1f}",
+                     f"{figures['cap_f'] * 1e15:.3f}", f"{figures['energy_idle_j'] * 1e15:.2f}",
+                     f"{100 * figures['energy_idle_j'] / clock_reference['energy_idle_j']:.1f}", f"{estimated_area(point):.2f}"])
+    return rows
+
+
+def table_main(arguments):
+    points = read_points(arguments.points)
+    chosen = arguments.chosen
+    if chosen not in {point.name for point in points}:
+        raise StudyError(f"{arguments.points}: no point {chosen}")
+    corners = spice.corners()
+    sections = []
+    for corner_name in ("tt", "ss"):
+        results = read_results(arguments.out, corner_name, points)
+        if not results:
+            continue
+        reference, _ = meta.read_reference(Path(arguments.study) / f"dfxtp_1_{corner_name}.json", corners[corner_name], curve=False)
+        clock_reference, _ = clock.read_reference(Path(arguments.study) / f"clock_dfxtp_1_{corner_name}.json", corners[corner_name])
+        sections.append((corner_name, results, reference, clock_reference))
+    if not sections or sections[0][0] != "tt" or chosen not in sections[0][1]:
+        raise StudyError(f"{arguments.out}: no result of point {chosen} at tt")
+    errors = [f"{name} at {corner_name}: {data['error']}" for corner_name, results, _, _ in sections
+              for name, data in results.items() if "error" in data]
+
+    sizes = [[point.name, fingers_text(point, "master_inv"), fingers_text(point, "master_data"), fingers_text(point, "master_clock"),
+              fingers_text(point, "slave_inv"), fingers_text(point, "slave_data"), fingers_text(point, "slave_clock"),
+              fingers_text(point, "phase_p"), "svt" if point.low_vt else "hvt"] for point in points]
+    lines = [HEADING, "=" * len(HEADING), "", INTRODUCTION.format(count=len(points), digest=sweep_digest(arguments)), "",
+             "Sizings", "-------", "", SIZES_NOTE, ""]
+    lines += rst_table(["point", "master inv", "master data", "master clock", "slave inv", "slave data", "slave clock",
+                        "clk_p driver", "loop p"], sizes)
+    for corner_name, results, reference, clock_reference in sections:
+        title = f"Figures at {corner_name}"
+        lines += ["", title, "-" * len(title), "",
+                  FIGURES_NOTE.format(tau=reference["slower_tau_s"] * 1e12, energy=clock_reference["energy_idle_j"] * 1e15), ""]
+        lines += rst_table(["point", "tau slope (ps)", "bend (%)", "master (ps)", "slave (ps)", "slower vs pair (%)",
+                            "least clock-to-q1 (ps)", "CLK (fF)", "idle (fJ)", "idle vs pair (%)", "area (um2)"],
+                           figure_rows(points, results, reference, clock_reference))
+    if errors:
+        lines += ["", "Points that did not finish:", ""] + [f"- {text}" for text in errors]
+    lines += ["", "Choice", "------", "", Path(arguments.choice).read_text().strip()]
+    Path(arguments.rst).write_text("\n".join(lines) + "\n")
+
+
+def sweep_digest(arguments):
+    import hashlib
+    hashed = hashlib.sha256()
+    for path in (arguments.points, arguments.cdl, arguments.wiring, __file__, meta.__file__, clock.__file__):
+        hashed.update(Path(path).read_bytes())
+    return hashed.hexdigest()[:16]
+
+
+HEADING = "Sizing of whs_sync2_1"
+INTRODUCTION = (
+    "Generated by ``python -m whetsync.study.sizing table`` from the sweep points in ``doc/sizing_sync2.json`` "
+    "and the choice in ``doc/sizing_sync2_choice.rst``. Do not edit it, because it is written again from "
+    "the sweep's records. The sweep of {count} points was run with ``python -m whetsync.study.sizing run`` "
+    "at tt and, for some points, at ss, and its inputs (the points, the CDL, the extracted netlist whose "
+    "wiring it borrows and the bench code) have the digest {digest}.")
+SIZES_NOTE = (
+    "Each point writes the first stage's loop devices and the clk_p driver of the CDL as n/p fingers of "
+    "0.42 um. The clocked feedback of each loop is split into its data devices and its clock devices. "
+    "Every other device keeps one finger, and the loops' p-devices are pfet_01v8 (svt) or pfet_01v8_hvt (hvt).")
+FIGURES_NOTE = (
+    "Each point is simulated as a schematic netlist with the wiring capacitors of the drawn cell's "
+    "extraction, by the metastability bench's own code (tau from the slope over the deepest two decades, "
+    "the bend between their local slopes, tau of the isolated master and slave loops) and by the clock "
+    "bench's own code (CLK capacitance and energy a cycle with D idle). The least clock-to-q1 is the "
+    "least of four captures 25 ps to 200 ps before the critical offset. Two dfxtp_1 give {tau:.2f} ps "
+    "for the slower loop and {energy:.2f} fJ idle at this corner. Area is the drawn cell's for the "
+    "drawn points and otherwise estimated from the drawn frame, with 0.365 um for each gate column.")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m whetsync.study.sizing",
+                                     description="Sweep the sizing of whs_sync2_1's first stage at one corner on a schematic netlist with estimated wiring (run), and write the sizing record (table).")
+    parser.add_argument("mode", choices=("run", "table"))
+    parser.add_argument("points", help="JSON list of sizing points")
+    parser.add_argument("--cdl", default=f"cells/{CELL}/{CELL}.cdl", help="the cell's netlist, whose devices stand for the groups")
+    parser.add_argument("--wiring", default=f"build/extracted/{CELL}.spice", help="extracted netlist whose capacitors estimate the wiring")
+    parser.add_argument("--char", default="build/char", help="characterisation records, for the starting bracket")
+    parser.add_argument("--study", default="build/study", help="the kit pair's records")
+    parser.add_argument("--out", default="build/sizing")
+    parser.add_argument("--only", nargs="*", help="names of the points to run")
+    parser.add_argument("--corner", default="tt", choices=tuple(spice.corners()))
+    parser.add_argument("--workers", type=int)
+    parser.add_argument("--chosen", default="chosen", help="the point that was drawn")
+    parser.add_argument("--choice", default="doc/sizing_sync2_choice.rst", help="the reasons for the choice")
+    parser.add_argument("--rst", default="doc/sizing_sync2.rst")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.mode == "run":
+            run_main(arguments)
+        else:
+            table_main(arguments)
+    except (ValueError, StudyError, cells.CellError, spice.SpiceError, measure.MeasureError, OSError) as error:
+        return fail("sizing", error)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

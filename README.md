@@ -7,7 +7,7 @@ Two cells are drawn so far. Both have their Liberty at tt and ss, a Verilog mode
 | cell | function | rows | site |
 |---|---|---|---|
 | whs_schmittbuf_1 | X = A with hysteresis, the six-transistor CMOS Schmitt trigger of Lecture 11 ("CMOS Schmitt Trigger") and an output inverter | 1 | unithd |
-| whs_sync2_1 | Q follows D after two rising CLK edges, two transmission-gate master-slave stages with static feedback | 2 | whs_dbl |
+| whs_sync2_1 | Q follows D after two rising CLK edges, two transmission-gate master-slave stages with static feedback, the first stage's loops sized for resolution | 2 | whs_dbl |
 
 ## Setting up and testing
 
@@ -31,7 +31,7 @@ The project needs these tools on PATH, as the chip machine provides them:
 
 The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, numpy, liberty-parser, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
 
-Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit 9607e7d, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 554 s. The step times below come from that run, beside the plan's budget for each step. The cells' figures in this README come from the run on commit bf8614a, and the datasheet check of the run on 9607e7d found them unchanged.
+Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit 9607e7d, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 554 s. The step times below come from that run, beside the plan's budget for each step. whs_schmittbuf_1's figures in this README come from the run on commit bf8614a, which the datasheet check of the run on 9607e7d found unchanged. whs_sync2_1's come from the `make check` run of issue 18 on the 8-core machine, on the sized cell, and the step times below are from before it was sized.
 
 | step | time on 2 cores | budget |
 |---|---|---|
@@ -88,7 +88,15 @@ A synchroniser is two rows high on the site whs_dbl (0.46 by 5.44 um, `lef/whs_s
 - `whetsync/layout/stitch.py` places the lower half at the origin and the upper half mirrored at y = 5.44 um. It cuts a gap in the middle li1 rail at each column, takes out the rail mcons there and runs each crossing on li1 through its gap, under the whole met1 rail. It stops when the halves differ in width, when a crossing net has no column in a half, when the columns differ in x, when a half GDS is missing or unreadable, or when a piece of the middle li1 rail is left with no mcon.
 - The crossing nets keep their names as labels on the crossings, without pins. The middle rail carries the lower half's VPWR and VPB labels. VGND has a pin on each outer rail, and signoff joins the two pieces (`joined` in `signoff/whetsync.toml`).
 
-Both halves of whs_sync2_1 are drawn by gdstk (`cells/whs_sync2_1/draw_lower.py` and `draw_upper.py`) from one master-slave stage in `whetsync/layout/stage.py`. The upper half places the stage mirrored in x, so that q1 enters next to its column. Every device is 0.42 um wide, so the n and p rows are straight. The n gates of the split columns are contacted on a low row under a met1 clk_n bus and the p gates on a high row under a met1 clk_p bus. In each latch, a poly run under the latch node's li1 joins the latch's two clk_n gates, one in each row. The output driver has two fingers of 0.42 um in each row.
+Both halves of whs_sync2_1 are drawn by gdstk (`cells/whs_sync2_1/draw_lower.py` and `draw_upper.py`) from the stage helpers in `whetsync/layout/stage.py`. Every device is a 0.42 um finger, so the n and p rows are straight.
+
+- The lower half places the phase drivers at the left, then the clk_n, clk_p and q1 columns, then the sized first stage mirrored in x, so that q1 leaves next to its column and D enters at the right edge.
+- The upper half places the same three columns, the second stage from q1 and the output driver after it, so the clock buses and q1 stay as short as in either half alone.
+- The n gates of the split columns are contacted on a low row under a met1 clk_n bus and the p gates on a high row under a met1 clk_p bus. In each latch, a poly run under the latch node's li1 joins the latch's two clk_n gates, one in each row.
+- Each loop of the first stage has three inverter fingers and three data fingers on shared diffusion, after its one clock device. The fingers' gates are joined by a poly bar along the middle row. The stack nodes between the clock device and the data fingers are joined by met1 over the n row and over the p row, and the loop's two output columns by met1 over the p row.
+- The loops' p-devices are pfet_01v8. The hvtp band is left off over each loop, from its clock device's gate to its last inverter's, 0.18 um clear of the gates on either side (hvtp.3 and hvtp.4), and every other p-device stays under hvtp.
+- The clk_p driver has three p fingers. The second and third are on the p row alone, beyond the clk_p node, and take their gate from the first along the low poly run.
+- The output driver has two fingers of 0.42 um in each row.
 
 lclayout was tried on each half with `make lclayout-trial CELL=whs_sync2_1 HALF=lower` (or `upper`) during issue 3, and the logs were not kept. The times are from one run of each.
 
@@ -97,15 +105,15 @@ lclayout was tried on each half with `make lclayout-trial CELL=whs_sync2_1 HALF=
 | lower | 486 s | lclayout's own LVS refused the route. A rerun with its debug log showed clk_p and D each in pieces, and with a 0.17 um y grid D was still split. |
 | upper | 15.6 s | The route passed lclayout's LVS, but mcon pads on neighbouring 0.345 um tracks ended 0.115 um apart (m1.2 asks 0.14 um), and the post-pass found no room to extend met1 around one of them. |
 
-Both times were taken on the 8-core work machine with other jobs running. lclayout 0.0.18 stops at the first placement that routes and judges it only afterwards, so asking for more candidates gave the same placements.
+Both times were taken on the 8-core work machine with other jobs running. lclayout 0.0.18 stops at the first placement that routes and judges it only afterwards, so asking for more candidates gave the same placements. lclayout was not tried again on the sized halves of issue 18, so the reasons above are those of the first drawing.
 
 | cell | width (um) | area (um2) | kit reference | area (um2) |
 |---|---|---|---|---|
-| whs_sync2_1 | 8.28 (18 sites) | 45.04 | two dfxtp_1 | 40.04 |
+| whs_sync2_1 | 12.42 (27 sites) | 67.56 | two dfxtp_1 | 40.04 |
 
 In `make check`, whs_sync2_1 passes signoff's drc, lvs, pex, lef, original and abutment checks. drc places it between the kit's tap cells, which `tap` in `signoff/whetsync.toml` names because whs_dbl is no kit site.
 
-`build/report.md` gives the li1 length and the extracted wiring capacitance of q1. The length is q1's li1 area over the 0.17 um li1 width, because q1 runs on li1 alone. The capacitance is the sum of the capacitors on q1, to every other net, in the netlist that `signoff extract` writes.
+`build/report.md` gives the length and the extracted wiring capacitance of q1. The length is q1's li1 area over the 0.17 um li1 width plus its met1 area over the 0.23 um line width, followed from the labelled li1 through every mcon, because q1 joins its two output columns in the first stage's slave loop on met1. The capacitance is the sum of the capacitors on q1, to every other net, in the netlist that `signoff extract` writes.
 
 LEF is written from the GDS by Magic (`whetsync/layout/write_lef.tcl`, driven by `whetsync/layout/lef.py`) with SITE unithd (whs_dbl for a double-height cell), CLASS CORE and SYMMETRY X Y, signal pins on li1, rails on met1 and all other li1 and met1 as obstructions. The writer stops and leaves no file when Magic fails or writes no MACRO of the cell. It judges nothing else, because signoff's lef check judges the LEF. `make` writes `build/lef/`, and `make update-views` copies it to the committed `lef/`, which signoff's rebuilt check holds to the fresh build.
 
@@ -204,27 +212,29 @@ The figures are those of the CI run named in "Setting up and testing". The kit's
 
 | figure | tt | ss | dfxtp_1 at tt |
 |---|---|---|---|
-| CLK to Q delay, rise and fall, at 0.04 ns and 8 fF (ns) | 0.566, 0.451 | 0.983, 0.794 | 0.332, 0.311 |
-| Q slew, rise and fall, at 0.04 ns and 8 fF (ns) | 0.141, 0.105 | 0.228, 0.178 | 0.088, 0.049 |
-| CLK capacitance (fF) | 1.62 | 1.57 | 1.79 |
-| D capacitance, rise and fall, CLK low (fF) | 5.12, 5.12 | 5.19, 5.24 | 1.67, 1.68 |
-| clock energy with nothing else moving, rise and fall, at 0.04 ns (fJ) | 28.3, 40.7 | 22.6, 32.1 | |
-| leakage, least and greatest of 8 states (pW) | 92.0, 111.0 | 87.4, 102.6 | 8.0, 9.2 |
-| ngspice runs | 151 | 155 | |
+| CLK to Q delay, rise and fall, at 0.04 ns and 8 fF (ns) | 0.427, 0.444 | 0.738, 0.792 | 0.332, 0.311 |
+| Q slew, rise and fall, at 0.04 ns and 8 fF (ns) | 0.136, 0.110 | 0.222, 0.185 | 0.088, 0.049 |
+| CLK capacitance (fF) | 1.61 | 1.57 | 1.79 |
+| D capacitance, rise and fall, CLK low (fF) | 8.16, 8.19 | 7.88, 8.22 | 1.67, 1.68 |
+| clock energy with nothing else moving, rise and fall, at 0.04 ns (fJ) | 34.5, 46.3 | 27.3, 36.5 | |
+| leakage, least and greatest of 8 states (pW) | 178.9, 244.4 | 789.6, 1165.6 | 8.0, 9.2 |
+| ngspice runs | 146 | 162 | |
 
 Setup, hold and aperture are those of the first stage, from `build/char/kitpair.md`. dfxtp_1 is also run through the same searches at tt, on the netlist that `signoff extract` writes from the kit's layout. Its own Liberty takes a 10% pushout of clock-to-Q (violation_delay_degrade_pct), where ours takes 5%, so its figures are smaller than the same flop's in our column.
 
 | figure (ps) | tt | ss | dfxtp_1 at tt, our searches | dfxtp_1 at tt, kit Liberty |
 |---|---|---|---|---|
-| setup, D rising | -124.3 | -166.0 | 53.4 | 37.9 |
-| setup, D falling | 26.4 | 87.4 | 91.5 | 83.8 |
-| hold, D rising | 171.0 | 282.8 | -9.5 | -16.4 |
-| hold, D falling | 38.1 | 38.9 | 12.3 | -27.8 |
-| aperture, D rising | 46.7 | 116.8 | 44.0 | 21.5 |
-| aperture, D falling | 64.5 | 126.3 | 103.8 | 56.0 |
-| offset of least D-to-q1, D rising | -121.3 | -142.0 | 50.4 | |
+| setup, D rising | -63.0 | -43.1 | 53.4 | 37.9 |
+| setup, D falling | 10.4 | 95.1 | 91.5 | 83.8 |
+| hold, D rising | 123.5 | 159.5 | -9.5 | -16.4 |
+| hold, D falling | 20.8 | 89.2 | 12.3 | -27.8 |
+| aperture, D rising | 60.5 | 116.4 | 44.0 | 21.5 |
+| aperture, D falling | 31.2 | 184.3 | 103.8 | 56.0 |
+| offset of least D-to-q1, D rising | -60.0 | -40.1 | 50.4 | |
 
-The cell is slow, because every device is 0.42 um and every p-device is hvt. Its first stage closes late, as the single clk_n inverter drives eight gates, so a rising D is still captured when it comes up to 124 ps after CLK, and an old low level is kept only when D rises 171 ps or more after CLK. Clock-to-q1 is 508 ps for a rising q1 and 338 ps for a falling one at tt. CLK to Q is 234 ps (rise) and 140 ps (fall) slower than dfxtp_1 at 0.04 ns and 8 fF, and D is three times as heavy. The first stage is resized in a later issue. signoff's liberty, logic and arcs checks pass at both corners, apart from setup and hold, which the constraints bench stands in for.
+The figures are those of the sized cell (see Sizing of the first stage). The clk_p driver's three p fingers close the first stage earlier than at the first drawing, so a rising D is now captured when it comes up to 63 ps after CLK (124 ps before), and an old low level is kept when D rises 124 ps or more after CLK (171 ps before). The least clock-to-q1 of the constraint searches at tt is 382 ps for a rising q1 and 368 ps for a falling one, against 508 ps and 338 ps at the first drawing. CLK to Q at 0.04 ns and 8 fF is 0.427 ns rising and 0.444 ns falling, 95 ps and 133 ps slower than dfxtp_1. D is now 8.2 fF, because it drives the master's three inverter fingers through the transmission gate, against 1.67 fF for dfxtp_1, and the pfet_01v8 devices of the loops double the leakage at tt and raise it about tenfold at ss. signoff's liberty, logic and arcs checks pass at both corners, apart from setup and hold, which the constraints bench stands in for.
+
+The constraint searches may take 32 runs each (24 before). The hold of D falling at ss took 25 runs on the sized cell, because its clock-to-q1 rises by 30 ps over the last 6 ps before the critical offset and the false-position chord creeps in from one side. The search still stops at the same 0.5 ps bracket, and the full sweep agrees with each searched constraint within 0.04 ps (`build/char/crosscheck.txt`).
 
 ## Schmitt benches
 
@@ -246,6 +256,42 @@ The DC bench holds only the sweeps, because its rows also run in 30 mismatch sam
 | extra edges on the rippled ramp | 0 | 0 | 0 |
 
 The ramp's threshold lies about 12 mV beyond the DC one. In scratch runs at tt during this work, ramps 10, 100 and 1,000 times slower gave a rising threshold of 1.1559, 1.1536 and 1.1530 V, closing on the DC fold at 1.1527 V, so the difference is the trigger's lag behind the ramp.
+
+## Sizing of the first stage
+
+whs_sync2_1's first stage resolves a metastable sample in its master loop (m1, m1_b) through the high phase and in its slave loop (s1, q1) through the low phase. At its first drawing every device was 0.42 um and hvt, and the slower loop's tau was 126.9% of two dfxtp_1's at tt. The loops were sized from a sweep with `python -m whetsync.study.sizing run doc/sizing_sync2.json` (`whetsync/study/sizing.py`), which writes the CDL's loop devices and clk_p driver as n and p fingers of 0.42 um, adds the wiring capacitors of the drawn cell's extraction and runs each point through the metastability bench's and the clock bench's own code at one corner, one point a worker and one thread a point. `python -m whetsync.study.sizing table doc/sizing_sync2.json` writes the sweep's table and our reasons (`doc/sizing_sync2_choice.rst`) into `doc/sizing_sync2.rst`.
+
+| group | devices | fingers, n/p | p-device |
+|---|---|---|---|
+| master loop, inverter | MMN1mi, MMP1mi | 3/3 | pfet_01v8 |
+| master loop, feedback data | MMN1md, MMP1md | 3/3 | pfet_01v8 |
+| master loop, feedback clock | MMN1mc, MMP1mc | 1/1 | pfet_01v8 |
+| slave loop, inverter | MMN1si, MMP1si | 3/3 | pfet_01v8 |
+| slave loop, feedback data | MMN1sd, MMP1sd | 3/3 | pfet_01v8 |
+| slave loop, feedback clock | MMN1sc, MMP1sc | 1/1 | pfet_01v8 |
+| clk_p driver | MMNck2, MMPck2 | 1/3 | pfet_01v8_hvt |
+| everything else | | 1/1 | pfet_01v8_hvt |
+
+The issue's targets against two dfxtp_1, on the extracted cell in the `make check` run of issue 18:
+
+| target | tt | ss | met |
+|---|---|---|---|
+| tau from the slope, at most 50% | 50.05% | 41.8% | at ss only |
+| slower loop (the spec row, at most 100%) | 54.2% | 39.5% | 50% at ss only, 100% at both |
+| isolated master loop within 25% of the slope | 5.5% | 2.5% | yes |
+| clock pin capacitance, at most 45% | 39.6% | 39.3% | yes |
+| idle energy, at most 85% | 95.9% | 95.3% | no |
+| area, at most 40.04 um2 | 67.56 um2 | | no |
+
+- **tau at tt.** The slope's tau is 35.44 ps against 35.40 ps, and the slave loop's 38.39 ps. The schematic sweep put the drawn point at about 31 and 33 ps, and the extracted cell is slower by the junctions and wiring that the sweep estimates. A fourth and fifth finger were not drawn, because the sweep gave four fingers a point that did not converge and area was already far over.
+- **Idle energy.** The clk_p driver's three p fingers cost about 2 fJ a cycle in the sweep, and the extracted cell takes about 8 fJ more than the sweep's schematic estimate of the same point. Fewer clk_p fingers lower the energy but left the drawn cell's clock-to-q1 curve at ss with a 0.37 ps dip that the characteriser refuses (see `doc/sizing_sync2.rst`).
+- **Area.** What we tried and what each gives:
+  - The three feed-through columns stay. Putting q1's crossing on its own output column, or the clocks' on the phase drivers' outputs, would save up to three sites, but the stitcher and the plan ask for a site-wide column with no p diffusion, and 24 sites would still be 60.06 um2.
+  - Taller devices in place of fingers do not fit. A 0.84 um p row moves the p gates' contact row down to 1.33 um, where the middle row (1.37 um) already lies, so the channel no longer holds its three rows of gate contacts and buses (clk_n, the middle row and clk_p).
+  - The upper half is placed to follow the lower's columns, so the clock buses and q1 are no longer than the first stage needs. The width is set by the lower half alone: 3.89 um of phase drivers and columns, 7.82 um of first stage and 0.26 um of edge, 27 sites.
+  - The area row is a stretch row of the specification, so it is reported and gates nothing.
+
+MTBF at 100 MHz with 10 MHz of data is 2.7e101 years at tt and 2.4e44 years at ss, against 2.2e48 and 8.8e10 years for two dfxtp_1 (see Metastability study).
 
 ## Metastability study
 
@@ -273,36 +319,36 @@ The tight trtol is so large that the step is never cut for truncation error, so 
 - The rerun keeps the 1 ps step. A step of 0.1 ps moves the critical offset by 0.31 fs by itself, which would leave out every point below about 30 fs for a shift that does not touch the slope. abstol keeps ngspice's 1 pA: a tenth of it with a 0.1 ps step stopped ngspice with a timestep too small at the clock edge.
 - At reltol 1e-8 ngspice found no operating point within 100 iterations, and did within 1000.
 
-The figures below come from the CI run named in "Setting up and testing", and the runs of this work on the 8-core machine printed the same. A subject takes one ngspice process with one thread at each corner, and the minutes are those of that run on 2 cores.
+The figures below are those of the sized cell, from the `make check` run of issue 18 on the 8-core machine, and the minutes are that run's. A subject takes one ngspice process with one thread at each corner.
 
 | figure | whs_sync2_1 tt | dfxtp_1 pair tt | whs_sync2_1 ss | dfxtp_1 pair ss |
 |---|---|---|---|---|
-| tau from the slope (ps) | 79.75 | 70.80 | 245.14 | 165.45 |
-| tau of the isolated master loop (ps) | 85.75 | 72.39 | 253.07 | 168.55 |
-| tau of the isolated slave loop (ps) | 89.83 | 68.30 | 266.28 | 186.86 |
-| slower of the slope's and the slave's (ps) | 89.83 | 70.80 | 266.28 | 186.86 |
-| T0 (ps) | 1202 | 1257 | 134.5 | 567.2 |
-| exponent of the MTBF | 118.06 | 142.60 | 38.85 | 55.72 |
-| MTBF at 100 MHz and 10 MHz of data (years) | 4.9e37 | 2.2e48 | 1.7e4 | 8.8e10 |
-| critical offset, D rising (ps) | -136.28 | 22.02 | -201.67 | 59.41 |
-| ngspice runs | 145 | 145 | 148 | 148 |
-| minutes | 1.59 | 1.59 | 2.75 | 2.57 |
+| tau from the slope (ps) | 35.44 | 70.80 | 69.15 | 165.45 |
+| tau of the isolated master loop (ps) | 37.48 | 72.39 | 70.90 | 168.55 |
+| tau of the isolated slave loop (ps) | 38.39 | 68.30 | 73.85 | 186.86 |
+| slower of the slope's and the slave's (ps) | 38.39 | 70.80 | 73.85 | 186.86 |
+| T0 (ps) | 624605 | 1257 | 237216 | 567.2 |
+| exponent of the MTBF | 271.08 | 142.60 | 138.73 | 55.72 |
+| MTBF at 100 MHz and 10 MHz of data (years) | 2.7e101 | 2.2e48 | 2.4e44 | 8.8e10 |
+| critical offset, D rising (ps) | -84.25 | 22.02 | -114.11 | 59.41 |
+| ngspice runs | 145 | 145 | 153 | 148 |
+| minutes | 0.98 | 0.68 | 1.22 | 1.02 |
 
-tau_vs_ref_pct is 126.9% at tt and 142.5% at ss against at most 100%, so the row stands in `signoff/pending`. On the slope alone the cell is 112.6% and 148.2% of the pair. tau_agreement_pct is 7.0% at tt and 3.1% at ss against at most 25%. Every device of the cell is 0.42 um and every p-device hvt, and the loops are sized in a later issue.
+tau_vs_ref_pct is 54.2% at tt and 39.5% at ss against at most 100%, so the row passes. At the first drawing, with every device 0.42 um and hvt, it was 126.9% and 142.5%. On the slope alone the cell is 50.05% and 41.8% of the pair. tau_agreement_pct is 5.5% at tt and 2.5% at ss against at most 25%.
 
-The local tau of each decade shows the bend that the fit must be clear of. The fit takes the deepest two decades that pass their reruns: 1e-18 to 1e-16 s for whs_sync2_1, and 2.15e-18 to 2.15e-16 s for dfxtp_1, whose 1e-18 s point moved 1.08% at tt and 2.01% at ss in its rerun.
+The local tau of each decade shows the bend that the fit must be clear of. The fit takes the deepest two decades that pass their reruns: 1e-18 to 1e-16 s for whs_sync2_1 at tt, 1e-17 to 1e-15 s at ss, where its points from 1e-18 to 4.64e-18 s moved 1.2% to 3.6% in their reruns, and 2.15e-18 to 2.15e-16 s for dfxtp_1, whose 1e-18 s point moved 1.08% at tt and 2.01% at ss in its rerun.
 
 | decade (s) | whs_sync2_1 tt | dfxtp_1 tt | whs_sync2_1 ss | dfxtp_1 ss |
 |---|---|---|---|---|
-| 1e-11 to 1e-12 | 40.86 | 34.68 | 123.77 | 117.63 |
-| 1e-12 to 1e-13 | 54.31 | 66.96 | 187.40 | 161.01 |
-| 1e-13 to 1e-14 | 63.80 | 68.98 | 224.61 | 164.44 |
-| 1e-14 to 1e-15 | 72.37 | 69.99 | 237.80 | 165.79 |
-| 1e-15 to 1e-16 | 77.27 | 70.44 | 242.36 | 166.00 |
-| 1e-16 to 1e-17 | 79.26 | 70.73 | 244.46 | 165.81 |
-| 1e-17 to 1e-18 | 80.26 | 71.21 | 245.87 | 163.28 |
+| 1e-11 to 1e-12 | 26.86 | 34.68 | 58.27 | 117.63 |
+| 1e-12 to 1e-13 | 29.43 | 66.96 | 63.70 | 161.01 |
+| 1e-13 to 1e-14 | 32.66 | 68.98 | 66.76 | 164.44 |
+| 1e-14 to 1e-15 | 34.38 | 69.99 | 68.18 | 165.79 |
+| 1e-15 to 1e-16 | 35.10 | 70.44 | 68.91 | 166.00 |
+| 1e-16 to 1e-17 | 35.34 | 70.73 | 69.38 | 165.81 |
+| 1e-17 to 1e-18 | 35.56 | 71.21 | 70.16 | 163.28 |
 
-T0 is large and moves with the corner because the fit's line is carried back from 1e-18 s, past the bend, to the clock edge. The isolated loops run from 1 mV to 0.1 uV, where their local tau stays within 2% from decade to decade.
+T0 is large and moves with the corner because the fit's line is carried back from 1e-18 s, past the bend, to the clock edge. The sized cell's local tau rises from 26.9 ps at 10 ps to 35.6 ps at 1e-18 s, and its T0 is about 600 ns at tt, which the exponent of 271 outweighs. The isolated loops run from 1 mV to 0.1 uV, where their local tau stays within 2% from decade to decade.
 
 A subject costs 31 to 35 bisection runs, 22 points and one or two reruns for the slope, and 45 runs for each loop, not the 33 runs that the plan expected, because the fit reaches 1e-18 s and the loops have their own bisections.
 
@@ -321,13 +367,29 @@ The crosscheck (`build/char/crosscheck.txt`) runs the bench's capacitance code o
 
 | figure | whs_sync2_1 tt | dfxtp_1 pair tt | whs_sync2_1 ss | dfxtp_1 pair ss |
 |---|---|---|---|---|
-| clock pin capacitance (fF) | 1.619 | 4.076 | 1.573 | 3.986 |
-| energy a cycle, D low (fJ) | 68.35 | 82.32 | 54.25 | 65.61 |
-| energy a cycle, D high (fJ) | 66.41 | 82.38 | 52.73 | 65.65 |
-| energy a cycle, D idle (fJ) | 67.38 | 82.35 | 53.49 | 65.63 |
-| energy a cycle, D toggling (fJ) | 130.41 | 165.94 | 103.24 | 130.86 |
+| clock pin capacitance (fF) | 1.614 | 4.076 | 1.568 | 3.986 |
+| energy a cycle, D low (fJ) | 80.08 | 82.32 | 63.43 | 65.61 |
+| energy a cycle, D high (fJ) | 77.91 | 82.38 | 61.65 | 65.65 |
+| energy a cycle, D idle (fJ) | 78.99 | 82.35 | 62.54 | 65.63 |
+| energy a cycle, D toggling (fJ) | 163.88 | 165.94 | 129.52 | 130.86 |
 
-The figures come from the CI run named in "Setting up and testing". Against the pair the cell's clock pin is 39.7% at tt and 39.5% at ss, its idle energy 81.8% and 81.5%, and its toggling energy 78.6% and 78.9%, so the three rows pass at both corners against at most 100%. The crosscheck gave 1.619 fF against an estimate of 1.688 fF (1.294 fF of gate and 0.394 fF of wiring), -4.1%. The kit's Liberty gives dfxtp_1's CLK 1.794 fF, so 3.588 fF for the pair against the 4.076 fF measured here. That comparison is not a check.
+The figures are those of the sized cell, from the `make check` run of issue 18. Against the pair the cell's clock pin is 39.6% at tt and 39.3% at ss, its idle energy 95.9% and 95.3%, and its toggling energy 98.8% and 99.0%, so the three rows pass at both corners against at most 100%, the energy rows with little margin. At the first drawing the idle energy was 81.8% and the toggling energy 78.6% at tt. The crosscheck gave 1.614 fF against an estimate of 1.683 fF, -4.1%. The kit's Liberty gives dfxtp_1's CLK 1.794 fF, so 3.588 fF for the pair against the 4.076 fF measured here. That comparison is not a check.
+
+## Internal race
+
+Stage 2's input gate of whs_sync2_1 (q1 to m2) is open while CLK is low and closes on the rising edge on which the first stage's slave opens and q1 takes the new level. If q1 moved before the gate had closed, m2 would take the new level and Q would follow D one edge early. The bench `race_sync2_1` (`whetsync/study/race.py`) simulates that edge on the netlist that signoff hands it, with its own model sections: ff at 1.95 V and fs and sf at 1.80 V, each at -40 and 125 C, with CLK slews of 50 ps, 400 ps and 1.5 ns and D rising and falling, 36 runs in all. signoff's corner does not bear on it, so the bench has `no_corners` and its rows run it once, at tt.
+
+- Both stages start at the old level through .ic on the loop nets. D moves a whole period before the capturing edge, so q1 moves at its least clock-to-q1. The clock runs at 100 MHz, and Q carries 2 fF.
+- m2 must move less than 10% of VDD towards the new level from the foot of the capturing ramp to the foot of the next falling ramp. Q must stay within 10% of VDD of its old level up to the next edge's 50% point and must be at the new level half a period later.
+- m2 is judged towards the new level alone, because the capturing edge pulls m2 down whatever level it holds, and a move past the old rail takes nothing from the margin.
+
+| figure | sized cell | first drawing |
+|---|---|---|
+| largest move of m2, at most 10% of VDD | 7.206% (sf, -40 C, 50 ps, D falling) | 9.349% (the same run) |
+| largest at ff and fs | 5.621%, 4.676% (-40 C, 50 ps, D falling) | 8.012%, 6.762% |
+| runs with Q early, runs with Q missing | 0, 0 | 0, 0 |
+
+The sized cell's figures are from the `make check` run of issue 18, and the first drawing's from a signoff run of the same bench before the resizing. The least margin, 2.79% of VDD, is the clock's kick on m2 through the closing gate 140 ps into the edge, while q1 leaves its old level only 352 ps into it, when m2 is back within 0.004% of its rail. The kick is smaller than at the first drawing (9.3%), where clk_p lagged clk_n more, but we have not separated the clk_p driver's share of that from the other changes. The largest time step is 2.5 ps, which moved no peak by more than 0.006% of VDD against 1 ps. The bench took 0.45 minutes inside `signoff run` on the 8-core machine.
 
 ## Datasheets
 
@@ -440,9 +502,10 @@ Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose 
 | whetsync/block.py, whetsync/block_layout.tcl | the block's instance check and report |
 | block/ | the block's RTL, flow configuration, SDC, flow script and the scripts that keep our cells |
 | docs/datasheets/ | generated datasheets and their plots |
-| whetsync/study/ | the Schmitt benches, the constraints bench, the metastability bench and the clock bench that signoff runs, the kit references that `make` measures with the last two, and the run record that every bench writes for the datasheets |
+| whetsync/study/ | the Schmitt benches, the constraints bench, the metastability bench, the clock bench and the race bench that signoff runs, the kit references that `make` measures with the metastability and clock code, the run record that every bench writes for the datasheets, and the sizing sweep of whs_sync2_1 |
 | cells/CELL/ | CDL, half netlists and, where lclayout fails, the gdstk scripts |
 | lef/, lib/, verilog/ | committed views |
 | doc/design_review.rst | the review table: each finding's failing case, severity, fix, and the test or run that covers it |
+| doc/sizing_sync2.rst | the sizing sweep of whs_sync2_1 and the choice, written by `whetsync/study/sizing.py` from `doc/sizing_sync2.json` and `doc/sizing_sync2_choice.rst` |
 | signoff/ | whetsync.toml, the locked whetsync.limits.toml, pending |
 | tests/ | pytest, cases/ (inputs we wrote), faults/ (patches that plant a deliberate bug) |

@@ -8,8 +8,8 @@ Two-stage synchroniser. D is sampled on the rising edge of CLK by the first stag
 
 | port | direction | capacitance tt (fF) | capacitance ss (fF) | function |
 |---|---|---|---|---|
-| CLK | input | 1.619 | 1.573 | clock, rising edge |
-| D | input | 5.118 | 5.217 | asynchronous data |
+| CLK | input | 1.614 | 1.566 | clock, rising edge |
+| D | input | 8.176 | 8.048 | asynchronous data |
 | Q | output | - | - | D two rising CLK edges later |
 
 ## Area
@@ -18,8 +18,8 @@ The cell's area is its LEF SIZE, and the kit's is the area in the kit's Liberty.
 
 | figure | whs_sync2_1 | two sky130_fd_sc_hd__dfxtp_1 | against the kit |
 |---|---|---|---|
-| area (um2) | 45.04 | 40.04 | - |
-| area against the kit (%) | - | - | 112.5 |
+| area (um2) | 67.56 | 40.04 | - |
+| area against the kit (%) | - | - | 168.8 |
 
 ## Timing
 
@@ -27,14 +27,14 @@ Delays are taken from the Liberty files at CLK 0.15 ns and 2 fF on Q. Setup, hol
 
 | figure | tt | ss |
 |---|---|---|
-| clock-to-Q, Q rising (ps) | 544.79 | 928.95 |
-| clock-to-Q, Q falling (ps) | 441.13 | 758.13 |
-| setup, D rising, first stage (ps) | -124.26 | -166.02 |
-| hold, D rising, first stage (ps) | 170.98 | 282.84 |
-| aperture, D rising, first stage (ps) | 46.72 | 116.82 |
-| setup, D falling, first stage (ps) | 26.42 | 87.36 |
-| hold, D falling, first stage (ps) | 38.07 | 38.94 |
-| aperture, D falling, first stage (ps) | 64.49 | 126.29 |
+| clock-to-Q, Q rising (ps) | 408.87 | 687.88 |
+| clock-to-Q, Q falling (ps) | 433.22 | 753.44 |
+| setup, D rising, first stage (ps) | -63.03 | -43.14 |
+| hold, D rising, first stage (ps) | 123.50 | 159.54 |
+| aperture, D rising, first stage (ps) | 60.47 | 116.40 |
+| setup, D falling, first stage (ps) | 10.44 | 95.08 |
+| hold, D falling, first stage (ps) | 20.79 | 89.25 |
+| aperture, D falling, first stage (ps) | 31.23 | 184.33 |
 
 ## Metastability
 
@@ -42,14 +42,14 @@ MTBF = Tc e^E / (N T0) for one input, with a 100 MHz clock at 50% duty and 10 MH
 
 | figure | tt | ss | two dfxtp_1 tt | two dfxtp_1 ss |
 |---|---|---|---|---|
-| tau, the slower loop (ps) | 89.83 | 266.28 | 70.80 | 186.86 |
-| tau from the slope of clock-to-q1 (ps) | 79.75 | 245.14 | 70.80 | 165.45 |
-| tau, isolated master loop (ps) | 85.75 | 253.06 | 72.39 | 168.55 |
-| tau, isolated slave loop (ps) | 89.83 | 266.28 | 68.30 | 186.86 |
-| T0 (ps) | 1201.7 | 134.5 | 1256.7 | 567.2 |
-| MTBF exponent | 118.06 | 38.85 | 142.60 | 55.72 |
-| MTBF (years) | 4.946e+37 | 1.748e+04 | 2.154e+48 | 8.843e+10 |
-| tau against the kit pair (%) | 126.9 | 142.5 | - | - |
+| tau, the slower loop (ps) | 38.39 | 73.85 | 70.80 | 186.86 |
+| tau from the slope of clock-to-q1 (ps) | 35.44 | 69.15 | 70.80 | 165.45 |
+| tau, isolated master loop (ps) | 37.48 | 70.90 | 72.39 | 168.55 |
+| tau, isolated slave loop (ps) | 38.39 | 73.85 | 68.30 | 186.86 |
+| T0 (ps) | 624605.3 | 237215.7 | 1256.7 | 567.2 |
+| MTBF exponent | 271.08 | 138.73 | 142.60 | 55.72 |
+| MTBF (years) | 2.716e+101 | 2.376e+44 | 2.154e+48 | 8.843e+10 |
+| tau against the kit pair (%) | 54.2 | 39.5 | - | - |
 
 ![clock-to-q1 against the data offset](whs_sync2_1.svg)
 
@@ -59,12 +59,12 @@ The clock pin capacitance is the charge drawn from the clock source over a full 
 
 | figure | tt | ss | two dfxtp_1 tt | two dfxtp_1 ss |
 |---|---|---|---|---|
-| CLK capacitance (fF) | 1.619 | 1.573 | 4.076 | 3.986 |
-| energy per cycle, D idle (fJ) | 67.38 | 53.49 | 82.35 | 65.63 |
-| energy per cycle, D toggling (fJ) | 130.41 | 103.24 | 165.94 | 130.86 |
-| CLK capacitance against the kit pair (%) | 39.7 | 39.5 | - | - |
-| energy per cycle, D idle against the kit pair (%) | 81.8 | 81.5 | - | - |
-| energy per cycle, D toggling against the kit pair (%) | 78.6 | 78.9 | - | - |
+| CLK capacitance (fF) | 1.614 | 1.568 | 4.076 | 3.986 |
+| energy per cycle, D idle (fJ) | 78.99 | 62.54 | 82.35 | 65.63 |
+| energy per cycle, D toggling (fJ) | 163.88 | 129.52 | 165.94 | 130.86 |
+| CLK capacitance against the kit pair (%) | 39.6 | 39.3 | - | - |
+| energy per cycle, D idle against the kit pair (%) | 95.9 | 95.3 | - | - |
+| energy per cycle, D toggling against the kit pair (%) | 98.8 | 99.0 | - | - |
 
 ## Specification
 
@@ -73,12 +73,15 @@ The status of each row of the specification in the same signoff run. An open row
 | row | status |
 |---|---|
 | constraints_sync2_1_capture | pass |
-| constraints_sync2_1_disturbed | pass |
+| constraints_sync2_1_disturbed | open |
+| race_sync2_1_m2 | pass |
+| race_sync2_1_q | pass |
+| race_sync2_1_q_missing | pass |
 | sync2_1_clock_cap | pass |
 | sync2_1_energy_idle | pass |
 | sync2_1_energy_toggle | pass |
 | sync2_1_tau_agreement | pass |
-| sync2_1_tau_vs_ref | open |
+| sync2_1_tau_vs_ref | pass |
 
 ## Runs
 
@@ -86,5 +89,5 @@ Each run is named by a digest of the inputs of its benches (the extracted netlis
 
 | corner | process | VDD (V) | temperature (C) | run digest |
 |---|---|---|---|---|
-| tt | tt | 1.80 | 25 | a4adf7dd2317cfbf |
-| ss | ss | 1.60 | 100 | 723bed5bd8c400dd |
+| tt | tt | 1.80 | 25 | 9bbcab48135a94d5 |
+| ss | ss | 1.60 | 100 | 8af54f167442d2f2 |
