@@ -283,8 +283,8 @@ The issue's targets against two dfxtp_1, on the extracted cell in the `make chec
 | idle energy, at most 85% | 95.9% | 95.3% | no |
 | area, at most 40.04 um2 | 67.56 um2 | | no |
 
-- **tau at tt.** The slope's tau is 35.44 ps against 35.40 ps, and the slave loop's 38.39 ps. The schematic sweep put the drawn point at about 31 and 33 ps, and the extracted cell is slower by the junctions and wiring that the sweep estimates. A fourth and fifth finger were not drawn, because the sweep gave four fingers a point that did not converge and area was already far over.
-- **Idle energy.** The clk_p driver's three p fingers cost about 2 fJ a cycle in the sweep, and the extracted cell takes about 8 fJ more than the sweep's schematic estimate of the same point. Fewer clk_p fingers lower the energy but left the drawn cell's clock-to-q1 curve at ss with a 0.37 ps dip that the characteriser refuses (see `doc/sizing_sync2.rst`).
+- **tau at tt.** The slope's tau is 35.44 ps against 35.40 ps, and the slave loop's 38.39 ps. The sweep, with the drawn cell's wiring, put the drawn point at 36.34 ps and 38.91 ps, within 2.6% of the extracted cell. A fourth finger was not drawn, because the sweep's point with four fingers on every loop device did not converge and area was already far over.
+- **Idle energy.** The wiring of the 27-site cell costs about 7 fJ a cycle by itself: the one-finger point takes 73.75 fJ in the sweep with the drawn cell's wiring, against 66.4 fJ with the first drawing's wiring in our first sweep. The clk_p driver's three p fingers cost 4.3 fJ more (74.07 fJ with one). The sweep gave the drawn point 78.33 fJ against 78.99 fJ extracted. Fewer clk_p fingers lower the energy but left the drawn cell's clock-to-q1 curve at ss with a 0.37 ps dip that the characteriser refuses (see `doc/sizing_sync2.rst`).
 - **Area.** What we tried and what each gives:
   - The three feed-through columns stay. Putting q1's crossing on its own output column, or the clocks' on the phase drivers' outputs, would save up to three sites, but the stitcher and the plan ask for a site-wide column with no p diffusion, and 24 sites would still be 60.06 um2.
   - Taller devices in place of fingers do not fit. A 0.84 um p row moves the p gates' contact row down to 1.33 um, where the middle row (1.37 um) already lies, so the channel no longer holds its three rows of gate contacts and buses (clk_n, the middle row and clk_p).
