@@ -31,7 +31,7 @@ Severity is one of two grades.
      - lclayout places the q1 pin wherever it finds room. A li1 wire from there to the middle rail must cross the p-device row, where contacted columns on the 0.46 um pitch leave 0.29 um between li1 strips and a wire with its spacing needs 0.51 um. q1 stays open and lvs fails.
      - medium
      - Each crossing net gets a feed-through column at the same x in both halves, held by the committed placement files, with the net's pin in its column next to the rail. The stitcher stops with a clear message when a column is missing or the columns don't line up. The columns count in the area estimate.
-     - The stitcher ``whetsync/layout/stitch.py`` takes a crossing net's column from its pin, which must end next to the VPWR rail in a site with no p diffusion, and stops when the pin or the site is missing or the columns of the two halves differ in x. ``tests/test_stitch.py`` holds a case for each stop. The three crossings of whs_sync2_1 (clk_n, clk_p and q1) pass lvs, drc and abutment in ``signoff run signoff/whetsync.toml``, which ``make check`` runs. The three columns take 1.38 um of the cell's 8.28 um width.
+     - The stitcher ``whetsync/layout/stitch.py`` takes a crossing net's column from its pin, which must end next to the VPWR rail in a site with no p diffusion, and stops when the pin or the site is missing or the columns of the two halves differ in x. ``tests/test_stitch.py`` holds a case for each stop. The three crossings of whs_sync2_1 (clk_n, clk_p and q1) pass lvs, drc and abutment in ``signoff run signoff/whetsync.toml``, which ``make check`` runs. The three columns take 1.38 um of the cell's 12.42 um width (8.28 um before the first stage was sized in issue 18).
    * - O4, the flow removes or swaps our cells
      - The flow's buffer removal and timing repair take out whs_schmittbuf_1 as a plain buffer and may swap whs_dfmh_1 for dfxtp_1. The routed check then fails, or passes with the hysteresis gone.
      - high

@@ -193,9 +193,9 @@ def sweep(tmp_path):
     write_json(tmp_path / "points.json", [BASE.describe(), DRAWN.describe(), broken.describe()])
     for point in (BASE, DRAWN):
         write_json(tmp_path / "out" / "tt" / point.name / "point.json",
-                   {"point": point.describe(), "corner": "tt", "wiring": str(WIRING), "figures": MEASURED})
+                   {"point": point.describe(), "corner": "tt", "wiring": str(WIRING), "digest": "0123abcd", "figures": MEASURED})
     write_json(tmp_path / "out" / "tt" / "broken" / "point.json",
-               {"point": broken.describe(), "corner": "tt", "error": "ngspice stopped"})
+               {"point": broken.describe(), "corner": "tt", "digest": "0123abcd", "error": "ngspice stopped"})
     (tmp_path / "choice.rst").write_text("We drew chosen, the smallest point within the pair's tau.\n")
     return Namespace(points=str(tmp_path / "points.json"), chosen="chosen", out=str(tmp_path / "out"),
                      study=str(tmp_path / "study"), cdl=str(CDL), wiring=str(WIRING), choice=str(tmp_path / "choice.rst"),
@@ -227,6 +227,19 @@ def test_table_of_a_sweep(tmp_path):
     assert "Figures at ss" not in lines
     assert "- broken at tt: ngspice stopped" in lines
     assert lines[-1] == "We drew chosen, the smallest point within the pair's tau."
+    assert "0123abcd" in lines[3]
+
+
+@pytest.mark.parametrize("digest", ["4567ef01", None], ids=["another_run", "no_digest"])
+def test_table_of_records_from_two_runs_stops(tmp_path, digest):
+    arguments = sweep(tmp_path)
+    path = tmp_path / "out" / "tt" / "base" / "point.json"
+    data = json.loads(path.read_text())
+    data["digest"] = digest
+    write_json(path, data)
+    with pytest.raises(StudyError, match="2 sets of inputs"):
+        sizing.table_main(arguments)
+    assert not Path(arguments.rst).exists()
 
 
 @pytest.mark.parametrize("missing", [("chosen",), ("base", "chosen", "broken")], ids=["chosen", "all"])

@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import json
 import math
 import multiprocessing
@@ -9,8 +10,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from whetsync.cdl import CHANNELS, CdlError, read_cdl
+from whetsync.kit import ROW_HEIGHT, SITE_WIDTH
 from whetsync.char import cells, measure, spice
-from whetsync.study import clock, meta
+from whetsync.layout import stage
+from whetsync.study import clock, meta, runrecord
 from whetsync.study.schmitt import StudyError, fail
 
 CELL = "whs_sync2_1"
@@ -39,7 +42,7 @@ FINGER_PERIMETER = 0.95             # um
 
 # Offsets past the critical one at which clock-to-q1 is taken, the least of them reported
 SETTLED_OFFSETS = (25e-12, 50e-12, 100e-12, 200e-12)
-BRACKET = 100e-12                   # s, about the committed cell's critical offset
+BRACKET = 100e-12                   # s, about the characteriser's critical offset of the drawn cell
 
 
 @dataclass(frozen=True)
@@ -160,7 +163,7 @@ def gate_width(point, groups):
 def measure_point(job):
     """Tau from the slope and of both loops, the least clock-to-q1, clock charge and energy of one
     point at tt, into its own folder. Returns the point's record or the error's text."""
-    point, cdl, wiring, out, centre, corner_name = job
+    point, cdl, wiring, out, centre, corner_name, digest = job
     folder = Path(out) / corner_name / point.name
     folder.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
@@ -191,7 +194,8 @@ def measure_point(job):
         energy = clock.measure_subject(subject, corner, path, head, folder / "clock")
     except (StudyError, cells.CellError, spice.SpiceError, measure.MeasureError, OSError) as error:
         text = " ".join(str(error).split())
-        (folder / "point.json").write_text(json.dumps({"point": point.describe(), "corner": corner_name, "error": text}, indent=1) + "\n")
+        (folder / "point.json").write_text(json.dumps({"point": point.describe(), "corner": corner_name, "digest": digest,
+                                                       "error": text}, indent=1) + "\n")
         return None, f"{point.name}: {text}"
     bends = {kind: abs(curve["local"][0] - curve["local"][1]) / curve["local"][0] for kind, curve in found.items()}
     figures = {"tau_slope_s": found["capture"]["tau"], "local_slope_s": found["capture"]["local"],
@@ -201,7 +205,7 @@ def measure_point(job):
                "loop_gate_um": gate_width(point, [group for loop in LOOPS.values() for group in loop]),
                "phase_gate_um": gate_width(point, ("phase_n", "phase_p")),
                "runs": simulator.runs + energy["runs"], "minutes": (time.monotonic() - started) / 60}
-    data = {"point": point.describe(), "corner": corner.name, "wiring": str(wiring), "figures": figures}
+    data = {"point": point.describe(), "corner": corner.name, "wiring": str(wiring), "digest": digest, "figures": figures}
     (folder / "point.json").write_text(json.dumps(data, indent=1) + "\n")
     return data, f"{point.name}: slope {figures['tau_slope_s'] * 1e12:.2f} ps (bend {bends['capture']:.1%}), master {figures['tau_master_s'] * 1e12:.2f} ps, " \
                  f"slave {figures['tau_slave_s'] * 1e12:.2f} ps, clock-to-q1 {figures['clock_to_q1_s'] * 1e12:.1f} ps, " \
@@ -216,7 +220,8 @@ def run_main(arguments):
     centre = sum(meta.starting_bracket(arguments.char, arguments.corner, CELL)[0]) / 2
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    jobs = [(point, arguments.cdl, arguments.wiring, out, centre, arguments.corner) for point in points]
+    digest = sweep_digest(arguments)
+    jobs = [(point, arguments.cdl, arguments.wiring, out, centre, arguments.corner, digest) for point in points]
     with multiprocessing.Pool(min(len(jobs), arguments.workers or os.cpu_count() or 1)) as pool:
         results = pool.map(measure_point, jobs)
     for _, text in results:
@@ -236,7 +241,6 @@ DRAWN_PHASE_FINGERS = 2             # the drawn clk_p driver's p fingers beyond 
 
 
 def estimated_sites(point):
-    from whetsync.layout import stage
     extra = 0
     for loop in LOOPS.values():
         for group in loop:
@@ -249,7 +253,6 @@ def estimated_sites(point):
 
 
 def estimated_area(point):
-    from whetsync.kit import ROW_HEIGHT, SITE_WIDTH
     return estimated_sites(point) * SITE_WIDTH * 2 * ROW_HEIGHT
 
 
@@ -316,11 +319,14 @@ def table_main(arguments):
         raise StudyError(f"{arguments.out}: no result of point {chosen} at tt")
     errors = [f"{name} at {corner_name}: {data['error']}" for corner_name, results, _, _ in sections
               for name, data in results.items() if "error" in data]
+    digests = {data.get("digest") for _, results, _, _ in sections for data in results.values()}
+    if len(digests) != 1 or None in digests:
+        raise StudyError(f"{arguments.out}: the records were made from {len(digests)} sets of inputs, one is needed")
 
     sizes = [[point.name, fingers_text(point, "master_inv"), fingers_text(point, "master_data"), fingers_text(point, "master_clock"),
               fingers_text(point, "slave_inv"), fingers_text(point, "slave_data"), fingers_text(point, "slave_clock"),
               fingers_text(point, "phase_p"), "svt" if point.low_vt else "hvt"] for point in points]
-    lines = [HEADING, "=" * len(HEADING), "", INTRODUCTION.format(count=len(points), digest=sweep_digest(arguments)), "",
+    lines = [HEADING, "=" * len(HEADING), "", INTRODUCTION.format(count=len(points), digest=digests.pop()), "",
              "Sizings", "-------", "", SIZES_NOTE, ""]
     lines += rst_table(["point", "master inv", "master data", "master clock", "slave inv", "slave data", "slave clock",
                         "clk_p driver", "loop p"], sizes)
@@ -338,9 +344,8 @@ def table_main(arguments):
 
 
 def sweep_digest(arguments):
-    import hashlib
     hashed = hashlib.sha256()
-    for path in (arguments.points, arguments.cdl, arguments.wiring, __file__, meta.__file__, clock.__file__):
+    for path in (arguments.points, arguments.cdl, arguments.wiring, *runrecord.code_files().values()):
         hashed.update(Path(path).read_bytes())
     return hashed.hexdigest()[:16]
 
@@ -350,8 +355,8 @@ INTRODUCTION = (
     "Generated by ``python -m whetsync.study.sizing table`` from the sweep points in ``doc/sizing_sync2.json`` "
     "and the choice in ``doc/sizing_sync2_choice.rst``. Do not edit it, because it is written again from "
     "the sweep's records. The sweep of {count} points was run with ``python -m whetsync.study.sizing run`` "
-    "at tt and, for some points, at ss, and its inputs (the points, the CDL, the extracted netlist whose "
-    "wiring it borrows and the bench code) have the digest {digest}.")
+    "at tt and, for some points, at ss. Every record names the digest of the run's inputs (the points, the "
+    "CDL, the extracted netlist whose wiring it borrows and the sweep and bench code), {digest}.")
 SIZES_NOTE = (
     "Each point writes the first stage's loop devices and the clk_p driver of the CDL as n/p fingers of "
     "0.42 um. The clocked feedback of each loop is split into its data devices and its clock devices. "

@@ -285,10 +285,10 @@ The issue's targets against two dfxtp_1, on the extracted cell in the `make chec
 
 - **tau at tt.** The slope's tau is 35.44 ps against 35.40 ps, and the slave loop's 38.39 ps. The sweep, with the drawn cell's wiring, put the drawn point at 36.34 ps and 38.91 ps, within 2.6% of the extracted cell. A fourth finger was not drawn, because the sweep's point with four fingers on every loop device did not converge and area was already far over.
 - **Idle energy.** The wiring of the 27-site cell costs about 7 fJ a cycle by itself: the one-finger point takes 73.75 fJ in the sweep with the drawn cell's wiring, against 66.4 fJ with the first drawing's wiring in our first sweep. The clk_p driver's three p fingers cost 4.3 fJ more (74.07 fJ with one). The sweep gave the drawn point 78.33 fJ against 78.99 fJ extracted. Fewer clk_p fingers lower the energy but left the drawn cell's clock-to-q1 curve at ss with a 0.37 ps dip that the characteriser refuses (see `doc/sizing_sync2.rst`).
-- **Area.** What we tried and what each gives:
+- **Area.** We drew one arrangement and worked the others out on paper from the drawing's rules, without drawing them:
   - The three feed-through columns stay. Putting q1's crossing on its own output column, or the clocks' on the phase drivers' outputs, would save up to three sites, but the stitcher and the plan ask for a site-wide column with no p diffusion, and 24 sites would still be 60.06 um2.
   - Taller devices in place of fingers do not fit. A 0.84 um p row moves the p gates' contact row down to 1.33 um, where the middle row (1.37 um) already lies, so the channel no longer holds its three rows of gate contacts and buses (clk_n, the middle row and clk_p).
-  - The upper half is placed to follow the lower's columns, so the clock buses and q1 are no longer than the first stage needs. The width is set by the lower half alone: 3.89 um of phase drivers and columns, 7.82 um of first stage and 0.26 um of edge, 27 sites.
+  - The upper half is drawn to follow the lower's columns, so the clock buses and q1 are no longer than the first stage needs. With the old order of the upper half (output driver, columns, second stage), both clock buses would run about 3.5 um further across it. The width is set by the lower half alone: 3.89 um of phase drivers and columns, 7.82 um of first stage and 0.26 um of edge, 27 sites.
   - The area row is a stretch row of the specification, so it is reported and gates nothing.
 
 MTBF at 100 MHz with 10 MHz of data is 2.7e101 years at tt and 2.4e44 years at ss, against 2.2e48 and 8.8e10 years for two dfxtp_1 (see Metastability study).
@@ -441,20 +441,20 @@ The instance check, `python -m whetsync.block instances`, runs after the flow in
 
 The second part of `build/report.md` is the block report, written by `python -m whetsync.block report` from the flow's metrics and from `whetsync/block_layout.tcl`, which lists the routed block's rows and whs_ instances and runs OpenSTA on the flow's own parasitics. The report fails when OpenSTA's worst slacks differ from the flow's by more than 1 ps, or the die or core area from the flow's metrics by more than 0.01 um2 from the database's. It also fails when a whs_ instance is turned, lies off its rows, or has a VGND or VPWR rail against a rail of the other net. A single-height cell on an R0 row must be R0 or MY and on an MX row MX or R180. A double-height cell must start on an R0 row, in any of the four.
 
-The figures of the clean-clone CI run on commit 9607e7d, at tt, which equal those of the local run before it:
+The figures of the `make check` run of issue 18 on the 8-core machine, at tt, with the sized whs_sync2_1 (27 sites wide). The block before the sizing is given beside them, from the clean-clone CI run on commit 9607e7d.
 
-| figure | value |
-|---|---|
-| die area | 6664.27 um2 (81.64 by 81.64 um) |
-| core area | 6025.78 um2 |
-| utilisation of the core | 43.4% |
-| worst setup slack | 6.548 ns |
-| worst hold slack | 0.386 ns |
-| total wire length | 2536 um |
-| nets with an antenna violation after routing | 0 |
-| whs_schmittbuf_1, whs_sync2_1 | 16 each |
+| figure | sized cell | before |
+|---|---|---|
+| die area | 7718.50 um2 (87.86 by 87.86 um) | 6664.27 um2 (81.64 by 81.64 um) |
+| core area | 6944.16 um2 | 6025.78 um2 |
+| utilisation of the core | 42.5% | 43.4% |
+| worst setup slack | 6.524 ns | 6.548 ns |
+| worst hold slack | 0.352 ns | 0.386 ns |
+| total wire length | 2567 um | 2536 um |
+| nets with an antenna violation after routing | 0 | 0 |
+| whs_schmittbuf_1, whs_sync2_1 | 16 each | 16 each |
 
-Every whs_ instance lies on its rows with its rails on rails of the same nets. signoff's routed check found the block using both cells as now drawn, 2634 devices matching in LVS and no violation in Magic's or KLayout's DRC. It does not check the block's timing, antennas or density. The flow's steps took these times.
+Every whs_ instance lies on its rows with its rails on rails of the same nets. signoff's routed check found the block using both cells as now drawn, 2835 devices matching in LVS (2634 before the sizing) and no violation in Magic's or KLayout's DRC. It does not check the block's timing, antennas or density. The flow's steps took these times before the sizing.
 
 | step | 2 cores, CI run on 9607e7d | 8 cores, local run |
 |---|---|---|
@@ -465,6 +465,8 @@ Every whs_ instance lies on its rows with its rails on rails of the same nets. s
 | routing | 18.3 s | 11.9 s |
 | finishing | 8.1 s | 7.3 s |
 | in all | 46.9 s | 36.8 s |
+
+With the sized whs_sync2_1, placement took 44.9 s and 46.0 s in two local runs on 8 cores, where it took 5.8 s before, and the other steps took about as long as before. We have not found out why placement is slower.
 
 ## Faults
 
