@@ -11,7 +11,8 @@ from whetsync.layout.stage import BLOCK, HALF, LOW_RUN, PAD_HALF, PHASE, Y_HIGH,
 
 CELL = 'whs_sync2_1'
 REASON = ('lclayout routed this half on its first placement, but its own LVS refused the result, with '
-          'clk_p and D each in pieces, and on a 0.17 um y grid D was still split')
+          'clk_p and D each in pieces, and on a 0.17 um y grid D was still split. On the sized half it '
+          'routed again in 804 s, and its own LVS again found that the netlists do not match')
 PINS = ('CLK', 'D', 'clk_n', 'clk_p', 'q1')
 
 

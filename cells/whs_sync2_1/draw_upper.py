@@ -12,7 +12,8 @@ from whetsync.layout.stage import BLOCK, BUS_HALF, HALF, Y_HIGH, Y_LOW, Y_MID  #
 CELL = 'whs_sync2_1'
 REASON = ('lclayout routed this half and its own LVS passed, but mcon pads on neighbouring 0.345 um tracks '
           'ended 0.115 um apart (m1.2 asks 0.14 um), and the post-pass found no room to extend met1 '
-          'around one of them')
+          'around one of them. A retry after the lower half was sized stopped the same way, at a cut at '
+          '(0.690, 1.700) um')
 PINS = ('clk_n', 'clk_p', 'q1', 'Q')
 
 # The output driver follows the second stage, and the s2 line drops from the middle row to its

@@ -105,7 +105,7 @@ lclayout was tried on each half with `make lclayout-trial CELL=whs_sync2_1 HALF=
 | lower | 486 s | lclayout's own LVS refused the route. A rerun with its debug log showed clk_p and D each in pieces, and with a 0.17 um y grid D was still split. |
 | upper | 15.6 s | The route passed lclayout's LVS, but mcon pads on neighbouring 0.345 um tracks ended 0.115 um apart (m1.2 asks 0.14 um), and the post-pass found no room to extend met1 around one of them. |
 
-Both times were taken on the 8-core work machine with other jobs running. lclayout 0.0.18 stops at the first placement that routes and judges it only afterwards, so asking for more candidates gave the same placements. lclayout was not tried again on the sized halves of issue 18, so the reasons above are those of the first drawing.
+Both times were taken on the 8-core work machine with other jobs running. lclayout 0.0.18 stops at the first placement that routes and judges it only afterwards, so asking for more candidates gave the same placements. In issue 18 both halves were tried again with the same command, the lower half on its sized netlist: it routed in 804 s and lclayout's own LVS again found that the netlists do not match. The upper half, whose netlist did not change, stopped in 5.7 s with no room to extend met1 around the cut at (0.690, 1.700) um. Both runs shared the 8-core machine with two CI runs.
 
 | cell | width (um) | area (um2) | kit reference | area (um2) |
 |---|---|---|---|---|
