@@ -26,7 +26,7 @@ Severity is one of two grades.
      - The characterisation, the metastability benches and the datasheets as first planned run far past 60 minutes on 2 cores (B1 to B3).
      - medium
      - The fixes of B1 to B3. Every ``make`` step prints its time and ``.ci/run`` prints the total, so each issue that lands a step reports it against the plan's budget.
-     - Partly. Every ``make`` step prints its time. A clean-clone run of ``.ci/run`` on commit 9607e7d, held to two cores by ``taskset``, took 554 s in all: the block through OpenROAD-flow-scripts 46.9 s against 6 minutes, characterisation of whs_schmittbuf_1 and whs_sync2_1 at both corners and of dfxtp_1's constraints at tt (482 runs) 137.1 s, the metastability and clock references of dfxtp_1 90.6 s, ``signoff run`` with the block's DRC and LVS, the Schmitt benches, their 30 mismatch samples, the constraints, metastability and clock benches and four faults 219.1 s, and the datasheets 1.4 s (the README gives each step). The same steps took about twice as long in the run on commit bf8614a (884 s in all), so the machine's speed varies that much. At the rate of the run on commit 871f681 the seven synchronisers would need about 25 minutes of characterisation against 12, and at the rate of the run on bf8614a the seven metastability benches would take about 15 of the benches' 18 minutes (row T4), pending key ``todo:review:O2``.
+     - Partly. Every ``make`` step prints its time. A clean-clone run of ``.ci/run`` on commit 2253b08, with the sized whs_sync2_1 and its race bench, held to two cores by ``taskset``, took 566 s in all, with characterisation at 143.1 s (484 runs) and ``signoff run`` at 238.8 s. The run on commit 9607e7d took 554 s in all: the block through OpenROAD-flow-scripts 46.9 s against 6 minutes, characterisation of whs_schmittbuf_1 and whs_sync2_1 at both corners and of dfxtp_1's constraints at tt (482 runs) 137.1 s, the metastability and clock references of dfxtp_1 90.6 s, ``signoff run`` with the block's DRC and LVS, the Schmitt benches, their 30 mismatch samples, the constraints, metastability and clock benches and four faults 219.1 s, and the datasheets 1.4 s (the README gives each step). The same steps took about twice as long in the run on commit bf8614a (884 s in all), so the machine's speed varies that much. At the rate of the run on commit 871f681 the seven synchronisers would need about 25 minutes of characterisation against 12, and at the rate of the run on bf8614a the seven metastability benches would take about 15 of the benches' 18 minutes (row T4), pending key ``todo:review:O2``.
    * - O3, no li1 path for nets that cross between halves
      - lclayout places the q1 pin wherever it finds room. A li1 wire from there to the middle rail must cross the p-device row, where contacted columns on the 0.46 um pitch leave 0.29 um between li1 strips and a wire with its spacing needs 0.51 um. q1 stays open and lvs fails.
      - medium

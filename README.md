@@ -31,20 +31,20 @@ The project needs these tools on PATH, as the chip machine provides them:
 
 The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, numpy, liberty-parser, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
 
-Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit 9607e7d, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 554 s. The step times below come from that run, beside the plan's budget for each step. whs_schmittbuf_1's figures in this README come from the run on commit bf8614a, which the datasheet check of the run on 9607e7d found unchanged. whs_sync2_1's come from the `make check` run of issue 18 on the 8-core machine, on the sized cell, and the step times below are from before it was sized.
+Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit 9607e7d, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 554 s, and the same on commit 2253b08, with the sized whs_sync2_1 and its race bench, took 566 s. The step times below come from those runs, beside the plan's budget for each step. In the run on 2253b08 the metastability bench of whs_sync2_1 took 0.66 and 0.98 minutes, its clock bench 0.09 a corner and the race bench 0.84 minutes. whs_schmittbuf_1's figures in this README come from the run on commit bf8614a, which the datasheet check of the run on 9607e7d found unchanged. whs_sync2_1's come from the `make check` run of issue 18 on the 8-core machine, on the sized cell, and the step times below are from before it was sized.
 
-| step | time on 2 cores | budget |
-|---|---|---|
-| .venv | 33.7 s | 2 min |
-| tests (702) | 14.3 s | 1 min |
-| GDS and LEF of both cells | 1.6 s | 1 min |
-| extraction of both cells, dfxtp_1 and inv_1 | 4.4 s | 1 min |
-| the block, through OpenROAD-flow-scripts | 46.9 s | 6 min |
-| characterisation, 482 runs | 137.1 s | 12 min |
-| cross-checks | 3.1 s | |
-| kit references of dfxtp_1 at both corners: metastability (293 runs) and clock (6 runs) | 90.6 s | 10 min |
-| signoff run, with the block's DRC and LVS, the Schmitt benches and their 30 mismatch samples, the constraints, metastability and clock benches and four faults | 219.1 s | 8 min, and 18 min for the benches of the synchronisers |
-| datasheets, written and checked | 1.4 s | |
+| step | 2 cores, commit 9607e7d | 2 cores, commit 2253b08 (sized whs_sync2_1) | budget |
+|---|---|---|---|
+| .venv | 33.7 s | 37.2 s | 2 min |
+| tests | 14.3 s (702) | 14.7 s (816) | 1 min |
+| GDS and LEF of both cells | 1.6 s | 1.3 s | 1 min |
+| extraction of both cells, dfxtp_1 and inv_1 | 4.4 s | 4.1 s | 1 min |
+| the block, through OpenROAD-flow-scripts | 46.9 s | 47.3 s | 6 min |
+| characterisation | 137.1 s (482 runs) | 143.1 s (484 runs) | 12 min |
+| cross-checks | 3.1 s | 3.2 s | |
+| kit references of dfxtp_1 at both corners: metastability (293 runs) and clock (6 runs) | 90.6 s | 73.1 s | 10 min |
+| signoff run, with the block's DRC and LVS, the Schmitt benches and their 30 mismatch samples, the constraints, metastability, clock and (from 2253b08) race benches and four faults | 219.1 s | 238.8 s | 8 min, and 18 min for the benches of the synchronisers |
+| datasheets, written and checked | 1.4 s | 1.1 s | |
 
 The same steps took about half as long as in the run on commit bf8614a, which took 884 s in all with 293.5 s of characterisation, 172.8 s of kit references and 299.6 s of signoff. The work machine's speed differs that much from session to session, so the projections below are given at both rates.
 
@@ -466,7 +466,7 @@ Every whs_ instance lies on its rows with its rails on rails of the same nets. s
 | finishing | 8.1 s | 7.3 s |
 | in all | 46.9 s | 36.8 s |
 
-With the sized whs_sync2_1, placement took 44.9 s and 46.0 s in two local runs on 8 cores, where it took 5.8 s before, and the other steps took about as long as before. We have not found out why placement is slower.
+With the sized whs_sync2_1, placement took 6.6 s in the 2-core CI run on commit 2253b08. It took 44.9 s and 46.0 s in two local runs that shared the machine with characterisation (`make -j4`), as placement did at times before the sizing.
 
 ## Faults
 
