@@ -8,10 +8,10 @@ from whetsync.kit import (
     LI1_SPACING, LI1_WIDTH, MET1_MCON_ENCLOSURE, MET1_MCON_END, MET1_RAIL_WIDTH, MET1_SPACING, POLY_ENDCAP, POLY_LICON_ENCLOSURE,
     POLY_LICON_TO_DIFF, POLY_LICON_TO_PSDM, POLY_SPACING, POLY_TO_DIFF, ROW_HEIGHT, SITE_WIDTH,
 )
-HVTP_GATE_CLEAR = 0.18              # hvtp.3 and hvtp.4, a gate inside or outside hvtp
 from whetsync.layout.draw import CONTACT_PITCH, DrawError
 
 ROOT = Path(__file__).resolve().parents[2]
+HVTP_GATE_CLEAR = 0.18              # hvtp.3 and hvtp.4, a gate inside or outside hvtp
 
 HALF = CUT / 2
 PAD_HALF = HALF + LI1_LICON_END             # li1 over a cut, along its long side
@@ -181,7 +181,6 @@ def stage(cell, origin, mirror=False):
 # fingers, with rails between them, to its output. The fingers' gates are joined by a poly bar
 # along the middle row, the stack nodes by met1 over the rows, and the outputs by met1 over the
 # p row.
-Y_STACK_N = Y_N
 Y_OVER_P = ROW_HEIGHT - MET1_RAIL_WIDTH / 2 - MET1_SPACING - BUS_HALF   # met1 over the p row, clear of the VPWR rail
 BAR_HALF = GATE_LENGTH / 2
 LOOP_FINGERS = 3
@@ -231,10 +230,10 @@ def loop(cell, columns, latch_node):
     # The n contacts keep their li1 short, clear of the clock device's pad stripe beside them.
     for x in columns['stack']:
         cell.diff_contact(x, Y_N, along='x')
-        cell.mcon(x, Y_STACK_N)
+        cell.mcon(x, Y_N)
         cell.diff_contact(x, Y_P)
         cell.mcon(x, Y_OVER_P)
-    line(cell, columns['stack'][0], columns['stack'][-1], Y_STACK_N)
+    line(cell, columns['stack'][0], columns['stack'][-1], Y_N)
     line(cell, columns['stack'][0], columns['stack'][-1], Y_OVER_P)
 
     # OUTPUTS
