@@ -47,7 +47,8 @@ def output_edges(toggles):
     return points
 
 
-TOGGLES = list(range(2, 25))        # Q follows D two edges late, from low
+CYCLES = clock.LENGTH.settle + clock.LENGTH.measured
+TOGGLES = list(range(2, CYCLES))    # Q follows D two edges late, from low
 
 
 def synthetic(rise_cap=1.5 * FF, fall_cap=2.5 * FF, supply=1e-6, load=0.0, q_points=None):
@@ -81,11 +82,11 @@ def test_the_clock_runs_at_100_mhz_with_50_percent_duty():
     found = measure.crossings(times, np.array([y for _, y in points]), VDD / 2)
     rising = [at for at, sense in found if sense > 0]
     falling = [at for at, sense in found if sense < 0]
-    assert len(rising) == len(falling) == clock.SETTLE_CYCLES + clock.MEASURED_CYCLES
+    assert len(rising) == len(falling) == clock.LENGTH.settle + clock.LENGTH.measured
     assert np.diff(rising) == approx(clock.PERIOD, rel=1e-9)
     assert np.subtract(falling, rising) == approx(clock.PERIOD / 2, rel=1e-9)
     assert (points[2][0] - points[1][0]) * 0.6 == approx(0.15e-9)
-    assert clock.measured_window() == approx((rising[5] - 0.125e-9, rising[-1] - 0.125e-9 + clock.PERIOD))
+    assert clock.measured_window() == approx((rising[clock.LENGTH.settle] - 0.125e-9, rising[-1] - 0.125e-9 + clock.PERIOD))
 
 
 def test_d_moves_once_a_cycle_a_quarter_period_after_the_clock():
@@ -93,7 +94,7 @@ def test_d_moves_once_a_cycle_a_quarter_period_after_the_clock():
     found = measure.crossings(np.array([x for x, _ in points]), np.array([y for _, y in points]), VDD / 2)
     clock_points = clock.clock_points(VDD)
     rising = [at for at, sense in measure.crossings(*map(np.array, zip(*clock_points)), VDD / 2) if sense > 0]
-    assert [sense for _, sense in found] == [1, -1] * 12 + [1]
+    assert [sense for _, sense in found] == ([1, -1] * CYCLES)[:CYCLES]
     assert np.subtract([at for at, _ in found], rising) == approx(clock.PERIOD / 4, rel=1e-9)
     assert clock.data_points("low", VDD) == [(0.0, 0.0), (1.0, 0.0)]
     assert clock.data_points("high", VDD) == [(0.0, VDD), (1.0, VDD)]
@@ -139,7 +140,7 @@ def test_idle_energy_is_the_mean_of_d_low_and_d_high_in_either_order():
 
 def test_q_that_moves_in_an_idle_run_fails():
     with pytest.raises(measure.MeasureError, match="D held low"):
-        clock.check_idle(synthetic(q_points=output_edges([20, 21])), VDD, 0)
+        clock.check_idle(synthetic(q_points=output_edges([CYCLES - 3, CYCLES - 2])), VDD, 0)
     with pytest.raises(measure.MeasureError, match="D held high"):
         clock.check_idle(synthetic(), VDD, 1)
     clock.check_idle(synthetic(q_points=high_output()), VDD, 1)
@@ -152,8 +153,8 @@ def glitch(points, at):
 
 
 @pytest.mark.parametrize("points", [output_edges([]), output_edges([2]), output_edges(TOGGLES[:-1]),
-                                    output_edges(TOGGLES[:10] + TOGGLES[12:]),
-                                    glitch(output_edges(TOGGLES), clock.clock_edges()[0][10] + 5e-9)],
+                                    output_edges(TOGGLES[:-4] + TOGGLES[-2:]),
+                                    glitch(output_edges(TOGGLES), clock.clock_edges()[0][-1] + 5e-9)],
                          ids=["still", "one_edge", "last_edge_short", "two_edges_missing", "glitch"])
 def test_q_that_does_not_toggle_with_d_fails(points):
     with pytest.raises(measure.MeasureError, match="one of each"):
@@ -371,3 +372,56 @@ def test_a_reference_whose_measurement_fails_fails(tmp_path, monkeypatch, capsys
     assert clock.main(["reference", "sky130_fd_sc_hd__dfxtp_1", "--netlist", str(netlist), "--out", str(tmp_path)]) == 1
     assert "Q has 0 rising" in capsys.readouterr().err
     assert not list(tmp_path.glob("clock_dfxtp_1_*.json"))
+
+
+# LENGTHS
+def lengths_found(short_changes=None, long_changes=None):
+    long = {key: value for key, value in KIT.items()}
+    short = dict(long)
+    short.update(short_changes or {})
+    long.update(long_changes or {})
+    return {("sync2_1", "tt"): [long, short]}
+
+
+def test_the_shorter_length_is_the_default_and_is_measured_beside_the_longer():
+    assert clock.LENGTH == clock.SHORT == clock.Length(3, 8)
+    assert clock.LONG == clock.Length(5, 20)
+    assert clock.conditions()["settle_cycles"] == 3 and clock.conditions()["measured_cycles"] == 8
+    assert len(clock.clock_edges(clock.LONG)[0]) == 25 and len(clock.clock_edges()[0]) == 11
+
+
+@pytest.mark.parametrize("share, within", [(0.0099, True), (0.0101, False), (-0.0101, False)])
+def test_a_figure_just_past_one_percent_is_beyond_the_agreement(share, within):
+    rows, worst = clock.differences(lengths_found({"energy_toggle_j": KIT["energy_toggle_j"] * (1 + share)}))
+    assert worst[2] == "energy_toggle_j"
+    assert worst[-1] == approx(abs(share), rel=1e-9)
+    assert (worst[-1] <= clock.AGREEMENT) == within
+    assert len(rows) == len(clock.KEYS)
+
+
+@pytest.mark.parametrize("first, second", [("energy_low_j", "cap_f"), ("cap_f", "energy_low_j")])
+def test_the_largest_difference_is_found_in_either_order(first, second):
+    found = lengths_found({first: KIT[first] * 1.004, second: KIT[second] * 1.002})
+    found[("dfxtp_1", "ss")] = [dict(KIT), {**KIT, second: KIT[second] * 0.997}]
+    _, worst = clock.differences(found)
+    assert (worst[0], worst[2]) == ("sync2_1", first) and worst[-1] == approx(0.004, rel=1e-9)
+    found[("dfxtp_1", "ss")] = [dict(KIT), {**KIT, second: KIT[second] * 0.995}]
+    _, worst = clock.differences(found)
+    assert (worst[0], worst[1], worst[2]) == ("dfxtp_1", "ss", second) and worst[-1] == approx(0.005, rel=1e-9)
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), 0.0, -1e-15, "80 fJ"])
+@pytest.mark.parametrize("which", [0, 1])
+def test_a_missing_or_garbled_figure_of_either_length_fails(value, which):
+    found = lengths_found()
+    if value is None:
+        del found[("sync2_1", "tt")][which]["energy_idle_j"]
+    else:
+        found[("sync2_1", "tt")][which]["energy_idle_j"] = value
+    with pytest.raises(StudyError, match="energy_idle_j"):
+        clock.differences(found)
+
+
+def test_no_figures_fail():
+    with pytest.raises(StudyError, match="no figures"):
+        clock.differences({})

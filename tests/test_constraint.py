@@ -1,8 +1,12 @@
 import json
 import math
+import os
+import shutil
+import signal
 
 import numpy as np
 import pytest
+from test_clock import STANDIN, standin_netlist
 
 from whetsync.char import combinational, constraint, crosscheck, measure, sequential, spice
 from whetsync.char.constraint import Point
@@ -243,6 +247,21 @@ def test_search_finds_the_5_percent_point_of_either_sign(side, point, start):
     assert found["runs"] == len(calls) < constraint.SEARCH_RUNS
 
 
+@pytest.mark.parametrize("side", ["setup", "hold"])
+@pytest.mark.parametrize("point", [-40 * PS, 30 * PS])
+def test_search_finds_a_further_pushout_from_the_same_least(side, point):
+    """The knee's curve is 10% above LEAST where 0.05 exp(-d / TAU) is 0.10, TAU ln 2 past the 5% point."""
+    sign = constraint.SIDES[side]
+    evaluate, calls = counted(knee(side, point))
+    found = constraint.search(evaluate, side, sign * sequential.FAR, 0.0, sequential.SEARCH_STEP, more=(0.10,))
+    further = found["more_s"]["0.1"]
+    assert abs(sign * further - (point - sign * TAU * math.log(2))) < 0.5 * PS
+    assert abs(found["offset_s"] - point) < 0.5 * PS
+    assert found["runs"] == len(calls) <= constraint.SEARCH_RUNS + constraint.MORE_RUNS
+    plain = constraint.search(knee(side, point), side, sign * sequential.FAR, 0.0, sequential.SEARCH_STEP)
+    assert plain["constraint_s"] == found["constraint_s"] and "more_s" not in plain
+
+
 @pytest.mark.parametrize("side, point, start", [
     ("setup", -40 * PS, 0.0), ("setup", 30 * PS, 0.0), ("hold", -40 * PS, 0.0), ("hold", 30 * PS, 0.0),
     ("setup", -40 * PS, 200 * PS), ("setup", 30 * PS, 200 * PS), ("hold", 30 * PS, -200 * PS),
@@ -464,10 +483,23 @@ def test_nan_constraint_fails(tmp_path):
 
 # CAPTURES FROM NGSPICE OUTPUT
 
-def fake_run(waves):
-    def run(deck, folder, names, ends=None):
-        return {name: waves(name) for name in names}
-    return run
+def fake_session(waves, batches=None):
+    """A session class that gives waves(name) for each raw file a batch is asked for."""
+    class Fake:
+        def __init__(self, deck, folder):
+            self.deck, self.folder = deck, folder
+
+        def transients(self, commands, ends):
+            if batches is not None:
+                batches.append(commands)
+            return {name: waves(name) for name in ends}
+
+        def close(self):
+            return 0
+
+        def __exit__(self, kind, value, trace):
+            return False
+    return Fake
 
 
 def capture_wave(end_level, length=None):
@@ -488,34 +520,100 @@ def netlist(tmp_path):
     return path
 
 
-def test_captures_read_each_run(tmp_path, monkeypatch, netlist):
+def session_of(netlist, tmp_path, waves, batches=None):
     cell = sequential.SEQUENTIAL["whs_sync2_1"]
     corner = spice.Corner("tt", "tt", 1.8, 25.0)
-    monkeypatch.setattr(spice, "run", fake_run(lambda name: capture_wave(1.8 if name.endswith("0.raw") else 0.0)))
-    delays = sequential.captures(cell, corner, netlist, tmp_path, [100 * PS, -100 * PS], "setup", 1, head="* head\n")
+    return sequential.CaptureSession(cell, corner, netlist, tmp_path, head="* head\n", session=fake_session(waves, batches))
+
+
+def test_captures_read_each_run(tmp_path, netlist):
+    batches = []
+    session = session_of(netlist, tmp_path, lambda name: capture_wave(1.8 if name.endswith("0.raw") else 0.0), batches)
+    delays = session.captures([100 * PS, -100 * PS], "setup", 1)
     assert delays[0] == pytest.approx(0.5e-9, abs=2 * PS)
     assert delays[1] is None
+    assert session.runs == 2
+    assert batches[0].startswith("alterparam loading=0\nalterparam before=0\nalterparam after=1\n")
+    assert batches[0].count("reset\n") == 2
 
 
-def test_captures_fail_on_a_missing_vector_or_a_short_run(tmp_path, monkeypatch, netlist):
-    cell = sequential.SEQUENTIAL["whs_sync2_1"]
-    corner = spice.Corner("tt", "tt", 1.8, 25.0)
+def test_each_side_and_edge_sets_its_data_levels(tmp_path, netlist):
+    batches = []
+    session = session_of(netlist, tmp_path, lambda name: capture_wave(0.0), batches)
+    session.captures([100 * PS], "hold", -1)
+    assert batches[0].startswith("alterparam loading=0\nalterparam before=1\nalterparam after=0\n")
+    assert "{loading*vdd}" in session.session.deck and "{after*vdd}" in session.session.deck
 
+
+def test_captures_fail_on_a_missing_vector_or_a_short_run(tmp_path, netlist):
     def without_q1(name):
         wave = capture_wave(1.8)
         del wave["v(xcell.q1)"]
         return wave
 
-    monkeypatch.setattr(spice, "run", fake_run(without_q1))
     with pytest.raises(spice.SpiceError, match="no vector v\\(xcell.q1\\)"):
-        sequential.captures(cell, corner, netlist, tmp_path, [100 * PS], "setup", 1, head="* head\n")
-    monkeypatch.setattr(spice, "run", fake_run(lambda name: capture_wave(1.8, length=1000)))
+        session_of(netlist, tmp_path, without_q1).captures([100 * PS], "setup", 1)
     with pytest.raises(measure.MeasureError, match="outside the waveform"):
-        sequential.captures(cell, corner, netlist, tmp_path, [100 * PS], "setup", 1, head="* head\n")
+        session_of(netlist, tmp_path, lambda name: capture_wave(1.8, length=1000)).captures([100 * PS], "setup", 1)
 
 
 def test_captures_refuse_an_offset_outside_the_cycle(tmp_path, netlist):
-    cell = sequential.SEQUENTIAL["whs_sync2_1"]
-    corner = spice.Corner("tt", "tt", 1.8, 25.0)
     with pytest.raises(measure.MeasureError, match="lies outside"):
-        sequential.captures(cell, corner, netlist, tmp_path, [5e-9], "setup", 1, head="* head\n")
+        session_of(netlist, tmp_path, lambda name: capture_wave(1.8)).captures([5e-9], "setup", 1)
+
+
+# ONE SESSION A JOB, ON STAND-IN DEVICES
+def standin_session(tmp_path, folder="run"):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    netlist = standin_netlist(tmp_path / "cell.spice")
+    head = f"* stand-in\n.include {STANDIN}\n.include {netlist}\n"
+    cell = sequential.SEQUENTIAL["whs_sync2_1"]
+    return sequential.CaptureSession(cell, spice.Corner("tt", "tt", 1.8, 25.0), netlist, tmp_path / folder, head=head)
+
+
+def model_loads(folder):
+    """Decks that ngspice has read in the session's log: it prints this note once for each."""
+    return (folder / "ngspice.out").read_text().count("No compatibility mode selected")
+
+
+def test_a_search_reads_the_models_once(tmp_path):
+    with standin_session(tmp_path) as session:
+        found = constraint.search(lambda offset: session.captures([offset], "setup", 1)[0], "setup", sequential.FAR, 0.0,
+                                  sequential.SEARCH_STEP, lambda offsets: session.captures(offsets, "setup", 1))
+    assert found["runs"] >= 10 and session.runs == found["runs"]
+    assert model_loads(tmp_path / "run") == 1
+
+
+def test_a_failed_batch_leaves_no_stale_vectors_for_the_next_point(tmp_path):
+    with standin_session(tmp_path) as session:
+        first = session.captures([100 * PS], "setup", 1)[0]
+        end = sequential.capture_schedule(session.clock_slew)[2]
+        step, stop = sequential.whole_steps(end, sequential.MAX_STEP)
+        failing = (f"alterparam offset={-300 * PS!r}\nreset\ntran {step}f {stop}f 0 {step}f\n"
+                   "write capture_0.raw v(clk) v(xcell.q1)\nprint v(nowhere)")
+        with pytest.raises(spice.SpiceError, match="nowhere"):
+            session.session.transients(failing, {"capture_0.raw": stop * 1e-15})
+        assert not (tmp_path / "run" / "capture_0.raw").exists()
+        shown, _ = session.session.batch("display")
+        assert "Constant values" in shown and "time " not in shown
+        again = session.captures([100 * PS], "setup", 1)[0]
+    assert first is not None and again == first
+
+
+def test_a_killed_ngspice_fails_the_job(tmp_path, monkeypatch):
+    netlist = standin_netlist(tmp_path / "cell.spice")
+    monkeypatch.setattr(sequential, "deck_head", lambda *arguments: f"* stand-in\n.include {STANDIN}\n.include {netlist}\n")
+    captures = sequential.CaptureSession.captures
+    calls = []
+
+    def killed_on_the_third(self, offsets, side, edge):
+        calls.append(side)
+        if len(calls) == 3:
+            os.kill(self.session.process.pid, signal.SIGKILL)
+        return captures(self, offsets, side, edge)
+
+    monkeypatch.setattr(sequential.CaptureSession, "captures", killed_on_the_third)
+    with pytest.raises(spice.SpiceError, match="exited"):
+        sequential.constraint_job("whs_sync2_1", spice.Corner("tt", "tt", 1.8, 25.0), netlist, tmp_path / "job")
+    assert len(calls) == 3

@@ -237,6 +237,30 @@ def test_a_record_without_a_figure_fails(tmp_path, capsys):
     assert "no figure t0_ps" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("change", ["drop", "garble"])
+def test_a_clock_record_without_its_lengths_fails(tmp_path, capsys, change):
+    figures = figure_set(tmp_path)
+    path = figures / "signoff" / "spec" / "clock_sync2_1" / "tt" / "record.json"
+    record = json.loads(path.read_text())
+    if change == "drop":
+        del record["conditions"]["measured_cycles"]
+    else:
+        record["conditions"]["settle_cycles"] = "three"
+    path.write_text(json.dumps(record))
+    assert write_from(figures, tmp_path / "built") == 1
+    assert "no clock bench conditions" in capsys.readouterr().err
+
+
+def test_the_page_gives_the_clock_bench_length_of_its_record(tmp_path):
+    figures = figure_set(tmp_path)
+    path = figures / "signoff" / "spec" / "clock_sync2_1" / "tt" / "record.json"
+    record = json.loads(path.read_text())
+    record["conditions"].update(settle_cycles=3, measured_cycles=8)
+    path.write_text(json.dumps(record))
+    assert write_from(figures, tmp_path / "built") == 0
+    assert "100 MHz clock over 8 cycles after 3, into 2 fF" in (tmp_path / "built" / "whs_sync2_1.md").read_text()
+
+
 def test_a_garbled_values_table_fails(tmp_path, capsys):
     figures = figure_set(tmp_path)
     path = figures / "signoff" / "spec" / "values.csv"

@@ -12,12 +12,14 @@ needs_kit = pytest.mark.skipif(not KIT_TT.is_file(), reason=f"no kit Liberty at 
 INDEX = "0.01, 0.5, 1.5"
 
 
-def check(kind, rise, fall):
+def check(kind, rise, fall, degrade=None):
     groups = ""
     for name, values in (("rise_constraint", rise), ("fall_constraint", fall)):
         if values is not None:
             rows = ", ".join(f'"{line}"' for line in values)
             groups += f'                {name} ("vio_3_3_1") {{ index_1("{INDEX}"); index_2("{INDEX}"); values({rows}); }}\n'
+    if degrade is not None:
+        groups += f"                violation_delay_degrade_pct : {degrade};\n"
     return f'            timing () {{\n                related_pin : "CLK";\n                timing_type : "{kind}";\n{groups}            }}\n'
 
 
@@ -128,6 +130,39 @@ def test_kit_file_of_a_cold_corner():
     assert path.name == "sky130_fd_sc_hd__ff_n40C_1v95.lib"
 
 
+# KIT PUSHOUT
+
+@needs_kit
+def test_the_kit_pushout_of_dfxtp_1_is_ten_percent():
+    assert kitpair.kit_degrade(KIT_TT) == pytest.approx(0.10, rel=1e-9, abs=0)
+
+
+def test_the_pushout_of_a_small_kit(tmp_path):
+    path = kit(tmp_path, check("setup_rising", FLAT, FLAT, "12.5"), check("hold_rising", FLAT, FLAT, "12.5"))
+    assert kitpair.kit_degrade(path) == pytest.approx(0.125, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("setup, hold, message", [
+    ("10.0", "12.0", "2 values"), ("12.0", "10.0", "2 values"), ("10.0", None, "hold_rising has no violation"),
+    (None, "10.0", "setup_rising has no violation"),
+])
+def test_a_kit_pushout_that_is_missing_or_differs_fails(tmp_path, setup, hold, message):
+    path = kit(tmp_path, check("setup_rising", FLAT, FLAT, setup), check("hold_rising", FLAT, FLAT, hold))
+    with pytest.raises(kitpair.KitPairError, match=message):
+        kitpair.kit_degrade(path)
+
+
+def test_a_garbled_kit_pushout_fails(tmp_path):
+    path = kit(tmp_path, check("setup_rising", FLAT, FLAT, "ten"), check("hold_rising", FLAT, FLAT, "ten"))
+    with pytest.raises(kitpair.KitPairError, match=str(path)):
+        kitpair.kit_degrade(path)
+
+
+def test_a_kit_with_no_constraint_gives_no_pushout(tmp_path):
+    with pytest.raises(kitpair.KitPairError, match="0 values"):
+        kitpair.kit_degrade(kit(tmp_path))
+
+
 # RECORDS
 
 def record(folder, drop=None):
@@ -168,3 +203,20 @@ def test_rows_give_the_aperture_in_ps(tmp_path):
     assert "| aperture, D rising | 5.1 | 100.0 |" in lines
     assert "| aperture, D falling | 23.0 | 100.0 |" in lines
     assert lines[-1] == "| offset of least D-to-q1, D rising | -3.0 |  |"
+
+
+def test_record_at_a_further_pushout(tmp_path):
+    path = record(tmp_path)
+    data = json.loads(path.read_text())
+    data["constraints"]["more"] = {"0.1": {"setup_rising": {"rise_ns": 0.041, "fall_ns": 0.082},
+                                           "hold_rising": {"rise_ns": -0.011, "fall_ns": -0.006}}}
+    path.write_text(json.dumps(data))
+    values = kitpair.record_at_pushout(path, 0.10)
+    assert values["setup_rising", "fall_constraint"] == pytest.approx(0.082, rel=1e-6, abs=0)
+    assert values["hold_rising", "rise_constraint"] == pytest.approx(-0.011, rel=1e-6, abs=0)
+    with pytest.raises(kitpair.KitPairError, match="no constraints at 12% pushout"):
+        kitpair.record_at_pushout(path, 0.12)
+    with pytest.raises(kitpair.KitPairError, match="no constraints at 10% pushout"):
+        kitpair.record_at_pushout(record(tmp_path), 0.10)
+    with pytest.raises(kitpair.KitPairError, match="no characterisation record"):
+        kitpair.record_at_pushout(tmp_path / "none.json", 0.10)

@@ -325,11 +325,16 @@ def synchroniser_page(sheet, inputs, report, values):
     lines += table(["figure", *names, *pair], rows)
     lines += [f"![clock-to-q1 against the data offset]({sheet.cell}.svg)", ""]
 
+    conditions = clock[names[0]].get("conditions", {})
+    try:
+        period, measured, settle = float(conditions["period_s"]), int(conditions["measured_cycles"]), int(conditions["settle_cycles"])
+    except (KeyError, TypeError, ValueError):
+        raise DatasheetError(f"record of {sheet.benches[1]}: no clock bench conditions") from None
     lines += ["## Clock load and energy", "",
               "The clock pin capacitance is the charge drawn from the clock source over a full edge over the swing, "
-              "averaged over rise and fall. The energy is drawn from VPWR per cycle of a 100 MHz clock over 20 cycles, "
-              "into 2 fF on Q, with D idle (low and high averaged) and with D toggling every cycle. The energy of the "
-              "clock and data drivers is not in it, and follows from the pin capacitances under Ports.", ""]
+              f"averaged over rise and fall. The energy is drawn from VPWR per cycle of a {1e-6 / period:g} MHz clock over "
+              f"{measured} cycles after {settle}, into 2 fF on Q, with D idle (low and high averaged) and with D toggling every "
+              "cycle. The energy of the clock and data drivers is not in it, and follows from the pin capacitances under Ports.", ""]
     keys = [("CLK capacitance (fF)", "cap_ff", "ref_cap_ff", "cap_vs_ref_pct", 3),
             ("energy per cycle, D idle (fJ)", "energy_idle_fj", "ref_energy_idle_fj", "energy_idle_vs_ref_pct", 2),
             ("energy per cycle, D toggling (fJ)", "energy_toggle_fj", "ref_energy_toggle_fj", "energy_toggle_vs_ref_pct", 2)]

@@ -11,6 +11,7 @@ SETTLED_EXCESS = 0.02e-12           # s of clock-to-q1 from the target at which 
 # The sized whs_sync2_1's hold of D falling at ss took 25 runs, as its clock-to-q1 rises by 30 ps
 # over the last 6 ps before the critical offset and the chord creeps in from one side.
 SEARCH_RUNS = 32                    # runs a search may take before it fails
+MORE_RUNS = 12                      # further runs for each further pushout that a search is asked for
 LEAST_SCAN = (6e-12, 12e-12, 24e-12, 48e-12, 96e-12, 192e-12)   # s on the working side of the first result
 
 # SIDES
@@ -117,7 +118,7 @@ def least_delay(points, side):
     return min(captured)
 
 
-def search(evaluate, side, far, start, step, scan=None):
+def search(evaluate, side, far, start, step, scan=None, more=()):
     """Offset at which clock-to-q1 has risen by PUSHOUT above its least value, by false-position
     searches that fall back to halving the bracket.
 
@@ -125,13 +126,16 @@ def search(evaluate, side, far, start, step, scan=None):
     of the simulator. The search starts at start, and moves by step (tripled each time) towards
     the critical offset or away from it until it brackets the target. It first takes the delay at
     the far offset as the least, and stops at a rough bracket. Then it scans the working side next
-    to the offset found, and searches on against the least delay of all its points."""
+    to the offset found, and searches on against the least delay of all its points. Each
+    pushout of more is then found from the same points against the same least delay, with
+    MORE_RUNS further runs allowed for each."""
     sign = SIDES[side]
     points = []
+    limit = SEARCH_RUNS
 
     def afford(count):
-        if len(points) + count > SEARCH_RUNS:
-            raise SearchError(f"the {side} search needs more than {SEARCH_RUNS} runs")
+        if len(points) + count > limit:
+            raise SearchError(f"the {side} search needs more than {limit} runs")
 
     def run(offset):
         afford(1)
@@ -154,8 +158,15 @@ def search(evaluate, side, far, start, step, scan=None):
     points.extend(Point(item, delay) for item, delay in zip(offsets, delays))
     least = min(least, least_delay(points, side))
     offset = converge(points, run, side, (1 + PUSHOUT) * least, None, step, CONVERGED)
-    return {"constraint_s": sign * offset, "offset_s": offset, "far_delay_s": reference.delay, "least_delay_s": least,
-            "runs": len(points), "points": [[point.offset, point.delay] for point in points]}
+    further = {}
+    for pushout in more:
+        limit += MORE_RUNS
+        further[f"{pushout:g}"] = sign * converge(points, run, side, (1 + pushout) * least, None, step, CONVERGED)
+    found = {"constraint_s": sign * offset, "offset_s": offset, "far_delay_s": reference.delay, "least_delay_s": least,
+             "runs": len(points), "points": [[point.offset, point.delay] for point in points]}
+    if more:
+        found["more_s"] = further
+    return found
 
 
 def converge(points, run, side, target, start, step, width):

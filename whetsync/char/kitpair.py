@@ -88,6 +88,44 @@ def kit_constraints(path, clock_slew, data_slew):
     return found
 
 
+def kit_degrade(path):
+    """The pushout of dfxtp_1's setup and hold in its Liberty (violation_delay_degrade_pct), as a
+    share. Every such group of pin D must give one, and the same one."""
+    try:
+        cell = parse_liberty(cell_text(path, KIT_CELL)).get_groups("cell")[0]
+        shares = set()
+        for pin in cell.get_groups("pin"):
+            if str(pin.args[0]).strip('"') != "D":
+                continue
+            for timing in pin.get_groups("timing"):
+                kind = str(timing["timing_type"]).strip('"')
+                if kind not in ("setup_rising", "hold_rising"):
+                    continue
+                value = timing["violation_delay_degrade_pct"]
+                if value is None:
+                    raise KitPairError(f"{path}: {KIT_CELL} {kind} has no violation_delay_degrade_pct")
+                shares.add(float(str(value).strip('"')) / 100)
+    except KitPairError:
+        raise
+    except Exception as error:
+        raise KitPairError(f"{path}: {error}") from None
+    if len(shares) != 1:
+        raise KitPairError(f"{path}: {KIT_CELL} gives {len(shares)} values of violation_delay_degrade_pct for setup and hold, where one is needed")
+    return shares.pop()
+
+
+def record_at_pushout(path, pushout):
+    """Our searched constraints of a record at a further pushout, in ns, by the kit's table names."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitPairError(f"{path}: no characterisation record")
+    try:
+        constraints = json.loads(path.read_text())["constraints"]["more"][f"{pushout:g}"]
+        return {key: float(constraints[kind][edge]) for key, (kind, edge) in RECORD_KEYS.items()}
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise KitPairError(f"{path}: no constraints at {pushout:.0%} pushout ({type(error).__name__}: {error})") from None
+
+
 def record_constraints(path):
     path = Path(path)
     if not path.is_file():
@@ -129,14 +167,18 @@ def main(argv=None):
         columns = {}
         for name, corner in corners.items():
             columns[f"{arguments.cell} {name}"] = record_constraints(Path(arguments.char) / name / f"{arguments.cell}.json")
-        columns["dfxtp_1 tt, simulated"] = record_constraints(Path(arguments.char) / "tt" / f"{KIT_CELL}.json")
+        kit_record = Path(arguments.char) / "tt" / f"{KIT_CELL}.json"
+        columns["dfxtp_1 tt, simulated"] = record_constraints(kit_record)
+        degrade = kit_degrade(kit_liberty(corners["tt"]))
+        columns[f"dfxtp_1 tt, simulated at {degrade:.0%}"] = record_at_pushout(kit_record, degrade)
         for name, corner in corners.items():
             columns[f"dfxtp_1 {name}, kit Liberty"] = kit_constraints(kit_liberty(corner), CONSTRAINT_CLOCK_SLEW_NS, CONSTRAINT_DATA_SLEW_NS)
     except (KitPairError, spice.SpiceError) as error:
         print(f"kitpair: {error}", file=sys.stderr)
         return 1
     text = [f"Setup, hold and aperture at CLK {CONSTRAINT_CLOCK_SLEW_NS:g} ns and D {CONSTRAINT_DATA_SLEW_NS:g} ns. Ours are taken on the "
-            "first stage at 5% pushout of clock-to-q1; the kit's Liberty is interpolated in its own tables.", ""]
+            "first stage at 5% pushout of clock-to-q1 above its least value, and for dfxtp_1 also at the pushout of its "
+            f"Liberty's violation_delay_degrade_pct ({degrade:.0%}) by the same searches. The kit's Liberty is interpolated in its own tables.", ""]
     text += rows(columns)
     Path(arguments.out).write_text("\n".join(text) + "\n")
     print("\n".join(text))

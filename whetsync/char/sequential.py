@@ -57,13 +57,17 @@ class Sequential:
     stages: int                     # rising edges from D to the output
     jobs: tuple
     corners: tuple | None = None    # None for every corner of the specification
+    more: tuple = ()                # pushouts at which each search also finds the offset, beside 5%
 
 
 # CELLS
-# dfxtp_1 is characterised for its constraints alone at tt, beside whs_sync2_1.
+# dfxtp_1 is characterised for its constraints alone at tt, beside whs_sync2_1. Its searches also
+# stop at the 10% pushout of its Liberty's violation_delay_degrade_pct, which kitpair compares
+# with the kit's own tables.
+KIT_PUSHOUT = 0.10
 SEQUENTIAL = {
     "whs_sync2_1": Sequential("whs_sync2_1", "CLK", "D", "Q", "q1", 2, ("delay", "pin", "constraint")),
-    "sky130_fd_sc_hd__dfxtp_1": Sequential("sky130_fd_sc_hd__dfxtp_1", "CLK", "D", "Q", "Q", 1, ("constraint",), ("tt",)),
+    "sky130_fd_sc_hd__dfxtp_1": Sequential("sky130_fd_sc_hd__dfxtp_1", "CLK", "D", "Q", "Q", 1, ("constraint",), ("tt",), (KIT_PUSHOUT,)),
 }
 
 
@@ -84,17 +88,19 @@ def capture_schedule(clock_slew):
     return start, start + ramp / 2, start + PERIOD
 
 
-def capture_deck(cell, head, extracted, clock_slew, data_slew, load, levels):
+def capture_deck(cell, head, extracted, clock_slew, data_slew, load):
+    """The capture circuit. The offset and the data levels (D through the loading cycle, before
+    the offset and after it, each a share of VDD) are parameters, so one session runs every side
+    and edge."""
     ramp, data_ramp = ramp_time(clock_slew), ramp_time(data_slew)
     start, middle, end = capture_schedule(clock_slew)
-    loading, before, after = levels
     clock = (f"0 0 {EDGE_START!r} 0 {EDGE_START + ramp!r} {{vdd}} {EDGE_START + LOADING_HIGH!r} {{vdd}} "
              f"{EDGE_START + LOADING_HIGH + ramp!r} 0 {start!r} 0 {start + ramp!r} {{vdd}} "
              f"{start + PERIOD / 2!r} {{vdd}} {start + PERIOD / 2 + ramp!r} 0")
     moved = EDGE_START + LOADING_HIGH
-    data = (f"0 {{{loading}*vdd}} {moved!r} {{{loading}*vdd}} {moved + data_ramp!r} {{{before}*vdd}} "
-            f"{{{middle!r}-offset-{data_ramp / 2!r}}} {{{before}*vdd}} {{{middle!r}-offset+{data_ramp / 2!r}}} {{{after}*vdd}}")
-    return f"""{head}.param offset=0
+    data = (f"0 {{loading*vdd}} {moved!r} {{loading*vdd}} {moved + data_ramp!r} {{before*vdd}} "
+            f"{{{middle!r}-offset-{data_ramp / 2!r}}} {{before*vdd}} {{{middle!r}-offset+{data_ramp / 2!r}}} {{after*vdd}}")
+    return f"""{head}.param offset=0 loading=0 before=0 after=1
 vsupply VPWR 0 {{vdd}}
 vclock {cell.clock} 0 pwl({clock})
 vdata {cell.data} 0 pwl({data})
@@ -127,37 +133,60 @@ def offset_limits(clock_slew, data_slew):
     return middle - (end - data_ramp), middle - earliest - data_ramp / 2
 
 
-def captures(cell, corner, extracted, folder, offsets, side, edge, clock_slew=CONSTRAINT_CLOCK_SLEW_NS * 1e-9,
-             data_slew=CONSTRAINT_DATA_SLEW_NS * 1e-9, load=CONSTRAINT_LOAD_PF * 1e-12, head=None):
-    """Clock-to-q1 at each offset, in one ngspice process, None for a failed capture. head holds
-    the models and the netlist, by default the characteriser's."""
-    low, high = offset_limits(clock_slew, data_slew)
-    for offset in offsets:
-        if not low <= offset <= high:
-            raise measure.MeasureError(f"offset {offset * 1e12:.1f} ps lies outside {low * 1e12:.1f} to {high * 1e12:.1f} ps")
-    start, middle, end = capture_schedule(clock_slew)
-    levels = STIMULI[side, edge]
-    node = probe(cell)
-    names = [f"capture_{index}.raw" for index in range(len(offsets))]
-    control = "".join(capture_run(cell, name, offset, end) for name, offset in zip(names, offsets))
-    head = head or deck_head(cell, corner, extracted, "capture")
-    deck = capture_deck(cell, head, extracted, clock_slew, data_slew, load, levels) + f".control\n{control}.endc\n.end\n"
-    stops = {name: whole_steps(end, MAX_STEP)[1] * 1e-15 for name in names}
-    waves = spice.run(deck, folder, names, stops)
-    # the first stage moves to the captured level: the new one on the setup side, the old on the hold side
-    moves = edge if side == "setup" else -edge
-    delays = []
-    for offset, name in zip(offsets, names):
-        wave = waves[name]
-        missing = [vector for vector in ("time", f"v({cell.clock.lower()})", f"v({node.lower()})") if vector not in wave]
-        if missing:
-            raise spice.SpiceError(f"{folder / name}: no vector {' '.join(missing)}")
-        try:
-            delays.append(constraint.capture(wave["time"], wave[f"v({cell.clock.lower()})"], wave[f"v({node.lower()})"],
-                                             corner.vdd, start, end, moves))
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"{folder}: offset {offset * 1e12:.2f} ps: {error}") from None
-    return delays
+LEVELS = ("loading", "before", "after")
+
+
+class CaptureSession:
+    """Capture runs of one cell at one corner, slews and load in one ngspice session, so that the
+    models and the netlist load once. Each batch sets the data levels and the offsets by alterparam.
+    head holds the models and the netlist, by default the characteriser's."""
+
+    def __init__(self, cell, corner, extracted, folder, clock_slew=CONSTRAINT_CLOCK_SLEW_NS * 1e-9,
+                 data_slew=CONSTRAINT_DATA_SLEW_NS * 1e-9, load=CONSTRAINT_LOAD_PF * 1e-12, head=None, session=spice.Session):
+        self.cell, self.corner, self.folder = cell, corner, Path(folder)
+        self.clock_slew, self.data_slew = clock_slew, data_slew
+        head = head or deck_head(cell, corner, extracted, "capture")
+        self.session = session(capture_deck(cell, head, extracted, clock_slew, data_slew, load) + ".end\n", self.folder)
+        self.runs = 0
+
+    def captures(self, offsets, side, edge):
+        """Clock-to-q1 at each offset, None for a failed capture."""
+        cell = self.cell
+        low, high = offset_limits(self.clock_slew, self.data_slew)
+        for offset in offsets:
+            if not low <= offset <= high:
+                raise measure.MeasureError(f"offset {offset * 1e12:.1f} ps lies outside {low * 1e12:.1f} to {high * 1e12:.1f} ps")
+        start, middle, end = capture_schedule(self.clock_slew)
+        node = probe(cell)
+        names = [f"capture_{index}.raw" for index in range(len(offsets))]
+        control = "".join(f"alterparam {name}={level}\n" for name, level in zip(LEVELS, STIMULI[side, edge]))
+        control += "".join(capture_run(cell, name, offset, end) for name, offset in zip(names, offsets))
+        stop = whole_steps(end, MAX_STEP)[1] * 1e-15
+        waves = self.session.transients(control, {name: stop for name in names})
+        self.runs += len(offsets)
+        # the first stage moves to the captured level: the new one on the setup side, the old on the hold side
+        moves = edge if side == "setup" else -edge
+        delays = []
+        for offset, name in zip(offsets, names):
+            wave = waves[name]
+            missing = [vector for vector in ("time", f"v({cell.clock.lower()})", f"v({node.lower()})") if vector not in wave]
+            if missing:
+                raise spice.SpiceError(f"{self.folder / name}: no vector {' '.join(missing)}")
+            try:
+                delays.append(constraint.capture(wave["time"], wave[f"v({cell.clock.lower()})"], wave[f"v({node.lower()})"],
+                                                 self.corner.vdd, start, end, moves))
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"{self.folder}: offset {offset * 1e12:.2f} ps: {error}") from None
+        return delays
+
+    def close(self):
+        return self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        return self.session.__exit__(kind, value, trace)
 
 
 def constraint_job(cell, corner, extracted, folder):
@@ -166,58 +195,64 @@ def constraint_job(cell, corner, extracted, folder):
     from the setup of the same data edge, its neighbour across the critical offset."""
     cell = SEQUENTIAL[cell]
     folder = Path(folder)
-    counter = iter(range(1000))
-    runs = 0
-
-    def searched(side, edge, start):
-        nonlocal runs
-
-        def scan(offsets):
-            return captures(cell, corner, extracted, folder / f"run_{next(counter):02d}", offsets, side, edge)
-
-        far = constraint.SIDES[side] * FAR
-        try:
-            found = constraint.search(lambda offset: scan([offset])[0], side, far, start, SEARCH_STEP, scan)
-        except constraint.SearchError as error:
-            raise measure.MeasureError(f"{folder}: {side} of D {measure.sense_name(edge)}: {error}") from None
-        runs += found["runs"]
-        return found
-
-    setup_rise = searched("setup", 1, 0.0)
-    hold_rise = searched("hold", 1, setup_rise["offset_s"])
-    setup_fall = searched("setup", -1, 0.0)
-    hold_fall = searched("hold", -1, setup_fall["offset_s"])
-
-    # FULL SWEEP
-    # Both data edges on both sides at the one entry, the second simulation of each constraint.
-    searches = {(1, "setup"): setup_rise, (1, "hold"): hold_rise, (-1, "setup"): setup_fall, (-1, "hold"): hold_fall}
-    low, high = offset_limits(CONSTRAINT_CLOCK_SLEW_NS * 1e-9, CONSTRAINT_DATA_SLEW_NS * 1e-9)
-    sweep = {"rise": {}, "fall": {}}
-    for (edge, side), found in searches.items():
-        offsets = [min(max(offset, low), high) for offset in sweep_offsets(side, found)]
-        name = measure.sense_name(edge)
-        delays = captures(cell, corner, extracted, folder / f"sweep_{side}_{name}", offsets, side, edge)
-        runs += len(delays)
-        points = [constraint.Point(offset, delay) for offset, delay in zip(offsets, delays)]
-        try:
-            figures = constraint.sweep_figures(points, side)
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"{folder}: sweep of D {name}, {side} side: {error}") from None
-        sweep["rise" if edge > 0 else "fall"][side] = {
-            "points": [[point.offset, point.delay] for point in constraint.toward_critical(points, side)], **figures}
-
-    def ns(found):
-        return found["constraint_s"] * 1e9
-
-    return {"runs": runs, "constraints": {
+    with CaptureSession(cell, corner, extracted, folder) as session:
+        setups, holds, sweep = constraint_runs(cell, session, folder)
+    constraints = {
         "first_stage": cell.first_stage,
         "clock_slew_ns": CONSTRAINT_CLOCK_SLEW_NS, "data_slew_ns": CONSTRAINT_DATA_SLEW_NS, "load_pf": CONSTRAINT_LOAD_PF,
         "pushout": constraint.PUSHOUT,
-        "setup_rising": {"rise_ns": ns(setup_rise), "fall_ns": ns(setup_fall)},
-        "hold_rising": {"rise_ns": ns(hold_rise), "fall_ns": ns(hold_fall)},
-        "searches": {"setup_rise": setup_rise, "hold_rise": hold_rise, "setup_fall": setup_fall, "hold_fall": hold_fall},
+        "setup_rising": {"rise_ns": ns(setups[1]), "fall_ns": ns(setups[-1])},
+        "hold_rising": {"rise_ns": ns(holds[1]), "fall_ns": ns(holds[-1])},
+        "searches": {"setup_rise": setups[1], "hold_rise": holds[1], "setup_fall": setups[-1], "hold_fall": holds[-1]},
         "sweep": sweep,
-    }}
+    }
+    if cell.more:
+        constraints["more"] = {f"{pushout:g}": {
+            "setup_rising": {"rise_ns": ns(setups[1], pushout), "fall_ns": ns(setups[-1], pushout)},
+            "hold_rising": {"rise_ns": ns(holds[1], pushout), "fall_ns": ns(holds[-1], pushout)}} for pushout in cell.more}
+    return {"runs": session.runs, "constraints": constraints}
+
+
+def ns(found, pushout=None):
+    """A searched constraint in ns, at 5% pushout or at one of the search's further pushouts."""
+    return (found["constraint_s"] if pushout is None else found["more_s"][f"{pushout:g}"]) * 1e9
+
+
+def constraint_runs(cell, session, folder):
+    """The searches of setup and hold of each data edge, by data edge, and the full sweep."""
+
+    def searched(side, edge, start):
+        def scan(offsets):
+            return session.captures(offsets, side, edge)
+
+        far = constraint.SIDES[side] * FAR
+        try:
+            return constraint.search(lambda offset: scan([offset])[0], side, far, start, SEARCH_STEP, scan, cell.more)
+        except constraint.SearchError as error:
+            raise measure.MeasureError(f"{folder}: {side} of D {measure.sense_name(edge)}: {error}") from None
+
+    setups, holds = {}, {}
+    for edge in (1, -1):
+        setups[edge] = searched("setup", edge, 0.0)
+        holds[edge] = searched("hold", edge, setups[edge]["offset_s"])
+
+    # FULL SWEEP
+    # Both data edges on both sides at the one entry, the second simulation of each constraint.
+    low, high = offset_limits(CONSTRAINT_CLOCK_SLEW_NS * 1e-9, CONSTRAINT_DATA_SLEW_NS * 1e-9)
+    sweep = {"rise": {}, "fall": {}}
+    for edge in (1, -1):
+        for side, found in (("setup", setups[edge]), ("hold", holds[edge])):
+            offsets = [min(max(offset, low), high) for offset in sweep_offsets(side, found)]
+            name = measure.sense_name(edge)
+            delays = session.captures(offsets, side, edge)
+            points = [constraint.Point(offset, delay) for offset, delay in zip(offsets, delays)]
+            try:
+                figures = constraint.sweep_figures(points, side)
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"{folder}: sweep of D {name}, {side} side: {error}") from None
+            sweep["rise" if edge > 0 else "fall"][side] = {
+                "points": [[point.offset, point.delay] for point in constraint.toward_critical(points, side)], **figures}
+    return setups, holds, sweep
 
 
 def sweep_offsets(side, found):

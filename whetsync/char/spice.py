@@ -217,6 +217,29 @@ class Session:
         late_stops = check_log(text, ends, self.folder)
         return text, late_stops
 
+    def transients(self, commands, ends):
+        """Run a batch that writes one raw file for each name of ends, a transient ending at its
+        value, and read them. The files are removed before the batch, so none of an earlier batch
+        is read in place of one that this batch did not write. A failed batch also leaves no
+        plot in ngspice and no raw file in the folder."""
+        paths = [self.folder / name for name in ends]
+        for path in paths:
+            path.unlink(missing_ok=True)
+        try:
+            _, late_stops = self.batch(commands, ends=ends.values())
+            waves = {name: read_raw(path) for name, path in zip(ends, paths)}
+            check_late_stops(late_stops, ends, waves, self.folder)
+            return waves
+        except SpiceError:
+            for path in paths:
+                path.unlink(missing_ok=True)
+            if self.process.poll() is None:
+                try:
+                    self.batch("destroy all")
+                except SpiceError:
+                    pass
+            raise
+
     def close(self):
         if self.process.poll() is None:
             try:

@@ -112,15 +112,15 @@ def main(argv=None):
         head = f"* constraints of {cell.name} at {corner.name}\n.include {header}\n.param vdd={corner.vdd!r}\n.include {netlist}\n"
 
         failed, undisturbed = 0, 0
-        for (side, edge), value in sorted(limits.items()):
-            delays = sequential.captures(cell, corner, netlist, folder / f"{side}_{measure.sense_name(edge)}",
-                                         offsets_of(side, value), side, edge, head=head)
-            works, disturbed = judge(side, edge, *delays)
-            failed += not works
-            undisturbed += not disturbed
-            shown = ", ".join("failed" if delay is None else f"{delay * 1e12:.1f} ps" for delay in delays)
-            print(f"{side} of D {measure.sense_name(edge)}: {value * 1e12:.2f} ps in Liberty; clock-to-q1 far, at it and "
-                  f"{SHORT:.0%} short: {shown}; {'captures' if works else 'FAILS'} at it, {'disturbed' if disturbed else 'NOT DISTURBED'} short of it")
+        with sequential.CaptureSession(cell, corner, netlist, folder, head=head) as session:
+            for (side, edge), value in sorted(limits.items()):
+                delays = session.captures(offsets_of(side, value), side, edge)
+                works, disturbed = judge(side, edge, *delays)
+                failed += not works
+                undisturbed += not disturbed
+                shown = ", ".join("failed" if delay is None else f"{delay * 1e12:.1f} ps" for delay in delays)
+                print(f"{side} of D {measure.sense_name(edge)}: {value * 1e12:.2f} ps in Liberty; clock-to-q1 far, at it and "
+                      f"{SHORT:.0%} short: {shown}; {'captures' if works else 'FAILS'} at it, {'disturbed' if disturbed else 'NOT DISTURBED'} short of it")
     except (ValueError, *FAILURES) as error:
         return fail("constraints", error)
     report({"failed_at_limit": failed, "undisturbed_short": undisturbed})

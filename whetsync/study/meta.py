@@ -393,17 +393,11 @@ class Simulator:
         self.select(kind)
         self.runs += 1
         name = f"{kind}.raw"
-        raw = self.folder / name
-        if raw.exists():
-            raw.unlink()
         step, stop = sequential.whole_steps(RUN_END, tolerance.step)
         commands = [f"alterparam {parameter}={float(value)!r}", "reset", tolerance.option(),
                     *(f"stop {condition}" for condition in stops),
                     f"tran {step}f {stop}f 0 {step}f", f"write {name} {' '.join(vectors)}", "delete all", "destroy all"]
-        _, late_stops = self.session.batch("\n".join(commands), ends=[stop * 1e-15])
-        wave = spice.read_raw(raw)
-        spice.check_late_stops(late_stops, {name: stop * 1e-15}, {name: wave}, self.folder)
-        return wave
+        return self.session.transients("\n".join(commands), {name: stop * 1e-15})[name]
 
     def capture(self, offset, tolerance):
         subject, vdd = self.subject, self.corner.vdd

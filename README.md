@@ -165,8 +165,10 @@ Setup and hold follow Lecture 11 ("Characterizing Delays") and refer to the firs
 - A point is a failed capture where q1 ends that cycle more than 10% of VDD from the level it must reach. Clock-to-q1 runs to q1's last 50% crossing in the cycle, so a runt does not count.
 - Setup is the offset at which clock-to-q1 has risen 5% above its least value. Hold is found the same way on the other side, where D moves after the clock and the old level must be kept, and it is minus that offset. The aperture of a data edge is the signed sum of its setup and hold.
 - The curve of whs_sync2_1 is not monotonic far from the critical offset. Coming in from far, clock-to-q1 rises by up to 8 ps, falls to up to 2% below its far value some 20 to 50 ps before the knee, and only then rises steeply. Early data meets the first stage's slave feedback while the slow clock phases overlap, and late data arrives after that feedback has turned off. So the 5% rule takes the least value of the whole curve, and a job fails where the curve falls by more than 0.1 ps between that least point and the critical offset. A hump before the least point is accepted.
-- Each constraint is found by a false-position search (`whetsync/char/constraint.py`). The delay at 0.8 ns on the working side first stands in for the least value. A scan of six offsets, 6 to 192 ps on the working side of the first result and in one ngspice process, then finds the dip, and the search goes on against the least delay that any of its points shows. Setup is searched from the clock edge, and hold from the setup of the same data edge, its neighbour across the critical offset.
-- A search takes 13 to 22 runs, not the 6 that the plan budgets. The scan costs six, and a start on the wrong side of the target costs about four to bracket it.
+- Each constraint is found by a false-position search (`whetsync/char/constraint.py`). The delay at 0.8 ns on the working side first stands in for the least value. A scan of six offsets, 6 to 192 ps on the working side of the first result, then finds the dip, and the search goes on against the least delay that any of its points shows. Setup is searched from the clock edge, and hold from the setup of the same data edge, its neighbour across the critical offset.
+- Every search and sweep of a constraint job runs in one ngspice session (`CaptureSession` in `whetsync/char/sequential.py`), driven through a pipe as the metastability bench is, so the models and the netlist are read once a job. The data levels and the offset are deck parameters, set by `alterparam` before each `reset`. Each batch removes its raw files before it runs, and a failed batch leaves no plot and no raw file behind. Until issue 23 every search point was its own ngspice process, and the session gives the same figures to the last bit on whs_sync2_1 at both corners.
+- A search takes 13 to 25 runs, not the 6 that the plan budgets. The scan costs six, and a start on the wrong side of the target costs about four to bracket it.
+- dfxtp_1's searches go on from the same points to the 10% pushout of its Liberty's `violation_delay_degrade_pct`, with 12 more runs allowed for it. `build/char/kitpair.md` sets both of our figures beside the kit's tables.
 - The full sweep runs all four curves at the one entry, 12 offsets each, as the second simulation of every constraint. Its points lie around the searched figure, and `build/char/crosscheck.txt` holds both figures, which must agree within 2 ps.
 - D only ever takes asynchronous data, so STA never uses the slew dependence of its constraints. Setup and hold are scalars found at the block's slews, 0.15 ns on CLK and 0.04 ns on D, and the comment above them in the Liberty says that they refer to the first stage.
 
@@ -354,12 +356,13 @@ A subject costs 31 to 35 bisection runs, 22 points and one or two reruns for the
 
 ## Clock load and energy
 
-The bench `clock_sync2_1` (`whetsync/study/clock.py`) is a `[[bench]]` of `signoff/whetsync.toml`, and `make` runs the same code once a corner on two chained sky130_fd_sc_hd__dfxtp_1 into `build/study/clock_dfxtp_1_CORNER.json`, which the bench reads as the metastability bench reads its reference. Each subject runs three transients in one ngspice process with one thread: D held low, D held high and D toggling, each over 25 cycles of a 100 MHz clock at 50% duty with 0.15 ns edges and 2 fF on Q. D moves a quarter period after each rising clock edge with a 0.04 ns edge.
+The bench `clock_sync2_1` (`whetsync/study/clock.py`) is a `[[bench]]` of `signoff/whetsync.toml`, and `make` runs the same code once a corner on two chained sky130_fd_sc_hd__dfxtp_1 into `build/study/clock_dfxtp_1_CORNER.json`, which the bench reads as the metastability bench reads its reference. Each subject runs three transients in one ngspice process with one thread: D held low, D held high and D toggling, each over 11 cycles of a 100 MHz clock at 50% duty with 0.15 ns edges and 2 fF on Q. D moves a quarter period after each rising clock edge with a 0.04 ns edge.
 
-- The clock pin capacitance is the charge from the clock source over each rising and each falling edge of the last 20 cycles of the D-low run, over the swing, averaged over rise and fall. For the pair it is the charge into both CLK pins.
-- The energy a cycle is the charge from VPWR over the last 20 cycles times VDD, over 20. The idle figure is the mean of the D-low and D-high runs.
+- The clock pin capacitance is the charge from the clock source over each rising and each falling edge of the last 8 cycles of the D-low run, over the swing, averaged over rise and fall. For the pair it is the charge into both CLK pins.
+- The energy a cycle is the charge from VPWR over the last 8 cycles times VDD, over 8. The idle figure is the mean of the D-low and D-high runs.
+- Until issue 23 the bench ran 5 cycles to settle and measured 20. `python -m whetsync.study.clock lengths` runs both lengths on a synchroniser and on its kit pair at both corners, and the shorter one was taken because no figure moved by more than 0.046% (`doc/build.rst` holds the table). A new synchroniser is run at both lengths before its bench uses the shorter one.
 - The bench fails when Q leaves its rail by more than 10% of VDD in an idle run, or when Q does not rise and fall once in each pair of cycles of the toggling run.
-- The energy of the clock and data drivers is not in the figure. It follows from the pin capacitances, and D of whs_sync2_1 (5.1 fF at tt) goes straight into a transmission gate, where D of dfxtp_1 has 1.68 fF in the kit's Liberty.
+- The energy of the clock and data drivers is not in the figure. It follows from the pin capacitances, and D of whs_sync2_1 (8.2 fF at tt) goes straight into a transmission gate, where D of dfxtp_1 has 1.68 fF in the kit's Liberty.
 
 The largest time step is 30 ps. Halving it moved no figure of either subject by more than 0.3% at tt and 0.08% at ss. Halving 35 ps moved the pair's toggling energy by 0.66%, and at 20 ps ngspice stopped both subjects with a timestep too small on a clock edge, so a new step must be tried on both subjects at both corners.
 
@@ -368,12 +371,12 @@ The crosscheck (`build/char/crosscheck.txt`) runs the bench's capacitance code o
 | figure | whs_sync2_1 tt | dfxtp_1 pair tt | whs_sync2_1 ss | dfxtp_1 pair ss |
 |---|---|---|---|---|
 | clock pin capacitance (fF) | 1.614 | 4.076 | 1.568 | 3.986 |
-| energy a cycle, D low (fJ) | 80.08 | 82.32 | 63.43 | 65.61 |
-| energy a cycle, D high (fJ) | 77.91 | 82.38 | 61.65 | 65.65 |
-| energy a cycle, D idle (fJ) | 78.99 | 82.35 | 62.54 | 65.63 |
+| energy a cycle, D low (fJ) | 80.09 | 82.32 | 63.44 | 65.62 |
+| energy a cycle, D high (fJ) | 77.94 | 82.40 | 61.68 | 65.67 |
+| energy a cycle, D idle (fJ) | 79.01 | 82.36 | 62.56 | 65.64 |
 | energy a cycle, D toggling (fJ) | 163.88 | 165.94 | 129.52 | 130.86 |
 
-The figures are those of the sized cell, from the `make check` run of issue 18. Against the pair the cell's clock pin is 39.6% at tt and 39.3% at ss, its idle energy 95.9% and 95.3%, and its toggling energy 98.8% and 99.0%, so the three rows pass at both corners against at most 100%, the energy rows with little margin. At the first drawing the idle energy was 81.8% and the toggling energy 78.6% at tt. The crosscheck gave 1.614 fF against an estimate of 1.683 fF, -4.1%. The kit's Liberty gives dfxtp_1's CLK 1.794 fF, so 3.588 fF for the pair against the 4.076 fF measured here. That comparison is not a check.
+The figures are those of the sized cell at 8 cycles after 3, from the `make check` run of issue 23 on the 8-core machine. Against the pair the cell's clock pin is 39.6% at tt and 39.3% at ss, its idle energy 95.9% and 95.3%, and its toggling energy 98.8% and 99.0%, so the three rows pass at both corners against at most 100%, the energy rows with little margin. At the first drawing the idle energy was 81.8% and the toggling energy 78.6% at tt. The crosscheck gave 1.614 fF against an estimate of 1.683 fF, -4.1%. The kit's Liberty gives dfxtp_1's CLK 1.794 fF, so 3.588 fF for the pair against the 4.076 fF measured here. That comparison is not a check.
 
 ## Internal race
 

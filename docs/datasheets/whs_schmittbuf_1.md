@@ -67,5 +67,5 @@ Each run is named by a digest of the inputs of its benches (the extracted netlis
 
 | corner | process | VDD (V) | temperature (C) | run digest |
 |---|---|---|---|---|
-| tt | tt | 1.80 | 25 | 43cf53ea9593d9bd |
-| ss | ss | 1.60 | 100 | e21c2e6f390637f5 |
+| tt | tt | 1.80 | 25 | 10429f7782129b46 |
+| ss | ss | 1.60 | 100 | c8231b6d4e6149ef |

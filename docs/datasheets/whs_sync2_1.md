@@ -55,12 +55,12 @@ MTBF = Tc e^E / (N T0) for one input, with a 100 MHz clock at 50% duty and 10 MH
 
 ## Clock load and energy
 
-The clock pin capacitance is the charge drawn from the clock source over a full edge over the swing, averaged over rise and fall. The energy is drawn from VPWR per cycle of a 100 MHz clock over 20 cycles, into 2 fF on Q, with D idle (low and high averaged) and with D toggling every cycle. The energy of the clock and data drivers is not in it, and follows from the pin capacitances under Ports.
+The clock pin capacitance is the charge drawn from the clock source over a full edge over the swing, averaged over rise and fall. The energy is drawn from VPWR per cycle of a 100 MHz clock over 8 cycles after 3, into 2 fF on Q, with D idle (low and high averaged) and with D toggling every cycle. The energy of the clock and data drivers is not in it, and follows from the pin capacitances under Ports.
 
 | figure | tt | ss | two dfxtp_1 tt | two dfxtp_1 ss |
 |---|---|---|---|---|
 | CLK capacitance (fF) | 1.614 | 1.568 | 4.076 | 3.986 |
-| energy per cycle, D idle (fJ) | 78.99 | 62.54 | 82.35 | 65.63 |
+| energy per cycle, D idle (fJ) | 79.01 | 62.56 | 82.36 | 65.64 |
 | energy per cycle, D toggling (fJ) | 163.88 | 129.52 | 165.94 | 130.86 |
 | CLK capacitance against the kit pair (%) | 39.6 | 39.3 | - | - |
 | energy per cycle, D idle against the kit pair (%) | 95.9 | 95.3 | - | - |
@@ -89,5 +89,5 @@ Each run is named by a digest of the inputs of its benches (the extracted netlis
 
 | corner | process | VDD (V) | temperature (C) | run digest |
 |---|---|---|---|---|
-| tt | tt | 1.80 | 25 | 9bbcab48135a94d5 |
-| ss | ss | 1.60 | 100 | 8af54f167442d2f2 |
+| tt | tt | 1.80 | 25 | dd113474c69e499b |
+| ss | ss | 1.60 | 100 | 2b101a2c86fbe494 |

@@ -55,7 +55,7 @@ MTBF = Tc e^E / (N T0) for one input, with a 100 MHz clock at 50% duty and 10 MH
 
 ## Clock load and energy
 
-The clock pin capacitance is the charge drawn from the clock source over a full edge over the swing, averaged over rise and fall. The energy is drawn from VPWR per cycle of a 100 MHz clock over 20 cycles, into 2 fF on Q, with D idle (low and high averaged) and with D toggling every cycle. The energy of the clock and data drivers is not in it, and follows from the pin capacitances under Ports.
+The clock pin capacitance is the charge drawn from the clock source over a full edge over the swing, averaged over rise and fall. The energy is drawn from VPWR per cycle of a 100 MHz clock over 20 cycles after 5, into 2 fF on Q, with D idle (low and high averaged) and with D toggling every cycle. The energy of the clock and data drivers is not in it, and follows from the pin capacitances under Ports.
 
 | figure | tt | ss | two dfxtp_1 tt | two dfxtp_1 ss |
 |---|---|---|---|---|
