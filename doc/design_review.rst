@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of whetsync was read once for ordinary operation (O), for limits, errors and mode changes (L) and for the budgets (B), a second reading after the first landing gave four more cases (S), and a third reading after the central cell was drawn gave five more (T), each with a row here. The findings are those of the Design review of the whetsync plan. We keep one row for each, with the case that fails without the fix, how bad that failure is, the fix, and the test or run that shows the fix works. A finding that nothing covers yet names the part that will cover it and its key in ``signoff/pending``, so it stays on the pending list until that part lands.
+The plan of whetsync was read once for ordinary operation (O), for limits, errors and mode changes (L) and for the budgets (B), a second reading after the first landing gave four more cases (S), a third reading after the central cell was drawn gave five more (T), and a fourth after its metastability and clock studies had landed gave five more (U), each with a row here. The findings are those of the Design review of the whetsync plan. We keep one row for each, with the case that fails without the fix, how bad that failure is, the fix, and the test or run that shows the fix works. A finding that nothing covers yet names the part that will cover it and its key in ``signoff/pending``, so it stays on the pending list until that part lands.
 
 Severity is one of two grades.
 
@@ -26,7 +26,7 @@ Severity is one of two grades.
      - The characterisation, the metastability benches and the datasheets as first planned run far past 60 minutes on 2 cores (B1 to B3).
      - medium
      - The fixes of B1 to B3. Every ``make`` step prints its time and ``.ci/run`` prints the total, so each issue that lands a step reports it against the plan's budget.
-     - Partly. Every ``make`` step prints its time. A clean-clone run of ``.ci/run`` on commit 2253b08, with the sized whs_sync2_1 and its race bench, held to two cores by ``taskset``, took 566 s in all, with characterisation at 143.1 s (484 runs) and ``signoff run`` at 238.8 s. The run on commit 9607e7d took 554 s in all: the block through OpenROAD-flow-scripts 46.9 s against 6 minutes, characterisation of whs_schmittbuf_1 and whs_sync2_1 at both corners and of dfxtp_1's constraints at tt (482 runs) 137.1 s, the metastability and clock references of dfxtp_1 90.6 s, ``signoff run`` with the block's DRC and LVS, the Schmitt benches, their 30 mismatch samples, the constraints, metastability and clock benches and four faults 219.1 s, and the datasheets 1.4 s (the README gives each step). The same steps took about twice as long in the run on commit bf8614a (884 s in all), so the machine's speed varies that much. At the rate of the run on commit 871f681 the seven synchronisers would need about 25 minutes of characterisation against 12, and at the rate of the run on bf8614a the seven metastability benches would take about 15 of the benches' 18 minutes (row T4), pending key ``todo:review:O2``.
+     - Partly. Every ``make`` step prints its time, and ``doc/build.rst`` gives each step of the clean-clone runs held to two cores by ``taskset`` beside its budget. The last pair took 578 s on commit 90bf2e8 and 551 s on commit 1464164, with characterisation at 145.3 s and 136.7 s and ``signoff run`` at 247.3 s and 233.4 s. The same commit took 485 s in another run that afternoon, and the run on commit bf8614a took 884 s, so the machine's speed moves by up to 1.6 times from day to day. At the rates of the run on 1464164 the whole library, with the block, comes to about 50 minutes on 2 cores, with characterisation at about 15.5 minutes against 12 and the drawn checks and faults at about 11 against 8 (row U2). At the rate of the run on bf8614a it comes to about 80 minutes, so the margin does not cover the machine's spread, pending key ``todo:review:O2``.
    * - O3, no li1 path for nets that cross between halves
      - lclayout places the q1 pin wherever it finds room. A li1 wire from there to the middle rail must cross the p-device row, where contacted columns on the 0.46 um pitch leave 0.29 um between li1 strips and a wire with its spacing needs 0.51 um. q1 stays open and lvs fails.
      - medium
@@ -71,7 +71,7 @@ Severity is one of two grades.
      - Setup and hold tables of 3 by 3 for both data edges, each entry a 20-offset sweep, come to about 3,000 runs a corner for wave 1. That is 64 minutes for both corners on 2 cores against a budget of 15.
      - medium
      - A secant search started from the neighbouring entry finds each entry in about 6 runs, and the full sweep runs only at the entry the datasheet quotes. The asynchronous pins of the synchronisers get scalar constraints at the block's slews (the README gives the reason), and only whs_dfmh_1 keeps 3 by 3 tables. There is one job for each cell, corner and kind of table, nothing is cached, and the budget is stated in runs.
-     - ``whetsync/char`` runs one ngspice process with one thread for each cell, corner and kind of table in its own folder, sweeps inside the process with ``alterparam`` and ``reset``, deletes a cell's records before it runs, and prints the runs and ngspice seconds of each record. whs_schmittbuf_1 takes 28 runs a corner. whs_sync2_1 takes 151 at tt and 155 at ss: 25 delay transients, 8 leakage points, four scalar constraints found by a false-position search (the bracketed form of the secant search) in 13 to 22 runs each, and the full sweep of its four curves in 48 runs. A search costs more than the 6 runs planned, because a scan of 6 offsets finds the dip before the knee. The README gives the time of each step.
+     - ``whetsync/char`` runs one ngspice process with one thread for each cell, corner and kind of table in its own folder, sweeps inside the process with ``alterparam`` and ``reset``, deletes a cell's records before it runs, and prints the runs and ngspice seconds of each record. whs_schmittbuf_1 takes 28 runs a corner. The sized whs_sync2_1 takes 146 at tt and 162 at ss: 25 delay transients, 8 leakage points, four scalar constraints found by a false-position search (the bracketed form of the secant search) in 13 to 25 runs each, and the full sweep of its four curves in 48 runs. A search costs more than the 6 runs planned, because a scan of 6 offsets finds the dip before the knee. Until issue 23 each search point of the constraint job was its own ngspice process, and now the whole job is one session (U2). ``doc/build.rst`` gives the time of each step.
    * - B2, metastability benches fill the signoff run
      - A 40-step bisection for the cell and again for its kit reference in every bench takes about 7 minutes a cell and corner, 51 minutes for the library on 2 cores.
      - medium
@@ -137,3 +137,28 @@ Severity is one of two grades.
      - medium
      - The writer and the check both take the figure set in ``tests/cases`` explicitly, and a test shows the unpatched writer passing the check on it.
      - The ``[[fault]]`` entry tau_halved_datasheet runs the writer on ``tests/cases/datasheet`` and the check against the pages in ``tests/cases/datasheet/pages``, which the unpatched writer made from the same set (``make datasheet-figures``). ``test_the_unpatched_writer_passes_the_check_on_the_figure_set`` runs the same two commands and passes, and ``test_a_halved_tau_fails_the_check`` halves the figure on a built page and fails. In ``signoff run`` the faults check caught the patched writer: the command exited with 1 and printed the tau of the slower loop at tt and ss beyond its tolerance.
+   * - U1, removal has no clock-to-q1 curve
+     - whs_sync2r_1 with D high and RESET_B released after the critical offset. q1 stays low for the whole cycle, so there is no clock-to-q1, no least value and no 5% point on the removal side. A search stops, or returns the critical offset itself, where the first stage is exactly metastable, and ``$recrem`` and OpenSTA accept that release.
+     - high
+     - Removal is the earliest release after the critical offset at which q1 stays within 10% of VDD of its reset level through the capturing cycle, by a secant search on q1's peak. The 5% and monotonic rules hold for recovery only. The constraints bench expects q1 low at the Liberty removal and disturbed 30% short.
+     - Not covered yet. The recovery and removal searches come with whs_sync2r_1 and whs_rstsync2_1, whose rows stand in ``signoff/pending`` as ``whetsync:spec:sync2r_1_*`` and ``whetsync:spec:rstsync2_1_*``. They will run in the constraint session of U2.
+   * - U2, the library does not fit CI's hour
+     - The budget table sums to 59 minutes, but at the rates of the 2-core run on commit bf8614a (2.8 minutes for one metastability bench at ss, about 25 minutes of characterisation for seven synchronisers) the whole library takes about 67 minutes on 2 cores.
+     - medium
+     - Budget lines from measured rates, and three cuts chosen before the reset cells land: constraint points in one ngspice session a job, the metastability points above the fitted decades at ordinary tolerances, and the shorter clock bench once it agrees within 1%.
+     - Partly. Two of the three cuts are taken, each timed alone and in back-to-back clean-clone runs on two cores, and ``doc/build.rst`` gives the figures. Every constraint job is one ngspice session (``CaptureSession`` in ``whetsync/char/sequential.py``), which took whs_sync2_1's constraint job from 78.3 s to 65.5 s at tt and from 100.8 s to 77.0 s at ss on one core, with every Liberty figure the same to the last bit. The clock bench measures 8 cycles after 3, because ``python -m whetsync.study.clock lengths`` moved no figure of whs_sync2_1 or its pair by more than 0.046% at either corner. The metastability points above the fit stay tight: at ordinary tolerances the 10 fs point resolved to the other rail on whs_sync2_1 and dfxtp_1 at both corners, and the top decade's local tau moved by up to 1.08%, for a saving of about 4% of a bench. ``tests/test_constraint.py`` counts one model load in the log of a search on stand-in devices, fails a batch mid-session and finds no raw file and no plot left for the next point, and fails the constraint job when ngspice is killed in it. The clean clone took 578 s on commit 90bf2e8 and 551 s on 1464164. At that run's rates the whole library comes to about 50 minutes on 2 cores, and to about 80 at the rate of the run on commit bf8614a, so the row stays open as ``todo:review:O2``.
+   * - U3, a kit reference's bisection starts 100 ps wide
+     - A kit reference has no characteriser sweep, so its bisection starts from a 100 ps bracket at the edge. dfrtp_1's critical release lies about +230 to +300 ps after the edge at tt by the kit's Liberty, so both ends resolve alike, and the bracket is widened through many tight runs or the reference fails.
+     - medium
+     - A reference's bracket starts from the kit's Liberty for that pin and corner (minus setup to hold, minus recovery to removal), padded by a few ps, and both ends must resolve to opposite rails at ordinary tolerances before the first step.
+     - Not covered yet. The references of dfrtp_1 and dfstp_1 come with whs_sync2r_1, whs_rstsync2_1 and whs_sync2s_1, under ``whetsync:spec:sync2r_1_*`` and ``whetsync:spec:rstsync2_1_*`` in ``signoff/pending``. dfxtp_1's bracket still comes from the characteriser's points.
+   * - U4, the input drivers' energy cancels or doubles
+     - The drivers' energy integrated over whole cycles like VPWR comes out near zero, because the charge of each rise returns on each fall, and counted on both edges it is doubled. Either error is about 12% of the total, is the same for cell and pair, and passes every check. whs_rstsync2_1 has no D.
+     - high
+     - VDD times the charge that each source delivers on its rising edges, over the cycles: one CLK edge a cycle, one D edge in two, one RESET_B edge in four for whs_rstsync2_1. The same code on an ideal 10 fF capacitor must give 32.4 fJ (like CLK) and 16.2 fJ (like D) within 2%.
+     - Not covered yet. The drivers' share comes with whs_sync2r_1, whose datasheet is the first to give it, under ``whetsync:spec:sync2r_1_*`` in ``signoff/pending``.
+   * - U5, recovery and removal taken at a fast RESET_B slew
+     - whs_sync2r_1's RESET_B is driven by whs_rstsync2_1 through the block's reset tree and timed by OpenSTA. At a 1.5 ns RESET_B slew dfrtp_1's removal grows from 0.30 to 0.70 ns by the kit's Liberty, so scalars at a fast slew make the block's slack optimistic.
+     - high
+     - Recovery and removal of whs_sync2r_1 and whs_sync2s_1 are taken at a 1.5 ns slew, the hd max_transition, where both are largest, and the block report fails when a routed RESET_B slew at one of them is larger.
+     - Not covered yet. It comes with whs_sync2r_1 and its place in the block, under ``whetsync:spec:sync2r_1_*`` in ``signoff/pending``.

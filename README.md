@@ -31,28 +31,7 @@ The project needs these tools on PATH, as the chip machine provides them:
 
 The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, numpy, liberty-parser, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
 
-Every `make` step prints its time and `.ci/run` prints the total. The clean-clone run of `.ci/run` on commit 9607e7d, restricted to two cores by `taskset -c 0,1` on the 8-core work machine, took 554 s, and the same on commit 2253b08, with the sized whs_sync2_1 and its race bench, took 566 s. The step times below come from those runs, beside the plan's budget for each step. In the run on 2253b08 the metastability bench of whs_sync2_1 took 0.66 and 0.98 minutes, its clock bench 0.09 a corner and the race bench 0.84 minutes. whs_schmittbuf_1's figures in this README come from the run on commit bf8614a, which the datasheet check of the run on 9607e7d found unchanged. whs_sync2_1's come from the `make check` run of issue 18 on the 8-core machine, on the sized cell, and the step times below are from before it was sized.
-
-| step | 2 cores, commit 9607e7d | 2 cores, commit 2253b08 (sized whs_sync2_1) | budget |
-|---|---|---|---|
-| .venv | 33.7 s | 37.2 s | 2 min |
-| tests | 14.3 s (702) | 14.7 s (816) | 1 min |
-| GDS and LEF of both cells | 1.6 s | 1.3 s | 1 min |
-| extraction of both cells, dfxtp_1 and inv_1 | 4.4 s | 4.1 s | 1 min |
-| the block, through OpenROAD-flow-scripts | 46.9 s | 47.3 s | 6 min |
-| characterisation | 137.1 s (482 runs) | 143.1 s (484 runs) | 12 min |
-| cross-checks | 3.1 s | 3.2 s | |
-| kit references of dfxtp_1 at both corners: metastability (293 runs) and clock (6 runs) | 90.6 s | 73.1 s | 10 min |
-| signoff run, with the block's DRC and LVS, the Schmitt benches and their 30 mismatch samples, the constraints, metastability, clock and (from 2253b08) race benches and four faults | 219.1 s | 238.8 s | 8 min, and 18 min for the benches of the synchronisers |
-| datasheets, written and checked | 1.4 s | 1.1 s | |
-
-The same steps took about half as long as in the run on commit bf8614a, which took 884 s in all with 293.5 s of characterisation, 172.8 s of kit references and 299.6 s of signoff. The work machine's speed differs that much from session to session, so the projections below are given at both rates.
-
-Characterisation of whs_schmittbuf_1, whs_sync2_1 and dfxtp_1's constraints at tt is mostly the constraint searches, which run one ngspice process for each point. whs_sync2_1 alone took 427 s of ngspice time for both corners in the run on 871f681, so the seven synchronisers of the plan would need about 25 minutes on 2 cores at the rate of that run, against 12, and about 12 minutes at the rate of the run on 9607e7d.
-
-The metastability reference of dfxtp_1 took 0.82 minutes at tt and 1.37 at ss in the run on 9607e7d, side by side on the two cores, and the metastability bench of whs_sync2_1 0.80 and 1.51 minutes inside `signoff run`. The clock reference and the clock bench took 0.10 minutes a corner. In the run on bf8614a the same took 1.6 and 2.6 minutes a reference, 1.6 and 2.8 a bench and about 0.2 a clock run. At that rate, counting each subject's core minutes over two cores, the plan's four metastability references would take about 8 minutes of their 10 and its seven metastability benches about 15 of the 18, with the seven clock benches and chains about 3 minutes more. At the rate of the run on 9607e7d each of those is about half.
-
-The block took 46.9 s on 2 cores against 6 minutes. In `signoff run` its routed check took 10.3 s, and the faults check, which now holds the fault unkept_cells that runs the flow once more, took 82.7 s against 33 s in the run on bf8614a.
+Every `make` step prints its time and `.ci/run` prints the total. `doc/build.rst` gives each step's time in clean-clone runs held to two cores by `taskset -c 0,1`, beside the plan's budget, the saving of each cut of issue 23 and the projection for the whole library. The last pair of runs took 578 s on commit 90bf2e8 and 551 s on commit 1464164, which has the cuts. whs_schmittbuf_1's figures in this README come from the run on commit bf8614a, which later datasheet checks found unchanged, and whs_sync2_1's from the `make check` runs of issues 18 and 23 on the 8-core machine, as each section says.
 
 The specification, `signoff/whetsync.limits.toml`, is a copy of the locked one, and `signoff run` compares the two. When the lock changes it is copied again from the repository's root with `rsync -rl --exclude pending ../shared/lock/ .`.
 
@@ -319,6 +298,7 @@ The tight trtol is so large that the step is never cut for truncation error, so 
 - With ngspice's own step control the runs' time points differed with the offset, and below about 2e-17 s (reltol 1e-6) or 5e-18 s (1e-7) runs resolved to either side in no order. On the fixed grid the curve was smooth down to 1e-18 s.
 - On the fixed grid the critical offset moved by 4.3e-18 s from reltol 1e-6 to 1e-7, and by 1e-19 s from 1e-7 to 1e-8, so the tight runs take 1e-7.
 - The rerun keeps the 1 ps step. A step of 0.1 ps moves the critical offset by 0.31 fs by itself, which would leave out every point below about 30 fs for a shift that does not touch the slope. abstol keeps ngspice's 1 pA: a tenth of it with a 0.1 ps step stopped ngspice with a timestep too small at the clock edge.
+- The points above the fitted decades only show the bend, and the plan had them at ordinary tolerances to save time. Run so in issue 23, the point 10 fs past the critical offset resolved to the other rail on whs_sync2_1 and dfxtp_1 at both corners, because the ordinary critical offset lies more than 10 fs further out, and the top decade's local tau moved by up to 1.08%. The saving was about 4% of a bench, so every point stays tight (`doc/build.rst`).
 - At reltol 1e-8 ngspice found no operating point within 100 iterations, and did within 1000.
 
 The figures below are those of the sized cell, from the `make check` run of issue 18 on the 8-core machine, and the minutes are that run's. A subject takes one ngspice process with one thread at each corner.
