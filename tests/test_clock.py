@@ -425,3 +425,62 @@ def test_a_missing_or_garbled_figure_of_either_length_fails(value, which):
 def test_no_figures_fail():
     with pytest.raises(StudyError, match="no figures"):
         clock.differences({})
+
+
+def lengths_arguments(tmp_path, cell="whs_sync2_1", netlist=True):
+    netlists = []
+    for name in ("cell", "pair"):
+        path = tmp_path / f"{name}.spice"
+        if netlist:
+            path.write_text("* netlist\n")
+        netlists.append(str(path))
+    return type("Arguments", (), {"cell": cell, "netlist": netlists[0], "reference_netlist": netlists[1], "out": str(tmp_path / "runs")})
+
+
+def test_lengths_need_a_synchroniser_and_both_netlists(tmp_path):
+    with pytest.raises(StudyError, match="not a synchroniser"):
+        clock.lengths_main(lengths_arguments(tmp_path, cell="whs_schmittbuf_1"))
+    (tmp_path / "none").mkdir()
+    with pytest.raises(StudyError, match="no extracted netlist"):
+        clock.lengths_main(lengths_arguments(tmp_path / "none", netlist=False))
+
+
+def test_lengths_fail_when_one_run_fails(tmp_path, monkeypatch):
+    def broken(job):
+        cell, corner, _, _, length = job
+        if length == clock.SHORT and corner.name == "ss":
+            return None, f"{cell} at ss: ngspice exited 1"
+        return dict(KIT), None
+
+    monkeypatch.setattr(clock.multiprocessing, "Pool", FakePool)
+    monkeypatch.setattr(clock, "length_job", broken)
+    with pytest.raises(StudyError, match="at ss: ngspice exited 1"):
+        clock.lengths_main(lengths_arguments(tmp_path))
+
+
+def test_lengths_print_every_figure_and_the_largest_difference(tmp_path, monkeypatch, capsys):
+    def moved(job):
+        _, corner, _, _, length = job
+        share = 1.003 if (length == clock.SHORT and corner.name == "ss") else 1.0
+        return {**KIT, "energy_high_j": KIT["energy_high_j"] * share}, None
+
+    monkeypatch.setattr(clock.multiprocessing, "Pool", FakePool)
+    monkeypatch.setattr(clock, "length_job", moved)
+    clock.lengths_main(lengths_arguments(tmp_path))
+    out = capsys.readouterr().out
+    assert out.count("| sync2_1 |") == out.count("| dfxtp_1 |") == 2 * len(clock.KEYS)
+    assert out.strip().endswith("largest difference: 0.300% (sync2_1 at ss, energy_high_j), within 1%")
+
+
+class FakePool:
+    def __init__(self, workers):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *arguments):
+        return False
+
+    def map(self, function, jobs):
+        return [function(job) for job in jobs]

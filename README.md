@@ -201,17 +201,19 @@ The figures are those of the CI run named in "Setting up and testing". The kit's
 | leakage, least and greatest of 8 states (pW) | 178.9, 244.4 | 789.6, 1165.6 | 8.0, 9.2 |
 | ngspice runs | 146 | 162 | |
 
-Setup, hold and aperture are those of the first stage, from `build/char/kitpair.md`. dfxtp_1 is also run through the same searches at tt, on the netlist that `signoff extract` writes from the kit's layout. Its own Liberty takes a 10% pushout of clock-to-Q (violation_delay_degrade_pct), where ours takes 5%, so its figures are smaller than the same flop's in our column.
+Setup, hold and aperture are those of the first stage, from `build/char/kitpair.md`. dfxtp_1 is also run through the same searches at tt, on the netlist that `signoff extract` writes from the kit's layout, at our 5% pushout and at the 10% of its own Liberty (violation_delay_degrade_pct). The 10% column is the characteriser against a table that we did not make.
 
-| figure (ps) | tt | ss | dfxtp_1 at tt, our searches | dfxtp_1 at tt, kit Liberty |
-|---|---|---|---|---|
-| setup, D rising | -63.0 | -43.1 | 53.4 | 37.9 |
-| setup, D falling | 10.4 | 95.1 | 91.5 | 83.8 |
-| hold, D rising | 123.5 | 159.5 | -9.5 | -16.4 |
-| hold, D falling | 20.8 | 89.2 | 12.3 | -27.8 |
-| aperture, D rising | 60.5 | 116.4 | 44.0 | 21.5 |
-| aperture, D falling | 31.2 | 184.3 | 103.8 | 56.0 |
-| offset of least D-to-q1, D rising | -60.0 | -40.1 | 50.4 | |
+| figure (ps) | tt | ss | dfxtp_1 at tt, our searches at 5% | the same at 10% | dfxtp_1 at tt, kit Liberty |
+|---|---|---|---|---|---|
+| setup, D rising | -63.0 | -43.1 | 53.4 | 40.9 | 37.9 |
+| setup, D falling | 10.4 | 95.1 | 91.5 | 81.8 | 83.8 |
+| hold, D rising | 123.5 | 159.5 | -9.5 | -11.4 | -16.4 |
+| hold, D falling | 20.8 | 89.2 | 12.3 | -6.0 | -27.8 |
+| aperture, D rising | 60.5 | 116.4 | 44.0 | 29.5 | 21.5 |
+| aperture, D falling | 31.2 | 184.3 | 103.8 | 75.9 | 56.0 |
+| offset of least D-to-q1, D rising | -60.0 | -40.1 | 50.4 | | |
+
+At 10% our searches lie within 5 ps of the kit's table for three of the four figures. Hold of D falling is 21.8 ps larger than the kit's. The kit's table is interpolated there between 0.01 and 0.5 ns on both slews, and at the kit's own entry for 0.01 ns on both, where nothing is interpolated, a one-off run of the same searches gave -33.6 ps against the kit's -46.8 ps, 13.2 ps apart. So about 9 ps of the difference is probably the interpolation, and the rest the netlist and the simulator, because the kit's timing groups carry `sim_opt : "runlvl=5 accurate=1"`, options of another simulator, and we have neither its netlist nor its simulator. The same one-off run put setup of D rising 21.3 ps and setup of D falling 11.0 ps above the kit's entry. The full sweep at the same entry, read at 10% above its least value, gave 41.16 ps for setup of D rising against the search's 40.94 ps.
 
 The figures are those of the sized cell (see Sizing of the first stage). The clk_p driver's three p fingers close the first stage earlier than at the first drawing, so a rising D is now captured when it comes up to 63 ps after CLK (124 ps before), and an old low level is kept when D rises 124 ps or more after CLK (171 ps before). The least clock-to-q1 of the constraint searches at tt is 382 ps for a rising q1 and 368 ps for a falling one, against 508 ps and 338 ps at the first drawing. CLK to Q at 0.04 ns and 8 fF is 0.427 ns rising and 0.444 ns falling, 95 ps and 133 ps slower than dfxtp_1. D is now 8.2 fF, because it drives the master's three inverter fingers through the transmission gate, against 1.67 fF for dfxtp_1, and the pfet_01v8 devices of the loops double the leakage at tt and raise it about tenfold at ss. signoff's liberty, logic and arcs checks pass at both corners, apart from setup and hold, which the constraints bench stands in for.
 
