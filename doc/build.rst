@@ -64,7 +64,7 @@ Both runs are clean clones with an empty HOME, on commit 90bf2e8 (before issue 2
      - 551 s
      - 60 min
 
-Inside ``signoff run`` the spec check (the benches) took 172 s and 160 s, the faults check 74 s and 72 s. The metastability bench of whs_sync2_1 took 0.74 and 1.04 minutes before and 0.69 and 0.99 after, and the race bench 0.80 minutes in both. The metastability reference of dfxtp_1 took 0.67 and 1.10 minutes before and 0.72 and 1.18 after, with no change to its code, which shows the size of the machine's drift between two runs. An earlier pair of runs of the same two commits, with other work on the remaining six cores, took 485 s and 530 s.
+Inside ``signoff run`` the spec check (the benches) took 172 s and 160 s, the faults check 74 s and 72 s. The metastability bench of whs_sync2_1 took 0.74 and 1.04 minutes before and 0.69 and 0.99 after, and the race bench 0.80 minutes in both. The metastability reference of dfxtp_1 took 0.67 and 1.10 minutes before and 0.72 and 1.18 after, with no change to its code, which shows the size of the machine's drift between two runs. An earlier pair of runs of the same two commits, with other work on the remaining six cores, took 485 s and 530 s, and a later run of the same code on commit 348aa99, alone on the machine, took 523 s with characterisation at 126.5 s.
 
 Cuts
 ----
@@ -90,7 +90,7 @@ Each constraint job now drives one ngspice process through a pipe (``CaptureSess
      - 77.0 s
      - 24%
 
-Before, a job started 49 ngspice processes: one for each single search point, one for each scan of six offsets and one for each sweep. Each start cost about 0.27 s, of which about 0.24 s is reading the models and the extracted netlist (a deck with no analysis took 0.24 s). In the two CI runs above the characterisation step fell from 145.3 s to 136.7 s (6%) and whs_sync2_1's ngspice time from 226.7 s to 204.1 s (10%), though dfxtp_1's job now runs 18 more points for the kit's 10% pushout (138 runs in 30.3 s, against 120 in 38.4 s). The constraints bench of ``signoff run`` uses the same session, one process a corner where it had four, and took about 7.4 s and 18.3 s against 8.9 s and 22.8 s.
+Before, the job started 49 ngspice processes at tt and 65 at ss: one for each single search point, one for each scan of six offsets and one for each sweep. Each start cost about 0.27 s at tt and 0.37 s at ss, of which about 0.24 s is reading the models and the extracted netlist (a deck with no analysis took 0.24 s at tt). In the two CI runs above the characterisation step fell from 145.3 s to 136.7 s (6%) and whs_sync2_1's ngspice time from 226.7 s to 204.1 s (10%), though dfxtp_1's job now runs 18 more points for the kit's 10% pushout (138 runs in 30.3 s, against 120 in 38.4 s). The constraints bench of ``signoff run`` uses the same session, one process a corner where it had four, and took about 7.4 s and 18.3 s against 8.9 s and 22.8 s.
 
 Metastability points above the fit at ordinary tolerances
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
