@@ -57,31 +57,33 @@ def interpolate(index_1, index_2, values, first, second):
     return float(np.interp(first, index_1, rows))
 
 
-def kit_constraints(path, clock_slew, data_slew):
-    """dfxtp_1's setup and hold from its Liberty at the given clock and data slews, in ns."""
+def data_timings(path):
+    """The timing groups of dfxtp_1's pin D in a kit Liberty, with their timing_type."""
     try:
         cell = parse_liberty(cell_text(path, KIT_CELL)).get_groups("cell")[0]
+        return [(str(timing["timing_type"]).strip('"'), timing) for pin in cell.get_groups("pin")
+                if str(pin.args[0]).strip('"') == "D" for timing in pin.get_groups("timing")]
     except KitPairError:
         raise
     except Exception as error:
         raise KitPairError(f"{path}: {error}") from None
+
+
+def kit_constraints(path, clock_slew, data_slew):
+    """dfxtp_1's setup and hold from its Liberty at the given clock and data slews, in ns."""
     found = {}
-    for pin in cell.get_groups("pin"):
-        if str(pin.args[0]).strip('"') != "D":
-            continue
-        for timing in pin.get_groups("timing"):
-            kind = str(timing["timing_type"]).strip('"')
-            for name in ("rise_constraint", "fall_constraint"):
-                if (kind, name) not in NAMES:
-                    continue
-                tables = timing.get_groups(name)
-                if not tables:
-                    continue
-                if len(tables) > 1 or (kind, name) in found:
-                    raise KitPairError(f"{path}: {KIT_CELL} has more than one {kind} {name}")
-                table = tables[0]
-                found[kind, name] = interpolate(table.get_array("index_1")[0], table.get_array("index_2")[0],
-                                                table.get_array("values"), clock_slew, data_slew)
+    for kind, timing in data_timings(path):
+        for name in ("rise_constraint", "fall_constraint"):
+            if (kind, name) not in NAMES:
+                continue
+            tables = timing.get_groups(name)
+            if not tables:
+                continue
+            if len(tables) > 1 or (kind, name) in found:
+                raise KitPairError(f"{path}: {KIT_CELL} has more than one {kind} {name}")
+            table = tables[0]
+            found[kind, name] = interpolate(table.get_array("index_1")[0], table.get_array("index_2")[0],
+                                            table.get_array("values"), clock_slew, data_slew)
     missing = [NAMES[key] for key in NAMES if key not in found]
     if missing:
         raise KitPairError(f"{path}: {KIT_CELL} has no {', '.join(missing)}")
@@ -91,55 +93,54 @@ def kit_constraints(path, clock_slew, data_slew):
 def kit_degrade(path):
     """The pushout of dfxtp_1's setup and hold in its Liberty (violation_delay_degrade_pct), as a
     share. Every such group of pin D must give one, and the same one."""
-    try:
-        cell = parse_liberty(cell_text(path, KIT_CELL)).get_groups("cell")[0]
-        shares = set()
-        for pin in cell.get_groups("pin"):
-            if str(pin.args[0]).strip('"') != "D":
-                continue
-            for timing in pin.get_groups("timing"):
-                kind = str(timing["timing_type"]).strip('"')
-                if kind not in ("setup_rising", "hold_rising"):
-                    continue
-                value = timing["violation_delay_degrade_pct"]
-                if value is None:
-                    raise KitPairError(f"{path}: {KIT_CELL} {kind} has no violation_delay_degrade_pct")
-                shares.add(float(str(value).strip('"')) / 100)
-    except KitPairError:
-        raise
-    except Exception as error:
-        raise KitPairError(f"{path}: {error}") from None
+    shares = set()
+    for kind, timing in data_timings(path):
+        if kind not in ("setup_rising", "hold_rising"):
+            continue
+        value = timing["violation_delay_degrade_pct"]
+        if value is None:
+            raise KitPairError(f"{path}: {KIT_CELL} {kind} has no violation_delay_degrade_pct")
+        try:
+            shares.add(float(str(value).strip('"')) / 100)
+        except ValueError:
+            raise KitPairError(f"{path}: {KIT_CELL} {kind} has violation_delay_degrade_pct {value!r}") from None
     if len(shares) != 1:
         raise KitPairError(f"{path}: {KIT_CELL} gives {len(shares)} values of violation_delay_degrade_pct for setup and hold, where one is needed")
     return shares.pop()
 
 
-def record_at_pushout(path, pushout):
-    """Our searched constraints of a record at a further pushout, in ns, by the kit's table names."""
+def constraint_values(constraints):
+    """Setup and hold of a record's constraints group in ns, by the kit's table names."""
+    return {key: float(constraints[kind][edge]) for key, (kind, edge) in RECORD_KEYS.items()}
+
+
+def read_record(path, reading, what):
+    """reading(record) of a characterisation record, failing on a missing file or group."""
     path = Path(path)
     if not path.is_file():
         raise KitPairError(f"{path}: no characterisation record")
     try:
-        constraints = json.loads(path.read_text())["constraints"]["more"][f"{pushout:g}"]
-        return {key: float(constraints[kind][edge]) for key, (kind, edge) in RECORD_KEYS.items()}
+        return reading(json.loads(path.read_text()))
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise KitPairError(f"{path}: no constraints at {pushout:.0%} pushout ({type(error).__name__}: {error})") from None
+        raise KitPairError(f"{path}: no {what} ({type(error).__name__}: {error})") from None
+
+
+def record_at_pushout(path, pushout):
+    """Our searched constraints of a record at a further pushout, in ns, by the kit's table names."""
+    return read_record(path, lambda record: constraint_values(record["constraints"]["more"][f"{pushout:g}"]),
+                       f"constraints at {pushout:.0%} pushout")
 
 
 def record_constraints(path):
-    path = Path(path)
-    if not path.is_file():
-        raise KitPairError(f"{path}: no characterisation record")
-    try:
-        record = json.loads(path.read_text())
+    def reading(record):
         constraints = record["constraints"]
-        values = {key: float(constraints[kind][edge]) for key, (kind, edge) in RECORD_KEYS.items()}
+        values = constraint_values(constraints)
         setup = constraints["sweep"]["rise"]["setup"]
         values["least"] = (setup["least_data_to_output_offset_s"] * 1e9, setup["least_data_to_output_s"] * 1e9)
         values["runs"] = record["runs"]
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise KitPairError(f"{path}: no constraints ({type(error).__name__}: {error})") from None
-    return values
+        return values
+
+    return read_record(path, reading, "constraints")
 
 
 def rows(columns):

@@ -89,5 +89,5 @@ Each run is named by a digest of the inputs of its benches (the extracted netlis
 
 | corner | process | VDD (V) | temperature (C) | run digest |
 |---|---|---|---|---|
-| tt | tt | 1.80 | 25 | dd113474c69e499b |
-| ss | ss | 1.60 | 100 | 2b101a2c86fbe494 |
+| tt | tt | 1.80 | 25 | 2d1cc224ecdb84fd |
+| ss | ss | 1.60 | 100 | 3ecfe0f2fc2d8a80 |
