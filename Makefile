@@ -28,7 +28,7 @@ STEP_END = echo "make: $@ in $$(awk -v t=$$(( $$(date +%s%N) - start )) 'BEGIN {
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(GDS) $(LEF) build/report.md $(LIBS) $(MODELS) build/char/crosscheck.txt build/char/kitpair.md build/study/done build/study/clock.done
+all: $(GDS) $(LEF) build/report.md $(LIBS) $(MODELS) build/char/crosscheck.txt build/char/kitpair.md build/study/done build/study/clock.done build/study/split_tt.md
 
 $(VENV)/done: pyproject.toml
 	$(STEP_START) \
@@ -148,6 +148,15 @@ build/study/clock.done: $(KIT_PAIR:%=build/extracted/%.spice) whetsync/study/clo
 	$(STEP_START) \
 	rm -f $@ && $(PY) -m whetsync.study.clock reference $(KIT_PAIR) --netlist build/extracted/$(KIT_PAIR).spice --out build/study && \
 	touch $@ && $(STEP_END)
+
+# The idle energy a cycle of whs_sync2_1 and of one dfxtp_1 at tt, split by group of devices, each
+# subject in its own ngspice run under build/study/split.
+build/study/split_tt.md: build/extracted/whs_sync2_1.spice $(KIT_PAIR:%=build/extracted/%.spice) whetsync/study/split.py \
+                         whetsync/study/clock.py $(STUDY_SOURCES) | $(VENV)/done
+	$(STEP_START) \
+	$(PY) -m whetsync.study.split whs_sync2_1 --netlist build/extracted/whs_sync2_1.spice \
+	    --reference-netlist build/extracted/$(KIT_PAIR).spice --corner tt --runs build/study/split --out $@ && \
+	$(STEP_END)
 
 build/layout/report.md: $(GDS) $(DOUBLE:%=build/extracted/%.spice) whetsync/layout/report.py whetsync/extracted.py whetsync/kit.py $(wildcard cells/*/draw*.py)
 	mkdir -p $(@D) && $(PY) -m whetsync.layout.report $(CELLS) --out $@

@@ -333,9 +333,10 @@ def test_sweep_offsets_run_from_far_to_critical(side):
     sign = constraint.SIDES[side]
     root = 30 * PS
     offsets = sequential.sweep_offsets(side, searched(side, root, []))
-    assert len(offsets) == len(sequential.SWEEP_FAR) + sequential.SWEEP_NEAR + sequential.SWEEP_TAIL
+    assert len(offsets) == len(sequential.SWEEP_FAR) + sequential.SWEEP_NEAR + 1 + sequential.SWEEP_TAIL
     assert offsets[0] == pytest.approx(root + sign * sequential.SWEEP_FAR[0], rel=1e-6, abs=0)
     assert offsets[len(sequential.SWEEP_FAR) + sequential.SWEEP_NEAR // 2] == pytest.approx(root, rel=1e-6, abs=0)
+    assert offsets[len(sequential.SWEEP_FAR) + sequential.SWEEP_NEAR // 2 + 1] == pytest.approx(root - sign * sequential.SWEEP_PAST, rel=1e-6, abs=0)
     assert offsets[-1] == pytest.approx(root - sign * sequential.SWEEP_SPAN * (1 + 4 * sequential.SWEEP_TAIL / (sequential.SWEEP_TAIL + 1)), rel=1e-6, abs=0)
     steps = np.diff([sign * offset for offset in offsets])
     assert np.all(steps < 0)

@@ -214,25 +214,25 @@ def test_sync2_stage_net_length_against_its_drawing(tmp_path):
                               tmp_path / "lower.gds", tmp_path / "upper.gds")
     stitch.write(layout, tmp_path / "whs_sync2_1.gds")
 
-    column = stage.PIN_TOP - stage.Y_HIGH
+    # Each piece is counted once, where it does not overlap the piece it meets.
+    column = stage.PIN_TOP - (stage.Y_HIGH - stage.HALF)
+    link = abs(stage.STAGE_START - stage.COLUMN_Q1) - 2 * stage.HALF
     node = stage.NODE_LI1[1] - stage.NODE_LI1[0]
     crossing = 2 * kit.ROW_HEIGHT - 2 * stage.PIN_TOP
 
     # LOWER HALF
-    # The sized stage is mirrored from SIZED_END, so its last output column lands on STAGE_START.
-    slave = stage.SIZED["slave"]
-    last_output = stage.SIZED_END - slave["outputs"][-1]
-    link = abs(last_output - stage.COLUMN_Q1)
-    data_row = slave["outputs"][0] - slave["rails"][0]
-    join = slave["outputs"][-1] - slave["outputs"][0]
-    lower = column + link + len(slave["outputs"]) * node + data_row + join
+    # The plain stage is mirrored from the first stage's end, so its output node lands on
+    # STAGE_START, and q1 runs on from it along the low row to the slave loop's data gate pad.
+    data_row = stage.STAGE["out"] - stage.STAGE["data_slave"] - stage.HALF + stage.PAD_HALF
+    pad = 2 * kit.LI1_LICON_END
+    lower = column + link + node + data_row + pad
 
     # UPPER HALF
     # The second stage takes q1 on its input node alone, as the transmission gate's source.
-    upper = column + abs(stage.STAGE_START - stage.COLUMN_Q1) + node
+    upper = column + link + node
 
     by_hand = lower + upper + crossing
     measured = report.stage_net_length(tmp_path / "whs_sync2_1.gds", "whs_sync2_1")
     assert abs(measured - by_hand) < 0.05 * by_hand
-    # the same measure short of the met1 join would fail
-    assert abs(measured - join - by_hand) > 0.05 * by_hand
+    # the same measure short of the data row would fail
+    assert abs(measured - data_row - by_hand) > 0.05 * by_hand

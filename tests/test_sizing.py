@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizing"
 CDL = ROOT / "cells" / "whs_sync2_1" / "whs_sync2_1.cdl"
 ONE_FINGER_CDL = CASES / "whs_sync2_1_one_finger.cdl"     # the CDL at 25182aa, before the resize
+RESOLUTION_CDL = CASES / "whs_sync2_1_resolution.cdl"     # the CDL at 6ace47b, sized for resolution
 WIRING = CASES / "wiring.spice"
 CAPACITORS = [line for line in WIRING.read_text().splitlines() if line.startswith("C")]
 
@@ -63,9 +64,9 @@ def test_loop_p_devices_follow_low_vt(point):
 @pytest.mark.parametrize("point", [BASE, DRAWN, UNEVEN], ids=lambda point: point.name)
 def test_one_finger_and_resized_cdl_give_one_netlist(point):
     old = sizing.netlist(point, ONE_FINGER_CDL, WIRING)
-    new = sizing.netlist(point, CDL, WIRING)
-    assert unnamed(old) == unnamed(new)
-    assert old != new
+    resized = sizing.netlist(point, RESOLUTION_CDL, WIRING)
+    assert unnamed(old) == unnamed(resized) == unnamed(sizing.netlist(point, CDL, WIRING))
+    assert old != resized
 
 
 def test_ungrouped_devices_as_in_the_cdl():
@@ -148,10 +149,62 @@ def test_missing_points_file_stops(tmp_path):
 
 
 # AREA
-def test_estimated_sites():
-    assert sizing.estimated_sites(BASE) == 18
-    assert sizing.estimated_sites(DRAWN) == stage.HALF_SITES
-    assert sizing.estimated_area(DRAWN) == pytest.approx(stage.HALF_SITES * SITE_WIDTH * 2 * ROW_HEIGHT, abs=1e-9)
+@pytest.mark.parametrize("point, sites, why", [
+    (sizing.Point("svt", {}, ("master", "slave")), 18, ""),
+    (sizing.Point("svt_ck2", {"phase_p": (1, 2)}, ("master", "slave")), 19, ""),
+    (sizing.Point("svt_ck3", {"phase_p": (1, 3)}, ("master", "slave")), 20, ""),
+    (BASE, 18, "pfet_01v8"),
+    (DRAWN, 24, "upper half"),
+    (UNEVEN, 22, "one finger count"),
+    (sizing.Point("even", {group: (2, 2) for group in ("master_inv", "master_data", "slave_inv", "slave_data")},
+                  ("master", "slave")), 22, "diffusion break"),
+], ids=["svt", "svt_ck2", "svt_ck3", "hvt", "resolution", "uneven", "even"])
+def test_sites_and_drawing(point, sites, why):
+    found, text = sizing.sites_of(point)
+    assert found["cell"] == sites
+    assert (why in text) if why else text == ""
+    assert sizing.estimated_area(point) == pytest.approx(sites * SITE_WIDTH * 2 * ROW_HEIGHT, abs=1e-9)
+
+
+def test_sites_follow_the_drawn_halves():
+    found, _ = sizing.sites_of(sizing.Point("svt", {}, ("master", "slave")))
+    assert found == {**stage.Frame(1, 1).half_sites, "cell": 18, "drivers": "lower"}
+
+
+# WIRING
+def test_wiring_scaled():
+    lines = sizing.netlist(DRAWN, CDL, WIRING, scale=0.5).splitlines()
+    scaled = [line for line in lines if line.startswith("C")]
+    assert [line.split()[:3] for line in scaled] == [line.split()[:3] for line in CAPACITORS]
+    assert [float(line.split()[3]) for line in scaled] == pytest.approx([float(line.split()[3]) / 2 for line in CAPACITORS])
+
+
+def test_capacitor_without_a_value_stops(tmp_path):
+    wiring = tmp_path / "wiring.spice"
+    wiring.write_text(WIRING.read_text().replace("Cw0 CLK VGND 1.817e-17", "Cw0 CLK VGND 18f"))
+    with pytest.raises(StudyError, match="no value in farads"):
+        sizing.netlist(DRAWN, CDL, wiring, scale=0.5)
+
+
+@pytest.mark.parametrize("size, sites", [("12.420", 27), ("8.280", 18)])
+def test_wiring_width_from_the_lef(tmp_path, size, sites):
+    lef = tmp_path / "cell.lef"
+    lef.write_text(f"MACRO whs_sync2_1\n  SIZE {size} BY 5.440 ;\nEND whs_sync2_1\n")
+    assert sizing.wiring_width(lef) == sites
+
+
+@pytest.mark.parametrize("text", ["MACRO whs_sync2_1\nEND whs_sync2_1\n", "  SIZE wide BY 5.440 ;\n", "  SIZE 8.300 BY 5.440 ;\n"],
+                         ids=["no_size", "garbled", "off_the_site"])
+def test_unreadable_wiring_width_stops(tmp_path, text):
+    lef = tmp_path / "cell.lef"
+    lef.write_text(text)
+    with pytest.raises(StudyError):
+        sizing.wiring_width(lef)
+
+
+def test_missing_wiring_lef_stops(tmp_path):
+    with pytest.raises(StudyError, match="no LEF"):
+        sizing.wiring_width(tmp_path / "absent.lef")
 
 
 # TABLE
@@ -168,9 +221,13 @@ def test_rst_table_aligns_columns():
 
 
 MEASURED = {"tau_slope_s": 60e-12, "local_slope_s": [60e-12, 61.2e-12], "bend": {"capture": 0.02, "master": 0.01, "slave": 0.03},
-           "settled": True, "tau_master_s": 55e-12, "tau_slave_s": 65e-12, "critical_s": 20e-12, "clock_to_q1_s": 150e-12,
-           "cap_f": 2.5e-15, "energy_idle_j": 1e-13, "energy_toggle_j": 2e-13, "loop_gate_um": 15.96, "phase_gate_um": 2.1,
-           "runs": 200, "minutes": 1.5}
+            "tau_master_s": 55e-12, "tau_slave_s": 65e-12, "critical_s": 20e-12, "clock_to_q1_s": 150e-12,
+            "cap_f": 2.5e-15, "energy_idle_j": 1e-13, "energy_toggle_j": 2e-13, "vdd": 1.8,
+            "monotonic": {"passed": True, "text": "kept"}, "race": {"m2_peak_pct": 7.2, "q_early": 0, "q_missing": 0},
+            "sites": {"lower": 18, "upper": 18, "cell": 18, "drivers": "lower"}, "drawable": True, "why": "",
+            "loop_gate_um": 15.96, "phase_gate_um": 2.1, "runs": 200, "minutes": 1.5}
+SVT = sizing.Point("svt", {}, ("master", "slave"))
+WIDE = sizing.Point("svt_ck2", {"phase_p": (1, 2)}, ("master", "slave"))
 
 
 def write_json(path, data):
@@ -179,25 +236,32 @@ def write_json(path, data):
 
 
 def sweep(tmp_path):
-    """A sweep of three points at tt, one of them failed, beside the kit pair's records."""
-    corner = spice.corners()["tt"]
-    made = {"corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
-    kit = {key: 1e-10 for key in meta.FIGURES}
-    kit["slower_tau_s"] = 50e-12
-    write_json(tmp_path / "study" / "dfxtp_1_tt.json", {**made, "figures": kit})
-    clock_kit = {key: 4e-15 for key in clock.KEYS}
-    clock_kit["energy_idle_j"] = 8e-14
-    write_json(tmp_path / "study" / "clock_dfxtp_1_tt.json", {**made, "figures": clock_kit})
+    """A sweep of three points at tt and ss, one of them failed at tt, beside the kit pair's records."""
+    for name in ("tt", "ss"):
+        corner = spice.corners()[name]
+        made = {"corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
+        kit = {key: 1e-10 for key in meta.FIGURES}
+        kit["slower_tau_s"] = 80e-12
+        write_json(tmp_path / "study" / f"dfxtp_1_{name}.json", {**made, "figures": kit})
+        clock_kit = {key: 4e-15 for key in clock.KEYS}
+        clock_kit["energy_idle_j"] = 8e-14
+        write_json(tmp_path / "study" / f"clock_dfxtp_1_{name}.json", {**made, "figures": clock_kit})
 
-    broken = sizing.Point("broken", {"slave_inv": (2, 2)}, ("slave",))
-    write_json(tmp_path / "points.json", [BASE.describe(), DRAWN.describe(), broken.describe()])
-    for point in (BASE, DRAWN):
-        write_json(tmp_path / "out" / "tt" / point.name / "point.json",
-                   {"point": point.describe(), "corner": "tt", "wiring": str(WIRING), "digest": "0123abcd", "figures": MEASURED})
-    write_json(tmp_path / "out" / "tt" / "broken" / "point.json",
-               {"point": broken.describe(), "corner": "tt", "digest": "0123abcd", "error": "ngspice stopped"})
-    (tmp_path / "choice.rst").write_text("We drew chosen, the smallest point within the pair's tau.\n")
-    return Namespace(points=str(tmp_path / "points.json"), chosen="chosen", out=str(tmp_path / "out"),
+    broken = sizing.Point("broken", {"slave_inv": (3, 3)}, ("slave",))
+    write_json(tmp_path / "points.json", [SVT.describe(), WIDE.describe(), broken.describe()])
+    for name in ("tt", "ss"):
+        for point, sites in ((SVT, 18), (WIDE, 19)):
+            figures = {**MEASURED, "sites": {**MEASURED["sites"], "cell": sites}, "race": MEASURED["race"] if name == "tt" else None}
+            write_json(tmp_path / "out" / name / point.name / "point.json",
+                       {"point": point.describe(), "corner": name, "wiring": str(WIRING), "digest": "0123abcd", "figures": figures})
+        record = {"point": broken.describe(), "corner": name, "digest": "0123abcd"}
+        if name == "tt":
+            record["error"] = "ngspice stopped"
+        else:
+            record["figures"] = MEASURED
+        write_json(tmp_path / "out" / name / "broken" / "point.json", record)
+    (tmp_path / "choice.rst").write_text("We drew svt, the narrowest point within 90% of the pair's tau.\n")
+    return Namespace(points=str(tmp_path / "points.json"), out=str(tmp_path / "out"),
                      study=str(tmp_path / "study"), cdl=str(CDL), wiring=str(WIRING), choice=str(tmp_path / "choice.rst"),
                      rst=str(tmp_path / "sizing.rst"))
 
@@ -215,25 +279,28 @@ def test_table_of_a_sweep(tmp_path):
     lines = Path(arguments.rst).read_text().splitlines()
 
     assert table_rows(lines, "Sizings") == [
-        ["base", "1/1", "1/1", "1/1", "1/1", "1/1", "1/1", "1/1", "hvt"],
-        ["chosen", "3/3", "3/3", "1/1", "3/3", "3/3", "1/1", "1/3", "svt"],
-        ["broken", "1/1", "1/1", "1/1", "2/2", "1/1", "1/1", "1/1", "svt"],
+        ["svt", "1/1", "1/1", "1/1", "1/1", "1/1", "1/1", "1/1", "svt", "yes"],
+        ["svt_ck2", "1/1", "1/1", "1/1", "1/1", "1/1", "1/1", "1/2", "svt", "yes"],
+        ["broken", "1/1", "1/1", "1/1", "3/3", "1/1", "1/1", "1/1", "svt", "no"],
     ]
     figures = table_rows(lines, "Figures at tt")
-    assert figures[1] == ["chosen", "60.00", "2.0", "55.00", "65.00", "130.0", "150.0", "2.500", "100.00", "125.0",
-                          f"{stage.HALF_SITES * SITE_WIDTH * 2 * ROW_HEIGHT:.2f}"]
-    assert figures[0][-1] == f"{18 * SITE_WIDTH * 2 * ROW_HEIGHT:.2f}"
+    # 100 fJ idle and 2.5 fF at 1.8 V give 108.10 fJ with the drivers' share
+    assert figures[0] == ["svt", "60.00", "2.0", "55.00", "65.00", "81.2", "150.0", "2.500", "100.00", "108.10", "125.0",
+                          "yes", "7.20", "18"]
     assert figures[2] == ["broken", "failed"]
-    assert "Figures at ss" not in lines
+    assert table_rows(lines, "Figures at ss")[0][-2:] == ["yes", "18"]
     assert "- broken at tt: ngspice stopped" in lines
-    assert lines[-1] == "We drew chosen, the smallest point within the pair's tau."
+    assert "The chosen point is svt." in " ".join(lines)
+    verdicts = table_rows(lines, "Verdicts")
+    assert verdicts[0][:2] == ["svt", "18"] and verdicts[0][-1] == "chosen"
+    assert lines[-1] == "We drew svt, the narrowest point within 90% of the pair's tau."
     assert "0123abcd" in lines[3]
 
 
 @pytest.mark.parametrize("digest", ["4567ef01", None], ids=["another_run", "no_digest"])
 def test_table_of_records_from_two_runs_stops(tmp_path, digest):
     arguments = sweep(tmp_path)
-    path = tmp_path / "out" / "tt" / "base" / "point.json"
+    path = tmp_path / "out" / "tt" / "svt" / "point.json"
     data = json.loads(path.read_text())
     data["digest"] = digest
     write_json(path, data)
@@ -242,18 +309,54 @@ def test_table_of_records_from_two_runs_stops(tmp_path, digest):
     assert not Path(arguments.rst).exists()
 
 
-@pytest.mark.parametrize("missing", [("chosen",), ("base", "chosen", "broken")], ids=["chosen", "all"])
-def test_table_without_the_chosen_point_at_tt_stops(tmp_path, missing):
+def test_table_of_a_point_run_at_one_corner_stops(tmp_path):
     arguments = sweep(tmp_path)
-    for name in missing:
-        (tmp_path / "out" / "tt" / name / "point.json").unlink()
-    with pytest.raises(StudyError, match="no result of point chosen at tt"):
+    (tmp_path / "out" / "ss" / "svt" / "point.json").unlink()
+    with pytest.raises(StudyError, match="svt"):
         sizing.table_main(arguments)
     assert not Path(arguments.rst).exists()
 
 
-def test_table_of_an_unknown_chosen_point_stops(tmp_path):
+def test_table_of_a_point_never_run_stops(tmp_path):
     arguments = sweep(tmp_path)
-    arguments.chosen = "drawn"
-    with pytest.raises(StudyError, match="no point drawn"):
+    for name in ("tt", "ss"):
+        (tmp_path / "out" / name / "svt_ck2" / "point.json").unlink()
+    with pytest.raises(StudyError, match="no record of svt_ck2 at either corner"):
         sizing.table_main(arguments)
+
+# DRAWN VARIANTS
+HALVES = ROOT / "cells" / "whs_sync2_1" / "halves.sp"
+
+
+@pytest.mark.parametrize("path", [CDL, HALVES], ids=["cdl", "halves"])
+def test_variant_of_the_drawn_point_is_the_committed_netlist(path):
+    assert sizing.variant_text(SVT, path.read_text(), path) == path.read_text()
+
+
+def test_variant_fingers_and_models(tmp_path):
+    point = sizing.Point("wide", {"phase_p": (1, 3), "master_inv": (3, 2)}, ("slave",))
+    path = tmp_path / "wide.cdl"
+    path.write_text(sizing.variant_text(point, CDL.read_text(), CDL))
+    found = read_cdl(path, sizing.CELL).devices
+    names = Counter(device.name for device in found)
+    assert all(count == 1 for count in names.values())
+    counts = Counter((sizing.group_of(device.name), CHANNELS[device.model]) for device in found)
+    assert counts["phase_p", "pmos"] == 3 and counts["phase_p", "nmos"] == 1
+    assert counts["master_inv", "nmos"] == 3 and counts["master_inv", "pmos"] == 2
+    assert {device.name for device in found if sizing.group_of(device.name) == "phase_p"} == {"MMNck2", "MMPck2a", "MMPck2b", "MMPck2c"}
+    models = {device.name: device.model for device in found}
+    assert models["MMP1mia"] == sizing.HIGH_VT and models["MMP1si"] == sizing.LOW_VT
+    assert len(found) == len(read_cdl(CDL, sizing.CELL).devices) + 2 + 2 + 1
+
+
+def test_variant_of_a_device_without_model_stops():
+    text = CDL.read_text().replace("MMN1mi m1_b m1 VGND VNB sky130_fd_pr__nfet_01v8", "MMN1mi m1_b m1 VGND VNB")
+    with pytest.raises(StudyError, match="MMN1mi has no model"):
+        sizing.variant_text(SVT, text, CDL)
+
+
+def test_drawn_variant_is_extracted(tmp_path):
+    netlist = sizing.drawn(WIDE, tmp_path)
+    devices = [line for line in netlist.read_text().splitlines() if line.startswith("X")]
+    assert len(devices) == len(read_cdl(CDL, sizing.CELL).devices) + 1
+    assert (tmp_path / "cells" / "whs_sync2_1" / "halves.sp").read_text().count("MMPck2") == 2

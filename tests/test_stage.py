@@ -1,9 +1,13 @@
+from pathlib import Path
+
 import pytest
 from klayout import db
 
 from whetsync import kit
 from whetsync.layout import stage
 from whetsync.layout.draw import CONTACT_PITCH, CellDrawing, DrawError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def nm(value):
@@ -86,3 +90,66 @@ def test_two_spans_in_either_order(tmp_path, spans):
     for x0, x1 in spans:
         gaps += band(x0, x1)
     assert (forward ^ (band(0, 4.6) - gaps)).is_empty()
+
+
+# FRAME
+@pytest.mark.parametrize("loop, phase, lower, upper", [
+    (1, 1, 18, 18),
+    (1, 2, 19, 18),
+    (1, 3, 20, 18),
+], ids=["one_finger", "two_clk_p_fingers", "three_clk_p_fingers"])
+def test_frame_sites(loop, phase, lower, upper):
+    frame = stage.Frame(loop, phase)
+    assert frame.drivers == "lower"
+    assert frame.half_sites == {"lower": lower, "upper": upper}
+    assert frame.cell_sites == max(lower, upper)
+
+
+def test_drivers_go_to_the_narrower_half_either_way():
+    narrow, wide = stage.Frame(1, 1), stage.Frame(3, 1)
+    assert narrow.ends["lower"] < narrow.ends["upper"] and narrow.drivers == "lower"
+    assert wide.ends["lower"] > wide.ends["upper"] and wide.drivers == "upper"
+    assert wide.half_sites["lower"] == stage.sites(wide.ends["lower"])
+    assert wide.half_sites["upper"] == stage.sites(wide.drivers_origin + stage.PHASE_ENDS[1])
+
+
+def test_sites_round_up_past_a_site():
+    edge = stage.EDGE
+    assert stage.sites(18 * kit.SITE_WIDTH - edge) == 18
+    assert stage.sites(18 * kit.SITE_WIDTH - edge + 0.001) == 19
+
+
+@pytest.mark.parametrize("loop, phase", [(2, 1), (0, 1), (1, 0), (1, 4)])
+def test_frame_refuses_what_it_does_not_draw(loop, phase):
+    with pytest.raises(DrawError):
+        stage.Frame(loop, phase)
+
+
+def test_frame_of_the_cell_netlist():
+    frame = stage.frame_of(ROOT / "cells" / "whs_sync2_1" / "halves.sp", "whs_sync2_1")
+    assert frame.loop_fingers == 1 and frame.drivers == "lower"
+
+
+def test_frame_of_unequal_loop_fingers_stops(tmp_path):
+    text = (ROOT / "cells" / "whs_sync2_1" / "halves.sp").read_text()
+    extra = "MMN1mix m1_b m1 VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15\n"
+    (tmp_path / "halves.sp").write_text(text.replace(".ENDS whs_sync2_1_lower", extra + ".ENDS whs_sync2_1_lower"))
+    with pytest.raises(DrawError, match="one count for all four"):
+        stage.frame_of(tmp_path / "halves.sp", "whs_sync2_1")
+
+
+def test_frame_of_a_missing_netlist_stops(tmp_path):
+    with pytest.raises(DrawError):
+        stage.frame_of(tmp_path / "absent.sp", "whs_sync2_1")
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3])
+def test_phase_drivers_end_at_their_last_finger(fingers):
+    cell = CellDrawing("case_phase", 12)
+    clk_n, clk_p, pin = stage.phase_drivers(cell, 1.0, fingers)
+    right = max(box[2] for box in cell.pdiff)
+    assert nm(right) == nm(1.0 + stage.PHASE_ENDS[fingers] + stage.CONTACT_REACH)
+    assert nm(clk_n) == nm(1.0 + stage.BLOCK["gate_b"])
+    assert nm(clk_p) == nm(1.0 + (stage.PHASE["clk_p"] if fingers == 3 else stage.BLOCK["right"]))
+    assert nm((pin[0] + pin[2]) / 2) == nm(1.0 + stage.BLOCK["gate_a"])
+

@@ -19,7 +19,7 @@ def add(cell, layer, box):
     cell.add(gdstk.rectangle(box[:2], box[2:], layer=layer[0], datatype=layer[1]))
 
 
-def half_gds(path, name, width=2.76, pins=None, pin_top=PIN_TOP, p_diff=()):
+def half_gds(path, name, width=2.76, pins=None, pin_top=PIN_TOP, p_diff=(), rail_labels=False):
     """A bare half: outline, rails with one mcon a site, and crossing pins in their columns."""
     pins = {"x": 0.69, "y": 1.61} if pins is None else pins
     cell = gdstk.Cell(name)
@@ -41,6 +41,8 @@ def half_gds(path, name, width=2.76, pins=None, pin_top=PIN_TOP, p_diff=()):
     for net, y in (("VGND", 0), ("VPWR", 2.72)):
         cell.add(gdstk.Label(net, (0.23, y), layer=kit.MET1_LABEL[0], texttype=kit.MET1_LABEL[1]))
         add(cell, kit.MET1_PIN, (0, y - 0.24, width, y + 0.24))
+        if rail_labels:
+            cell.add(gdstk.Label(net, (0.23, y), layer=kit.LI1_LABEL[0], texttype=kit.LI1_LABEL[1]))
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(str(path))
@@ -141,6 +143,27 @@ def test_rail_piece_left_without_mcon_stops(tmp_path):
     columns = {"x": 0.69, "y": 1.38}
     message = stopped(tmp_path, lower={"pins": columns}, upper={"pins": columns})
     assert "has no mcon left" in message
+
+
+@pytest.mark.parametrize("columns, edge", [({"x": 0.26, "y": 1.61}, (0, 5)), ({"x": 0.69, "y": 2.5}, (2755, 2760))],
+                         ids=["left", "right"])
+def test_rail_sliver_at_the_edge_is_taken_out(tmp_path, columns, edge):
+    layout = db.Layout()
+    layout.read(str(run(tmp_path, lower={"pins": columns}, upper={"pins": columns})))
+    rail = db.Region(db.Box(edge[0], 2635, edge[1], 2805))
+    assert (region(layout, kit.LI1) & rail).is_empty()
+    assert not (region(layout, kit.LI1) & db.Region(db.Box(1100, 2635, 1200, 2805))).is_empty()
+
+
+def test_middle_li1_labels_move_onto_a_kept_rail_piece(tmp_path):
+    columns = {"x": 0.26, "y": 1.61}
+    layout = db.Layout()
+    layout.read(str(run(tmp_path, lower={"pins": columns, "rail_labels": True}, upper={"pins": columns, "rail_labels": True})))
+    # the first kept piece runs from the x gap (to 0.515 um) to the y gap (from 1.355 um)
+    assert labels(layout, kit.LI1_LABEL) == [("VGND", 230, 0), ("VGND", 230, 5440), ("VPWR", 935, 2720),
+                                             ("x", 260, 2720), ("y", 1610, 2720)]
+    li1 = region(layout, kit.LI1)
+    assert not li1.interacting(db.Region(db.Box(934, 2719, 936, 2721))).is_empty()
 
 
 def test_halves_with_no_crossing_net_stop(tmp_path):

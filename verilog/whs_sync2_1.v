@@ -49,9 +49,9 @@ module whs_sync2_1 (
 
     // Delays from whetsync__tt_025C_1v80 at 0.04 ns input slew and 0.008 pF with its scalar setup and hold, written by whetsync/views/verilog.py
     specify
-        (posedge CLK => (Q : D)) = (0.427, 0.444);
-        $setuphold (posedge CLK, posedge D, -0.063, 0.123, notifier, awake, awake, CLK_delayed, D_delayed);
-        $setuphold (posedge CLK, negedge D, 0.010, 0.021, notifier, awake, awake, CLK_delayed, D_delayed);
+        (posedge CLK => (Q : D)) = (0.560, 0.434);
+        $setuphold (posedge CLK, posedge D, -0.129, 0.171, notifier, awake, awake, CLK_delayed, D_delayed);
+        $setuphold (posedge CLK, negedge D, 0.004, 0.036, notifier, awake, awake, CLK_delayed, D_delayed);
     endspecify
 `endif
 

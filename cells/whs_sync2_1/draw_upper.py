@@ -7,23 +7,22 @@ sys.path.insert(0, str(ROOT))
 
 from whetsync.layout import stage  # noqa: E402
 from whetsync.layout.draw import LI1_PIN, LI1_LABEL, CellDrawing  # noqa: E402
-from whetsync.layout.stage import BLOCK, BUS_HALF, HALF, Y_HIGH, Y_LOW, Y_MID  # noqa: E402
+from whetsync.layout.stage import BLOCK, BUS_HALF, HALF, OUTPUT, Y_HIGH, Y_LOW, Y_MID  # noqa: E402
 
 CELL = 'whs_sync2_1'
 REASON = ('lclayout routed this half and its own LVS passed, but mcon pads on neighbouring 0.345 um tracks '
           'ended 0.115 um apart (m1.2 asks 0.14 um), and the post-pass found no room to extend met1 '
-          'around one of them. A retry after the lower half was sized stopped the same way, at a cut at '
-          '(0.690, 1.700) um')
+          'around one of them. A retry after the lower half was sized for resolution stopped the same '
+          'way, at a cut at (0.690, 1.700) um')
 PINS = ('clk_n', 'clk_p', 'q1', 'Q')
 
-# The output driver follows the second stage, and the s2 line drops from the middle row to its
-# gates on the high row half way between them.
-OUTPUT = round(stage.STAGE_END + stage.CONTACT_REACH + stage.DIFF_SPACING + stage.CONTACT_REACH - BLOCK['left'], 3)
+# The s2 line drops from the middle row to the output driver's gates on the high row half way
+# between the second stage and the driver.
 S2_JOG = round((stage.STAGE_END + OUTPUT + BLOCK['left']) / 2, 2)
 
 
-def draw():
-    cell = CellDrawing(f'{CELL}_upper', stage.HALF_SITES)
+def draw(frame):
+    cell = CellDrawing(f'{CELL}_upper', frame.cell_sites)
 
     # SECOND STAGE
     x = stage.stage(cell, stage.STAGE_START)

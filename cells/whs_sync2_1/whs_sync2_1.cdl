@@ -7,82 +7,46 @@ MMPck1 clk_n CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.42 l=0.15 mult=1 s
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
 MMNck2 clk_p clk_n VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMPck2a clk_p clk_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMPck2b clk_p clk_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMPck2c clk_p clk_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.42 l=0.15 mult=1 sa=0.265
+MMPck2 clk_p clk_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
 * STAGE 1
 MMN1tg D clk_n m1 VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
 MMP1tg D clk_p m1 VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMN1mia m1_b m1 VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMN1mib m1_b m1 VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMN1mic m1_b m1 VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
+MMN1mi m1_b m1 VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
 * pfet_01v8 in the master loop: an hvt p-device is barely on at the balance point, and the loop resolves faster with the standard threshold
-MMP1mia m1_b m1 VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMP1mib m1_b m1 VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMP1mic m1_b m1 VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
+MMP1mi m1_b m1 VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
 MMN1mc m1 clk_p fm1n VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMN1mda fm1n m1_b VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMN1mdb fm1n m1_b VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMN1mdc fm1n m1_b VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
+MMN1md fm1n m1_b VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
 * pfet_01v8, the master loop's clocked feedback, for the same reason
 MMP1mc m1 clk_n fm1p VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-* pfet_01v8, the master loop's feedback data fingers
-MMP1mda fm1p m1_b VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMP1mdb fm1p m1_b VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMP1mdc fm1p m1_b VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
+* pfet_01v8, the master loop's feedback data device
+MMP1md fm1p m1_b VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
 MMN1sg m1_b clk_p s1 VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
 MMP1sg m1_b clk_n s1 VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMN1sia q1 s1 VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMN1sib q1 s1 VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMN1sic q1 s1 VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
+MMN1si q1 s1 VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
 * pfet_01v8 in the slave loop, which holds an undecided q1 through the low phase
-MMP1sia q1 s1 VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMP1sib q1 s1 VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMP1sic q1 s1 VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
+MMP1si q1 s1 VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
 MMN1sc s1 clk_n fs1n VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMN1sda fs1n q1 VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMN1sdb fs1n q1 VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMN1sdc fs1n q1 VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
+MMN1sd fs1n q1 VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
 * pfet_01v8, the slave loop's clocked feedback
 MMP1sc s1 clk_p fs1p VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-* pfet_01v8, the slave loop's feedback data fingers
-MMP1sda fs1p q1 VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMP1sdb fs1p q1 VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
-+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
-MMP1sdc fs1p q1 VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
+* pfet_01v8, the slave loop's feedback data device
+MMP1sd fs1p q1 VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
 * STAGE 2
 MMN2tg q1 clk_n m2 VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 mult=1 sa=0.265

@@ -15,9 +15,11 @@ DATA_SLEW_NS = CAPACITANCE_SLEW_NS  # data edges of the delay tables, which also
 # TIMING OF ONE CAPTURE
 # A loading cycle puts the first stage at the level opposite to the one that the capturing edge
 # must give it. The capturing cycle then runs at 250 MHz, and q1 must be at its new level by its end.
+# The loading phases are 2 ns each, because q1 of whs_sync2_1 with one-finger loops was still 0.16 V
+# short of its rail 1 ns into the low phase at ss, where it shares its charge with stage 2's master.
 EDGE_START = 0.1e-9
-LOADING_HIGH = 1e-9
-LOADING_LOW = 1e-9
+LOADING_HIGH = 2e-9
+LOADING_LOW = 2e-9
 PERIOD = 4e-9
 FAR = 0.8e-9                        # offset at which clock-to-q1 is taken as unaffected
 MAX_STEP = 3e-12                    # within 0.02 ps of clock-to-q1 at 1 ps, in a trial at tt
@@ -36,6 +38,9 @@ SWEEP_FAR = (800e-12, 192e-12, 96e-12, 48e-12, 24e-12)   # the search's scan dis
 SWEEP_NEAR = 5
 SWEEP_SPAN = 3e-12                  # each side of the searched constraint
 SWEEP_TAIL = 2
+# A point just past the searched constraint, because where clock-to-q1 climbs steeply into the knee
+# the constraint itself can land a hair under the target with the next near point already failed.
+SWEEP_PAST = 0.25e-12
 SEARCH_STEP = 20e-12
 
 # D before the loading edge, D before the capturing edge, and the level it moves to at the offset
@@ -262,6 +267,8 @@ def sweep_offsets(side, found):
     failed = [offset for offset, delay in found["points"] if delay is None and sign * (offset - near[-1]) < 0]
     stop = max(failed, key=lambda offset: sign * offset) if failed else near[-1] - sign * 4 * SWEEP_SPAN
     tail = [near[-1] + (stop - near[-1]) * index / (SWEEP_TAIL + 1) for index in range(1, SWEEP_TAIL + 1)]
+    middle = SWEEP_NEAR // 2 + 1
+    near = near[:middle] + [root - sign * SWEEP_PAST] + near[middle:]
     return [root + sign * distance for distance in SWEEP_FAR] + near + tail
 
 

@@ -1,8 +1,9 @@
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from whetsync.cdl import SUPPLIES, CdlError, read_cdl
+from whetsync.cdl import CHANNELS, SUPPLIES, CdlError, read_cdl
 from whetsync.kit import (
     CUT, DIFF_LICON_ENCLOSURE, DIFF_SPACING, GATE_LENGTH, IMPLANT_ENCLOSURE, LI1_LICON_END, LI1_RAIL_WIDTH,
     LI1_SPACING, LI1_WIDTH, MET1_MCON_ENCLOSURE, MET1_MCON_END, MET1_RAIL_WIDTH, MET1_SPACING, POLY_ENDCAP, POLY_LICON_ENCLOSURE,
@@ -140,10 +141,14 @@ def clock_pair(cell, x_split, x_node, x_cross):
     cell.mcon(x_cross, Y_HIGH)
 
 
-def stage(cell, origin, mirror=False):
-    """One master-slave stage, input node at `origin`; returns the cell x of each column."""
+def stage(cell, origin, mirror=False, low_vt=False):
+    """One master-slave stage, input node at `origin`; returns the cell x of each column. With
+    low_vt, the loops' p-devices are pfet_01v8."""
     x = STAGE
     with cell.placed(origin, mirror):
+        if low_vt:
+            for first, last in (('clock_master', 'inv_master'), ('clock_slave', 'inv_slave')):
+                cell.low_vt(x[first] - GATE_LENGTH / 2 - HVTP_GATE_CLEAR, x[last] + GATE_LENGTH / 2 + HVTP_GATE_CLEAR)
         rows(cell, x['in'], x['out'])
         for name in ('in', 'out'):
             node(cell, x[name])
@@ -282,30 +287,107 @@ def sized_stage(cell, origin, mirror=False):
 
 
 # HALF FRAME
-# The lower half places the phase drivers at the left, then the clk_n, clk_p and q1 columns, then
-# the sized first stage mirrored, so that q1 leaves it next to its column and D enters at the
-# right edge. The upper half places the same columns, the second stage from q1 and the output
-# driver after it, so both halves' columns line up by construction. A column is a site-wide
-# strip with no p diffusion, placed as soon as the diffusion and li1 beside it allow.
+# Both halves start with the clk_n, clk_p and q1 columns at the left edge, so the columns line up
+# by construction. The lower half places the first stage mirrored after them, so that q1 leaves it
+# next to its column and D enters at the right. The upper half places the second stage from q1 and
+# the output driver after it. The phase drivers go to the right end of whichever half is narrower
+# without them.
 BLOCK = {'left': DIFF_SPACING / 2 + CONTACT_REACH}
 BLOCK['gate_a'] = BLOCK['left'] + PAD_CLEAR
 BLOCK['rail'] = BLOCK['gate_a'] + PAD_PITCH / 2
 BLOCK['gate_b'] = BLOCK['gate_a'] + PAD_PITCH
 BLOCK['right'] = BLOCK['gate_b'] + PAD_CLEAR
 
-# The clk_p driver's second and third p fingers, on the p row alone, beyond the clk_p node.
+# The clk_p driver's further p fingers, on the p row alone, beyond the clk_p node. Its second ends
+# on a VPWR rail and its third on clk_p again.
 PHASE = {'gate_c': round(BLOCK['right'] + CONTACT_PITCH, 3)}
 PHASE['rail'] = round(PHASE['gate_c'] + CONTACT_PITCH, 3)
 PHASE['gate_d'] = round(PHASE['rail'] + CONTACT_PITCH, 3)
 PHASE['clk_p'] = round(PHASE['gate_d'] + CONTACT_PITCH, 3)
+PHASE_ENDS = {1: round(BLOCK['right'], 3), 2: PHASE['rail'], 3: PHASE['clk_p']}
 
-COLUMN_CLK_N = round(max(PHASE['clk_p'] + CONTACT_REACH + SITE_WIDTH / 2, PHASE['clk_p'] + PAD_CLEAR), 3)
-COLUMN_CLK_P = round(COLUMN_CLK_N + SITE_WIDTH, 3)
-COLUMN_Q1 = round(COLUMN_CLK_P + SITE_WIDTH, 3)
+# The columns hold li1 alone, so they need only li1's pitch between them. Each keeps a whole site
+# clear of p diffusion about its centre.
+COLUMN_PITCH = LI1_WIDTH + LI1_SPACING
+COLUMN_CLK_N = round(BLOCK['left'], 3)
+COLUMN_CLK_P = round(COLUMN_CLK_N + COLUMN_PITCH, 3)
+COLUMN_Q1 = round(COLUMN_CLK_P + COLUMN_PITCH, 3)
 STAGE_START = round(COLUMN_Q1 + SITE_WIDTH / 2 + CONTACT_REACH, 3)
 STAGE_END = round(STAGE_START + STAGE_LENGTH, 3)
 SIZED_END = round(STAGE_START + SIZED_LENGTH, 3)
-HALF_SITES = -(-round((SIZED_END + CONTACT_REACH + DIFF_SPACING / 2) * 1000) // round(SITE_WIDTH * 1000))
+EDGE = CONTACT_REACH + DIFF_SPACING / 2     # last contact column to the cell edge
+# A block whose left node follows a node at x on its own diffusion is placed at x + BLOCK_GAP.
+BLOCK_GAP = round(2 * CONTACT_REACH + DIFF_SPACING - BLOCK['left'], 3)
+OUTPUT = round(STAGE_END + BLOCK_GAP, 3)
+
+
+def sites(end):
+    """Sites of a half whose last contact column is at end."""
+    return -(-round((end + EDGE) * 1000) // round(SITE_WIDTH * 1000))
+
+
+@dataclass(frozen=True)
+class Frame:
+    """The double-height frame of a two-stage synchroniser: the first stage's loops with one
+    plain finger or an odd number of sized fingers each, and the clk_p driver's p fingers."""
+    loop_fingers: int = 1
+    phase_fingers: int = 1
+
+    def __post_init__(self):
+        if self.loop_fingers < 1 or self.loop_fingers % 2 == 0:
+            raise DrawError(f'a loop takes an odd number of fingers, not {self.loop_fingers}')
+        if self.phase_fingers not in PHASE_ENDS:
+            raise DrawError(f'the clk_p driver is drawn with 1 to {max(PHASE_ENDS)} p fingers, not {self.phase_fingers}')
+
+    @property
+    def first_stage_end(self):
+        length = STAGE_LENGTH if self.loop_fingers == 1 else sized_columns(self.loop_fingers)['out']
+        return round(STAGE_START + length, 3)
+
+    @property
+    def ends(self):
+        """Last contact column of each half without the phase drivers."""
+        return {'lower': self.first_stage_end, 'upper': round(OUTPUT + BLOCK['right'], 3)}
+
+    @property
+    def drivers(self):
+        """The half that takes the phase drivers, the narrower without them."""
+        ends = self.ends
+        return 'lower' if ends['lower'] <= ends['upper'] else 'upper'
+
+    @property
+    def drivers_origin(self):
+        return round(self.ends[self.drivers] + BLOCK_GAP, 3)
+
+    @property
+    def half_sites(self):
+        """Sites of each half as drawn, before the narrower is padded."""
+        found = {half: sites(end) for half, end in self.ends.items()}
+        found[self.drivers] = sites(self.drivers_origin + PHASE_ENDS[self.phase_fingers])
+        return found
+
+    @property
+    def cell_sites(self):
+        return max(self.half_sites.values())
+
+
+def frame_of(halves, cell):
+    """The frame that a cell's lower half netlist asks for: the fingers of the master loop's
+    inverter (its data devices must match) and the p fingers of the clk_p driver."""
+    try:
+        devices = read_cdl(halves, f'{cell}_lower').devices
+    except CdlError as error:
+        raise DrawError(str(error)) from None
+
+    def count(channel, drain, gate):
+        return sum(1 for device in devices if CHANNELS[device.model] == channel and device.drain == drain and device.gate == gate)
+
+    inverter = {channel: count(channel, 'm1_b', 'm1') for channel in ('nmos', 'pmos')}
+    data = {'nmos': count('nmos', 'fm1n', 'm1_b'), 'pmos': count('pmos', 'fm1p', 'm1_b')}
+    if len(set(inverter.values()) | set(data.values())) != 1:
+        raise DrawError(f'{halves}: the master loop has inverter fingers {inverter} and data fingers {data}, '
+                        f'where the stage is drawn with one count for all four')
+    return Frame(inverter['nmos'], count('pmos', 'clk_p', 'clk_n'))
 
 
 def column_pin(cell, net, x, bottom):
@@ -325,6 +407,40 @@ def q1_column(cell, node_x):
     column_pin(cell, 'q1', COLUMN_Q1, Y_HIGH - HALF)
 
 
+def phase_drivers(cell, origin, fingers):
+    """CLK to clk_n and clk_n to clk_p, with the clk_p driver's p fingers, the block at `origin`.
+    Returns the cell x of the clk_n gate and of the last clk_p node, where the buses end, and the
+    CLK pin's box in cell coordinates."""
+    with cell.placed(origin):
+        rows(cell, BLOCK['left'], BLOCK['right'])
+        node(cell, BLOCK['left'], mcon_at=(Y_LOW,))
+        gate(cell, BLOCK['gate_a'])
+        pad(cell, BLOCK['gate_a'], Y_MID)
+        rail_node(cell, BLOCK['rail'])
+        gate(cell, BLOCK['gate_b'])
+        pad(cell, BLOCK['gate_b'], Y_LOW, mcon=True)
+        node(cell, BLOCK['right'], mcon_at=(Y_HIGH,))
+        clk_p = BLOCK['right']
+
+        # The further p fingers take their gates from the clk_n gate along the low poly run.
+        if fingers > 1:
+            end = PHASE_ENDS[fingers]
+            cell.diff(BLOCK['right'], P_BOTTOM, end + CONTACT_REACH, P_TOP, 'p')
+            gates = [name for name in ('gate_c', 'gate_d') if PHASE[name] < end]
+            for name in gates:
+                gate(cell, PHASE[name], bottom=LOW_RUN[0])
+            cell.poly(BLOCK['gate_b'] - GATE_LENGTH / 2, LOW_RUN[0], PHASE[gates[-1]] + GATE_LENGTH / 2, LOW_RUN[1])
+            cell.diff_contact(PHASE['rail'], Y_P)
+            cell.li1(PHASE['rail'] - HALF, Y_P, PHASE['rail'] + HALF, ROW_HEIGHT)
+        if fingers > 2:
+            clk_p = PHASE['clk_p']
+            cell.diff_contact(clk_p, Y_P)
+            cell.li1(clk_p - HALF, Y_HIGH - HALF, clk_p + HALF, Y_P)
+            cell.mcon(clk_p, Y_HIGH)
+        left, right = sorted((cell.cell_x(BLOCK['gate_a'] - HALF), cell.cell_x(BLOCK['gate_a'] + HALF)))
+        return cell.cell_x(BLOCK['gate_b']), cell.cell_x(clk_p), (left, Y_MID - PAD_HALF, right, Y_MID + PAD_HALF)
+
+
 def finish_row(cell):
     cell.rails()
     cell.wells_and_implants()
@@ -334,7 +450,8 @@ def finish_row(cell):
 
 # HALF SCRIPTS
 def half_main(cell, half, pins, draw, argv=None):
-    """Command line of a draw_HALF.py: check the half netlist's ports against the pins drawn, then draw."""
+    """Command line of a draw_HALF.py: check the half netlist's ports against the pins drawn, then
+    draw the half in the frame that the lower half's netlist asks for."""
     name = f'{cell}_{half}'
     parser = argparse.ArgumentParser(description=f'Draw the {half} half of {cell} with gdstk.')
     parser.add_argument('--halves', default=str(ROOT / 'cells' / cell / 'halves.sp'))
@@ -345,8 +462,13 @@ def half_main(cell, half, pins, draw, argv=None):
         missing = [port for port in ports if port not in tuple(pins) + SUPPLIES]
         if missing:
             raise DrawError(f'{args.halves}: {name} has ports {" ".join(missing)} that are not drawn')
-        drawing = draw()
+        frame = frame_of(args.halves, cell)
+        if frame.drivers != 'lower':
+            raise DrawError(f'{args.halves}: the phase drivers belong in the {frame.drivers} half, '
+                            f'and they are drawn in the lower half only')
+        drawing = draw(frame)
         drawing.write(args.out)
     except (CdlError, DrawError) as error:
         sys.exit(f'draw: {error}')
-    print(f'draw: {name} is {drawing.width:.2f} um wide, written to {args.out}')
+    own = frame.half_sites[half]
+    print(f'draw: {name} is {drawing.width:.2f} um wide ({own} sites of its own, {frame.cell_sites} drawn), written to {args.out}')

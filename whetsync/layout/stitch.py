@@ -144,10 +144,14 @@ def stitch(cell, halves, lower_gds, upper_gds):
     # Crossing nets become inner nets, named by a label on their crossing. The middle rail keeps
     # the lower half's supply labels, because the upper half's pin shapes there fall in the same place.
     texts = []
+    middle = []
     for half, trans in ((lower, db.Trans()), (upper, flip)):
         for layer, string, x, y in half.labels():
             point = trans * db.Point(x, y)
             if half is upper and string in MIDDLE_SUPPLIES:
+                continue
+            if half is lower and layer == kit.LI1_LABEL and string in MIDDLE_SUPPLIES:
+                middle.append(string)
                 continue
             if string in nets:
                 pin_layer = PIN_LAYERS[LABEL_LAYERS.index(layer)]
@@ -173,10 +177,23 @@ def stitch(cell, halves, lower_gds, upper_gds):
         mcon -= mcon.interacting(gap)
         wires += db.Region(db.Box(x - half_wire, pin_top, x + half_wire, 2 * height - pin_top))
 
+    # A piece of the rail left between a gap and the cell's edge with no mcon is taken out, since
+    # the gap already keeps li1 spacing to the crossing and an abutting cell's rail ends at the edge.
     rail = db.Region(db.Box(0, height - rail_half, lower.width, height + rail_half))
+    kept = []
     for piece in (li1 & rail).each_merged():
-        if mcon.interacting(db.Region(piece)).is_empty():
-            raise StitchError(f'{cell}: a piece of the VPWR li1 rail at {piece.bbox()} has no mcon left')
+        box = piece.bbox()
+        if not mcon.interacting(db.Region(piece)).is_empty():
+            kept.append(box)
+        elif box.left == 0 or box.right == lower.width:
+            li1 -= db.Region(piece)
+        else:
+            raise StitchError(f'{cell}: a piece of the VPWR li1 rail at {box} has no mcon left')
+    # The middle rail's li1 labels go on its first piece that keeps an mcon, clear of the crossings.
+    if middle and not kept:
+        raise StitchError(f'{cell}: no piece of the VPWR li1 rail keeps an mcon')
+    first = min(kept, key=lambda box: box.left) if kept else None
+    texts += [(kit.LI1_LABEL, db.Text(string, db.Trans(db.Point(first.center().x, height)))) for string in middle]
     layers[kit.LI1] = li1 + wires
     layers[kit.MCON] = mcon
     texts += [(kit.LI1_LABEL, db.Text(net, db.Trans(db.Point(x, height)))) for net, x in columns.items()]

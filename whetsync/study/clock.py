@@ -91,23 +91,36 @@ def pwl(points):
 
 
 # DECK
-def deck(subject, netlist, head, vdd, step=MAX_STEP, runs=RUNS, length=LENGTH):
-    """The subject and its load, with one transient a run, each into its own raw file."""
+def supply_nodes(subject, supplies):
+    """Node of each further supply port of each copy, by (port, copy): the port's name, with the
+    copy's number after it where there are two copies."""
+    return {(port, copy): port.lower() if subject.copies == 1 else f"{port.lower()}_{copy}"
+            for copy in range(1, subject.copies + 1) for port in supplies}
+
+
+def deck(subject, netlist, head, vdd, step=MAX_STEP, runs=RUNS, length=LENGTH, supplies=(), prefix=""):
+    """The subject and its load, with one transient a run, each into its own raw file. Every port
+    in supplies is a further supply port of the subject, whose node of each copy has its own
+    source at VDD."""
     ports = cells.ports(netlist, subject.cell)
+    extra = supply_nodes(subject, supplies)
     lines = [f"* {TITLE}, {subject.cell}", head.rstrip("\n"), "vsupply VPWR 0 {vdd}",
+             *(f"v{node} {node} 0 {{vdd}}" for node in extra.values()),
              f"vclock CLK 0 pwl({pwl(clock_points(vdd, length))})", "vdata D 0 pwl(0 0 1 0)"]
     for copy in range(1, subject.copies + 1):
-        nodes = {"D": "D" if copy == 1 else f"q{copy - 1}", "Q": "Q" if copy == subject.copies else f"q{copy}"}
+        nodes = {"D": "D" if copy == 1 else f"q{copy - 1}", "Q": "Q" if copy == subject.copies else f"q{copy}",
+                 **{port: extra[port, copy] for port in supplies}}
         name = "xcell" if subject.copies == 1 else f"x{copy}"
         lines.append(f"{name} {' '.join(nodes.get(port, cells.SUPPLY_NODES.get(port, port)) for port in ports)} {subject.cell}")
     lines.append(f"cload Q 0 {LOAD!r}")
     lines.append(".nodeset " + " ".join(f"v({net})={level * vdd!r}" for net, level in meta.rest_nets(subject).items()))
     step, stop = sequential.whole_steps(measured_window(length)[1] + TAIL, step)
+    currents = "".join(f" i(v{node})" for node in extra.values())
     lines.append(".control")
     # reset puts vdata back as the netlist gives it, so each run's D comes after it
     for run in runs:
         lines += ["reset", f"alter @vdata[pwl] = [ {pwl(data_points(run, vdd, length))} ]", f"tran {step}f {stop}f 0 {step}f",
-                  f"write {run}.raw v(clk) v(d) v(q) i(vsupply) i(vclock)", "destroy all"]
+                  f"write {prefix}{run}.raw v(clk) v(d) v(q) i(vsupply) i(vclock){currents}", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", stop * 1e-15
 
@@ -137,10 +150,10 @@ def clock_capacitance(wave, vdd, length=LENGTH):
     return float(np.mean(rise)), float(np.mean(fall))
 
 
-def cycle_energy(wave, vdd, length=LENGTH):
-    """Energy from VPWR over the measured cycles, a cycle."""
+def cycle_energy(wave, vdd, length=LENGTH, source="vsupply"):
+    """Energy from VPWR, or from another supply source, over the measured cycles, a cycle."""
     start, stop = measured_window(length)
-    return measure.supply_energy(vector(wave, "time"), vector(wave, "i(vsupply)"), vdd, start, stop) / length.measured
+    return measure.supply_energy(vector(wave, "time"), vector(wave, f"i({source})"), vdd, start, stop) / length.measured
 
 
 def idle_energy(low, high):

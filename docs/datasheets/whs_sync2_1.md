@@ -8,8 +8,8 @@ Two-stage synchroniser. D is sampled on the rising edge of CLK by the first stag
 
 | port | direction | capacitance tt (fF) | capacitance ss (fF) | function |
 |---|---|---|---|---|
-| CLK | input | 1.614 | 1.566 | clock, rising edge |
-| D | input | 8.176 | 8.048 | asynchronous data |
+| CLK | input | 1.622 | 1.575 | clock, rising edge |
+| D | input | 5.128 | 5.237 | asynchronous data |
 | Q | output | - | - | D two rising CLK edges later |
 
 ## Area
@@ -18,8 +18,8 @@ The cell's area is its LEF SIZE, and the kit's is the area in the kit's Liberty.
 
 | figure | whs_sync2_1 | two sky130_fd_sc_hd__dfxtp_1 | against the kit |
 |---|---|---|---|
-| area (um2) | 67.56 | 40.04 | - |
-| area against the kit (%) | - | - | 168.8 |
+| area (um2) | 45.04 | 40.04 | - |
+| area against the kit (%) | - | - | 112.5 |
 
 ## Timing
 
@@ -27,14 +27,14 @@ Delays are taken from the Liberty files at CLK 0.15 ns and 2 fF on Q. Setup, hol
 
 | figure | tt | ss |
 |---|---|---|
-| clock-to-Q, Q rising (ps) | 408.87 | 687.88 |
-| clock-to-Q, Q falling (ps) | 433.22 | 753.44 |
-| setup, D rising, first stage (ps) | -63.03 | -43.14 |
-| hold, D rising, first stage (ps) | 123.50 | 159.54 |
-| aperture, D rising, first stage (ps) | 60.47 | 116.40 |
-| setup, D falling, first stage (ps) | 10.44 | 95.08 |
-| hold, D falling, first stage (ps) | 20.79 | 89.25 |
-| aperture, D falling, first stage (ps) | 31.23 | 184.33 |
+| clock-to-Q, Q rising (ps) | 539.71 | 919.99 |
+| clock-to-Q, Q falling (ps) | 425.38 | 727.53 |
+| setup, D rising, first stage (ps) | -128.84 | -186.56 |
+| hold, D rising, first stage (ps) | 171.11 | 284.20 |
+| aperture, D rising, first stage (ps) | 42.26 | 97.64 |
+| setup, D falling, first stage (ps) | 3.59 | 10.45 |
+| hold, D falling, first stage (ps) | 36.36 | 44.92 |
+| aperture, D falling, first stage (ps) | 39.95 | 55.37 |
 
 ## Metastability
 
@@ -42,14 +42,14 @@ MTBF = Tc e^E / (N T0) for one input, with a 100 MHz clock at 50% duty and 10 MH
 
 | figure | tt | ss | two dfxtp_1 tt | two dfxtp_1 ss |
 |---|---|---|---|---|
-| tau, the slower loop (ps) | 38.39 | 73.85 | 70.80 | 186.86 |
-| tau from the slope of clock-to-q1 (ps) | 35.44 | 69.15 | 70.80 | 165.45 |
-| tau, isolated master loop (ps) | 37.48 | 70.90 | 72.39 | 168.55 |
-| tau, isolated slave loop (ps) | 38.39 | 73.85 | 68.30 | 186.86 |
-| T0 (ps) | 624605.3 | 237215.7 | 1256.7 | 567.2 |
-| MTBF exponent | 271.08 | 138.73 | 142.60 | 55.72 |
-| MTBF (years) | 2.716e+101 | 2.376e+44 | 2.154e+48 | 8.843e+10 |
-| tau against the kit pair (%) | 54.2 | 39.5 | - | - |
+| tau, the slower loop (ps) | 58.13 | 109.44 | 70.59 | 186.86 |
+| tau from the slope of clock-to-q1 (ps) | 48.86 | 95.33 | 70.59 | 165.78 |
+| tau, isolated master loop (ps) | 54.63 | 99.71 | 72.39 | 168.55 |
+| tau, isolated slave loop (ps) | 58.13 | 109.44 | 68.30 | 186.86 |
+| T0 (ps) | 114845.5 | 84840.9 | 1316.9 | 550.6 |
+| MTBF exponent | 188.29 | 98.04 | 142.81 | 55.66 |
+| MTBF (years) | 1.633e+66 | 1.417e+27 | 2.535e+48 | 8.580e+10 |
+| tau against the kit pair (%) | 82.3 | 58.6 | - | - |
 
 ![clock-to-q1 against the data offset](whs_sync2_1.svg)
 
@@ -59,12 +59,12 @@ The clock pin capacitance is the charge drawn from the clock source over a full 
 
 | figure | tt | ss | two dfxtp_1 tt | two dfxtp_1 ss |
 |---|---|---|---|---|
-| CLK capacitance (fF) | 1.614 | 1.568 | 4.076 | 3.986 |
-| energy per cycle, D idle (fJ) | 79.01 | 62.56 | 82.36 | 65.64 |
-| energy per cycle, D toggling (fJ) | 163.88 | 129.52 | 165.94 | 130.86 |
-| CLK capacitance against the kit pair (%) | 39.6 | 39.3 | - | - |
-| energy per cycle, D idle against the kit pair (%) | 95.9 | 95.3 | - | - |
-| energy per cycle, D toggling against the kit pair (%) | 98.8 | 99.0 | - | - |
+| CLK capacitance (fF) | 1.622 | 1.576 | 4.076 | 3.986 |
+| energy per cycle, D idle (fJ) | 68.38 | 54.25 | 82.36 | 65.64 |
+| energy per cycle, D toggling (fJ) | 132.32 | 105.08 | 165.94 | 130.86 |
+| CLK capacitance against the kit pair (%) | 39.8 | 39.5 | - | - |
+| energy per cycle, D idle against the kit pair (%) | 83.0 | 82.6 | - | - |
+| energy per cycle, D toggling against the kit pair (%) | 79.7 | 80.3 | - | - |
 
 ## Specification
 
@@ -89,5 +89,5 @@ Each run is named by a digest of the inputs of its benches (the extracted netlis
 
 | corner | process | VDD (V) | temperature (C) | run digest |
 |---|---|---|---|---|
-| tt | tt | 1.80 | 25 | 2d1cc224ecdb84fd |
-| ss | ss | 1.60 | 100 | 3ecfe0f2fc2d8a80 |
+| tt | tt | 1.80 | 25 | 40626bbb2f88d0a4 |
+| ss | ss | 1.60 | 100 | 6ae81847c0aa0c96 |
