@@ -55,23 +55,23 @@ Setup and hold
 
 Setup and hold follow Lecture 11 ("Characterizing Delays") and refer to the first stage. They are timed on clock-to-q1, because Q moves a whole cycle after q1 and shows no pushout until the first stage misses outright.
 
-- The data-to-clock offset is one signed quantity, from D's 50% point to CLK's, positive where D moves first. One clock cycle loads q1 with the level opposite to the one that the capturing edge must give it, and the capturing cycle then runs at 250 MHz.
+- The data-to-clock offset is one signed quantity, from D's 50% point to CLK's, positive where D moves first. One clock cycle of 2 ns high and 2 ns low loads q1 with the level opposite to the one that the capturing edge must give it, and the capturing cycle then runs at 250 MHz. The loading phases were 1 ns each until issue 30, when the one-finger cell's q1 at ss was still 0.16 V short of its rail 1 ns into the low phase, because it shares its charge with stage 2's master as that gate opens.
 - A point is a failed capture where q1 ends that cycle more than 10% of VDD from the level it must reach. Clock-to-q1 runs to q1's last 50% crossing in the cycle, so a runt does not count.
 - Setup is the offset at which clock-to-q1 has risen 5% above its least value. Hold is found the same way on the other side, where D moves after the clock and the old level must be kept, and it is minus that offset. The aperture of a data edge is the signed sum of its setup and hold.
-- The curve of whs_sync2_1 is not monotonic far from the critical offset. Coming in from far, clock-to-q1 rises by up to 8 ps, falls to up to 2% below its far value some 20 to 50 ps before the knee, and only then rises steeply. Early data meets the first stage's slave feedback while the slow clock phases overlap, and late data arrives after that feedback has turned off. So the 5% rule takes the least value of the whole curve, and a job fails where the curve falls by more than 0.1 ps between that least point and the critical offset. A hump before the least point is accepted.
+- The curve of whs_sync2_1 is not monotonic far from the critical offset. Coming in from far, clock-to-q1 of a rising D rises by up to 9 ps and falls to a dip some 20 to 50 ps before the knee, and only then rises steeply. Data switching near the clock edge delays the clock phases, and late data still passes the master's p-device until clk_p rises (Sizing of the first stage, "Layout trials for energy"). So the 5% rule takes the least value of the whole curve, and a job fails where the curve falls by more than 0.1 ps between that least point and the critical offset. A hump before the least point is accepted.
 - Each constraint is found by a false-position search (``whetsync/char/constraint.py``). The delay at 0.8 ns on the working side first stands in for the least value. A scan of six offsets, 6 to 192 ps on the working side of the first result, then finds the dip, and the search goes on against the least delay that any of its points shows. Setup is searched from the clock edge, and hold from the setup of the same data edge, its neighbour across the critical offset.
 - Every search and sweep of a constraint job runs in one ngspice session (``CaptureSession`` in ``whetsync/char/sequential.py``), driven through a pipe as the metastability bench is, so the models and the netlist are read once a job. The data levels and the offset are deck parameters, set by ``alterparam`` before each ``reset``. Each batch removes its raw files before it runs, and a failed batch leaves no plot and no raw file behind. Until issue 23 every search point was its own ngspice process, and the session gives the same figures to the last bit on whs_sync2_1 at both corners.
 - A search takes 13 to 25 runs, not the 6 that the plan budgets. The scan costs six, and a start on the wrong side of the target costs about four to bracket it.
 - dfxtp_1's searches go on from the same points to the 10% pushout of its Liberty's ``violation_delay_degrade_pct``, with 12 more runs allowed for it. ``build/char/kitpair.md`` sets both of our figures beside the kit's tables.
-- The full sweep runs all four curves at the one entry, 12 offsets each, as the second simulation of every constraint. Its points lie around the searched figure, and ``build/char/crosscheck.txt`` holds both figures, which must agree within 2 ps.
+- The full sweep runs all four curves at the one entry, 13 offsets each, as the second simulation of every constraint. Its points lie around the searched figure, one of them 0.25 ps past it, and ``build/char/crosscheck.txt`` holds both figures, which must agree within 2 ps. The point just past the figure came with issue 30: the hold of D falling of the one-finger cell at tt climbs from 508.6 ps to 566.8 ps over its last picosecond before the failed captures, and the near points, 1.5 ps apart, went straight from under the target to a failed capture, so the sweep found no point at or above the target.
 - D only ever takes asynchronous data, so STA never uses the slew dependence of its constraints. Setup and hold are scalars found at the block's slews, 0.15 ns on CLK and 0.04 ns on D, and the comment above them in the Liberty says that they refer to the first stage.
 
-The constraint searches may take 32 runs each (24 before). The hold of D falling at ss took 25 runs on the sized cell, because its clock-to-q1 rises by 30 ps over the last 6 ps before the critical offset and the false-position chord creeps in from one side. The search still stops at the same 0.5 ps bracket, and the full sweep agrees with each searched constraint within 0.04 ps (``build/char/crosscheck.txt``).
+The constraint searches may take 32 runs each (24 before). The hold of D falling at ss took 25 runs on the resolution sizing of issue 18, because its clock-to-q1 rises by 30 ps over the last 6 ps before the critical offset and the false-position chord creeps in from one side. The search still stops at the same 0.5 ps bracket. In the ``make`` run of issue 30 the full sweep agrees with each searched constraint of the design point within 0.33 ps (``build/char/crosscheck.txt``), and the constraint job took 159 runs at tt and 158 at ss with the delay and pin jobs.
 
 dfxtp_1 against the kit's Liberty
 ---------------------------------
 
-The README ("Characterisation", "whs_sync2_1") sets dfxtp_1's searched setup and hold at 10% pushout beside the kit's Liberty. At 10% our searches lie within 5 ps of the kit's table for three of the four figures. Hold of D falling is 21.8 ps larger than the kit's. The kit's table is interpolated there between 0.01 and 0.5 ns on both slews, and at the kit's own entry for 0.01 ns on both, where nothing is interpolated, a one-off run of the same searches gave -33.6 ps against the kit's -46.8 ps, 13.2 ps apart. So about 9 ps of the difference is probably the interpolation, and the rest the netlist and the simulator, because the kit's timing groups carry ``sim_opt : "runlvl=5 accurate=1"``, options of another simulator, and we have neither its netlist nor its simulator. The same one-off run put setup of D rising 21.3 ps and setup of D falling 11.0 ps above the kit's entry. The full sweep at the same entry, read at 10% above its least value, gave 41.16 ps for setup of D rising against the search's 40.94 ps.
+The README ("Characterisation", "whs_sync2_1") sets dfxtp_1's searched setup and hold at 10% pushout beside the kit's Liberty. At 10% our searches lie within 5 ps of the kit's table for three of the four figures. Hold of D falling is 21.7 ps larger than the kit's in the ``make`` run of issue 30 (21.8 ps in that of issue 23). The kit's table is interpolated there between 0.01 and 0.5 ns on both slews, and at the kit's own entry for 0.01 ns on both, where nothing is interpolated, a one-off run of the same searches gave -33.6 ps against the kit's -46.8 ps, 13.2 ps apart. So about 9 ps of the difference is probably the interpolation, and the rest the netlist and the simulator, because the kit's timing groups carry ``sim_opt : "runlvl=5 accurate=1"``, options of another simulator, and we have neither its netlist nor its simulator. The same one-off run put setup of D rising 21.3 ps and setup of D falling 11.0 ps above the kit's entry. The full sweep at the same entry, read at 10% above its least value, gave 41.16 ps for setup of D rising against the search's 40.94 ps.
 
 Two-stage state in Liberty
 --------------------------

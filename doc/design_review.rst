@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of whetsync was read once for ordinary operation (O), for limits, errors and mode changes (L) and for the budgets (B), a second reading after the first landing gave four more cases (S), a third reading after the central cell was drawn gave five more (T), and a fourth after its metastability and clock studies had landed gave five more (U), each with a row here. The findings are those of the Design review of the whetsync plan. We keep one row for each, with the case that fails without the fix, how bad that failure is, the fix, and the test or run that shows the fix works. A finding that nothing covers yet names the part that will cover it and its key in ``signoff/pending``, so it stays on the pending list until that part lands.
+The plan of whetsync was read once for ordinary operation (O), for limits, errors and mode changes (L) and for the budgets (B), a second reading after the first landing gave four more cases (S), a third reading after the central cell was drawn gave five more (T), a fourth after its metastability and clock studies had landed gave five more (U), and a fifth on the change of design point gave four more (V), each with a row here. The findings are those of the Design review of the whetsync plan. We keep one row for each, with the case that fails without the fix, how bad that failure is, the fix, and the test or run that shows the fix works. A finding that nothing covers yet names the part that will cover it and its key in ``signoff/pending``, so it stays on the pending list until that part lands.
 
 Severity is one of two grades.
 
@@ -31,7 +31,7 @@ Severity is one of two grades.
      - lclayout places the q1 pin wherever it finds room. A li1 wire from there to the middle rail must cross the p-device row, where contacted columns on the 0.46 um pitch leave 0.29 um between li1 strips and a wire with its spacing needs 0.51 um. q1 stays open and lvs fails.
      - medium
      - Each crossing net gets a feed-through column at the same x in both halves, held by the committed placement files, with the net's pin in its column next to the rail. The stitcher stops with a clear message when a column is missing or the columns don't line up. The columns count in the area estimate.
-     - The stitcher ``whetsync/layout/stitch.py`` takes a crossing net's column from its pin, which must end next to the VPWR rail in a site with no p diffusion, and stops when the pin or the site is missing or the columns of the two halves differ in x. ``tests/test_stitch.py`` holds a case for each stop. The three crossings of whs_sync2_1 (clk_n, clk_p and q1) pass lvs, drc and abutment in ``signoff run signoff/whetsync.toml``, which ``make check`` runs. The three columns take 1.38 um of the cell's 12.42 um width (8.28 um before the first stage was sized in issue 18).
+     - The stitcher ``whetsync/layout/stitch.py`` takes a crossing net's column from its pin, which must end next to the VPWR rail in a site with no p diffusion, and stops when the pin or the site is missing or the columns of the two halves differ in x. ``tests/test_stitch.py`` holds a case for each stop. The three crossings of whs_sync2_1 (clk_n, clk_p and q1) pass lvs, drc and abutment in ``signoff run signoff/whetsync.toml``, which ``make check`` runs. Since issue 30 the three columns sit at the left edge at li1's pitch of 0.34 um, each with a whole site clear of p diffusion about its centre, and take the first 1.17 um of the cell's 8.28 um width (1.38 um of 12.42 um at the resolution sizing of issue 18). A piece of the middle li1 rail left between a gap and the cell's edge with no mcon is taken out, and ``tests/test_stitch.py`` holds one at each edge.
    * - O4, the flow removes or swaps our cells
      - The flow's buffer removal and timing repair take out whs_schmittbuf_1 as a plain buffer and may swap whs_dfmh_1 for dfxtp_1. The routed check then fails, or passes with the hysteresis gone.
      - high
@@ -162,3 +162,23 @@ Severity is one of two grades.
      - high
      - Recovery and removal of whs_sync2r_1 and whs_sync2s_1 are taken at a 1.5 ns slew, the hd max_transition, where both are largest, and the block report fails when a routed RESET_B slew at one of them is larger.
      - Not covered yet. It comes with whs_sync2r_1 and its place in the block, under ``whetsync:spec:sync2r_1_*`` in ``signoff/pending``.
+   * - V1, ties broken on one wiring pick a wider cell
+     - Ranked by idle energy on the 27-site cell's wiring, the points under 90% lie within 0.24 fJ of each other, while each site of wiring costs about 0.8 fJ once drawn. The rule picks a cell three sites wider to save 0.01 fJ.
+     - medium
+     - The narrowest drawable point that meets the rules wins, and idle energy with the drivers' share, on wiring scaled to the point's own width, only breaks ties.
+     - ``whetsync/study/choice.py`` ranks admitted points by sites, then by the clk_p driver's fingers, then by idle energy with C VDD2 of the CLK pin at tt and at ss, and ``tests/test_sizing_choice.py`` holds unequal widths, fingers and energies in both orders (``test_narrowest_wins``, ``test_narrowest_wins_either_name``, ``test_fewest_clk_p_fingers_win_at_equal_width``, ``test_least_idle_energy_wins_at_equal_width_and_fingers``, ``test_drivers_share_decides_at_equal_vpwr_energy``). ``whetsync/study/sizing.py`` scales each point's borrowed wiring by its sites over the drawn cell's (``tests/test_sizing.py::test_wiring_scaled``). The sweep of issue 30 is recorded in Sizing of whs_sync2_1.
+   * - V2, only odd finger counts are drawn
+     - The stage generator draws odd counts only, and the odd points under 90% were as wide as the resolution sizing, because the p fingers set the gate columns. Every narrower point under 90% had an even group.
+     - medium
+     - The sweep takes odd mixes that narrow the loops, or the generator draws even counts with the break counted. Only points the generator can draw are ranked.
+     - ``sizing.frame_of`` tells a point that the generator can draw (one odd count for the loops' inverter and data devices, n and p alike, one finger for the clock devices and the clk_n driver, one to three clk_p fingers, phase drivers in the lower half) and gives the sites of the narrowest frame for one it can't, and ``choice.py`` refuses a point that is not drawn (``tests/test_sizing.py::test_sites_and_drawing``, ``tests/test_sizing_choice.py::test_undrawable_point``). The sweep of issue 30 runs the one-finger loops with one to three clk_p fingers beside mixes at 1/3, 2/2 and 3/3 on the inverters, which the generator does not draw, and the narrowest, one finger everywhere, is within 90% at both corners.
+   * - V3, a point outside the bench's own rules ranks first
+     - The cheapest point under 90% had a bend of 5.4% between its two fitted decades, where the bench fails above 5%, and its slope was 16% under its isolated master loop. Drawn, it fails tau_vs_ref and tau_agreement, and its MTBF is about six million times too long.
+     - high
+     - A point is admitted only when it passes the bench's own rules at both corners: the 5% bend, the 25% agreement and every run converged. The sweep runs with the bench's 5% bend limit.
+     - ``sizing.measure_point`` fits every curve with ``meta.BEND``, so an unsettled point is recorded with its error, as svt_i13_d11 was at tt in the sweep of issue 30, and ``choice.py`` refuses a bend past 5%, an agreement past 25%, a point that did not finish and a point with a record at one corner only (``tests/test_sizing_choice.py``: ``test_bend_past_the_limit``, ``test_bend_at_the_limit_passes``, ``test_agreement_past_the_limit``, ``test_error_record_is_refused``, ``test_point_at_one_corner_only``). The drawn point passes sync2_1_tau_vs_ref (82.3% and 58.6%) and sync2_1_tau_agreement (10.6% and 4.4%) in the ``make check`` run of issue 30.
+   * - V4, whs_dfmh_1's goal from one dfxtp_1
+     - One dfxtp_1 has the pair's tau, so 40% is 28.3 ps at tt, and the resolution sizing gave 38.39 ps extracted at tt. More fingers did not help.
+     - medium
+     - whs_dfmh_1's goal is 50% at tt and 40% at ss against the specification's 75%, in a compact single-height frame, and beyond that the load on the loop nodes must fall.
+     - Not covered yet. It comes with whs_dfmh_1, whose rows stand in ``signoff/pending`` as ``whetsync:spec:dfmh_1_*``.

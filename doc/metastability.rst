@@ -39,42 +39,44 @@ The tight trtol is so large that the step is never cut for truncation error, so 
 Figures
 -------
 
-The figures below are those of the sized cell, from the ``make check`` run of issue 18 on the 8-core machine, and the minutes are that run's. A subject takes one ngspice process with one thread at each corner.
+The figures below are those of the cell at its design point (one-finger loops, see Sizing of the first stage), from the ``make check`` run of issue 30 on the 8-core machine, which shared the machine with the sizing sweep, so its minutes are long. The dfxtp_1 pair was measured by ``make`` in the same session with the same code. A subject takes one ngspice process with one thread at each corner.
 
 ==========================================  ==============  ===============  ==============  ===============
 figure                                      whs_sync2_1 tt  dfxtp_1 pair tt  whs_sync2_1 ss  dfxtp_1 pair ss
 ==========================================  ==============  ===============  ==============  ===============
-tau from the slope (ps)                     35.44           70.80            69.15           165.45
-tau of the isolated master loop (ps)        37.48           72.39            70.90           168.55
-tau of the isolated slave loop (ps)         38.39           68.30            73.85           186.86
-slower of the slope's and the slave's (ps)  38.39           70.80            73.85           186.86
-T0 (ps)                                     624605          1257             237216          567.2
-exponent of the MTBF                        271.08          142.60           138.73          55.72
-MTBF at 100 MHz and 10 MHz of data (years)  2.7e101         2.2e48           2.4e44          8.8e10
-critical offset, D rising (ps)              -84.25          22.02            -114.11         59.41
-ngspice runs                                145             145              153             148
-minutes                                     0.98            0.68             1.22            1.02
+tau from the slope (ps)                     48.86           70.59            95.33           165.78
+tau of the isolated master loop (ps)        54.63           72.39            99.71           168.55
+tau of the isolated slave loop (ps)         58.13           68.30            109.44          186.86
+slower of the slope's and the slave's (ps)  58.13           70.59            109.44          186.86
+T0 (ps)                                     114846          1317             84841           550.6
+exponent of the MTBF                        188.29          142.81           98.04           55.66
+MTBF at 100 MHz and 10 MHz of data (years)  1.6e66          2.5e48           1.4e27          8.6e10
+critical offset, D rising (ps)              -139.47         22.02            -206.34         59.41
+ngspice runs                                146             145              146             148
+minutes                                     2.65            2.26             1.98            3.58
 ==========================================  ==============  ===============  ==============  ===============
 
-tau_vs_ref_pct is 54.2% at tt and 39.5% at ss against at most 100%, so the row passes. At the first drawing, with every device 0.42 um and hvt, it was 126.9% and 142.5%. Design review (row T1) gives the 126.9% as that of the CI run on commit 25182aa. On the slope alone the cell is 50.05% and 41.8% of the pair. tau_agreement_pct is 5.5% at tt and 2.5% at ss against at most 25%.
+tau_vs_ref_pct is 82.3% at tt and 58.6% at ss against at most 100%, and within the design point's 90%. The slower loop is the slave loop at both corners. tau_agreement_pct is 10.6% at tt and 4.4% at ss against at most 25%. The resolution sizing of issue 18 gave 54.2% and 39.5%, and the first drawing, with every device 0.42 um and hvt, 126.9% and 142.5% (Design review, row T1, gives the 126.9% as that of the CI run on commit 25182aa).
 
-A subject costs 31 to 35 bisection runs, 22 points and one or two reruns for the slope, and 45 runs for each loop, not the 33 runs that the plan expected, because the fit reaches 1e-18 s and the loops have their own bisections.
+The critical offset lies 139 ps after the clock edge at tt, because the master's p-device, whose gate is clk_p, stays open until clk_p rises (Sizing of the first stage, "Layout trials for energy").
+
+A subject costs 31 to 35 bisection runs, 22 points and one to three reruns for the slope, and about 45 runs for each loop, not the 33 runs that the plan expected, because the fit reaches 1e-18 s and the loops have their own bisections.
 
 Local tau
 ---------
 
-The local tau of each decade shows the bend that the fit must be clear of. The fit takes the deepest two decades that pass their reruns: 1e-18 to 1e-16 s for whs_sync2_1 at tt, 1e-17 to 1e-15 s at ss, where its points from 1e-18 to 4.64e-18 s moved 1.2% to 3.6% in their reruns, and 2.15e-18 to 2.15e-16 s for dfxtp_1, whose 1e-18 s point moved 1.08% at tt and 2.01% at ss in its rerun. The figures (ps) are those of the same run.
+The local tau of each decade shows the bend that the fit must be clear of. The fit takes the deepest two decades that pass their reruns: 2.15e-18 to 2.15e-16 s for whs_sync2_1 at tt, whose 1e-18 s point moved 1.49% in its rerun, and 4.64e-18 to 4.64e-16 s at ss, where its points at 1e-18 and 2.15e-18 s moved 2.35% and 1.29%. dfxtp_1 takes 2.15e-18 to 2.15e-16 s at both corners, its 1e-18 s point having moved 1.04% at tt and 2.07% at ss. The figures (ps) are those of the same run.
 
 ==============  ==============  ==========  ==============  ==========
 decade (s)      whs_sync2_1 tt  dfxtp_1 tt  whs_sync2_1 ss  dfxtp_1 ss
 ==============  ==============  ==========  ==============  ==========
-1e-11 to 1e-12  26.86           34.68       58.27           117.63
-1e-12 to 1e-13  29.43           66.96       63.70           161.01
-1e-13 to 1e-14  32.66           68.98       66.76           164.44
-1e-14 to 1e-15  34.38           69.99       68.18           165.79
-1e-15 to 1e-16  35.10           70.44       68.91           166.00
-1e-16 to 1e-17  35.34           70.73       69.38           165.81
-1e-17 to 1e-18  35.56           71.21       70.16           163.28
+1e-11 to 1e-12  30.59           34.68       70.13           117.63
+1e-12 to 1e-13  37.04           66.96       83.68           161.01
+1e-13 to 1e-14  40.70           68.98       90.17           164.44
+1e-14 to 1e-15  44.56           69.99       93.22           165.79
+1e-15 to 1e-16  47.53           70.43       94.65           166.02
+1e-16 to 1e-17  48.83           70.64       95.45           165.96
+1e-17 to 1e-18  48.97           70.29       96.54           164.70
 ==============  ==============  ==========  ==============  ==========
 
-T0 is large and moves with the corner because the fit's line is carried back from 1e-18 s, past the bend, to the clock edge. The sized cell's local tau rises from 26.9 ps at 10 ps to 35.6 ps at 1e-18 s, and its T0 is about 600 ns at tt, which the exponent of 271 outweighs. The isolated loops run from 1 mV to 0.1 uV, where their local tau stays within 2% from decade to decade.
+T0 is large and moves with the corner because the fit's line is carried back from 1e-18 s, past the bend, to the clock edge. The cell's local tau rises from 30.6 ps at 10 ps to 49.0 ps at 1e-18 s, and its T0 is about 115 ns at tt, which the exponent of 188 outweighs. The isolated loops run from 1 mV to 0.1 uV.

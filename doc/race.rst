@@ -10,14 +10,14 @@ Stage 2's input gate of whs_sync2_1 (q1 to m2) is open while CLK is low and clos
 Figures
 -------
 
-The sized cell's figures are from the ``make check`` run of issue 18, and the first drawing's from a signoff run of the same bench before the resizing.
+The design point's figures are from the ``make check`` run of issue 30 on the 8-core machine, the resolution sizing's from the ``make check`` run of issue 18, and the first drawing's from a signoff run of the same bench before that resizing.
 
-======================================  ========================================  =====================
-figure                                  sized cell                                first drawing
-======================================  ========================================  =====================
-largest move of m2, at most 10% of VDD  7.206% (sf, -40 C, 50 ps, D falling)      9.349% (the same run)
-largest at ff and fs                    5.621%, 4.676% (-40 C, 50 ps, D falling)  8.012%, 6.762%
-runs with Q early, runs with Q missing  0, 0                                      0, 0
-======================================  ========================================  =====================
+======================================  ========================================  ========================================  =====================
+figure                                  design point (issue 30)                   resolution sizing (issue 18)              first drawing
+======================================  ========================================  ========================================  =====================
+largest move of m2, at most 10% of VDD  9.880% (sf, -40 C, 50 ps, D falling)      7.206% (sf, -40 C, 50 ps, D falling)      9.349% (the same run)
+largest at ff and fs                    8.408%, 7.153% (-40 C, 50 ps, D falling)  5.621%, 4.676% (-40 C, 50 ps, D falling)  8.012%, 6.762%
+runs with Q early, runs with Q missing  0, 0                                      0, 0                                      0, 0
+======================================  ========================================  ========================================  =====================
 
-The least margin, 2.79% of VDD, is the clock's kick on m2 through the closing gate 140 ps into the edge, while q1 leaves its old level only 352 ps into it, when m2 is back within 0.004% of its rail. The kick is smaller than at the first drawing (9.3%), where clk_p lagged clk_n more, but the clk_p driver's share of that has not been separated from the other changes. The largest time step is 2.5 ps, which moved no peak by more than 0.006% of VDD against 1 ps. The bench took 0.45 minutes inside ``signoff run`` on the 8-core machine.
+The least margin is now 0.120% of VDD, the smallest of any row of the cell. As at issue 18 it is the clock's kick on m2 through the closing gate, 135 ps into the edge, while q1 leaves its old level only 322 ps into it, when m2 is back within 0.001% of its rail. The one-finger clk_p driver lags clk_n by more than the three-finger one did, and the kick is larger, as it was at the first drawing. The sizing sweep's first run, on the schematic netlist of the same point with the drawn cell's wiring, gave 10.23%, so the sweep now runs the race bench on each point's drawn and extracted netlist (see Sizing of the first stage). The largest time step is 2.5 ps, which moved no peak by more than 0.006% of VDD against 1 ps in a trial on the first drawing. The bench took 0.80 minutes inside ``signoff run`` while the sizing sweep shared the machine.

@@ -59,7 +59,7 @@ CLK capacitance, at most 40%               39.8%        39.5%        39.6%, 39.3
 area, at most 45.04 um2 (18 sites)         45.04 um2                 67.56 um2            yes
 =========================================  ===========  ===========  ===================  ====
 
-- **Idle energy.** 68.38 fJ at tt and 54.25 fJ at ss, against 82.36 fJ and 65.64 fJ for the pair. Every layout trial under 80% failed the characteriser's monotonic rule, as the table above shows, and a stronger clk_p driver costs a site and more energy: with two p fingers the drawn cell failed the rule at tt and ss, and with three it passed at 19 and 20 sites and 87.4% idle energy at tt, in the scratch trials named above.
+- **Idle energy.** 68.38 fJ at tt and 54.25 fJ at ss, against 82.36 fJ and 65.64 fJ for the pair. Every layout trial under 80% failed the characteriser's monotonic rule, as the table above shows, and a stronger clk_p driver costs a site a finger and more energy. On their drawn and extracted variants in the sweep, the characteriser refused two clk_p fingers at tt and ss and three at ss (Sizing of whs_sync2_1, "Verdicts").
 - **tau.** The slower loop is the slave loop at both corners: 58.13 ps at tt and 109.44 ps at ss, against the pair's 70.59 ps and 186.86 ps. The slope's tau is 48.86 ps and 95.33 ps, within 10.6% and 4.4% of the isolated master loop.
 - **Race.** The race bench's largest move of m2 is 9.88% of VDD against its 10% limit (see Internal race), the smallest margin of any row of the cell.
 - **Area.** Both halves are 18 sites (see Cell layout, "Widths of the halves"). The specification's area row is a stretch row against two dfxtp_1 (40.04 um2), and signoff measures it at the GDS bounding box, 51.27 um2 with the n-well's overhang and the rails' met1.

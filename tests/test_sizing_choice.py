@@ -128,6 +128,16 @@ def test_race_of_the_ss_record_is_not_read():
     assert verdict(ss={"figures.race": {"m2_peak_pct": 50, "q_early": 3, "q_missing": 3}}).admitted
 
 
+def test_race_not_run_is_refused():
+    refused(verdict(tt={"figures.race": None}), "race bench not run")
+
+
+def test_monotonic_rule_not_run_is_refused():
+    found = verdict(ss={"figures.monotonic.passed": False, "figures.monotonic.text": "not run, because the point is not drawn"})
+    refused(found, "characteriser not run at ss")
+    assert not any("not monotonic" in reason for reason in found.reasons)
+
+
 def test_undrawable_point():
     found = verdict(both={"figures.drawable": False, "figures.why": "four fingers do not fit the well"})
     refused(found, "cannot be drawn (four fingers do not fit the well)")
@@ -274,8 +284,8 @@ def test_garbled_record(changes, key, corner):
 
 
 @pytest.mark.parametrize("changes, key", [
-    ({"figures.race": DELETE}, "race.m2_peak_pct"),
-    ({"figures.race": None}, "race.m2_peak_pct"),
+    ({"figures.race": DELETE}, "no race"),
+    ({"figures.race": {"q_early": 0, "q_missing": 0}}, "race.m2_peak_pct"),
     ({"figures.race.q_early": 0.0}, "race.q_early"),
     ({"figures.race.q_missing": -1}, "race.q_missing"),
     ({"figures.sites.cell": 18.0}, "sites.cell"),
@@ -285,7 +295,7 @@ def test_garbled_record(changes, key, corner):
     ({"point.fingers.phase_p": [1]}, "point.fingers.phase_p"),
     ({"point.fingers.phase_p": [0, 1]}, "point.fingers.phase_p"),
     ({"point.fingers": DELETE}, "point.fingers"),
-], ids=["no race", "null race", "float count", "negative count", "float sites", "no sites", "drawable not bool",
+], ids=["no race", "no peak", "float count", "negative count", "float sites", "no sites", "drawable not bool",
         "no why", "one count", "no finger", "no fingers"])
 def test_garbled_tt_record(changes, key):
     where = "at tt" if not key.startswith("point.fingers") else "point probe"

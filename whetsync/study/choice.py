@@ -107,7 +107,10 @@ def judge_corner(verdict, figures, corner, reference):
                        f"more than {100 * TAU_SHARE:g}%")
 
     if not flag(figures, "monotonic.passed", where):
-        reasons.append(f"not monotonic at {corner}")
+        text = lookup(figures, "monotonic.text", where)
+        if not isinstance(text, str):
+            raise StudyError(f"{where}: monotonic.text is {text!r}, not text")
+        reasons.append(f"characteriser not run at {corner}" if text.startswith("not run") else f"not monotonic at {corner}")
 
     # The clock source delivers C*VDD^2 a cycle into the phase drivers, so it counts with VPWR's share.
     energy = number(figures, "energy_idle_j", where)
@@ -120,15 +123,19 @@ def judge_tt(verdict, figures):
     where = f"point {verdict.name} at tt"
     reasons = verdict.reasons
 
-    peak = number(figures, "race.m2_peak_pct", where)
-    early = count(figures, "race.q_early", where)
-    missing = count(figures, "race.q_missing", where)
-    if peak > RACE_M2_PCT:
-        reasons.append(f"m2 moves {peak:.1f}% of VDD in the race bench, more than {RACE_M2_PCT:g}%")
-    if early:
-        reasons.append(f"q rises early in {early} race runs")
-    if missing:
-        reasons.append(f"q is missing in {missing} race runs")
+    # The sweep runs the race bench on drawn points alone, and a bench that did not run passes nothing.
+    if lookup(figures, "race", where) is None:
+        reasons.append("race bench not run")
+    else:
+        peak = number(figures, "race.m2_peak_pct", where)
+        early = count(figures, "race.q_early", where)
+        missing = count(figures, "race.q_missing", where)
+        if peak > RACE_M2_PCT:
+            reasons.append(f"m2 moves {peak:.1f}% of VDD in the race bench, more than {RACE_M2_PCT:g}%")
+        if early:
+            reasons.append(f"q rises early in {early} race runs")
+        if missing:
+            reasons.append(f"q is missing in {missing} race runs")
 
     verdict.sites = count(figures, "sites.cell", where, least=1)
     if not flag(figures, "drawable", where):

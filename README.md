@@ -7,7 +7,7 @@ Two cells are drawn so far. Both have their Liberty at tt and ss, a Verilog mode
 | cell | function | rows | site |
 |---|---|---|---|
 | whs_schmittbuf_1 | X = A with hysteresis, the six-transistor CMOS Schmitt trigger of Lecture 11 ("CMOS Schmitt Trigger") and an output inverter | 1 | unithd |
-| whs_sync2_1 | Q follows D after two rising CLK edges, two transmission-gate master-slave stages with static feedback, the first stage's loops sized for resolution | 2 | whs_dbl |
+| whs_sync2_1 | Q follows D after two rising CLK edges, two transmission-gate master-slave stages with static feedback, the first stage's loops at one finger with pfet_01v8 | 2 | whs_dbl |
 
 ## Setting up and testing
 
@@ -31,7 +31,7 @@ The project needs these tools on PATH, as the chip machine provides them:
 
 The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, numpy, liberty-parser, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
 
-Every `make` step prints its time and `.ci/run` prints the total. `doc/build.rst` gives each step's time in clean-clone runs held to two cores by `taskset -c 0,1`, beside the plan's budget, the saving of each cut of issue 23 and the projection for the whole library. The last pair of runs took 578 s on commit 90bf2e8 and 551 s on commit 1464164, which has the cuts. whs_schmittbuf_1's figures in this README come from the run on commit bf8614a, which later datasheet checks found unchanged, and whs_sync2_1's from the `make check` runs of issues 18 and 23 on the 8-core machine, as each section and note says.
+Every `make` step prints its time and `.ci/run` prints the total. `doc/build.rst` gives each step's time in clean-clone runs held to two cores by `taskset -c 0,1`, beside the plan's budget, the saving of each cut of issue 23 and the projection for the whole library. The last pair of runs took 578 s on commit 90bf2e8 and 551 s on commit 1464164, which has the cuts. whs_schmittbuf_1's figures in this README come from the run on commit bf8614a, which later datasheet checks found unchanged, and whs_sync2_1's from the `make` and `make check` runs of issue 30 on the 8-core machine, as each section and note says.
 
 The specification, `signoff/whetsync.limits.toml`, is a copy of the locked one, and `signoff run` compares the two. When the lock changes it is copied again from the repository's root with `rsync -rl --exclude pending ../shared/lock/ .`.
 
@@ -46,7 +46,7 @@ Where lclayout can't give a clean cell, a gdstk script `cells/CELL/draw.py` draw
 | cell | drawn by | why |
 |---|---|---|
 | whs_schmittbuf_1 | gdstk | lclayout could not route it clean on one 0.34 um track grid shared by li1 and met1 (see Cell layout, "whs_schmittbuf_1") |
-| whs_sync2_1, lower half | gdstk | lclayout's own LVS refused its route of the half (see Cell layout, "Halves of whs_sync2_1") |
+| whs_sync2_1, lower half | gdstk | lclayout's own LVS refused its route of the half, and the post-pass does not draw the loops' pfet_01v8 (see Cell layout, "Halves of whs_sync2_1") |
 | whs_sync2_1, upper half | gdstk | lclayout left met1 pads closer than m1.2 allows, and the post-pass could not mend them (see Cell layout, "Halves of whs_sync2_1") |
 
 whs_schmittbuf_1 is 3.22 um (7 sites) wide, 8.76 um2, against 3.76 um2 for buf_1, so its area stretch row is not met. It routes in li1 alone, with met1 only in the rails.
@@ -57,15 +57,18 @@ The engineering note Cell layout (`doc/layout.rst`) holds the lclayout attempts 
 
 A synchroniser is two rows high on the site whs_dbl (0.46 by 5.44 um, `lef/whs_site.lef`). The lower half is an hd row and the upper half is the same row mirrored about x, so VGND runs along both outer edges and both p rows share the VPWR rail in the middle.
 
-The lower half holds the clock inverters (clk_n, clk_p) and the first stage, ending at q1, and the upper half the second stage and the output driver. Their GDS is written to `build/halves/CELL_lower.gds` and `build/halves/CELL_upper.gds`, and their netlists are in `cells/CELL/halves.sp`. Each net that crosses between the halves (clk_n, clk_p and q1 in whs_sync2_1) has a feed-through column at the same x in both halves, and `whetsync/layout/stitch.py` runs it on li1 through a gap in the middle li1 rail. Both halves of whs_sync2_1 are drawn by gdstk (`cells/whs_sync2_1/draw_lower.py` and `draw_upper.py`) from the stage helpers in `whetsync/layout/stage.py`, and Cell layout ("Stitching" and "Drawing of whs_sync2_1") gives the details.
+The lower half holds the first stage, ending at q1, and the upper half the second stage and the output driver. The phase drivers (clk_n, clk_p) go to the right end of whichever half is narrower without them, the lower one for whs_sync2_1. Their GDS is written to `build/halves/CELL_lower.gds` and `build/halves/CELL_upper.gds`, and their netlists are in `cells/CELL/halves.sp`. Each net that crosses between the halves (clk_n, clk_p and q1 in whs_sync2_1) has a feed-through column at the same x in both halves, at the left edge, and `whetsync/layout/stitch.py` runs it on li1 through a gap in the middle li1 rail. Both halves of whs_sync2_1 are drawn by gdstk (`cells/whs_sync2_1/draw_lower.py` and `draw_upper.py`) from the stage helpers in `whetsync/layout/stage.py`, in the frame that the lower half's netlist asks for, and Cell layout ("Stitching" and "Drawing of whs_sync2_1") gives the details.
 
-| cell | width (um) | area (um2) | kit reference | area (um2) |
+| drawing of whs_sync2_1 | lower half | upper half | cell | area (um2) |
 |---|---|---|---|---|
-| whs_sync2_1 | 12.42 (27 sites) | 67.56 | two dfxtp_1 | 40.04 |
+| sized for resolution, issue 18 | 27 sites | 24 sites | 12.42 um (27 sites) | 67.56 |
+| design point, issue 30 | 18 sites | 18 sites | 8.28 um (18 sites) | 45.04 |
+
+Two dfxtp_1 take 40.04 um2. A half's own width is its last contact column plus 0.26 um to the edge, rounded up to whole sites, and the narrower half is padded to the wider. signoff's stretch row measures the cell at its GDS bounding box, 51.27 um2 with the n-well's overhang and the rails' met1.
 
 In `make check`, whs_sync2_1 passes signoff's drc, lvs, pex, lef, original and abutment checks. drc places it between the kit's tap cells, which `tap` in `signoff/whetsync.toml` names because whs_dbl is no kit site.
 
-`build/report.md` gives the length and the extracted wiring capacitance of q1. The length is q1's li1 area over the 0.17 um li1 width plus its met1 area over the 0.23 um line width, followed from the labelled li1 through every mcon, because q1 joins its two output columns in the first stage's slave loop on met1. The capacitance is the sum of the capacitors on q1, to every other net, in the netlist that `signoff extract` writes.
+`build/report.md` gives the length and the extracted wiring capacitance of q1: 7.73 um and 1.41 fF in the `make` run of issue 30, against 2.34 fF in the extraction of the resolution sizing that a `make` run on commit 6ace47b wrote during the same issue. The length is q1's li1 area over the 0.17 um li1 width plus any met1 area over the 0.23 um line width, followed from the labelled li1 through every mcon. The capacitance is the sum of the capacitors on q1, to every other net, in the netlist that `signoff extract` writes.
 
 LEF is written from the GDS by Magic (`whetsync/layout/write_lef.tcl`, driven by `whetsync/layout/lef.py`) with SITE unithd (whs_dbl for a double-height cell), CLASS CORE and SYMMETRY X Y, signal pins on li1, rails on met1 and all other li1 and met1 as obstructions. The writer stops and leaves no file when Magic fails or writes no MACRO of the cell. It judges nothing else, because signoff's lef check judges the LEF. `make` writes `build/lef/`, and `make update-views` copies it to the committed `lef/`, which signoff's rebuilt check holds to the fresh build.
 
@@ -101,33 +104,33 @@ Against buf_1 the cell is 75 ps slower on a rising edge and 169 ps slower on a f
 
 ### whs_sync2_1
 
-The figures are those of the CI run named in "Setting up and testing". The kit's dfxtp_1 comes from its own Liberty, interpolated linearly, and a synchroniser replaces two of them.
+The figures are those of the `make` run of issue 30 on the 8-core machine, at the design point. The kit's dfxtp_1 comes from its own Liberty, interpolated linearly, and a synchroniser replaces two of them.
 
 | figure | tt | ss | dfxtp_1 at tt |
 |---|---|---|---|
-| CLK to Q delay, rise and fall, at 0.04 ns and 8 fF (ns) | 0.427, 0.444 | 0.738, 0.792 | 0.332, 0.311 |
-| Q slew, rise and fall, at 0.04 ns and 8 fF (ns) | 0.136, 0.110 | 0.222, 0.185 | 0.088, 0.049 |
-| CLK capacitance (fF) | 1.61 | 1.57 | 1.79 |
-| D capacitance, rise and fall, CLK low (fF) | 8.16, 8.19 | 7.88, 8.22 | 1.67, 1.68 |
-| clock energy with nothing else moving, rise and fall, at 0.04 ns (fJ) | 34.5, 46.3 | 27.3, 36.5 | |
-| leakage, least and greatest of 8 states (pW) | 178.9, 244.4 | 789.6, 1165.6 | 8.0, 9.2 |
-| ngspice runs | 146 | 162 | |
+| CLK to Q delay, rise and fall, at 0.04 ns and 8 fF (ns) | 0.560, 0.434 | 0.972, 0.762 | 0.332, 0.311 |
+| Q slew, rise and fall, at 0.04 ns and 8 fF (ns) | 0.139, 0.105 | 0.225, 0.177 | 0.088, 0.049 |
+| CLK capacitance (fF) | 1.62 | 1.58 | 1.79 |
+| D capacitance, rise and fall, CLK low (fF) | 5.13, 5.13 | 5.21, 5.27 | 1.67, 1.68 |
+| clock energy with nothing else moving, rise and fall, at 0.04 ns (fJ) | 28.6, 41.5 | 22.7, 32.8 | |
+| leakage, least and greatest of 8 states (pW) | 111.6, 146.1 | 339.2, 455.2 | 8.0, 9.2 |
+| ngspice runs | 159 | 158 | |
 
 Setup, hold and aperture are those of the first stage, from `build/char/kitpair.md`. dfxtp_1 is also run through the same searches at tt, on the netlist that `signoff extract` writes from the kit's layout, at our 5% pushout and at the 10% of its own Liberty (violation_delay_degrade_pct). The 10% column is the characteriser against a table that we did not make.
 
 | figure (ps) | tt | ss | dfxtp_1 at tt, our searches at 5% | the same at 10% | dfxtp_1 at tt, kit Liberty |
 |---|---|---|---|---|---|
-| setup, D rising | -63.0 | -43.1 | 53.4 | 40.9 | 37.9 |
-| setup, D falling | 10.4 | 95.1 | 91.5 | 81.8 | 83.8 |
-| hold, D rising | 123.5 | 159.5 | -9.5 | -11.4 | -16.4 |
-| hold, D falling | 20.8 | 89.2 | 12.3 | -6.0 | -27.8 |
-| aperture, D rising | 60.5 | 116.4 | 44.0 | 29.5 | 21.5 |
-| aperture, D falling | 31.2 | 184.3 | 103.8 | 75.9 | 56.0 |
-| offset of least D-to-q1, D rising | -60.0 | -40.1 | 50.4 | | |
+| setup, D rising | -128.8 | -186.6 | 53.4 | 40.9 | 37.9 |
+| setup, D falling | 3.6 | 10.5 | 91.6 | 82.0 | 83.8 |
+| hold, D rising | 171.1 | 284.2 | -9.5 | -11.5 | -16.4 |
+| hold, D falling | 36.4 | 44.9 | 12.2 | -6.1 | -27.8 |
+| aperture, D rising | 42.3 | 97.6 | 43.9 | 29.4 | 21.5 |
+| aperture, D falling | 39.9 | 55.4 | 103.8 | 75.9 | 56.0 |
+| offset of least D-to-q1, D rising | -125.8 | -162.6 | 50.4 | | |
 
-At 10% our searches lie within 5 ps of the kit's table for three of the four figures, and hold of D falling is 21.8 ps larger. Characterisation method ("dfxtp_1 against the kit's Liberty") gives the probable causes, and its section "Setup and hold" the runs that the searches took on the sized cell.
+At 10% our searches lie within 5 ps of the kit's table for three of the four figures, and hold of D falling is 21.7 ps larger. Characterisation method ("dfxtp_1 against the kit's Liberty") gives the probable causes.
 
-The figures are those of the sized cell (see the note Sizing of the first stage). The clk_p driver's three p fingers close the first stage earlier than at the first drawing, so a rising D is now captured when it comes up to 63 ps after CLK (124 ps at the first drawing), and an old low level is kept when D rises 124 ps or more after CLK (171 ps at the first drawing). The least clock-to-q1 of the constraint searches at tt is 382 ps for a rising q1 and 368 ps for a falling one, against 508 ps and 338 ps at the first drawing. CLK to Q at 0.04 ns and 8 fF is 0.427 ns rising and 0.444 ns falling, 95 ps and 133 ps slower than dfxtp_1. D is now 8.2 fF, because it drives the master's three inverter fingers through the transmission gate, against 1.67 fF for dfxtp_1, and the pfet_01v8 devices of the loops double the leakage at tt and raise it about tenfold at ss. signoff's liberty, logic and arcs checks pass at both corners, apart from setup and hold, which the constraints bench stands in for.
+The one-finger clk_p driver rises about 230 ps after clk_n falls at tt, and until it does, the master's p-device still passes a rising D. So a rising D is captured when it comes up to 129 ps after CLK (63 ps at the resolution sizing of issue 18), and an old low level is kept only when D rises 171 ps or more after CLK. CLK to Q at 0.04 ns and 8 fF is 0.560 ns rising and 0.434 ns falling, 228 ps and 123 ps slower than dfxtp_1. D is 5.13 fF, against 8.2 fF at the resolution sizing and 1.67 fF for dfxtp_1, because it drives the master loop's inverter through the transmission gate while CLK is low. signoff's liberty, logic and arcs checks pass at both corners, apart from setup and hold, which the constraints bench stands in for.
 
 ## Schmitt benches
 
@@ -152,14 +155,16 @@ The ramp's threshold lies about 12 mV beyond the DC one. In scratch runs at tt d
 
 ## Studies of whs_sync2_1
 
-Four engineering notes in `doc/` hold the studies of whs_sync2_1. In the `make check` run of issue 18 the race bench's least margin was 2.79% of VDD (sf, -40 C, 50 ps, D falling).
+Four engineering notes in `doc/` hold the studies of whs_sync2_1. In the `make check` run of issue 30 the cell's slower loop is 82.3% of two dfxtp_1's tau at tt and 58.6% at ss, its idle energy 83.0% and 82.6% of theirs, its CLK capacitance 39.8% and 39.5%, and the race bench's least margin 0.12% of VDD (sf, -40 C, 50 ps, D falling).
 
 | note | holds |
 |---|---|
-| Sizing of the first stage (`doc/sizing.rst`) | the sized devices, the issue's targets against two dfxtp_1 from the `make check` run of issue 18, and the reasons for each miss. The sweep and the choice are in Sizing of whs_sync2_1 (`doc/sizing_sync2.rst`), which `whetsync/study/sizing.py` writes. |
-| Metastability study (`doc/metastability.rst`) | the method of the bench `meta_sync2_1` and its kit reference, the tolerances and the trials that chose them, tau, T0, MTBF and the critical offset of whs_sync2_1 and two dfxtp_1 at tt and ss from the `make check` run of issue 18, and the local tau of each decade |
-| Clock load and energy (`doc/clock_energy.rst`) | the method of the bench `clock_sync2_1`, its time-step trials, and the clock pin capacitance and energy a cycle of whs_sync2_1 and two dfxtp_1 at tt and ss from the `make check` run of issue 23 |
-| Internal race (`doc/race.rst`) | the bench `race_sync2_1`, which holds stage 2's old level through the capturing edge at ff, fs and sf, hot and cold, and its figures from the `make check` run of issue 18 beside the first drawing's |
+| Sizing of the first stage (`doc/sizing.rst`) | the design point, the sweep and how it is judged, the layout trials for energy, and the issue's targets with the reason for each miss. The sweep's figures and each point's verdict are in Sizing of whs_sync2_1 (`doc/sizing_sync2.rst`), which `whetsync/study/sizing.py` writes. |
+| Metastability study (`doc/metastability.rst`) | the method of the bench `meta_sync2_1` and its kit reference, the tolerances and the trials that chose them, tau, T0, MTBF and the critical offset of whs_sync2_1 and two dfxtp_1 at tt and ss, and the local tau of each decade |
+| Clock load and energy (`doc/clock_energy.rst`) | the method of the bench `clock_sync2_1`, its time-step trials, the clock pin capacitance and energy a cycle of whs_sync2_1 and two dfxtp_1 at tt and ss, and the split of the idle energy among the phase drivers, the stages and the output driver |
+| Internal race (`doc/race.rst`) | the bench `race_sync2_1`, which holds stage 2's old level through the capturing edge at ff, fs and sf, hot and cold, and its figures beside those of earlier drawings |
+
+The issue's targets for the design point, on the extracted cell in the same run: the slower loop at most 90% of the pair's tau (met), CLK capacitance at most 40% (met), area at most 45.04 um2 (met, 45.04 um2), and idle energy at most 80% of the pair's (missed, 83.0% at tt and 82.6% at ss). Two layout changes brought the idle energy to 79.7% at tt, but the characteriser then refused the clock-to-q1 curve of a rising D, and Sizing of the first stage ("Layout trials for energy") gives the figures.
 
 ## Datasheets
 
@@ -211,20 +216,20 @@ The instance check, `python -m whetsync.block instances`, runs after the flow in
 
 The second part of `build/report.md` is the block report, written by `python -m whetsync.block report` from the flow's metrics and from `whetsync/block_layout.tcl`, which lists the routed block's rows and whs_ instances and runs OpenSTA on the flow's own parasitics. The report fails when OpenSTA's worst slacks differ from the flow's by more than 1 ps, or the die or core area from the flow's metrics by more than 0.01 um2 from the database's. It also fails when a whs_ instance is turned, lies off its rows, or has a VGND or VPWR rail against a rail of the other net. A single-height cell on an R0 row must be R0 or MY and on an MX row MX or R180. A double-height cell must start on an R0 row, in any of the four.
 
-The figures of the `make check` run of issue 18 on the 8-core machine, at tt, with the sized whs_sync2_1 (27 sites wide). The block before the sizing is given beside them, from the clean-clone CI run on commit 9607e7d.
+The figures of the `make` run of issue 30 on the 8-core machine, at tt, with whs_sync2_1 at its design point (18 sites wide), beside those of the `make check` run of issue 18 with the resolution sizing (27 sites).
 
-| figure | sized cell | before |
+| figure | design point | resolution sizing |
 |---|---|---|
-| die area | 7718.50 um2 (87.86 by 87.86 um) | 6664.27 um2 (81.64 by 81.64 um) |
-| core area | 6944.16 um2 | 6025.78 um2 |
-| utilisation of the core | 42.5% | 43.4% |
-| worst setup slack | 6.524 ns | 6.548 ns |
-| worst hold slack | 0.352 ns | 0.386 ns |
-| total wire length | 2567 um | 2536 um |
+| die area | 6664.27 um2 (81.64 by 81.64 um) | 7718.50 um2 (87.86 by 87.86 um) |
+| core area | 6025.78 um2 | 6944.16 um2 |
+| utilisation of the core | 43.4% | 42.5% |
+| worst setup slack | 6.504 ns | 6.524 ns |
+| worst hold slack | 0.372 ns | 0.352 ns |
+| total wire length | 2349 um | 2567 um |
 | nets with an antenna violation after routing | 0 | 0 |
 | whs_schmittbuf_1, whs_sync2_1 | 16 each | 16 each |
 
-Every whs_ instance lies on its rows with its rails on rails of the same nets. signoff's routed check found the block using both cells as now drawn, 2835 devices matching in LVS (2634 before the sizing) and no violation in Magic's or KLayout's DRC. It does not check the block's timing, antennas or density. The flow's steps took these times before the sizing.
+Every whs_ instance lies on its rows with its rails on rails of the same nets. signoff's routed check found the block using both cells as now drawn, 2374 devices matching in LVS (2835 with the resolution sizing) and no violation in Magic's or KLayout's DRC, in the `make check` run of issue 30. It does not check the block's timing, antennas or density. The flow's steps took these times with the first drawing, also 18 sites wide.
 
 | step | 2 cores, CI run on 9607e7d | 8 cores, local run |
 |---|---|---|
@@ -236,7 +241,7 @@ Every whs_ instance lies on its rows with its rails on rails of the same nets. s
 | finishing | 8.1 s | 7.3 s |
 | in all | 46.9 s | 36.8 s |
 
-With the sized whs_sync2_1, placement took 6.6 s in the 2-core CI run on commit 2253b08. It took 44.9 s and 46.0 s in two local runs that shared the machine with characterisation (`make -j4`), as placement did at times before the sizing.
+With the resolution sizing, placement took 6.6 s in the 2-core CI run on commit 2253b08, and 44.9 s and 46.0 s in two local runs that shared the machine with characterisation (`make -j4`), as placement did at times before. In the `make` run of issue 30, which shared the 8-core machine with the sizing sweep, the steps took 13.5, 16.8, 67.7, 12.7, 49.3 and 21.7 s. doc/build.rst gives the 2-core run of the issue.
 
 ## Faults
 
@@ -274,7 +279,7 @@ Each `[[fault]]` in `signoff/whetsync.toml` is a patch in `tests/faults/` whose 
 | whetsync/block.py, whetsync/block_layout.tcl | the block's instance check and report |
 | block/ | the block's RTL, flow configuration, SDC, flow script and the scripts that keep our cells |
 | docs/datasheets/ | generated datasheets and their plots |
-| whetsync/study/ | the Schmitt benches, the constraints bench, the metastability bench, the clock bench and the race bench that signoff runs, the kit references that `make` measures with the metastability and clock code, the run record that every bench writes for the datasheets, and the sizing sweep of whs_sync2_1 |
+| whetsync/study/ | the Schmitt benches, the constraints bench, the metastability bench, the clock bench and the race bench that signoff runs, the kit references that `make` measures with the metastability and clock code, the run record that every bench writes for the datasheets, the sizing sweep of whs_sync2_1 with the choice of its design point (`choice.py`), and the split of the idle energy (`split.py`) |
 | cells/CELL/ | CDL, half netlists and, where lclayout fails, the gdstk scripts |
 | lef/, lib/, verilog/ | committed views |
 | doc/build.rst, doc/layout.rst, doc/characterisation.rst | engineering notes: Build times, Cell layout and Characterisation method |
