@@ -3,6 +3,67 @@ Build times
 
 CI runs ``make check`` on a clean clone through ``.ci/run``, which must end within 60 minutes on a 2-core machine. We time it on the 8-core work machine held to two cores by ``taskset -c 0,1``, and every ``make`` step prints its own time. The work machine is shared with other work, and its speed moves by more than a small cut saves. The same commit 90bf2e8 took 485 s in one run and 578 s in another on the same afternoon, and the run on commit bf8614a took 884 s. So the two columns below come from runs made one after the other with nothing else on the machine, and each cut is also timed alone, one job on one core, old code and new one after the other.
 
+Runs of issue 30
+----------------
+
+Both runs are clean clones with an empty HOME and CI=true, on commit 6ace47b (before issue 30, the resolution sizing) and on commit 77b2dce (the design point, with every step of this issue but the documents), on the machine of issue 30's session. They ran at the same time, 77b2dce held to cores 0 and 1 and 6ace47b to cores 2 and 3, with 6ace47b started 8 minutes later, and nothing else ran on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 6ace47b
+     - 77b2dce
+     - budget on 2 cores
+   * - .venv
+     - 66.3 s
+     - 60.9 s
+     - 2 min
+   * - tests
+     - 35.5 s (856)
+     - 46.6 s (1017)
+     - 1 min
+   * - the block, through OpenROAD-flow-scripts
+     - 125.8 s
+     - 126.4 s
+     - 6 min
+   * - characterisation
+     - 405.5 s (502 runs)
+     - 340.9 s (515 runs)
+     - 12 min
+   * - cross-checks
+     - 5.9 s
+     - 4.2 s
+     - (in characterisation)
+   * - kit references of dfxtp_1, metastability at both corners
+     - 195.2 s
+     - 188.5 s
+     - 10 min, with the clock chains
+   * - kit references of dfxtp_1, clock at both corners
+     - 9.2 s
+     - 10.2 s
+     - (with the metastability references)
+   * - idle energy split at tt
+     -
+     - 13.6 s
+     - (with the kit references)
+   * - ``signoff run``, with the benches and four faults
+     - 609.2 s
+     - 565.1 s
+     - 8 min, and 18 min for the benches
+   * - all of ``.ci/run``
+     - 1473 s
+     - 1378 s
+     - 60 min
+
+Inside ``signoff run`` the spec check (the benches) took 394 s and 338 s, and the faults check 213 s and 224 s. The metastability bench of whs_sync2_1 took 1.89 and 2.52 minutes before and 1.63 and 2.04 after, the race bench 1.81 and 1.54 minutes, and the clock bench 0.11 to 0.15 and 0.08 minutes a corner.
+
+- whs_sync2_1's jobs took 159 and 158 runs at tt and ss against 146 and 162, and each capture now runs 8.1 ns where it ran 6.1 ns, because the loading phases are 2 ns (Characterisation method). Its ngspice time still fell, from 284.7 s and 316.9 s to 236.2 s and 251.4 s, probably because the one-finger cell has 40 devices against 58.
+- The tests now draw and extract a variant of whs_sync2_1 through ``signoff extract`` (``tests/test_sizing.py::test_drawn_variant_is_extracted``), and the suite grew by 161 tests.
+- The block did not change in time, though its cell is 9 sites narrower.
+
+This machine is slower than the one of issue 23. The block, whose flow did not change, took 125.8 s here against 44.1 s and 50.4 s there, and commit 6ace47b took 1473 s in all, where commit 1464164, an earlier commit of issue 23, took 551 s on that machine. At this machine's rate the projection below comes to about 2.7 times 50 minutes, well over the hour, and row O2 of Design review stays open.
+
 Step times
 ----------
 

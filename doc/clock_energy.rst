@@ -42,7 +42,7 @@ Where the idle energy goes
 - In a copy of the extracted netlist, each group's p-devices with VPWR at an end of their channel go onto a supply of their own, a source at VDD, and the bench's own integration takes each source's charge as it takes VPWR's. The unsplit netlist runs first in the same ngspice process.
 - The groups must add up to the unsplit figure within 3%, or the split fails. What stays on VPWR in the copy (the p-devices' bodies on VPB and the capacitance to VPWR and VPB) returns its charge over whole cycles and is reported as not attributed.
 - A node's capacitance, coupling to another group's nets included, is paid by the group whose p-device charges it, so a group that another group's nets kick can come out slightly negative.
-- ``tests/test_split.py`` holds the method to a circuit whose parts are known by hand: two clocked inverters into 30 fF and 60 fF of ideal capacitance, each part between C VDD\ :sup:`2` and 1.12 times it, and sums 3% off and just past it.
+- ``tests/test_split.py`` holds the method to a circuit whose parts are known in closed form: two clocked inverters into 30 fF and 60 fF of ideal capacitance, each part between C VDD\ :sup:`2` and 1.12 times it, and sums 3% off and just past it.
 
 ====================================  ===========  ==============
 group, from the run of issue 30       whs_sync2_1  one dfxtp_1

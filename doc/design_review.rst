@@ -26,7 +26,7 @@ Severity is one of two grades.
      - The characterisation, the metastability benches and the datasheets as first planned run far past 60 minutes on 2 cores (B1 to B3).
      - medium
      - The fixes of B1 to B3. Every ``make`` step prints its time and ``.ci/run`` prints the total, so each issue that lands a step reports it against the plan's budget.
-     - Partly. Every ``make`` step prints its time, and ``doc/build.rst`` gives each step of the clean-clone runs held to two cores by ``taskset`` beside its budget. The last pair took 578 s on commit 90bf2e8 and 551 s on commit 1464164, with characterisation at 145.3 s and 136.7 s and ``signoff run`` at 247.3 s and 233.4 s. The same commit took 485 s in another run that afternoon, and the run on commit bf8614a took 884 s, so the machine's speed moves by up to 1.6 times from day to day. At the rates of the run on 1464164 the whole library, with the block, comes to about 50 minutes on 2 cores, with characterisation at about 15.5 minutes against 12 and the drawn checks and faults at about 11 against 8 (row U2). At the rate of the run on bf8614a it comes to about 80 minutes, so the margin does not cover the machine's spread, pending key ``todo:review:O2``.
+     - Partly. Every ``make`` step prints its time, and ``doc/build.rst`` gives each step of the clean-clone runs held to two cores by ``taskset`` beside its budget. The last pair took 578 s on commit 90bf2e8 and 551 s on commit 1464164, with characterisation at 145.3 s and 136.7 s and ``signoff run`` at 247.3 s and 233.4 s. The same commit took 485 s in another run that afternoon, and the run on commit bf8614a took 884 s, so the machine's speed moves by up to 1.6 times from day to day. At the rates of the run on 1464164 the whole library, with the block, comes to about 50 minutes on 2 cores, with characterisation at about 15.5 minutes against 12 and the drawn checks and faults at about 11 against 8 (row U2). At the rate of the run on bf8614a it comes to about 80 minutes, so the margin does not cover the machine's spread, pending key ``todo:review:O2``. In issue 30 the same ``.ci/run`` on a slower machine took 1473 s on commit 6ace47b and 1378 s on 77b2dce, and the block alone 126 s against 44 s, about 2.7 times the rate above.
    * - O3, no li1 path for nets that cross between halves
      - lclayout places the q1 pin wherever it finds room. A li1 wire from there to the middle rail must cross the p-device row, where contacted columns on the 0.46 um pitch leave 0.29 um between li1 strips and a wire with its spacing needs 0.51 um. q1 stays open and lvs fails.
      - medium

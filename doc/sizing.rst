@@ -48,7 +48,7 @@ Coming in from far, clock-to-q1 of a rising D rises by about 8 ps and then falls
 Targets
 -------
 
-The issue's targets against two dfxtp_1, on the extracted cell in the ``make check`` run of issue 30 on the 8-core machine, beside the resolution sizing of issue 18:
+The design point's targets against two dfxtp_1, on the extracted cell in the ``make check`` run of issue 30 on the 8-core machine, beside the resolution sizing of issue 18:
 
 =========================================  ===========  ===========  ===================  ====
 target                                     tt           ss           issue 18, tt and ss  met

@@ -14,7 +14,7 @@ Two cells are drawn so far. Both have their Liberty at tt and ss, a Verilog mode
 Two commands do all the set-up on a fresh machine, from the repository's root:
 
 ```
-make         # sets up .venv, builds every layout and LEF, characterises, writes Liberty and Verilog, measures the kit references, builds the block and writes build/report.md
+make         # sets up .venv, builds every layout and LEF, characterises, writes Liberty and Verilog, measures the kit references, splits the idle energy, builds the block and writes build/report.md
 make check   # runs the tests, builds, runs signoff, writes and checks the datasheets, and prints signoff's verdict and signoff/pending
 ```
 
@@ -31,7 +31,7 @@ The project needs these tools on PATH, as the chip machine provides them:
 
 The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, numpy, liberty-parser, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
 
-Every `make` step prints its time and `.ci/run` prints the total. `doc/build.rst` gives each step's time in clean-clone runs held to two cores by `taskset -c 0,1`, beside the plan's budget, the saving of each cut of issue 23 and the projection for the whole library. The last pair of runs took 578 s on commit 90bf2e8 and 551 s on commit 1464164, which has the cuts. whs_schmittbuf_1's figures in this README come from the run on commit bf8614a, which later datasheet checks found unchanged, and whs_sync2_1's from the `make` and `make check` runs of issue 30 on the 8-core machine, as each section and note says.
+Every `make` step prints its time and `.ci/run` prints the total. `doc/build.rst` gives each step's time in clean-clone runs held to two cores by `taskset -c 0,1`, beside the plan's budget, the saving of each cut of issue 23 and the projection for the whole library. The last pair of runs, on the slower machine of issue 30, took 1473 s on commit 6ace47b and 1378 s on commit 77b2dce, which has the design point of whs_sync2_1. whs_schmittbuf_1's figures in this README come from the run on commit bf8614a, which later datasheet checks found unchanged, and whs_sync2_1's from the `make` and `make check` runs of issue 30 on the 8-core machine, as each section and note says.
 
 The specification, `signoff/whetsync.limits.toml`, is a copy of the locked one, and `signoff run` compares the two. When the lock changes it is copied again from the repository's root with `rsync -rl --exclude pending ../shared/lock/ .`.
 
@@ -159,12 +159,14 @@ Four engineering notes in `doc/` hold the studies of whs_sync2_1. In the `make c
 
 | note | holds |
 |---|---|
-| Sizing of the first stage (`doc/sizing.rst`) | the design point, the sweep and how it is judged, the layout trials for energy, and the issue's targets with the reason for each miss. The sweep's figures and each point's verdict are in Sizing of whs_sync2_1 (`doc/sizing_sync2.rst`), which `whetsync/study/sizing.py` writes. |
+| Sizing of the first stage (`doc/sizing.rst`) | the design point, the sweep and how it is judged, the layout trials for energy, and the design point's targets with the reason for each miss. The sweep's figures and each point's verdict are in Sizing of whs_sync2_1 (`doc/sizing_sync2.rst`), which `whetsync/study/sizing.py` writes. |
 | Metastability study (`doc/metastability.rst`) | the method of the bench `meta_sync2_1` and its kit reference, the tolerances and the trials that chose them, tau, T0, MTBF and the critical offset of whs_sync2_1 and two dfxtp_1 at tt and ss, and the local tau of each decade |
 | Clock load and energy (`doc/clock_energy.rst`) | the method of the bench `clock_sync2_1`, its time-step trials, the clock pin capacitance and energy a cycle of whs_sync2_1 and two dfxtp_1 at tt and ss, and the split of the idle energy among the phase drivers, the stages and the output driver |
 | Internal race (`doc/race.rst`) | the bench `race_sync2_1`, which holds stage 2's old level through the capturing edge at ff, fs and sf, hot and cold, and its figures beside those of earlier drawings |
 
-The issue's targets for the design point, on the extracted cell in the same run: the slower loop at most 90% of the pair's tau (met), CLK capacitance at most 40% (met), area at most 45.04 um2 (met, 45.04 um2), and idle energy at most 80% of the pair's (missed, 83.0% at tt and 82.6% at ss). Two layout changes brought the idle energy to 79.7% at tt, but the characteriser then refused the clock-to-q1 curve of a rising D, and Sizing of the first stage ("Layout trials for energy") gives the figures.
+The idle energy a cycle at tt is split among the phase drivers with clk_n and clk_p, the two stages and the output driver, for the cell and for one dfxtp_1, by `python -m whetsync.study.split`, which `make` runs into `build/study/split_tt.md`. In a copy of the extracted netlist each group's p-devices on VPWR get a supply source of their own, a device belonging to the group of the net that it drives, and the clock bench's own integration takes each source's charge. The parts must add up to the bench's figure on the unsplit netlist within 3%. In the `make` run of issue 30 the phase drivers and the nets they drive took 69.39 fJ of the cell's 68.38 fJ, the stages -0.18 fJ and -0.85 fJ and the output driver 0.00 fJ, against 41.16 fJ of one dfxtp_1's 41.18 fJ in its clock inverters.
+
+The targets of the design point, on the extracted cell in the same run: the slower loop at most 90% of the pair's tau (met), CLK capacitance at most 40% (met), area at most 45.04 um2 (met, 45.04 um2), and idle energy at most 80% of the pair's (missed, 83.0% at tt and 82.6% at ss). Two layout changes brought the idle energy to 79.7% at tt, but the characteriser then refused the clock-to-q1 curve of a rising D, and Sizing of the first stage ("Layout trials for energy") gives the figures.
 
 ## Datasheets
 
