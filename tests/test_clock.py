@@ -9,6 +9,7 @@ import pytest
 from whetsync.char import measure, spice
 from whetsync.study import clock, meta
 from whetsync.study.schmitt import StudyError
+from serial_pool import FakePool
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "schmitt" / "standin_header.spice"
@@ -470,17 +471,3 @@ def test_lengths_print_every_figure_and_the_largest_difference(tmp_path, monkeyp
     out = capsys.readouterr().out
     assert out.count("| sync2_1 |") == out.count("| dfxtp_1 |") == 2 * len(clock.KEYS)
     assert out.strip().endswith("largest difference: 0.300% (sync2_1 at ss, energy_high_j), within 1%")
-
-
-class FakePool:
-    def __init__(self, workers):
-        pass
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *arguments):
-        return False
-
-    def map(self, function, jobs):
-        return [function(job) for job in jobs]

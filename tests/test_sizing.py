@@ -193,7 +193,8 @@ def test_wiring_width_from_the_lef(tmp_path, size, sites):
     assert sizing.wiring_width(lef) == sites
 
 
-@pytest.mark.parametrize("text", ["MACRO whs_sync2_1\nEND whs_sync2_1\n", "  SIZE wide BY 5.440 ;\n", "  SIZE 8.300 BY 5.440 ;\n"],
+@pytest.mark.parametrize("text", ["MACRO whs_sync2_1\nEND whs_sync2_1\n", "  SIZE wide BY 5.440 ;\n",
+                                  "MACRO whs_sync2_1\n  SIZE 8.300 BY 5.440 ;\nEND whs_sync2_1\n"],
                          ids=["no_size", "garbled", "off_the_site"])
 def test_unreadable_wiring_width_stops(tmp_path, text):
     lef = tmp_path / "cell.lef"

@@ -6,6 +6,7 @@ import pytest
 from whetsync.char import spice
 from whetsync.study import clock, meta, split
 from whetsync.study.schmitt import StudyError
+from serial_pool import FakePool
 
 ROOT = Path(__file__).resolve().parents[1]
 SYNC_CDL = ROOT / "cells" / "whs_sync2_1" / "whs_sync2_1.cdl"
@@ -142,20 +143,6 @@ def test_the_tool_prints_every_part_and_fails_on_a_sum_beyond_3_percent_with_no_
     assert "sync2_1 phase drivers: 71.600 fJ, 89.50%" in captured.out
     assert "sync2_1: the groups add up to 77.200 fJ, -3.50% from the bench's 80.000 fJ, beyond 3%" in captured.err
     assert not (tmp_path / "pass.md").exists()
-
-
-class FakePool:
-    def __init__(self, workers):
-        pass
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *arguments):
-        return False
-
-    def map(self, function, jobs):
-        return [function(job) for job in jobs]
 
 
 # FAILURES

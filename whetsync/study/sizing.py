@@ -1,7 +1,6 @@
 import argparse
 import hashlib
 import json
-import math
 import multiprocessing
 import os
 import shutil
@@ -15,7 +14,6 @@ from whetsync.cdl import CHANNELS, CdlError, read_cdl
 from whetsync.kit import ROW_HEIGHT, SITE_WIDTH
 from whetsync.char import cells, measure, sequential, spice
 from whetsync.layout import stage, stitch
-from whetsync.layout.draw import DrawError
 from whetsync.study import choice, clock, meta, race, runrecord
 from whetsync.study.schmitt import StudyError, fail
 
@@ -181,9 +179,9 @@ def frame_of(point):
     clocks = {point.fingers.get(group, (1, 1)) for group in ("master_clock", "slave_clock", "phase_n")}
     phase_n, phase_p = point.fingers.get("phase_p", (1, 1))
     loop = max(max(pair) for pair in counts)
-    widest = stage.Frame(loop + 1 - loop % 2, min(max(phase_p, 1), max(stage.PHASE_ENDS)))
+    widest = stage.Frame(loop + 1 - loop % 2, min(phase_p, max(stage.PHASE_ENDS)))
     why = []
-    if len(counts) != 1 or len(next(iter(counts))) != 2 or len(set(next(iter(counts)))) != 1:
+    if len(counts) != 1 or len(set(next(iter(counts)))) != 1:
         why.append("the loops' inverter and data devices do not share one finger count, n and p alike")
     elif loop % 2 == 0:
         why.append("an even finger count leaves a diffusion break")
@@ -375,22 +373,15 @@ def measure_point(job):
 
 
 def wiring_width(lef):
-    """Sites of the drawn cell whose extraction gives the wiring, from its LEF."""
-    path = Path(lef)
-    if not path.is_file():
-        raise StudyError(f"{path}: no LEF of the cell whose wiring is borrowed")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
-            try:
-                width = float(words[1])
-            except ValueError:
-                break
-            count = round(width / SITE_WIDTH)
-            if count < 1 or abs(count * SITE_WIDTH - width) > 1e-6:
-                raise StudyError(f"{path}: width {width} um is not a whole number of {SITE_WIDTH} um sites")
-            return count
-    raise StudyError(f"{path}: no readable SIZE line")
+    """Sites of the drawn double-height cell whose extraction gives the wiring, from its LEF."""
+    try:
+        area = cells.area(lef, CELL)
+    except cells.CellError as error:
+        raise StudyError(f"the LEF of the cell whose wiring is borrowed: {error}") from None
+    count = round(area / (SITE_WIDTH * 2 * ROW_HEIGHT))
+    if count < 1 or abs(count * SITE_WIDTH * 2 * ROW_HEIGHT - area) > 1e-6:
+        raise StudyError(f"{lef}: {area} um2 is not a whole number of {SITE_WIDTH} by {2 * ROW_HEIGHT} um sites")
+    return count
 
 
 def run_main(arguments):
