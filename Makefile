@@ -2,10 +2,12 @@ SHELL := /bin/bash
 PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := whs_schmittbuf_1 whs_sync2_1
+CELLS := whs_schmittbuf_1 whs_sync2_1 whs_sync2r_1
 DOUBLE := $(patsubst cells/%/halves.sp,%,$(wildcard cells/*/halves.sp))
-CHARACTERISED := whs_schmittbuf_1 whs_sync2_1
+CHARACTERISED := whs_schmittbuf_1 whs_sync2_1 whs_sync2r_1
 KIT_PAIR := sky130_fd_sc_hd__dfxtp_1
+KIT_RESET_PAIR := sky130_fd_sc_hd__dfrtp_1
+REFERENCES := $(KIT_PAIR) $(KIT_RESET_PAIR)
 CORNERS := tt_025C_1v80 ss_100C_1v60
 ENERGY_CELL := sky130_fd_sc_hd__inv_1
 
@@ -18,7 +20,7 @@ LAYOUT_SOURCES := whetsync/kit.py whetsync/tech/sky130_hd.py whetsync/cdl.py whe
 HALF_SOURCES := $(LAYOUT_SOURCES) whetsync/layout/draw.py whetsync/layout/stage.py
 LIBS := $(CORNERS:%=build/lib/whetsync__%.lib)
 MODELS := $(CHARACTERISED:%=build/verilog/%.v)
-CHAR_SOURCES := $(filter-out whetsync/char/crosscheck.py whetsync/char/kitpair.py,$(wildcard whetsync/char/*.py)) whetsync/cdl.py whetsync/extracted.py signoff/whetsync.limits.toml
+CHAR_SOURCES := $(filter-out whetsync/char/crosscheck.py whetsync/char/kitpair.py whetsync/char/clockload.py,$(wildcard whetsync/char/*.py)) whetsync/cdl.py whetsync/extracted.py signoff/whetsync.limits.toml
 
 # Each step prints its own time.
 STEP_START = @start=$$(date +%s%N);
@@ -123,7 +125,7 @@ build/verilog/%.v: verilog/%.v build/lib/whetsync__tt_025C_1v80.lib whetsync/vie
 # whs_sync2_1 at tt against its gate-area estimate.
 build/char/crosscheck.txt: build/char/done whetsync/char/crosscheck.py build/extracted/$(ENERGY_CELL).spice \
                            cells/whs_schmittbuf_1/whs_schmittbuf_1.cdl cells/whs_sync2_1/whs_sync2_1.cdl \
-                           build/extracted/whs_sync2_1.spice whetsync/study/clock.py whetsync/study/meta.py
+                           build/extracted/whs_sync2_1.spice whetsync/char/clockload.py
 	$(STEP_START) \
 	$(PY) -m whetsync.char.crosscheck whs_schmittbuf_1 --sequential whs_sync2_1 --clock whs_sync2_1 --out $@ && \
 	$(STEP_END)
@@ -133,26 +135,30 @@ build/char/kitpair.md: build/char/done whetsync/char/kitpair.py
 	$(PY) -m whetsync.char.kitpair whs_sync2_1 --out $@
 
 # KIT REFERENCES
-# Two chained dfxtp_1 from the kit's layout, measured once a corner by the metastability bench's own
-# code into build/study/dfxtp_1_CORNER.json and by the clock bench's own code into
-# build/study/clock_dfxtp_1_CORNER.json, which the benches of whs_sync2_1 read in signoff run.
-# The bisection starts from dfxtp_1's characterisation points.
-STUDY_SOURCES := whetsync/study/meta.py whetsync/study/constraints.py whetsync/study/schmitt.py whetsync/char/spice.py \
+# Two chained dfxtp_1 and two chained dfrtp_1 from the kit's layout, measured once a corner by the
+# metastability bench's own code into build/study/REF_CORNER.json and by the clock bench's own code
+# into build/study/clock_REF_CORNER.json, which the benches of the synchronisers read in signoff run.
+# A reference's bisection starts from the kit's own Liberty for that corner.
+STUDY_SOURCES := whetsync/study/meta.py whetsync/study/constraints.py whetsync/study/bench.py whetsync/char/spice.py \
                  whetsync/char/measure.py whetsync/char/sequential.py whetsync/char/kitpair.py signoff/whetsync.limits.toml
-build/study/done: build/char/done $(KIT_PAIR:%=build/extracted/%.spice) $(STUDY_SOURCES) | $(VENV)/done
+build/study/done: $(REFERENCES:%=build/extracted/%.spice) $(STUDY_SOURCES) | $(VENV)/done
 	$(STEP_START) \
-	rm -f $@ && $(PY) -m whetsync.study.meta reference $(KIT_PAIR) --netlist build/extracted/$(KIT_PAIR).spice --out build/study && \
+	rm -f $@ && for cell in $(REFERENCES); do \
+	    $(PY) -m whetsync.study.meta reference $$cell --netlist build/extracted/$$cell.spice --out build/study || exit 1; \
+	done && \
 	touch $@ && $(STEP_END)
 
-build/study/clock.done: $(KIT_PAIR:%=build/extracted/%.spice) whetsync/study/clock.py $(STUDY_SOURCES) | $(VENV)/done
+build/study/clock.done: $(REFERENCES:%=build/extracted/%.spice) whetsync/study/clock.py whetsync/char/clockload.py $(STUDY_SOURCES) | $(VENV)/done
 	$(STEP_START) \
-	rm -f $@ && $(PY) -m whetsync.study.clock reference $(KIT_PAIR) --netlist build/extracted/$(KIT_PAIR).spice --out build/study && \
+	rm -f $@ && for cell in $(REFERENCES); do \
+	    $(PY) -m whetsync.study.clock reference $$cell --netlist build/extracted/$$cell.spice --out build/study || exit 1; \
+	done && \
 	touch $@ && $(STEP_END)
 
 # The idle energy a cycle of whs_sync2_1 and of one dfxtp_1 at tt, split by group of devices, each
 # subject in its own ngspice run under build/study/split.
 build/study/split_tt.md: build/extracted/whs_sync2_1.spice $(KIT_PAIR:%=build/extracted/%.spice) whetsync/study/split.py \
-                         whetsync/study/clock.py $(STUDY_SOURCES) | $(VENV)/done
+                         whetsync/char/clockload.py $(STUDY_SOURCES) | $(VENV)/done
 	$(STEP_START) \
 	$(PY) -m whetsync.study.split whs_sync2_1 --netlist build/extracted/whs_sync2_1.spice \
 	    --reference-netlist build/extracted/$(KIT_PAIR).spice --corner tt --runs build/study/split --out $@ && \

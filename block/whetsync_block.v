@@ -40,10 +40,12 @@ module whetsync_block (
     whs_sync2_1 sync_09 (.CLK(clk), .D(cleaned[9]), .Q(synced[9]));
     whs_sync2_1 sync_10 (.CLK(clk), .D(cleaned[10]), .Q(synced[10]));
     whs_sync2_1 sync_11 (.CLK(clk), .D(cleaned[11]), .Q(synced[11]));
-    whs_sync2_1 sync_12 (.CLK(clk), .D(cleaned[12]), .Q(synced[12]));
-    whs_sync2_1 sync_13 (.CLK(clk), .D(cleaned[13]), .Q(synced[13]));
-    whs_sync2_1 sync_14 (.CLK(clk), .D(cleaned[14]), .Q(synced[14]));
-    whs_sync2_1 sync_15 (.CLK(clk), .D(cleaned[15]), .Q(synced[15]));
+
+    // Cleared by rst_n, as the counter is
+    whs_sync2r_1 sync_12 (.CLK(clk), .D(cleaned[12]), .RESET_B(rst_n), .Q(synced[12]));
+    whs_sync2r_1 sync_13 (.CLK(clk), .D(cleaned[13]), .RESET_B(rst_n), .Q(synced[13]));
+    whs_sync2r_1 sync_14 (.CLK(clk), .D(cleaned[14]), .RESET_B(rst_n), .Q(synced[14]));
+    whs_sync2r_1 sync_15 (.CLK(clk), .D(cleaned[15]), .RESET_B(rst_n), .Q(synced[15]));
 
     // RISE COUNTER
     // rst_n clears it directly until the reset synchroniser whs_rstsync2_1 is built.

@@ -8,9 +8,9 @@ Method
 
 - The clock pin capacitance is the charge from the clock source over each rising and each falling edge of the last 8 cycles of the D-low run, over the swing, averaged over rise and fall. For the pair it is the charge into both CLK pins.
 - The energy a cycle is the charge from VPWR over the last 8 cycles times VDD, over 8. The idle figure is the mean of the D-low and D-high runs.
-- Until issue 23 the bench ran 5 cycles to settle and measured 20. ``python -m whetsync.study.clock lengths`` runs both lengths on a synchroniser and on its kit pair at both corners, and the shorter one was taken because no figure moved by more than 0.046% (Build times, "Shorter clock bench", holds the table). A new synchroniser is run at both lengths before its bench uses the shorter one, and so is a redrawn one: on the design point of issue 30 no figure of the cell or the pair moved by more than 0.034% at either corner.
+- Until issue 23 the bench ran 5 cycles to settle and measured 20. ``python -m whetsync.study.clock lengths`` runs both lengths on a synchroniser and on its kit pair at both corners, and the shorter one was taken because no figure moved by more than 0.046% (Build times, "Shorter clock bench", holds the table). A new synchroniser is run at both lengths before its bench uses the shorter one, and so is a redrawn one: on the design point of issue 30 no figure of the cell or the pair moved by more than 0.034% at either corner. On whs_sync2r_1 and two dfrtp_1 in issue 31 no VPWR or capacitance figure moved by more than 0.05%, and the drivers' shares, new in that issue, by up to 0.916% (the D driver of whs_sync2r_1 at ss), within the 1%.
 - The bench fails when Q leaves its rail by more than 10% of VDD in an idle run, or when Q does not rise and fall once in each pair of cycles of the toggling run.
-- The energy of the clock and data drivers is not in the figure. It follows from the pin capacitances, and D of whs_sync2_1 (5.13 fF at tt) goes straight into a transmission gate, where D of dfxtp_1 has 1.68 fF in the kit's Liberty.
+- The energy of the clock and data drivers is not in the VPWR figure. The bench gives it beside that figure, as VDD times the charge that each source delivers from each rising edge to the next falling one over the measured cycles: one CLK edge a cycle, and one D edge in two cycles in the toggling run (review U4). Integrated over whole cycles it comes out near zero, because the charge of each rise returns on each fall, and counted on both edges it is doubled. The same code on ideal 10 fF capacitors gives 32.400 fJ a cycle like CLK and 16.200 fJ like D at 1.8 V in the crosscheck that ``make`` runs. D of whs_sync2_1 (5.13 fF at tt) goes straight into a transmission gate, where D of dfxtp_1 has 1.68 fF in the kit's Liberty, so the cell's drivers pay more for a toggling D than the pair's.
 
 The largest time step is 30 ps. Halving it moved no figure of either subject by more than 0.3% at tt and 0.08% at ss. Halving 35 ps moved the pair's toggling energy by 0.66%, and at 20 ps ngspice stopped both subjects with a timestep too small on a clock edge, so a new step must be tried on both subjects at both corners.
 

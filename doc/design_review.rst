@@ -36,7 +36,7 @@ Severity is one of two grades.
      - The flow's buffer removal and timing repair take out whs_schmittbuf_1 as a plain buffer and may swap whs_dfmh_1 for dfxtp_1. The routed check then fails, or passes with the hysteresis gone.
      - high
      - Every whs\_ cell is in DONT_USE_CELLS, a script sourced before floorplanning sets dont_touch on every whs\_ instance, and our own check fails unless the routed netlist holds every expected whs\_ instance by name.
-     - ``block/config.mk`` puts every whs\_ cell in DONT_USE_CELLS, and ``block/keep_cells.tcl``, sourced before floorplanning, connects the supplies and then sets dont_touch on every whs\_ instance. ``block/cts_open.tcl`` and ``block/cts_close.tcl`` lift it from the synchronisers for clock tree synthesis alone. The instance check, ``python -m whetsync.block instances``, which ``make`` runs on the routed netlist, fails unless every whs\_ instance of the RTL is there by name and master, with each pin but CLK on the RTL's net and no whs\_ instance added. ``tests/test_block.py`` holds a missing instance, a master swapped for dfxtp_1, a Schmitt buffer removed as a plain buffer, an extra instance, a kit buffer in front of a Schmitt buffer, open pins and garbled or missing netlists. In a probe run without ``keep_cells.tcl`` and DONT_USE_CELLS, global placement's ``remove_buffers`` took out all 16 whs_schmittbuf_1 and the instance check failed on them and on the 16 D pins moved to the inputs. The synchronisers were not swapped in that run. The fault unkept_cells plants the missing ``keep_cells.tcl`` in every ``signoff run``, where the routed check must fail on whs_schmittbuf_1.
+     - ``block/config.mk`` puts every whs\_ cell in DONT_USE_CELLS, and ``block/keep_cells.tcl``, sourced before floorplanning, connects the supplies and then sets dont_touch on every whs\_ instance. ``block/cts_open.tcl`` and ``block/cts_close.tcl`` lift it from the synchronisers for clock tree synthesis alone. The instance check, ``python -m whetsync.block instances``, which ``make`` runs on the routed netlist, fails unless every whs\_ instance of the RTL is there by name and master, with each pin but CLK and RESET_B on the RTL's net, CLK and RESET_B on a net that kit buffers lead back to the RTL's net, and no whs\_ instance added. ``tests/test_block.py`` holds a missing instance, a master swapped for dfxtp_1, a Schmitt buffer removed as a plain buffer, an extra instance, a kit buffer in front of a Schmitt buffer, a reset through an inverter, a gate or a loop of buffers, open pins and garbled or missing netlists. In a probe run without ``keep_cells.tcl`` and DONT_USE_CELLS, global placement's ``remove_buffers`` took out all 16 whs_schmittbuf_1 and the instance check failed on them and on the 16 D pins moved to the inputs. The synchronisers were not swapped in that run. The fault unkept_cells plants the missing ``keep_cells.tcl`` in every ``signoff run``, where the routed check must fail on whs_schmittbuf_1.
    * - O5, energy cross-check against extracted capacitance
      - The extracted netlist holds wiring capacitance only. A sum of C V\ :sup:`2` over its nodes leaves out the device charge and differs from the VPWR integral by a large factor on a correct cell.
      - medium
@@ -141,7 +141,7 @@ Severity is one of two grades.
      - whs_sync2r_1 with D high and RESET_B released after the critical offset. q1 stays low for the whole cycle, so there is no clock-to-q1, no least value and no 5% point on the removal side. A search stops, or returns the critical offset itself, where the first stage is exactly metastable, and ``$recrem`` and OpenSTA accept that release.
      - high
      - Removal is the earliest release after the critical offset at which q1 stays within 10% of VDD of its reset level through the capturing cycle, by a secant search on q1's peak. The 5% and monotonic rules hold for recovery only. The constraints bench expects q1 low at the Liberty removal and disturbed 30% short.
-     - Not covered yet. The recovery and removal searches come with whs_sync2r_1 and whs_rstsync2_1, whose rows stand in ``signoff/pending`` as ``whetsync:spec:sync2r_1_*`` and ``whetsync:spec:rstsync2_1_*``. They will run in the constraint session of U2.
+     - Covered for whs_sync2r_1. ``whetsync/char/sequential.py`` finds recovery by the 5% pushout of clock-to-q1 with D high and the monotonic rule on the search's own points (``recovery`` job), and removal by a search on q1's peak (``removal`` job, ``constraint.removal_search``), both at a 1.5 ns RESET_B slew. ``tests/test_constraint.py`` holds the peak search to synthetic peaks just under and just over 10% in both orders (``test_removal_bracket_of_peaks_just_under_and_just_over_the_limit``, ``test_removal_search_stops_on_a_peak_just_under_the_limit``, ``test_removal_search_goes_on_past_a_peak_just_over_the_limit``) and fails a run with no peak (``test_removal_search_fails_on_a_run_with_no_peak``). The bench ``constraints_sync2r_1`` simulates q1 at the Liberty recovery and removal and 30% short of each, under four spec rows, and ``tests/test_study_constraints.py`` holds its verdicts. whs_rstsync2_1 is not built yet (``whetsync:spec:rstsync2_1_*``).
    * - U2, the library does not fit CI's hour
      - The budget table sums to 59 minutes, but at the rates of the 2-core run on commit bf8614a (2.8 minutes for one metastability bench at ss, about 25 minutes of characterisation for seven synchronisers) the whole library takes about 67 minutes on 2 cores.
      - medium
@@ -151,17 +151,17 @@ Severity is one of two grades.
      - A kit reference has no characteriser sweep, so its bisection starts from a 100 ps bracket at the edge. dfrtp_1's critical release lies about +230 to +300 ps after the edge at tt by the kit's Liberty, so both ends resolve alike, and the bracket is widened through many tight runs or the reference fails.
      - medium
      - A reference's bracket starts from the kit's Liberty for that pin and corner (minus setup to hold, minus recovery to removal), padded by a few ps, and both ends must resolve to opposite rails at ordinary tolerances before the first step.
-     - Not covered yet. The references of dfrtp_1 and dfstp_1 come with whs_sync2r_1, whs_rstsync2_1 and whs_sync2s_1, under ``whetsync:spec:sync2r_1_*`` and ``whetsync:spec:rstsync2_1_*`` in ``signoff/pending``. dfxtp_1's bracket still comes from the characteriser's points.
+     - Covered for D. Every reference (dfxtp_1 and dfrtp_1) starts its bisection between minus hold and setup of D from the kit's own Liberty for the corner, padded by 5 ps, and stops with a message unless both ends resolve to opposite rails at ordinary tolerances (``meta.kit_bracket``). ``tests/test_meta.py`` stops a reference whose kit window resolves alike (``test_a_reference_whose_kit_window_resolves_alike_stops``) and one whose kit Liberty lacks a group before it simulates (``test_a_reference_whose_kit_liberty_lacks_a_group_stops_before_simulating``). The release bracket of RESET_B (minus recovery to removal) comes with whs_rstsync2_1, not built yet.
    * - U4, the input drivers' energy cancels or doubles
      - The drivers' energy integrated over whole cycles like VPWR comes out near zero, because the charge of each rise returns on each fall, and counted on both edges it is doubled. Either error is about 12% of the total, is the same for cell and pair, and passes every check. whs_rstsync2_1 has no D.
      - high
      - VDD times the charge that each source delivers on its rising edges, over the cycles: one CLK edge a cycle, one D edge in two, one RESET_B edge in four for whs_rstsync2_1. The same code on an ideal 10 fF capacitor must give 32.4 fJ (like CLK) and 16.2 fJ (like D) within 2%.
-     - Not covered yet. The drivers' share comes with whs_sync2r_1, whose datasheet is the first to give it, under ``whetsync:spec:sync2r_1_*`` in ``signoff/pending``.
+     - Covered for CLK and D. ``whetsync/char/clockload.py`` takes VDD times each source's charge from each rising edge to the next falling one over the measured cycles, and ``whetsync/char/crosscheck.py`` runs the bench's own deck on ideal 10 fF capacitors in ``make`` (32.400 fJ like CLK and 16.200 fJ like D at 1.8 V). ``tests/test_crosscheck.py`` holds it to capacitors just inside and just past 2% on both sides (``test_driver_energy_just_inside_and_past_2_percent``) and catches the whole-cycle and both-edge errors (``test_driver_energy_over_whole_cycles_or_both_edges_is_caught``). Every synchroniser's datasheet gives the energy with the drivers' share beside the pair's. The RESET_B edge in four cycles comes with whs_rstsync2_1, not built yet.
    * - U5, recovery and removal taken at a fast RESET_B slew
      - whs_sync2r_1's RESET_B is driven by whs_rstsync2_1 through the block's reset tree and timed by OpenSTA. At a 1.5 ns RESET_B slew dfrtp_1's removal grows from 0.30 to 0.70 ns by the kit's Liberty, so scalars at a fast slew make the block's slack optimistic.
      - high
      - Recovery and removal of whs_sync2r_1 and whs_sync2s_1 are taken at a 1.5 ns slew, the hd max_transition, where both are largest, and the block report fails when a routed RESET_B slew at one of them is larger.
-     - Not covered yet. It comes with whs_sync2r_1 and its place in the block, under ``whetsync:spec:sync2r_1_*`` in ``signoff/pending``.
+     - Covered for whs_sync2r_1. Its recovery and removal are scalars at a 1.5 ns RESET_B slew (``RESET_SLEW_NS`` in ``whetsync/char/sequential.py``), and the block report fails when a routed RESET_B slew at a whs_sync2r_1, by OpenSTA at tt, is above 1.5 ns, and gives the worst. ``tests/test_block.py`` holds it to slews just under and just over 1.5 ns (``test_a_reset_slew_just_past_1_5_ns_fails``), unequal slews in both orders (``test_the_worst_of_unequal_reset_slews_is_given``, ``test_every_reset_slew_past_the_limit_is_named``), a missing or garbled slew (``test_a_missing_or_garbled_reset_slew_fails``) and a block with no whs_sync2r_1 (``test_a_layout_listing_with_no_whs_sync2r_1_fails``). In the ``make`` run of issue 31 the worst was 0.432 ns at sync_14. whs_sync2s_1 is a wave 2 cell.
    * - V1, ties broken on one wiring pick a wider cell
      - Ranked by idle energy on the 27-site cell's wiring, the points under 90% lie within 0.24 fJ of each other, while each site of wiring costs about 0.8 fJ once drawn. The rule picks a cell three sites wider to save 0.01 fJ.
      - medium

@@ -6,7 +6,7 @@ A synchroniser is two rows high on the site whs_dbl (0.46 by 5.44 um). Each half
 Stitching
 ---------
 
-- A net that the lower half gives out and the upper half takes in crosses between them (clk_n, clk_p and q1 in whs_sync2_1).
+- A net that one half gives out and the other takes in crosses between them (clk_n, clk_p and q1 in whs_sync2_1, and rst as well, from the upper half down, in whs_sync2r_1).
 - Each crossing net has a feed-through column in both halves at the same x, and the net's li1 pin runs up it to 0.17 um below the VPWR li1 rail. A column holds li1 alone, so neighbouring columns sit at the li1 pitch of 0.34 um, and each keeps a whole site about its centre clear of p diffusion.
 - ``whetsync/layout/stitch.py`` places the lower half at the origin and the upper half mirrored at y = 5.44 um. It cuts a gap in the middle li1 rail at each column, takes out the rail mcons there and runs each crossing on li1 through its gap, under the whole met1 rail. A piece of the li1 rail left between a gap and the cell's edge with no mcon is taken out, because the gap already keeps li1 spacing to the crossing and an abutting cell's rail ends at the edge. The stitcher stops when the halves differ in width, when a crossing net has no column in a half, when the columns differ in x, when a half GDS is missing or unreadable, or when a piece of the middle li1 rail away from the edges is left with no mcon.
 - The crossing nets keep their names as labels on the crossings, without pins. The middle rail carries the lower half's VPWR and VPB labels, and its li1 labels move to the first piece of the li1 rail that keeps an mcon, so that none lands on a crossing. VGND has a pin on each outer rail, and signoff joins the two pieces (``joined`` in ``signoff/whetsync.toml``).
@@ -26,6 +26,19 @@ Both halves of whs_sync2_1 are drawn by gdstk (``cells/whs_sync2_1/draw_lower.py
 
 The sized stage of issue 18 (three inverter and three data fingers in each loop, ``stage.sized_stage``) is still in the stage module for whs_dfmh_1. In the new frame its lower half would be wider than the upper, so the drivers would belong in the upper half, which is not drawn.
 
+Drawing of whs_sync2r_1
+~~~~~~~~~~~~~~~~~~~~~~~
+
+whs_sync2r_1 is drawn by the same stage helpers in the frame that its lower half's netlist asks for, with ``reset`` set by the rst port of the lower half.
+
+- Four columns stand at the left edge: rst, clk_n, clk_p and q1. rst is generated at the right end of the upper half and crosses down, so the stitcher's crossing nets run both ways.
+- The clear devices of m1 (lower half) and of m2 and q1 (upper half) sit on n diffusion under the columns. The clk_p gate of m1's clear is contacted under the clk_p column, and every rst gate reaches the rst column's li1 through a poly pad. m1 and m2 reach their clear devices on a 0.14 um met1 line along the bottom of the mcon pads over the n row. In the upper half the clk_n column starts at its mcon, clear of the contacts below it.
+- The upper half ends with s2_b's clear device on the n row alone, the p row broken before the output driver, the output driver with Q between its two fingers, and the rst inverter on the driver's right rail. rst runs back to its column on met1 over the p row, and to s2_b's clear on the low row.
+- The phase drivers in the lower half have two clk_p fingers, and the hvtp band is cut over the block, whose p-devices are pfet_01v8.
+- RESET_B is a li1 pin on the rst inverter's gate pad in the upper half.
+
+The lower half comes to 19.3 sites with 0.26 um to its edge and the upper to 19.7, so both are 20 sites, 9.20 um and 50.05 um2, the area of two dfrtp_1. The engineering note The clear of whs_sync2r_1 gives the placements and the choices.
+
 Widths of the halves
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -36,6 +49,7 @@ drawing                                   lower half   upper half   cell
 ========================================  ===========  ===========  ===============
 sized for resolution (issue 18)           27 sites     24 sites     27 sites, 12.42 um
 one-finger loops, drivers in the lower    18 sites     18 sites     18 sites, 8.28 um
+whs_sync2r_1 (issue 31)                   20 sites     20 sites     20 sites, 9.20 um
 ========================================  ===========  ===========  ===============
 
 In the old frame the phase drivers and the three site-wide columns stood at the left of both halves, so the upper half carried 2.39 um of unused width at its left and was padded by three sites. The old widths follow from the old frame's constants at commit 6ace47b (11.97 um to the lower half's edge and 10.73 um to the upper's), and each draw script prints its half's own sites.

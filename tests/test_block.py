@@ -10,7 +10,7 @@ from whetsync import block
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
-CELLS = ["whs_schmittbuf_1", "whs_sync2_1"]
+CELLS = ["whs_schmittbuf_1", "whs_sync2_1", "whs_sync2r_1"]
 
 
 def rtl():
@@ -30,15 +30,21 @@ def routed_text(old, new):
 # READING THE NETLISTS
 def test_the_rtl_gives_every_whs_instance_with_its_nets():
     expected = rtl()
-    assert sorted(expected) == ["schmitt_0", "schmitt_1", "sync_0", "sync_1"]
+    assert sorted(expected) == ["schmitt_0", "schmitt_1", "schmitt_2", "sync_0", "sync_1", "sync_2"]
     assert expected["sync_1"] == ("whs_sync2_1", {"CLK": "clk", "D": "cleaned[1]", "Q": "out[1]"})
+    assert expected["sync_2"] == ("whs_sync2r_1", {"CLK": "clk", "D": "cleaned[2]", "RESET_B": "rst_n",
+                                                   "Q": "out[2]"})
 
 
-def test_the_block_rtl_has_sixteen_of_each_cell():
+def test_the_block_rtl_has_sixteen_schmitt_buffers_and_four_cleared_synchronisers():
     expected = block.rtl_instances((ROOT / "block" / "whetsync_block.v").read_text())
     masters = [master for master, _ in expected.values()]
-    assert masters.count("whs_schmittbuf_1") == 16 and masters.count("whs_sync2_1") == 16
+    assert masters.count("whs_schmittbuf_1") == 16
+    assert masters.count("whs_sync2_1") == 12 and masters.count("whs_sync2r_1") == 4
     assert expected["schmitt_07"][1] == {"A": "in[7]", "X": "cleaned[7]"}
+    assert [name for name, (master, _) in sorted(expected.items()) if master == "whs_sync2r_1"] == [
+        "sync_12", "sync_13", "sync_14", "sync_15"]
+    assert expected["sync_13"][1] == {"CLK": "clk", "D": "cleaned[13]", "RESET_B": "rst_n", "Q": "synced[13]"}
 
 
 def test_the_routed_netlist_gives_escaped_nets_without_their_backslash():
@@ -57,11 +63,11 @@ def test_an_rtl_with_no_whs_instance_fails():
     (" whs_sync2_1 sync_1 (", " always @(posedge clk) whs_sync2_1 sync_1 (", "is no instance"),
     (".D(\\cleaned[1] ),\n", "\\cleaned[1] ,\n", "by position or unreadable"),
     (".Q(out[1]));", ".Q(out[1]);", "unreadable at ';'"),
-    (".Q(out[1]));\nendmodule", ".Q(out[1]))\nendmodule", "does not end with a semicolon"),
+    (".Q(out[2]));\nendmodule", ".Q(out[2]))\nendmodule", "does not end with a semicolon"),
     (" whs_schmittbuf_1 schmitt_1 (.A(in[1]),", " whs_schmittbuf_1 schmitt_0 (.A(in[1]),", "declared twice"),
     ("module case_block", "module case_block (x); endmodule\nmodule other", "not one module"),
-    (" wire \\cleaned[1] ;\n", " wire \\cleaned[1] \n", "runs into an instance"),
-    ("\n    .Q(out[1]));\nendmodule", "\n    .Q(out[1]));\n wire last\nendmodule", "no semicolon"),
+    (" wire \\cleaned[2] ;\n", " wire \\cleaned[2] \n", "runs into an instance"),
+    ("\n    .Q(out[2]));\nendmodule", "\n    .Q(out[2]));\n wire last\nendmodule", "no semicolon"),
 ])
 def test_a_garbled_routed_netlist_fails(old, new, says):
     with pytest.raises(block.BlockError, match=says):
@@ -101,15 +107,15 @@ def test_a_schmitt_buffer_removed_as_a_plain_buffer_fails():
 
 
 def test_an_extra_whs_instance_fails():
-    text = routed_text("endmodule", " whs_sync2_1 sync_2 (.CLK(clknet_0_clk),\n    .D(in[0]),\n    .Q());\nendmodule")
-    assert block.instance_problems(rtl(), routed(text)) == ["sync_2: a whs_sync2_1 that the RTL does not have"]
+    text = routed_text("endmodule", " whs_sync2_1 sync_3 (.CLK(clknet_0_clk),\n    .D(in[0]),\n    .Q());\nendmodule")
+    assert block.instance_problems(rtl(), routed(text)) == ["sync_3: a whs_sync2_1 that the RTL does not have"]
 
 
 def test_a_kit_buffer_in_front_of_a_schmitt_buffer_fails():
     text = routed_text(" whs_schmittbuf_1 schmitt_0 (.A(in[0]),",
-                       " sky130_fd_sc_hd__buf_1 input1 (.A(in[0]),\n    .X(net1));\n"
-                       " whs_schmittbuf_1 schmitt_0 (.A(net1),")
-    assert block.instance_problems(rtl(), routed(text)) == ["schmitt_0/A: on net1; the RTL has in[0]"]
+                       " sky130_fd_sc_hd__buf_1 input3 (.A(in[0]),\n    .X(net3));\n"
+                       " whs_schmittbuf_1 schmitt_0 (.A(net3),")
+    assert block.instance_problems(rtl(), routed(text)) == ["schmitt_0/A: on net3; the RTL has in[0]"]
 
 
 def test_an_unconnected_pin_fails():
@@ -122,11 +128,51 @@ def test_an_unconnected_clock_pin_fails():
     assert block.instance_problems(rtl(), routed(text)) == ["sync_1/CLK: on no net; the RTL has clk"]
 
 
+# CLOCK AND RESET BEHIND KIT BUFFERS
+def test_a_reset_pin_on_the_port_itself_passes():
+    text = routed_text(".RESET_B(net2),", ".RESET_B(rst_n),")
+    assert block.instance_problems(rtl(), routed(text)) == []
+
+
+def test_a_reset_pin_on_another_net_fails():
+    text = routed_text(".RESET_B(net2),", ".RESET_B(clknet_0_clk),")
+    assert block.instance_problems(rtl(), routed(text)) == [
+        "sync_2/RESET_B: on clknet_0_clk, which no chain of kit buffers leads back to rst_n"]
+
+
+@pytest.mark.parametrize("gate", [
+    " sky130_fd_sc_hd__inv_2 place2 (.A(net1),\n    .Y(net2));",
+    " sky130_fd_sc_hd__and2_1 place2 (.A(net1),\n    .B(clk),\n    .X(net2));",
+    " whs_schmittbuf_1 place2 (.A(net1),\n    .X(net2));",
+])
+def test_a_reset_through_a_cell_that_is_no_kit_buffer_fails(gate):
+    text = routed_text(" sky130_fd_sc_hd__buf_4 place2 (.A(net1),\n    .X(net2));", gate)
+    problems = block.instance_problems(rtl(), routed(text))
+    assert "sync_2/RESET_B: on net2, which no chain of kit buffers leads back to rst_n" in problems
+
+
+def test_a_loop_of_buffers_fails():
+    text = routed_text("input1 (.A(rst_n),", "input1 (.A(net2),")
+    assert block.instance_problems(rtl(), routed(text)) == [
+        "sync_2/RESET_B: on net2, which no chain of kit buffers leads back to rst_n"]
+
+
+def test_an_unconnected_reset_pin_fails():
+    text = routed_text(".RESET_B(net2),", ".RESET_B(),")
+    assert block.instance_problems(rtl(), routed(text)) == ["sync_2/RESET_B: on no net; the RTL has rst_n"]
+
+
+def test_a_clock_pin_off_the_tree_fails():
+    text = routed_text(" whs_sync2_1 sync_1 (.CLK(clknet_0_clk),", " whs_sync2_1 sync_1 (.CLK(net1),")
+    assert block.instance_problems(rtl(), routed(text)) == [
+        "sync_1/CLK: on net1, which no chain of kit buffers leads back to clk"]
+
+
 def test_the_instance_command_writes_its_list_and_passes(tmp_path):
     out = tmp_path / "instances.txt"
     assert block.main(["instances", "--rtl", str(CASES / "block.v"), "--netlist", str(CASES / "routed.v"),
                        "--out", str(out)]) == 0
-    assert out.read_text().splitlines()[-1].startswith("PASS all 4 whs_ instances")
+    assert out.read_text().splitlines()[-1].startswith("PASS all 6 whs_ instances")
 
 
 def test_the_instance_command_fails_on_a_problem(tmp_path, capsys):
@@ -218,10 +264,10 @@ def test_rows_that_meet_with_unlike_rails_fail():
     ("dbu 1000\n", "", "no dbu line"),
     ("core 1380 2720 18400 13600", "core 1380 2720 18400", "line 3"),
     ("row ROW_0 unithd R0 1380 2720 18400 5440", "row ROW_0 unithd R0 1380 2720 18400 5440.5", "line 4"),
-    ("inst sync_0", "instance sync_0", "line 12"),
+    ("inst sync_0", "instance sync_0", "line 13"),
     ("slack hold 0.37\n", "", "no hold slack"),
-    ("slack setup 6.5", "slack setup", "line 14"),
-    ("slack setup 6.5", "slack recovery 6.5", "line 14"),
+    ("slack setup 6.5", "slack setup", "line 16"),
+    ("slack setup 6.5", "slack recovery 6.5", "line 16"),
 ])
 def test_a_garbled_layout_listing_fails(old, new, says):
     with pytest.raises(block.BlockError, match=says):
@@ -259,9 +305,10 @@ def test_the_report_gives_the_figures_and_the_cell_counts():
     assert "| worst hold slack at tt | 0.370 ns |" in lines
     assert "| total wire length | 120 um |" in lines
     assert "| nets with an antenna violation, by the flow's check after routing | 0 |" in lines
-    assert "| whs_schmittbuf_1 | 2 |" in lines and "| whs_sync2_1 | 2 |" in lines
-    assert "| whs_sync3_1 | 0 |" in lines
-    assert lines[-1] == "Each of the 4 whs_ instances lies on its rows, with VGND and VPWR on rails of the same nets."
+    assert "| worst RESET_B slew at a whs_sync2r_1 at tt | 0.420 ns (sync_2) |" in lines
+    assert "| whs_schmittbuf_1 | 3 |" in lines and "| whs_sync2_1 | 2 |" in lines
+    assert "| whs_sync2r_1 | 1 |" in lines and "| whs_sync3_1 | 0 |" in lines
+    assert lines[-1] == "Each of the 6 whs_ instances lies on its rows, with VGND and VPWR on rails of the same nets."
 
 
 def test_the_report_lists_a_misplaced_instance_and_fails():
@@ -343,6 +390,77 @@ def test_the_report_command_fails_on_an_empty_layout_listing(tmp_path, capsys):
     assert block.main(["report", "--logs", str(CASES / "logs"), "--layout", str(empty),
                        "--out", str(tmp_path / "report.md")]) == 1
     assert "no dbu line" in capsys.readouterr().err
+
+
+# RESET_B SLEWS
+def two_cleared(first, second):
+    """The layout case with a second whs_sync2r_1 and the two RESET_B slews given."""
+    text = layout_text("inst sync_2 whs_sync2r_1",
+                       "inst sync_3 whs_sync2r_1 R0 12880 2720 18400 8160\ninst sync_2 whs_sync2r_1")
+    return layout(text.replace("slew sync_2 RESET_B 0.42", f"slew sync_2 RESET_B {first}\nslew sync_3 RESET_B {second}"))
+
+
+def over_limit(name, slew):
+    return (f"the RESET_B slew of {name} is {slew:.4f} ns by OpenSTA on the routed block, "
+            "above the 1.5 ns of its recovery and removal")
+
+
+@pytest.mark.parametrize("slew, fails", [(1.499, False), (1.5, False), (1.501, True)])
+def test_a_reset_slew_just_past_1_5_ns_fails(slew, fails):
+    text = layout_text("slew sync_2 RESET_B 0.42", f"slew sync_2 RESET_B {slew}")
+    lines, problems = block.block_report(block.read_metrics(CASES / "logs"), layout(text), CELLS)
+    assert problems == ([over_limit("sync_2", slew)] if fails else [])
+    assert f"| worst RESET_B slew at a whs_sync2r_1 at tt | {slew:.3f} ns (sync_2) |" in lines
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.61, 0.43, "0.610 ns (sync_2)"),
+                                                  (0.43, 0.61, "0.610 ns (sync_3)")])
+def test_the_worst_of_unequal_reset_slews_is_given(first, second, worst):
+    lines, problems = block.block_report(block.read_metrics(CASES / "logs"), two_cleared(first, second), CELLS)
+    assert problems == []
+    assert f"| worst RESET_B slew at a whs_sync2r_1 at tt | {worst} |" in lines
+
+
+@pytest.mark.parametrize("first, second, worst", [(1.62, 1.51, "1.620 ns (sync_2)"),
+                                                  (1.51, 1.62, "1.620 ns (sync_3)")])
+def test_every_reset_slew_past_the_limit_is_named(first, second, worst):
+    lines, problems = block.block_report(block.read_metrics(CASES / "logs"), two_cleared(first, second), CELLS)
+    assert problems == [over_limit("sync_2", first), over_limit("sync_3", second)]
+    assert f"| worst RESET_B slew at a whs_sync2r_1 at tt | {worst} |" in lines
+
+
+@pytest.mark.parametrize("new, says", [
+    ("", "no RESET_B slew of sync_2"),
+    ("slew sync_2 RESET_B", "line 18"),
+    ("slew sync_2 RESET_B 0.42 ns", "line 18"),
+    ("slew sync_2 RESET_B 0.42ns", "line 18"),
+    ("slew sync_2 RESET_B -0.42", "line 18"),
+    ("slew sync_2 RESET_B 0", "line 18"),
+    ("slew sync_2 RESET_B nan", "line 18"),
+    ("slew sync_2 RESET_B inf", "line 18"),
+    ("slew sync_2 D 0.42", "line 18"),
+    ("slew sync_2 RESET_B 0.42\nslew sync_2 RESET_B 0.40", "line 19"),
+    ("slew sync_2 RESET_B 0.42\nslew sync_0 RESET_B 0.40", "sync_0, which is no listed whs_sync2r_1"),
+])
+def test_a_missing_or_garbled_reset_slew_fails(new, says):
+    with pytest.raises(block.BlockError, match=says):
+        layout(layout_text("slew sync_2 RESET_B 0.42", new))
+
+
+def test_a_layout_listing_with_no_whs_sync2r_1_fails():
+    text = layout_text("inst sync_2 whs_sync2r_1 MX 12880 8160 18400 13600\n", "")
+    with pytest.raises(block.BlockError, match="no whs_sync2r_1, so no RESET_B slew to judge"):
+        layout(text.replace("slew sync_2 RESET_B 0.42\n", ""))
+
+
+def test_the_report_command_fails_on_a_reset_slew_past_the_limit(tmp_path, capsys):
+    listing = tmp_path / "layout.txt"
+    listing.write_text(layout_text("slew sync_2 RESET_B 0.42", "slew sync_2 RESET_B 1.501"))
+    out = tmp_path / "report.md"
+    assert block.main(["report", "--logs", str(CASES / "logs"), "--layout", str(listing),
+                       "--lef-dir", str(ROOT / "lef"), "--out", str(out)]) == 1
+    assert f"block report: {over_limit('sync_2', 1.501)}" in capsys.readouterr().out
+    assert "| worst RESET_B slew at a whs_sync2r_1 at tt | 1.501 ns (sync_2) |" in out.read_text()
 
 
 # FLOW SCRIPT

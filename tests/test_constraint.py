@@ -618,3 +618,296 @@ def test_a_killed_ngspice_fails_the_job(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="exited"):
         sequential.constraint_job("whs_sync2_1", spice.Corner("tt", "tt", 1.8, 25.0), netlist, tmp_path / "job")
     assert len(calls) == 3
+
+
+# PEAK OF q1
+
+def test_peak_is_the_highest_level_of_the_cycle_as_a_share_of_vdd():
+    runt = 0.3 * VDD * np.exp(-(((T - 1.4e-9) / 0.1e-9) ** 2))
+    assert constraint.peak(T, CLOCK, runt, VDD, 0.5e-9, 3.5e-9) == pytest.approx(0.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("level", [0.105 * VDD, 0.5 * VDD])
+def test_peak_of_a_node_that_is_not_low_at_the_edge_fails(level):
+    with pytest.raises(measure.MeasureError, match="first stage's output at the capturing edge"):
+        constraint.peak(T, CLOCK, np.full_like(T, level), VDD, 0.5e-9, 3.5e-9)
+
+
+def test_peak_of_a_garbled_run_fails():
+    node = np.zeros_like(T)
+    node[2000] = np.nan
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        constraint.peak(T, CLOCK, node, VDD, 0.5e-9, 3.5e-9)
+    with pytest.raises(measure.MeasureError, match="outside the waveform"):
+        constraint.peak(T[:1000], CLOCK[:1000], node[:1000], VDD, 0.5e-9, 3.5e-9)
+    clock = CLOCK - ramp(T, 2e-9, 0.1e-9) + ramp(T, 3e-9, 0.1e-9)
+    with pytest.raises(measure.MeasureError, match="2 times"):
+        constraint.peak(T, clock, np.zeros_like(T), VDD, 0.5e-9, 3.5e-9)
+
+
+# REMOVAL
+
+def removal_curve(point, plateau=0.085):
+    """q1's peak against the release: the plateau far after the edge, rising through 10% at point
+    and taking D's level 40 ps before it."""
+    def peak(offset):
+        distance = offset - point
+        if distance > 40 * PS:
+            return 1.01
+        return plateau + (constraint.PEAK_LIMIT - plateau) * math.exp(distance / (8 * PS))
+
+    return peak
+
+
+def peaks(offsets, values):
+    return [constraint.Peak(offset * PS, value) for offset, value in zip(offsets, values)]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_removal_bracket_of_peaks_just_under_and_just_over_the_limit(reverse):
+    points = peaks([-900, -620, -619, -500], [0.085, 0.0999, 0.1001, 1.01])
+    good, bad = constraint.removal_bracket(points[::-1] if reverse else points)
+    assert good.offset == pytest.approx(-620 * PS, rel=1e-9, abs=0) and good.peak == 0.0999
+    assert bad.offset == pytest.approx(-619 * PS, rel=1e-9, abs=0) and bad.peak == 0.1001
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_removal_bracket_takes_the_nearest_points_to_each_other(reverse):
+    points = peaks([-900, -700, -640, -600, -500], [0.085, 0.09, 0.1001, 0.0999, 1.01])
+    good, bad = constraint.removal_bracket(points[::-1] if reverse else points)
+    assert good.peak == 0.0999 and bad.peak == 1.01
+
+
+def test_removal_bracket_without_a_point_past_the_limit_is_open():
+    good, bad = constraint.removal_bracket(peaks([-900, -700], [0.085, 0.0999]))
+    assert good.peak == 0.0999 and bad is None
+    assert constraint.removal_bracket(peaks([-900], [0.1001])) == (None, None)
+
+
+@pytest.mark.parametrize("point", [-625 * PS, -930 * PS, 30 * PS])
+@pytest.mark.parametrize("plateau", [0.085, 0.0985])
+def test_removal_search_finds_the_release_at_which_q1_peaks_at_10_percent(point, plateau):
+    curve = removal_curve(point, plateau)
+    calls = []
+
+    def evaluate(offset):
+        calls.append(offset)
+        return curve(offset)
+
+    found = constraint.removal_search(evaluate, -2e-9, 0.0, sequential.SEARCH_STEP)
+    assert found["peak"] <= constraint.PEAK_LIMIT
+    assert point - constraint.CONVERGED <= found["offset_s"] <= point
+    assert found["constraint_s"] == pytest.approx(-found["offset_s"], rel=1e-9, abs=0)
+    assert found["runs"] == len(calls) <= constraint.REMOVAL_RUNS
+
+
+def test_removal_search_stops_on_a_peak_just_under_the_limit():
+    values = {-2000: 0.085, 0: 1.01, -1000: 0.09995}
+    found = constraint.removal_search(lambda offset: values[round(offset / PS)], -2e-9, 0.0, sequential.SEARCH_STEP)
+    assert found["offset_s"] == pytest.approx(-1e-9, rel=1e-9, abs=0) and found["runs"] == 3
+
+
+def test_removal_search_goes_on_past_a_peak_just_over_the_limit():
+    curve = removal_curve(-625 * PS)
+    values = {-2000: 0.085, 0: 1.01, -1000: 0.1001}
+    found = constraint.removal_search(lambda offset: values.get(round(offset / PS), None) or curve(offset), -2e-9, 0.0,
+                                      sequential.SEARCH_STEP)
+    assert found["offset_s"] < -1e-9
+
+
+def test_removal_search_from_a_start_that_stays_low_steps_towards_the_critical_offset():
+    found = constraint.removal_search(removal_curve(200 * PS), -2e-9, 0.0, sequential.SEARCH_STEP)
+    assert 200 * PS - constraint.CONVERGED <= found["offset_s"] <= 200 * PS
+
+
+@pytest.mark.parametrize("value", [None, math.nan, math.inf, -0.5])
+def test_removal_search_fails_on_a_run_with_no_peak(value):
+    curve = removal_curve(-625 * PS)
+
+    def evaluate(offset):
+        return value if offset == 0.0 else curve(offset)
+
+    with pytest.raises(constraint.SearchError, match="no peak at the offset 0.00 ps"):
+        constraint.removal_search(evaluate, -2e-9, 0.0, sequential.SEARCH_STEP)
+
+
+@pytest.mark.parametrize("far, fails", [(0.1001, True), (0.0999, False)])
+def test_removal_search_needs_q1_low_at_the_far_release(far, fails):
+    curve = removal_curve(-625 * PS)
+
+    def evaluate(offset):
+        return far if offset == -2e-9 else curve(offset)
+
+    if fails:
+        with pytest.raises(constraint.SearchError, match="at the far offset"):
+            constraint.removal_search(evaluate, -2e-9, 0.0, sequential.SEARCH_STEP)
+    else:
+        constraint.removal_search(evaluate, -2e-9, 0.0, sequential.SEARCH_STEP)
+
+
+def test_removal_search_runs_no_more_than_its_limit(monkeypatch):
+    monkeypatch.setattr(constraint, "REMOVAL_RUNS", 5)
+    evaluate, calls = counted(removal_curve(-625 * PS))
+    with pytest.raises(constraint.SearchError, match="more than 5 runs"):
+        constraint.removal_search(evaluate, -2e-9, 0.0, sequential.SEARCH_STEP)
+    assert len(calls) == 5
+
+
+# MONOTONIC RULE ON A SEARCH
+
+@pytest.mark.parametrize("fall, passes", [(0.11, False), (0.09, True)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_search_points_must_rise_from_their_least_towards_the_critical_offset(fall, passes, reverse):
+    points = curve("recovery", [2000, 100, 50, 20, 10, 5], [300, 300.5, 301, 301 - fall, 310, None])
+    points = points[::-1] if reverse else points
+    if passes:
+        constraint.check_rise(points, "recovery")
+    else:
+        with pytest.raises(measure.MeasureError, match="falls by"):
+            constraint.check_rise(points, "recovery")
+
+
+def test_search_points_past_a_failed_capture_are_left_out_of_the_rule():
+    constraint.check_rise(curve("recovery", [2000, 50, 10, 5], [300, 301, None, 200]), "recovery")
+    with pytest.raises(measure.MeasureError, match="captures at no offset"):
+        constraint.check_rise(curve("recovery", [2000, 50], [None, 300]), "recovery")
+
+
+# PULSE WIDTH
+
+@pytest.mark.parametrize("least", [0.0004e-9, 0.2731e-9, 0.9996e-9])
+def test_least_width_is_the_shortest_clearing_width_within_the_resolution(least):
+    calls = []
+
+    def clears(width):
+        calls.append(width)
+        return width >= least
+
+    found = constraint.least_width(clears, 0.0, 1e-9, 8)
+    assert least <= found < least + 1e-9 / 2 ** 8
+    assert len(calls) == 2 + 8
+
+
+@pytest.mark.parametrize("longest, shortest, message", [(False, False, "does not clear"), (True, True, "already clears")])
+def test_least_width_needs_a_bracket(longest, shortest, message):
+    with pytest.raises(constraint.SearchError, match=message):
+        constraint.least_width(lambda width: longest if width > 0 else shortest, 0.0, 1e-9, 8)
+
+
+@pytest.mark.parametrize("levels, cleared", [((0.17, 0.0), True), ((0.0, 0.19), False), ((1.8, 0.0), False), ((0.0, 1.8), False)])
+def test_a_pulse_clears_when_q1_and_q_end_low(levels, cleared):
+    cell = sequential.SEQUENTIAL["whs_sync2r_1"]
+    wave = {"v(xcell.q1)": np.array([1.8, levels[0]]), "v(q)": np.array([1.8, levels[1]])}
+    assert sequential.cleared(wave, cell, 1.8) == cleared
+
+
+@pytest.mark.parametrize("level", [math.nan, -0.2, 2.0])
+def test_a_pulse_run_that_ends_off_the_rails_fails(level):
+    cell = sequential.SEQUENTIAL["whs_sync2r_1"]
+    wave = {"v(xcell.q1)": np.array([1.8, level]), "v(q)": np.array([1.8, 0.0])}
+    with pytest.raises(measure.MeasureError, match="end at"):
+        sequential.cleared(wave, cell, 1.8)
+
+
+# RELEASE AND CLEAR TIMING
+
+def crossing_times(points, vdd=1.8):
+    times, shares = zip(*points)
+    return [time for time, _ in measure.crossings(np.array(times), np.array(shares) * vdd, vdd / 2)]
+
+
+@pytest.mark.parametrize("width", [0.0, 30 * PS, 83 * PS, 273 * PS])
+@pytest.mark.parametrize("clock_high", [False, True])
+def test_pulse_width_runs_from_50_percent_to_50_percent(width, clock_high):
+    clock, reset, end = sequential.pulse_schedule(width, clock_high)
+    falling, rising = crossing_times(reset + [(end, 1)])[:2] if width else (None, None)
+    if width:
+        assert rising - falling == pytest.approx(width, rel=1e-9, abs=1e-18)
+    assert min(share for _, share in reset) >= 0
+    times = [time for time, _ in clock]
+    assert times == sorted(times) and clock[-1][1] == int(clock_high)
+    assert reset[-1][0] < end
+
+
+def test_clear_windows_hold_one_falling_edge_each_in_their_clock_phase():
+    for slew in combinational.SLEWS_NS:
+        for load in combinational.LOADS_PF:
+            clock, reset, windows, end = sequential.clear_schedule(slew * 1e-9, load * 1e-12)
+            for points in (clock, reset):
+                times = [time for time, _ in points]
+                assert times == sorted(times) and len(set(times)) == len(times)
+            edges = crossing_times(reset)
+            clock_times, clock_shares = zip(*clock)
+            for name, level in (("clock_low", 0), ("clock_high", 1)):
+                start, stop = windows[name]
+                assert len([time for time in edges if start < time < stop]) == 1
+                assert np.interp([start, stop], clock_times, clock_shares).tolist() == [level, level]
+            assert windows["quiet"][1] == windows["fall"][0] and windows["rise"][1] == end
+            assert not [time for time in edges if windows["quiet"][0] <= time <= windows["quiet"][1]]
+
+
+def test_far_releases_lie_inside_the_release_limits():
+    low, high = sequential.release_limits(sequential.CONSTRAINT_CLOCK_SLEW_NS * 1e-9, sequential.RESET_SLEW_NS * 1e-9)
+    assert low < -sequential.RELEASE_FAR and sequential.RELEASE_FAR < high
+
+
+# LEAKAGE STATES WITH A CLEAR
+
+def test_leakage_states_of_a_cell_with_a_clear():
+    states = sequential.leakage_states(sequential.SEQUENTIAL["whs_sync2r_1"])
+    assert len(states) == 12
+    for pins, nets in states:
+        assert nets["rst"] == 1 - pins["RESET_B"]
+        if not pins["RESET_B"]:
+            assert pins["Q"] == nets["q1"] == nets["s2_b"] == nets["m2"] == 0
+            assert nets["m1"] == (0 if pins["CLK"] else pins["D"])
+        for net in ("m1", "m2", "s2"):
+            assert nets[net] + nets[f"{net}_b"] == 1
+    assert len(sequential.leakage_states(sequential.SEQUENTIAL["whs_sync2_1"])) == 8
+
+
+# RELEASES ON STAND-IN DEVICES
+
+def test_a_far_release_captures_and_a_late_one_keeps_q1_low(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    netlist = standin_netlist(tmp_path / "cell.spice", "whs_sync2r_1")
+    head = f"* stand-in\n.include {STANDIN}\n.include {netlist}\n"
+    cell = sequential.SEQUENTIAL["whs_sync2r_1"]
+    with sequential.ReleaseSession(cell, spice.Corner("tt", "tt", 1.8, 25.0), netlist, tmp_path / "run", head=head) as session:
+        delay = session.captures([sequential.RELEASE_FAR])[0]
+        early, late = session.peaks([sequential.RELEASE_FAR, -sequential.RELEASE_FAR])
+    assert delay is not None and 0 < delay < 1e-9
+    # on the level 1 devices q1 rises to about 12% of VDD while the clear holds it, on the kit's models to 9%
+    assert early > 0.9 and late < 0.15
+    assert session.runs == 3 and model_loads(tmp_path / "run") == 1
+
+
+def test_a_release_session_refuses_a_cell_without_a_clear(tmp_path):
+    with pytest.raises(measure.MeasureError, match="has no reset pin"):
+        sequential.ReleaseSession(sequential.SEQUENTIAL["whs_sync2_1"], spice.Corner("tt", "tt", 1.8, 25.0), tmp_path / "cell.spice", tmp_path)
+
+
+def test_releases_outside_the_run_are_refused(tmp_path):
+    cell = sequential.SEQUENTIAL["whs_sync2r_1"]
+    netlist = tmp_path / "whs_sync2r_1.spice"
+    netlist.write_text(".subckt whs_sync2r_1 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
+    session = sequential.ReleaseSession(cell, spice.Corner("tt", "tt", 1.8, 25.0), netlist, tmp_path, head="* head\n",
+                                        session=fake_session(lambda name: {}))
+    with pytest.raises(measure.MeasureError, match="lies outside"):
+        session.peaks([-3e-9])
+    assert "vreset RESET_B 0 pwl(" in session.session.deck and f"vdata D 0 {{vdd}}" in session.session.deck
+
+
+def test_reset_is_tied_high_in_the_capture_and_delay_decks(tmp_path):
+    netlist = tmp_path / "whs_sync2r_1.spice"
+    netlist.write_text(".subckt whs_sync2r_1 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
+    cell = sequential.SEQUENTIAL["whs_sync2r_1"]
+    session = sequential.CaptureSession(cell, spice.Corner("tt", "tt", 1.8, 25.0), netlist, tmp_path, head="* head\n",
+                                        session=fake_session(lambda name: {}))
+    assert "xcell CLK D VPWR 0 0 VPWR VPWR Q whs_sync2r_1" in session.session.deck
+    assert "RESET_B" not in session.session.deck
+
+
+def test_a_cell_without_a_clear_keeps_its_instance(tmp_path, netlist):
+    assert sequential.held_instance(sequential.SEQUENTIAL["whs_sync2_1"], netlist) == "xcell CLK D 0 0 VPWR VPWR Q whs_sync2_1"

@@ -1,9 +1,11 @@
 import json
+import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from whetsync.char import cells, combinational, crosscheck, spice
+from whetsync.char import cells, clockload, combinational, crosscheck, spice
 
 CASES = Path(__file__).parent / "cases" / "char"
 
@@ -129,7 +131,7 @@ def test_clock_pin_by_the_clock_bench_against_the_estimate(tmp_path, monkeypatch
         calls.append((subject.cell, corner.name, Path(path).name, head.splitlines()[-1]))
         return ratio * estimate
 
-    monkeypatch.setattr(crosscheck.clock, "pin_capacitance", measured)
+    monkeypatch.setattr(crosscheck.clockload, "pin_capacitance", measured)
     if passes:
         line = crosscheck.clock_agreement("whs_sync2_1", TT, SYNC_CDL, netlist, tmp_path / "run")
         assert line.startswith("whs_sync2_1 pin CLK at tt:") and f"{ratio - 1:+.1%}" in line
@@ -143,3 +145,83 @@ def test_clock_pin_by_the_clock_bench_against_the_estimate(tmp_path, monkeypatch
 def test_clock_pin_of_a_cell_with_no_clock_bench_fails(tmp_path, cell):
     with pytest.raises(crosscheck.CrossCheckError, match="no clock bench"):
         crosscheck.clock_agreement(cell, TT, SYNC_CDL, sync_wiring(tmp_path), tmp_path / "run")
+
+
+def test_the_resting_levels_are_those_of_the_metastability_bench():
+    from whetsync.study import meta
+    for cell, levels in crosscheck.RESTING.items():
+        if cell in meta.SUBJECTS:
+            assert meta.SUBJECTS[cell].rest == levels
+    assert "whs_sync2_1" in meta.SUBJECTS
+
+
+def test_char_imports_nothing_from_study():
+    package = Path(crosscheck.__file__).parent
+    for path in package.glob("*.py"):
+        text = path.read_text()
+        assert "whetsync.study" not in text and "from whetsync import study" not in text, path.name
+
+
+# DRIVERS' ENERGY ON AN IDEAL CAPACITOR
+def slopes(points, times):
+    """Slope of a pwl at each time, taken on the segment that ends at or after it, and none past its ends."""
+    xs, ys = np.array([x for x, _ in points]), np.array([y for _, y in points])
+    index = np.clip(np.searchsorted(xs, times, side="left") - 1, 0, len(xs) - 2)
+    width = xs[index + 1] - xs[index]
+    inside = (times > xs[0]) & (times <= xs[-1]) & (width > 0)
+    return np.where(inside, (ys[index + 1] - ys[index]) / np.where(width > 0, width, 1), 0.0)
+
+
+def capacitor_run(capacitance, data_capacitance=None):
+    """Synthetic runs of the clock bench's stimulus into ideal capacitors on CLK and on D."""
+    data_capacitance = capacitance if data_capacitance is None else data_capacitance
+    start, end = clockload.measured_window()
+    clock_points = clockload.clock_points(1.8)
+    waves = {}
+    for run in clockload.RUNS:
+        data_points = clockload.data_points(run, 1.8)
+        corners = [x for x, _ in clock_points + data_points if x <= end + clockload.TAIL]
+        times = np.unique(np.concatenate([np.arange(0, end + clockload.TAIL, 10e-12), corners, np.add(corners, 1e-16)]))
+        clock = np.interp(times, *zip(*clock_points))
+        data = np.interp(times, *zip(*data_points))
+        waves[run] = {"time": times, "v(clk)": clock, "v(d)": data,
+                      "i(vclock)": -capacitance * slopes(clock_points, times), "i(vdata)": -data_capacitance * slopes(data_points, times)}
+    return waves
+
+
+def test_an_ideal_capacitor_gives_c_vdd2_for_clk_and_half_for_d():
+    found = clockload.drivers(capacitor_run(10e-15), 1.8)
+    assert found["low"] == pytest.approx(32.4e-15, rel=1e-3, abs=0)
+    assert found["data"] == pytest.approx(16.2e-15, rel=1e-3, abs=0)
+    assert len(crosscheck.drivers_agreement(found, 1.8)) == 4
+
+
+@pytest.mark.parametrize("capacitance, passes", [(10.19e-15, True), (10.21e-15, False), (9.81e-15, True), (9.79e-15, False)])
+def test_driver_energy_just_inside_and_past_2_percent(capacitance, passes):
+    for waves in (capacitor_run(capacitance, 10e-15), capacitor_run(10e-15, capacitance)):
+        found = clockload.drivers(waves, 1.8)
+        if passes:
+            crosscheck.drivers_agreement(found, 1.8)
+        else:
+            with pytest.raises(crosscheck.CrossCheckError, match="beyond 2%"):
+                crosscheck.drivers_agreement(found, 1.8)
+
+
+def test_driver_energy_over_whole_cycles_or_both_edges_is_caught():
+    found = clockload.drivers(capacitor_run(10e-15), 1.8)
+    for wrong in ({**found, "low": 0.0}, {**found, "data": 2 * found["data"]}):
+        with pytest.raises(crosscheck.CrossCheckError):
+            crosscheck.drivers_agreement(wrong, 1.8)
+    del found["data"]
+    with pytest.raises(crosscheck.CrossCheckError, match="no drivers' energy of D"):
+        crosscheck.drivers_agreement(found, 1.8)
+
+
+def test_the_clock_bench_deck_on_an_ideal_capacitor(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    found = crosscheck.driver_energies(TT, tmp_path)
+    lines = crosscheck.drivers_agreement(found, 1.8)
+    assert "32.400 fJ" in lines[0] and "16.200 fJ" in lines[-1]
+    assert found["toggle"] == pytest.approx(32.4e-15, rel=2e-3, abs=0)
+    assert found["data"] == pytest.approx(16.2e-15, rel=2e-3, abs=0)

@@ -304,3 +304,156 @@ def test_a_page_that_names_another_run_fails(tmp_path, capsys):
 def test_an_unknown_cell_fails(tmp_path, capsys):
     assert datasheet.main(["write", "nokit_cell", "--signoff", str(FIGURES / "signoff"), "--out", str(tmp_path)]) == 1
     assert "no datasheet is defined" in capsys.readouterr().err
+
+
+# THE SYNCHRONISER WITH CLEAR
+RESET_FIGURES = FIGURES / "sync2r_1"
+
+
+def write_reset_page(figures, out):
+    return datasheet.main(["write", "whs_sync2r_1", "--signoff", str(figures / "signoff"), "--liberty", str(figures / "lib"),
+                           "--lef", str(figures / "lef"), "--out", str(out)])
+
+
+def reset_set(tmp_path):
+    copy = tmp_path / "reset_figures"
+    shutil.copytree(RESET_FIGURES, copy)
+    return copy
+
+
+def edit_liberty(figures, corner, old, new):
+    path = figures / "lib" / ("whetsync__tt_025C_1v80.lib" if corner == "tt" else "whetsync__ss_100C_1v60.lib")
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def test_the_reset_page_passes_the_check_on_its_figure_set(tmp_path, capsys):
+    assert write_reset_page(RESET_FIGURES, tmp_path / "built") == 0
+    assert datasheet.main(["check", "whs_sync2r_1", "--built", str(tmp_path / "built"), "--committed", str(RESET_FIGURES / "pages")]) == 0
+    assert "1 pages agree" in capsys.readouterr().out
+
+
+def test_the_reset_page_gives_the_clear_timing_of_the_liberty(tmp_path):
+    assert write_reset_page(RESET_FIGURES, tmp_path / "built") == 0
+    table, _ = datasheet.parse_page((tmp_path / "built" / "whs_sync2r_1.md").read_text(), "page")
+    # the clear arc's cell_fall is 0.24 + 0.21 slew + 3.6 load ns at tt: 278.7 ps at 0.15 ns and 2 fF
+    assert float(table["Timing", "clear, RESET_B to Q falling (ps)", "tt"]) == pytest.approx(278.7, abs=0.005)
+    assert float(table["Timing", "recovery, RESET_B rising, first stage (ps)", "tt"]) == pytest.approx(83.0, abs=0.005)
+    assert float(table["Timing", "removal, RESET_B rising, first stage (ps)", "ss"]) == pytest.approx(352 * 1.7, abs=0.005)
+    assert float(table["Timing", "least RESET_B pulse width, low (ps)", "tt"]) == pytest.approx(310.0, abs=0.005)
+    assert float(table["Ports", "RESET_B", "capacitance tt (fF)"]) == pytest.approx(1.72, abs=5e-4)
+    assert table["Ports", "RESET_B", "direction"] == "input"
+    # two dfrtp_1 of 25.0250 um2 each in the kit's Liberty
+    assert float(table["Area", "area (um2)", "two sky130_fd_sc_hd__dfrtp_1"]) == pytest.approx(50.05, abs=0.005)
+    assert ("Metastability", "tau, the slower loop (ps)", "two dfrtp_1 tt") in table
+
+
+def test_the_reset_page_adds_the_drivers_share_beside_the_pair(tmp_path):
+    assert write_reset_page(RESET_FIGURES, tmp_path / "built") == 0
+    table, _ = datasheet.parse_page((tmp_path / "built" / "whs_sync2r_1.md").read_text(), "page")
+    heading = "Clock load and energy"
+    for corner in ("tt", "ss"):
+        for column in (corner, f"two dfrtp_1 {corner}"):
+            for run in ("idle", "toggling"):
+                own = float(table[heading, f"energy per cycle, D {run} (fJ)", column])
+                share = float(table[heading, f"drivers' share, D {run} (fJ)", column])
+                total = float(table[heading, f"energy per cycle with the drivers, D {run} (fJ)", column])
+                assert total == pytest.approx(own + share, abs=0.011)
+        ratio = float(table[heading, "energy per cycle with the drivers, D toggling against the kit pair (%)", corner])
+        assert ratio == pytest.approx(100 * float(table[heading, "energy per cycle with the drivers, D toggling (fJ)", corner])
+                                      / float(table[heading, "energy per cycle with the drivers, D toggling (fJ)", f"two dfrtp_1 {corner}"]), abs=0.06)
+
+
+def test_the_synchroniser_page_adds_the_drivers_share(tmp_path):
+    assert write_from(FIGURES, tmp_path / "built") == 0
+    table, _ = datasheet.parse_page((tmp_path / "built" / "whs_sync2_1.md").read_text(), "page")
+    record = json.loads((FIGURES / "signoff" / "spec" / "clock_sync2_1" / "ss" / "record.json").read_text())["figures"]
+    heading = "Clock load and energy"
+    assert float(table[heading, "drivers' share, D toggling (fJ)", "ss"]) == pytest.approx(record["drivers_toggle_fj"], abs=0.005)
+    assert float(table[heading, "energy per cycle with the drivers, D idle (fJ)", "two dfxtp_1 ss"]) == pytest.approx(
+        record["ref_energy_idle_fj"] + record["ref_drivers_idle_fj"], abs=0.01)
+
+
+@pytest.mark.parametrize("key", ["drivers_idle_fj", "ref_drivers_toggle_fj", "energy_toggle_with_drivers_vs_ref_pct"])
+def test_a_clock_record_without_the_drivers_share_fails(tmp_path, capsys, key):
+    figures = figure_set(tmp_path)
+    path = figures / "signoff" / "spec" / "clock_sync2_1" / "ss" / "record.json"
+    record = json.loads(path.read_text())
+    del record["figures"][key]
+    path.write_text(json.dumps(record))
+    assert write_from(figures, tmp_path / "built") == 1
+    assert f"no figure {key}" in capsys.readouterr().err
+
+
+CLEAR_GROUPS = {
+    "recovery": ('timing_type : "recovery_rising";', 'timing_type : "nochange_rising";', "0 recovery_rising groups against CLK"),
+    "removal": ('timing_type : "removal_rising";', 'timing_type : "nochange_falling";', "0 removal_rising groups against CLK"),
+    "pulse width": ("min_pulse_width_low :", "min_period :", "least low pulse width 0 times (none)"),
+    "clear arc": ('timing_type : "clear";', 'timing_type : "preset";', "0 clear arcs from RESET_B"),
+    "related pin": ('related_pin : "RESET_B";', 'related_pin : "D";', "0 clear arcs from RESET_B"),
+}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("group", list(CLEAR_GROUPS))
+def test_a_missing_clear_group_fails_with_its_name(tmp_path, capsys, corner, group):
+    figures = reset_set(tmp_path)
+    old, new, message = CLEAR_GROUPS[group]
+    edit_liberty(figures, corner, old, new)
+    assert write_reset_page(figures, tmp_path / "built") == 1
+    error = capsys.readouterr().err
+    assert message in error and f"whetsync__{corner}_" in error
+    assert not (tmp_path / "built" / "whs_sync2r_1.md").exists()
+
+
+def test_a_clear_arc_of_the_wrong_sense_fails(tmp_path, capsys):
+    figures = reset_set(tmp_path)
+    edit_liberty(figures, "ss", 'timing_sense : "positive_unate";', 'timing_sense : "negative_unate";')
+    assert write_reset_page(figures, tmp_path / "built") == 1
+    assert "is negative_unate, not positive_unate" in capsys.readouterr().err
+
+
+def test_a_garbled_recovery_fails(tmp_path, capsys):
+    figures = reset_set(tmp_path)
+    edit_liberty(figures, "tt", 'values ("0.08300000");', 'values ("0.083x");')
+    assert write_reset_page(figures, tmp_path / "built") == 1
+    assert "rise_constraint of the recovery_rising of RESET_B is not one number" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("form", ["group", "timing"])
+def test_the_pulse_width_is_read_in_each_form_and_once(tmp_path, capsys, form):
+    figures = reset_set(tmp_path)
+    stated = ("min_pulse_width () {\n                constraint_low : 0.29000000;\n            }" if form == "group" else
+              'timing () {\n                related_pin : "RESET_B";\n                timing_type : "min_pulse_width";\n'
+              '                fall_constraint ("scalar") {\n                    values ("0.29000000");\n                }\n            }')
+    edit_liberty(figures, "tt", "min_pulse_width_low : 0.31000000;", stated)
+    assert write_reset_page(figures, tmp_path / "built") == 0
+    table, _ = datasheet.parse_page((tmp_path / "built" / "whs_sync2r_1.md").read_text(), "page")
+    assert float(table["Timing", "least RESET_B pulse width, low (ps)", "tt"]) == pytest.approx(290.0, abs=0.005)
+
+    # stated a second way as well, it is refused whichever value is larger
+    for extra in ("0.28000000", "0.30000000"):
+        twice = reset_set(tmp_path / extra)
+        edit_liberty(twice, "tt", "min_pulse_width_low : 0.31000000;", f"min_pulse_width_low : {extra};\n            {stated}")
+        assert write_reset_page(twice, tmp_path / "twice") == 1
+        assert "least low pulse width 2 times" in capsys.readouterr().err
+
+
+def test_a_garbled_pulse_width_fails(tmp_path, capsys):
+    figures = reset_set(tmp_path)
+    edit_liberty(figures, "ss", "min_pulse_width_low : 0.52700000;", 'min_pulse_width_low : "short";')
+    assert write_reset_page(figures, tmp_path / "built") == 1
+    error = capsys.readouterr().err
+    assert "min_pulse_width_low of RESET_B is" in error and "short" in error and "not a number" in error
+
+
+def test_taking_a_figure_set_keeps_a_case_beside_it(tmp_path):
+    out = tmp_path / "cases"
+    shutil.copytree(RESET_FIGURES, out / "sync2r_1")
+    (out / "pages").mkdir()
+    (out / "pages" / "stale.md").write_text("stale\n")
+    inputs = datasheet.Inputs(FIGURES / "signoff", FIGURES / "lib", FIGURES / "lef", datasheet.spice.corners())
+    datasheet.take_figures(["whs_sync2_1"], inputs, out)
+    assert (out / "sync2r_1" / "NOTE.md").is_file() and not (out / "pages" / "stale.md").exists()
+    assert (out / "pages" / "whs_sync2_1.md").is_file()

@@ -159,3 +159,112 @@ def test_record_without_arcs_fails(tmp_path):
     del item["arcs"]
     with pytest.raises(liberty.LibertyError):
         written(tmp_path, item)
+
+
+# CELLS WITH A CLEAR
+
+def reset_record(recovery=-0.438, removal=0.625, width=0.273):
+    item = record()
+    item["sequential"]["reset"] = "RESET_B"
+    item["pins"]["RESET_B"] = {"direction": "input", "rise_capacitance_pf": 0.0011, "fall_capacitance_pf": 0.0012,
+                               "energy_pj": {"rise": -0.0004, "fall": 0.0096}, "min_pulse_width_low_ns": width, "pulse_slew_ns": 0.05}
+    item["arcs"].append({"related_pin": "RESET_B", "pin": "Q", "timing_type": "clear", "timing_sense": "positive_unate",
+                         "slews_ns": SLEWS, "loads_pf": LOADS, "delay_ns": {"cell_fall": grid(0.5)},
+                         "transition_ns": {"fall_transition": grid(0.06)}})
+    release = {"first_stage": "q1", "clock_slew_ns": 0.15, "reset_slew_ns": 1.5, "load_pf": 0.008}
+    item["recovery"] = {**release, "pushout": 0.05, "recovery_rising": {"rise_ns": recovery}}
+    item["removal"] = {**release, "peak_limit": 0.1, "removal_rising": {"rise_ns": removal}}
+    return item
+
+
+def test_statetable_with_a_clear_clears_every_stage_first(tmp_path):
+    cell = cell_of(written(tmp_path, reset_record()))
+    table = cell.get_groups("statetable")[0]
+    assert [text(arg) for arg in table.args] == ["CLK D RESET_B", "IQ1 IQ2"]
+    rows = [" ".join(line.split()) for line in text(table["table"]).replace("\\", "").split(",")]
+    assert rows[0] == "- - L : - - : L L"
+    assert set(rows[1:]) == {"R L H : L - : L L", "R L H : H - : L H", "R H H : L - : H L", "R H H : H - : H H", "~R - H : - - : N N"}
+
+
+@pytest.mark.parametrize("stages", [1, 3])
+def test_statetable_with_a_clear_releases_every_shift(stages):
+    group, _ = liberty.statetable(("CLK", "D", "RESET_B"), stages, clear=True)
+    assert f"- - L : {' '.join('-' * stages)} : {' '.join('L' * stages)}" in group
+    assert len(re.findall(r"R [LH] H : ", group)) == 2 ** stages
+
+
+@pytest.mark.parametrize("recovery, removal", [(-0.438, 0.625), (0.625, -0.438)])
+def test_recovery_removal_and_width_are_scalars_on_reset(tmp_path, recovery, removal):
+    cell = cell_of(written(tmp_path, reset_record(recovery, removal)))
+    pin = cell.get_groups("pin", "RESET_B")[0]
+    assert float(pin["capacitance"]) == pytest.approx(0.00115, rel=1e-6, abs=0)
+    assert float(pin["max_transition"]) == pytest.approx(1.5, rel=1e-6, abs=0)
+    found = {}
+    for timing in pin.get_groups("timing"):
+        kind = text(timing["timing_type"])
+        tables = [(name, group) for name in ("rise_constraint", "fall_constraint") for group in timing.get_groups(name)]
+        assert len(tables) == 1 and [text(arg) for arg in tables[0][1].args] == ["scalar"]
+        found[kind] = (text(timing["related_pin"]), tables[0][0], float(tables[0][1].get_array("values")[0, 0]))
+    assert found == {"recovery_rising": ("CLK", "rise_constraint", pytest.approx(recovery, rel=1e-6, abs=0)),
+                     "removal_rising": ("CLK", "rise_constraint", pytest.approx(removal, rel=1e-6, abs=0)),
+                     "min_pulse_width": ("RESET_B", "fall_constraint", pytest.approx(0.273, rel=1e-6, abs=0))}
+
+
+def test_clear_arc_holds_the_falling_tables_alone(tmp_path):
+    cell = cell_of(written(tmp_path, reset_record()))
+    timings = {text(timing["timing_type"]): timing for timing in cell.get_groups("pin", "Q")[0].get_groups("timing")}
+    assert set(timings) == {"rising_edge", "clear"}
+    clear = timings["clear"]
+    assert text(clear["related_pin"]) == "RESET_B" and text(clear["timing_sense"]) == "positive_unate"
+    assert [group.group_name for group in clear.groups] == ["cell_fall", "fall_transition"]
+    assert clear.get_groups("cell_fall")[0].get_array("values")[1, 2] == pytest.approx(0.5 + 0.1 + 0.02, rel=1e-6, abs=0)
+    related = [text(group["related_pin"]) for group in cell.get_groups("pin", "Q")[0].get_groups("internal_power")]
+    assert related == ["CLK"]
+
+
+def test_every_table_template_of_a_cell_with_a_clear_is_defined(tmp_path):
+    library = written(tmp_path, reset_record()).read_text()
+    defined = set(re.findall(r'(?:lu_table_template|power_lut_template) \("(\w+)"\)', library))
+    used = set(re.findall(r'(?:_power|_constraint|cell_rise|cell_fall|_transition) \("(\w+)"\)', library))
+    assert used - defined <= {"scalar"}
+
+
+@pytest.mark.parametrize("path", [("recovery",), ("removal", "removal_rising"), ("pins", "RESET_B", "min_pulse_width_low_ns"),
+                                  ("pins", "RESET_B", "energy_pj"), ("removal", "peak_limit")])
+def test_record_without_its_clear_figures_fails(tmp_path, path):
+    item = reset_record()
+    parent = item
+    for key in path[:-1]:
+        parent = parent[key]
+    del parent[path[-1]]
+    with pytest.raises(liberty.LibertyError, match="incomplete characterisation"):
+        written(tmp_path, item)
+
+
+def test_cell_with_a_clear_needs_its_clear_arc(tmp_path):
+    item = reset_record()
+    del item["arcs"][1]
+    with pytest.raises(liberty.LibertyError, match="the arcs to Q are not clear and rising_edge"):
+        written(tmp_path, item)
+
+
+@pytest.mark.parametrize("key, value", [("related_pin", "D"), ("timing_type", "preset"), ("pin", "RESET_B")])
+def test_clear_arc_other_than_reset_to_output_fails(tmp_path, key, value):
+    item = reset_record()
+    item["arcs"][1][key] = value
+    with pytest.raises(liberty.LibertyError, match="an arc from"):
+        written(tmp_path, item)
+
+
+def test_clear_arc_without_its_falling_table_fails(tmp_path):
+    item = reset_record()
+    item["arcs"][1]["delay_ns"] = {"cell_rise": grid(0.5)}
+    with pytest.raises(liberty.LibertyError, match="incomplete characterisation"):
+        written(tmp_path, item)
+
+
+def test_cell_without_a_clear_keeps_its_two_input_statetable(tmp_path):
+    item = reset_record()
+    del item["sequential"]["reset"]
+    with pytest.raises(liberty.LibertyError, match="are not CLK D Q"):
+        written(tmp_path, item)

@@ -1,13 +1,17 @@
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from whetsync.char import measure, spice
 from whetsync.study import meta
-from whetsync.study.schmitt import StudyError
+from whetsync.study.bench import StudyError
 from liberty_cases import constraint_group, sync_library
+from serial_pool import FakePool
+
+CASES = Path(__file__).parent / "cases" / "meta"
 
 PS = 1e-12
 TAU = 80 * PS
@@ -397,29 +401,40 @@ def test_a_missing_or_garbled_reference_fails(tmp_path):
 
 # THE BENCH
 
+def signoff_environment(monkeypatch, folder):
+    (folder / "h").write_text("* header\n")
+    (folder / "n").write_text("* netlist\n")
+    for name, value in {"SIGNOFF_HEADER": str(folder / "h"), "SIGNOFF_NETLIST": str(folder / "n"), "SIGNOFF_DIR": str(folder),
+                        "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "25"}.items():
+        monkeypatch.setenv(name, value)
+
+
+def bench_curve(tau, critical):
+    points = [meta.Point(1e-12 * 10 ** (-index / 3), 1e-9 + tau * index / 3 * math.log(10)) for index in range(7)]
+    return {"tau": tau, "intercept": INTERCEPT, "critical": critical, "bracket": [critical, critical], "points": points,
+            "lost": [], "moved": [], "fitted": points, "runs": 50}
+
+
 def test_the_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
     reference = write_reference(tmp_path / "dfxtp_1_tt.json", slower_tau_s=70 * PS, tau_s=70 * PS)
     liberty = tmp_path / "lib"
     liberty.mkdir()
     sync_library(liberty, constraint_group("setup_rising", -0.124, 0.026), constraint_group("hold_rising", 0.171, 0.038), cell="whs_sync2_1")
+    write_record(tmp_path / "char" / "tt" / "whs_sync2_1.json", [[-141.5 * PS, None]], [[-127.3 * PS, 5.3e-10]])
+    used = {}
 
-    def curve(tau, critical):
-        points = [meta.Point(1e-12 * 10 ** (-index / 3), 1e-9 + tau * index / 3 * math.log(10)) for index in range(7)]
-        return {"tau": tau, "intercept": INTERCEPT, "critical": critical, "bracket": [critical, critical], "points": points,
-                "lost": [], "moved": [], "fitted": points, "runs": 50}
-
-    def measured(subject, corner, netlist, head, folder, char):
-        return {"capture": curve(80 * PS, CRITICAL), "master": curve(86 * PS, 0.9), "slave": curve(90 * PS, 0.8),
+    def measured(subject, corner, netlist, head, folder, bracket, source, widen=True, limit=None):
+        used.update(bracket=bracket, widen=widen, limit=limit)
+        return {"capture": bench_curve(80 * PS, CRITICAL), "master": bench_curve(86 * PS, 0.9), "slave": bench_curve(90 * PS, 0.8),
                 "runs": 150, "minutes": 1.8}, ["lines"]
 
     monkeypatch.setattr(meta, "measure_subject", measured)
-    (tmp_path / "h").write_text("* header\n")
-    (tmp_path / "n").write_text("* netlist\n")
-    for name, value in {"SIGNOFF_HEADER": str(tmp_path / "h"), "SIGNOFF_NETLIST": str(tmp_path / "n"), "SIGNOFF_DIR": str(tmp_path),
-                        "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "25"}.items():
-        monkeypatch.setenv(name, value)
-    assert meta.main(["bench", "whs_sync2_1", "--out", str(tmp_path), "--liberty", str(liberty)]) == 0
+    signoff_environment(monkeypatch, tmp_path)
+    arguments = ["--out", str(tmp_path), "--liberty", str(liberty), "--char", str(tmp_path / "char")]
+    assert meta.main(["bench", "whs_sync2_1", *arguments]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert used == {"bracket": pytest.approx(BRACKET, rel=1e-9, abs=0), "widen": True, "limit": None}
+    assert not any(name.startswith("reset_") for name in printed)
     assert float(printed["tau_ps"]) == pytest.approx(90, rel=1e-6, abs=0)
     assert float(printed["tau_vs_ref_pct"]) == pytest.approx(100 * 90 / 70, abs=1e-3)
     assert float(printed["tau_agreement_pct"]) == pytest.approx(100 * 6 / 86, abs=1e-3)
@@ -432,7 +447,7 @@ def test_the_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
     assert len(written["capture"]["points"]) == 7 and len(written["digest"]) == 64
 
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
-    assert meta.main(["bench", "whs_sync2_1", "--out", str(tmp_path), "--liberty", str(liberty)]) == 1
+    assert meta.main(["bench", "whs_sync2_1", *arguments]) == 1
     assert "no kit reference" in capsys.readouterr().err
 
 
@@ -444,15 +459,14 @@ def test_a_failed_measurement_fails_the_bench(tmp_path, monkeypatch, capsys, err
     liberty = tmp_path / "lib"
     liberty.mkdir()
     sync_library(liberty, constraint_group("setup_rising", -0.124, 0.026), constraint_group("hold_rising", 0.171, 0.038), cell="whs_sync2_1")
+    write_record(tmp_path / "char" / "tt" / "whs_sync2_1.json", [[-141.5 * PS, None]], [[-127.3 * PS, 5.3e-10]])
 
-    def measured(*arguments):
+    def measured(*arguments, **keywords):
         raise error
 
     monkeypatch.setattr(meta, "measure_subject", measured)
-    for name, value in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8",
-                        "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "25"}.items():
-        monkeypatch.setenv(name, value)
-    assert meta.main(["bench", "whs_sync2_1", "--out", str(tmp_path), "--liberty", str(liberty)]) == 1
+    signoff_environment(monkeypatch, tmp_path)
+    assert meta.main(["bench", "whs_sync2_1", "--out", str(tmp_path), "--liberty", str(liberty), "--char", str(tmp_path / "char")]) == 1
     captured = capsys.readouterr()
     assert str(error).split()[0] in captured.err
     assert " = " not in captured.out
@@ -470,37 +484,398 @@ def test_a_reference_of_a_cell_that_has_none_fails(capsys):
     assert "not a kit reference" in capsys.readouterr().err
 
 
-def fake_measurement(subject, corner, netlist, head, folder, char):
+def fake_measurement(subject, corner, netlist, head, folder, bracket, source, widen=True, limit=None):
     curve = {"tau": 70 * PS, "intercept": INTERCEPT, "critical": 22 * PS, "bracket": [21 * PS, 23 * PS],
              "points": [], "lost": [], "moved": [], "fitted": [], "runs": 55}
     loops = {"tau": 72 * PS, "critical": 0.79, "bracket": [0.78, 0.8], "points": [], "lost": [], "moved": [], "fitted": [], "runs": 45}
     return {"capture": curve, "master": loops, "slave": {**loops, "tau": 68 * PS}, "runs": 145, "minutes": 1.5}, ["lines"]
 
 
-def test_a_reference_is_written_for_every_corner_and_read_back(tmp_path, monkeypatch):
+@pytest.mark.parametrize("rise, fall", [(38 * PS, 84 * PS), (84 * PS, 38 * PS)])
+def test_a_reference_is_written_for_every_corner_and_read_back(tmp_path, monkeypatch, rise, fall):
     netlist = tmp_path / "dfxtp_1.spice"
     netlist.write_text("* netlist\n")
+    monkeypatch.setattr(meta.multiprocessing, "Pool", FakePool)
     monkeypatch.setattr(meta, "measure_subject", fake_measurement)
     monkeypatch.setattr(meta, "every_decade", lambda curve: [])
-    monkeypatch.setattr(meta.kitpair, "kit_constraints",
-                        lambda path, clock, data: {("setup_rising", "rise_constraint"): 0.038, ("setup_rising", "fall_constraint"): 0.084})
+    monkeypatch.setattr(meta, "kit_constraints", lambda path, cell: {("setup", 1): rise, ("setup", -1): fall, ("hold", 1): -16 * PS, ("hold", -1): -28 * PS})
     assert meta.main(["reference", "sky130_fd_sc_hd__dfxtp_1", "--netlist", str(netlist), "--out", str(tmp_path)]) == 0
     for corner in spice.corners().values():
         figures = meta.read_reference(tmp_path / f"dfxtp_1_{corner.name}.json", corner)[0]
         assert figures["slower_tau_s"] == pytest.approx(70 * PS, rel=1e-6, abs=0)
+        # the greater setup of the two data edges comes off the low phase
         assert figures["mtbf_exponent"] == pytest.approx(5000 / 70 + (5000 - 84) / 68, rel=1e-6, abs=0)
     with pytest.raises(StudyError, match="not at tt"):
         meta.read_reference(tmp_path / "dfxtp_1_ss.json", TT)
 
 
-def test_a_reference_whose_measurement_fails_fails(tmp_path, monkeypatch, capsys):
-    netlist = tmp_path / "dfxtp_1.spice"
+def kit_reference(tmp_path, monkeypatch, liberty="nokit_dfrtp_1.lib"):
+    """The dfrtp_1 reference's arguments, with the kit's Liberty and model header stood in for."""
+    netlist = tmp_path / "dfrtp_1.spice"
     netlist.write_text("* netlist\n")
+    monkeypatch.setattr(meta.multiprocessing, "Pool", FakePool)
+    monkeypatch.setattr(meta.kitpair, "kit_liberty", lambda corner: CASES / liberty)
+    monkeypatch.setattr(meta.spice, "header", lambda corner: "* header\n")
+    return ["reference", "sky130_fd_sc_hd__dfrtp_1", "--netlist", str(netlist), "--out", str(tmp_path)]
 
-    def failed(*arguments):
+
+def test_a_reference_whose_measurement_fails_fails(tmp_path, monkeypatch, capsys):
+    arguments = kit_reference(tmp_path, monkeypatch)
+
+    def failed(*arguments, **keywords):
         raise spice.SpiceError("ngspice exited (-9) in a batch")
 
     monkeypatch.setattr(meta, "measure_subject", failed)
-    assert meta.main(["reference", "sky130_fd_sc_hd__dfxtp_1", "--netlist", str(netlist), "--out", str(tmp_path)]) == 1
+    assert meta.main(arguments) == 1
     assert "ngspice exited" in capsys.readouterr().err
-    assert not list(tmp_path.glob("dfxtp_1_*.json"))
+    assert not list(tmp_path.glob("dfrtp_1_*.json"))
+
+
+# KIT WINDOW OF D
+# The case's tables are planes in the CLK and D slews: setup 40 + 100 CLK + 50 D ps (D rising) and
+# 90 + ... (falling), hold -20 + 100 CLK - 50 D ps and -30 + ..., so at 0.15 and 0.04 ns they give
+# setup 57 and 107 ps and hold -7 and -17 ps.
+
+def test_the_kit_window_of_d_is_read_from_the_named_cell():
+    limits = meta.kit_constraints(CASES / "nokit_dfrtp_1.lib", "sky130_fd_sc_hd__dfrtp_1")
+    assert limits == pytest.approx({("setup", 1): 57 * PS, ("setup", -1): 107 * PS, ("hold", 1): -7 * PS, ("hold", -1): -17 * PS},
+                                   rel=1e-9, abs=0)
+    # from minus the hold of D rising to its setup, 5 ps wider on each side
+    assert meta.kit_bracket(limits) == pytest.approx((2 * PS, 62 * PS), rel=1e-9, abs=0)
+
+
+def test_a_kit_liberty_without_a_group_or_the_cell_stops(tmp_path):
+    with pytest.raises(StudyError, match="has no hold of D rising, hold of D falling"):
+        meta.kit_constraints(CASES / "nokit_dfrtp_1_no_hold.lib", "sky130_fd_sc_hd__dfrtp_1")
+    with pytest.raises(StudyError, match="no cell nokit_dfrtp_1"):
+        meta.kit_constraints(CASES / "nokit_dfrtp_1.lib", "nokit_dfrtp_1")
+    with pytest.raises(StudyError, match="no Liberty"):
+        meta.kit_constraints(tmp_path / "none.lib", "sky130_fd_sc_hd__dfrtp_1")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text((CASES / "nokit_dfrtp_1.lib").read_text().replace("values (", "values ((", 1))
+    with pytest.raises(StudyError, match="garbled.lib"):
+        meta.kit_constraints(garbled, "sky130_fd_sc_hd__dfrtp_12")
+
+
+@pytest.mark.parametrize("critical, verdict", [(-1e-9, "capture"), (1e-9, "miss")])
+def test_bracket_ends_that_resolve_alike_are_not_widened(critical, verdict):
+    simulator = StandIn({name: critical for name in (meta.ORDINARY.name, meta.TIGHT.name, meta.RERUN.name)})
+    with pytest.raises(StudyError, match=f"both ends of the bracket .* {verdict}"):
+        meta.critical(simulator, *BRACKET, meta.CAPTURE_PLAN, widen=False)
+    assert sorted(value for value, _ in simulator.runs) == pytest.approx(sorted(BRACKET), rel=1e-12, abs=0)
+
+
+def test_a_reference_starts_from_the_kit_window_unwidened(tmp_path, monkeypatch):
+    arguments = kit_reference(tmp_path, monkeypatch)
+    used = []
+
+    def measured(subject, corner, netlist, head, folder, bracket, source, widen=True, limit=None):
+        used.append((subject.name, bracket, source, widen, limit))
+        return fake_measurement(subject, corner, netlist, head, folder, bracket, source)
+
+    monkeypatch.setattr(meta, "measure_subject", measured)
+    monkeypatch.setattr(meta, "every_decade", lambda curve: [])
+    assert meta.main(arguments) == 0
+    assert len(used) == len(spice.corners())
+    for name, bracket, source, widen, limit in used:
+        assert name == "dfrtp_1" and not widen and limit is None
+        assert bracket == pytest.approx((2 * PS, 62 * PS), rel=1e-9, abs=0)
+        assert "nokit_dfrtp_1.lib" in source
+    figures = meta.read_reference(tmp_path / "dfrtp_1_tt.json", TT)[0]
+    assert figures["mtbf_exponent"] == pytest.approx(5000 / 70 + (5000 - 107) / 68, rel=1e-6, abs=0)
+
+
+class KitStandIn:
+    """A simulator whose capture critical offset lies below the kit's window, so both ends capture."""
+    made = []
+
+    def __init__(self, subject, corner, netlist, head, folder, reset=False):
+        self.corner, self.runs = corner, 0
+        self.capture = StandIn({name: -1e-9 for name in (meta.ORDINARY.name, meta.TIGHT.name, meta.RERUN.name)})
+        KitStandIn.made.append(self)
+
+    def loop(self, kind, value, tolerance):
+        raise AssertionError("the loops must not run")
+
+    def close(self):
+        pass
+
+
+def test_a_reference_whose_kit_window_resolves_alike_stops(tmp_path, monkeypatch, capsys):
+    arguments = kit_reference(tmp_path, monkeypatch)
+    KitStandIn.made.clear()
+    monkeypatch.setattr(meta, "Simulator", KitStandIn)
+    assert meta.main(arguments) == 1
+    error = capsys.readouterr().err
+    assert error.count("both ends of the bracket") == len(spice.corners())
+    assert "capture" in error and "nokit_dfrtp_1.lib" in error
+    assert [len(simulator.capture.runs) for simulator in KitStandIn.made] == [2] * len(spice.corners())
+    assert not list(tmp_path.glob("dfrtp_1_*.json"))
+
+
+def test_a_reference_whose_kit_liberty_lacks_a_group_stops_before_simulating(tmp_path, monkeypatch, capsys):
+    arguments = kit_reference(tmp_path, monkeypatch, liberty="nokit_dfrtp_1_no_hold.lib")
+    KitStandIn.made.clear()
+    monkeypatch.setattr(meta, "Simulator", KitStandIn)
+    assert meta.main(arguments) == 1
+    assert "has no hold of D rising" in capsys.readouterr().err
+    assert not KitStandIn.made
+
+
+# THE DFRTP_1 PAIR AND THE RESET CIRCUIT
+
+def subckt(folder, cell, ports):
+    path = folder / f"{cell}.spice"
+    path.write_text(f".subckt {cell} {ports}\n.ends {cell}\n")
+    return path
+
+
+def instances(deck):
+    return [line.split() for line in deck.splitlines() if line.startswith("x")]
+
+
+@pytest.mark.parametrize("kind", ["capture", "master", "slave"])
+def test_the_dfrtp_1_pair_holds_reset_b_at_vpwr(tmp_path, kind):
+    subject = meta.SUBJECTS["sky130_fd_sc_hd__dfrtp_1"]
+    netlist = subckt(tmp_path, subject.cell, "CLK D RESET_B VGND VNB VPB VPWR Q")
+    deck = meta.circuit(subject, netlist, "* head\n", kind, 1.8)
+    assert instances(deck) == [["x1", "CLK", "D", "VPWR", "0", "0", "VPWR", "VPWR", "q1", subject.cell],
+                               ["x2", "CLK", "q1", "VPWR", "0", "0", "VPWR", "VPWR", "Q", subject.cell]]
+    assert "vclear" not in deck
+
+
+def test_the_reset_circuit_drives_reset_b_alone(tmp_path):
+    subject = meta.SUBJECTS["whs_sync2r_1"]
+    netlist = subckt(tmp_path, subject.cell, "CLK D RESET_B VGND VNB VPB VPWR Q")
+    assert instances(meta.circuit(subject, netlist, "* head\n", "capture", 1.8))[0][3] == "VPWR"
+    deck = meta.circuit(subject, netlist, "* head\n", "reset", 1.8)
+    assert instances(deck)[0][3] == "RESET_B"
+    source = next(line for line in deck.splitlines() if line.startswith("vclear RESET_B 0 pwl("))
+    times = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()[0::2]]
+    fall, release, end = meta.reset_points()
+    assert times[1:4:2] == pytest.approx([fall, release], rel=1e-12, abs=0)
+    # RESET_B's 50% point follows the clock's by RESET_AFTER, both edges alike
+    assert fall - meta.CLOCK_START == pytest.approx(meta.RESET_AFTER, rel=1e-12, abs=0)
+    assert end > release
+
+
+def test_a_reset_circuit_without_its_pin_or_for_the_pair_fails(tmp_path):
+    subject = meta.SUBJECTS["whs_sync2r_1"]
+    with pytest.raises(StudyError, match="has no port RESET_B"):
+        meta.circuit(subject, subckt(tmp_path, subject.cell, "CLK D VGND VNB VPB VPWR Q"), "* head\n", "capture", 1.8)
+    pair = meta.SUBJECTS["sky130_fd_sc_hd__dfrtp_1"]
+    with pytest.raises(StudyError, match="one cell with a clear pin"):
+        meta.circuit(pair, subckt(tmp_path, pair.cell, "CLK D RESET_B VGND VNB VPB VPWR Q"), "* head\n", "reset", 1.8)
+
+
+def test_the_cell_and_its_pair_share_the_loops_of_whs_sync2_1():
+    cell, plain = meta.SUBJECTS["whs_sync2r_1"], meta.SUBJECTS["whs_sync2_1"]
+    assert (cell.master, cell.slave, cell.rest) == (plain.master, plain.slave, plain.rest)
+    assert meta.REFERENCE["whs_sync2r_1"] == "sky130_fd_sc_hd__dfrtp_1"
+    assert plain.held() == {} and cell.held() == {"RESET_B": "VPWR"}
+
+
+# CLEAR DELAY FROM LIBERTY
+
+def clear_group(values='"0.30"', related="RESET_B", kind="clear", table="scalar"):
+    index = ""
+    if table != "scalar":
+        index = ('index_1("0.01, 0.04, 0.15, 0.5, 1.5"); index_2("0.0005, 0.002, 0.008, 0.03, 0.12"); ')
+    return (f'            timing () {{\n                related_pin : "{related}";\n                timing_type : "{kind}";\n'
+            f'                cell_fall ("{table}") {{ {index}values({values}); }}\n            }}\n')
+
+
+def table_values(delay):
+    """A 5 by 5 table of delay(slew, load) in ns over our indexes."""
+    slews, loads = [0.01, 0.04, 0.15, 0.5, 1.5], [0.0005, 0.002, 0.008, 0.03, 0.12]
+    return ", ".join('"' + ", ".join(f"{delay(slew, load):.6f}" for load in loads) + '"' for slew in slews)
+
+
+def clear_library(folder, *groups):
+    return sync_library(folder, constraint_group("setup_rising", -0.124, 0.026), constraint_group("hold_rising", 0.171, 0.038),
+                        cell="whs_sync2r_1", output="".join(groups))
+
+
+def test_the_clear_delay_is_read_at_the_bench_slew_and_load(tmp_path):
+    path = clear_library(tmp_path, clear_group(table_values(lambda slew, load: 0.2 + 0.5 * slew + 10 * load), table="delay_5x5"))
+    assert meta.clear_delay(path, "whs_sync2r_1", "RESET_B", "Q", 0.15, 0.002) == pytest.approx(0.295e-9, rel=1e-9, abs=0)
+    assert meta.clear_delay(path, "whs_sync2r_1", "RESET_B", "Q", 0.3, 0.005) == pytest.approx(0.40e-9, rel=1e-9, abs=0)
+    with pytest.raises(StudyError, match="outside the index"):
+        meta.clear_delay(path, "whs_sync2r_1", "RESET_B", "Q", 2.0, 0.002)
+    assert meta.clear_delay(clear_library(tmp_path, clear_group()), "whs_sync2r_1", "RESET_B", "Q", 0.15, 0.002) == pytest.approx(0.3e-9, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("groups, message", [
+    ((), "0 clear arcs"),
+    ((clear_group(related="CLK"),), "0 clear arcs"),
+    ((clear_group(kind="preset"),), "0 clear arcs"),
+    ((clear_group(), clear_group()), "2 clear arcs"),
+    ((clear_group(values='"-0.1"'),), "clear delay of whs_sync2r_1 is"),
+])
+def test_a_missing_or_doubtful_clear_arc_fails(tmp_path, groups, message):
+    with pytest.raises(StudyError, match=message):
+        meta.clear_delay(clear_library(tmp_path, *groups), "whs_sync2r_1", "RESET_B", "Q", 0.15, 0.002)
+
+
+# RESET DURING METASTABILITY
+# RESET_B falls through 50% at 0.925 ns and comes back at 4.925 ns. q1 and the master sit at the
+# balance point until q1 ramps down to cross 10% of VDD the given time after RESET_B's fall.
+VDD = 1.8
+LIMIT = 330 * PS
+FALL = 0.925e-9
+RELEASE = 4.925e-9
+PROBES = ("xcell.q1", "q")
+
+
+def ramp_down(t, cleared, start=0.9):
+    """From start to ground, crossing 10% of VDD cleared after RESET_B's fall."""
+    low = measure.SETTLED * VDD
+    return np.interp(t, [0, FALL, FALL + cleared * start / (start - low)], [start, start, 0.0])
+
+
+def reset_wave(q1_cleared=100 * PS, q_cleared=0.0, master=0.9, end=5.6e-9):
+    t = np.linspace(0, end, round(end / 1e-12) + 1)
+    clear = np.interp(t, [0, 0.8e-9, 1.05e-9, 4.8e-9, 5.05e-9], [VDD, VDD, 0, 0, VDD])
+    q = np.zeros_like(t) if q_cleared == 0 else ramp_down(t, q_cleared, VDD)
+    return {"time": t, "v(reset_b)": clear, "v(xcell.q1)": ramp_down(t, q1_cleared), "v(q)": q, "v(xcell.m1)": np.full_like(t, master)}
+
+
+def judge(wave, limit=LIMIT):
+    return meta.judge_reset(wave, "RESET_B", PROBES, "xcell.m1", VDD, limit)
+
+
+@pytest.mark.parametrize("cleared, passes", [(LIMIT - 1 * PS, True), (LIMIT + 1 * PS, False)])
+def test_q1_cleared_just_inside_or_just_past_the_limit(cleared, passes):
+    verdict = judge(reset_wave(q1_cleared=cleared))
+    assert verdict["fall_s"] == pytest.approx(FALL, abs=1e-15) and verdict["release_s"] == pytest.approx(RELEASE, abs=1e-15)
+    assert verdict["cleared_s"]["xcell.q1"] == pytest.approx(cleared, abs=0.01 * PS)
+    assert verdict["margin_s"] == pytest.approx(LIMIT - cleared, abs=0.01 * PS)
+    assert (verdict["margin_s"] >= 0) is passes
+    assert verdict["high_at_release"] == []
+
+
+@pytest.mark.parametrize("q1, q", [(100 * PS, LIMIT + 1 * PS), (LIMIT + 1 * PS, 100 * PS)])
+def test_the_later_of_q1_and_q_sets_the_margin_in_either_order(q1, q):
+    verdict = judge(reset_wave(q1_cleared=q1, q_cleared=q))
+    assert verdict["margin_s"] == pytest.approx(-1 * PS, abs=0.01 * PS)
+
+
+def test_q_low_from_the_start_clears_at_once():
+    assert judge(reset_wave())["cleared_s"]["q"] == 0.0
+
+
+def test_q1_that_clears_and_comes_back_fails():
+    wave = reset_wave()
+    t = wave["time"]
+    back = (t > 2e-9) & (t < 2.2e-9)
+    glitch = dict(wave, **{"v(xcell.q1)": np.where(back, 0.5, wave["v(xcell.q1)"])})
+    verdict = judge(glitch)
+    assert verdict["cleared_s"]["xcell.q1"] == pytest.approx(2.2e-9 - FALL, abs=1 * PS)
+    assert verdict["margin_s"] < 0 and verdict["high_at_release"] == []
+    stays = dict(wave, **{"v(xcell.q1)": np.where(t > 2e-9, VDD, wave["v(xcell.q1)"])})
+    verdict = judge(stays)
+    assert verdict["high_at_release"] == ["xcell.q1"]
+    assert verdict["margin_s"] == pytest.approx(LIMIT - (RELEASE - FALL), abs=0.01 * PS)
+
+
+def test_a_return_after_the_release_is_not_judged():
+    wave = reset_wave()
+    late = dict(wave, **{"v(xcell.q1)": np.where(wave["time"] > 5.1e-9, VDD, wave["v(xcell.q1)"])})
+    assert judge(late)["margin_s"] == pytest.approx(LIMIT - 100 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("name", ["v(xcell.q1)", "v(q)", "v(reset_b)", "v(xcell.m1)"])
+def test_a_missing_waveform_fails(name):
+    wave = reset_wave()
+    del wave[name]
+    with pytest.raises(spice.SpiceError, match="no vector"):
+        judge(wave)
+
+
+def test_a_run_without_a_release_or_with_a_resolved_master_fails():
+    with pytest.raises(measure.MeasureError, match="one fall and one release"):
+        judge(reset_wave(end=4.9e-9))
+    for level in (0.17, 1.63):
+        with pytest.raises(measure.MeasureError, match="has resolved"):
+            judge(reset_wave(master=level))
+    with pytest.raises(measure.MeasureError, match="not longer than the limit"):
+        judge(reset_wave(), limit=RELEASE - FALL)
+    wave = reset_wave()
+    wave["v(xcell.q1)"][100] = math.nan
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        judge(wave)
+
+
+def test_the_bench_of_a_cell_with_reset_prints_its_margin(tmp_path, monkeypatch, capsys):
+    write_reference(tmp_path / "dfrtp_1_tt.json", slower_tau_s=70 * PS, tau_s=70 * PS)
+    liberty = tmp_path / "lib"
+    liberty.mkdir()
+    clear_library(liberty, clear_group())
+    write_record(tmp_path / "char" / "tt" / "whs_sync2r_1.json", [[-141.5 * PS, None]], [[-127.3 * PS, 5.3e-10]])
+    used = {}
+
+    def measured(subject, corner, netlist, head, folder, bracket, source, widen=True, limit=None):
+        used.update(limit=limit)
+        verdict = judge(reset_wave(q1_cleared=45 * PS), limit)
+        return {"capture": bench_curve(80 * PS, CRITICAL), "master": bench_curve(86 * PS, 0.9), "slave": bench_curve(90 * PS, 0.8),
+                "reset": verdict, "runs": 151, "minutes": 1.8}, meta.describe_reset(verdict, subject)
+
+    monkeypatch.setattr(meta, "measure_subject", measured)
+    signoff_environment(monkeypatch, tmp_path)
+    arguments = ["bench", "whs_sync2r_1", "--out", str(tmp_path), "--liberty", str(liberty), "--char", str(tmp_path / "char")]
+    assert meta.main(arguments) == 0
+    assert used["limit"] == pytest.approx(330 * PS, rel=1e-9, abs=0)
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(printed["reset_margin_ps"]) == pytest.approx(285, abs=0.01)
+    assert float(printed["reset_q1_ps"]) == pytest.approx(45, abs=0.01)
+    assert float(printed["reset_q_ps"]) == 0
+    assert float(printed["reset_limit_ps"]) == pytest.approx(330, abs=0.001)
+    assert "q1 low 45.0 ps" in out and "Q low 0.0 ps" in out
+    written = json.loads((tmp_path / "record.json").read_text())
+    assert written["bench"] == "meta_sync2r_1"
+    assert written["figures"]["reset_margin_ps"] == pytest.approx(285, abs=0.01)
+
+
+def test_the_bench_of_a_cell_with_reset_fails_without_its_clear_arc(tmp_path, monkeypatch, capsys):
+    write_reference(tmp_path / "dfrtp_1_tt.json")
+    liberty = tmp_path / "lib"
+    liberty.mkdir()
+    clear_library(liberty)
+    write_record(tmp_path / "char" / "tt" / "whs_sync2r_1.json", [[-141.5 * PS, None]], [[-127.3 * PS, 5.3e-10]])
+
+    def measured(*arguments, **keywords):
+        raise AssertionError("nothing may be simulated")
+
+    monkeypatch.setattr(meta, "measure_subject", measured)
+    signoff_environment(monkeypatch, tmp_path)
+    assert meta.main(["bench", "whs_sync2r_1", "--out", str(tmp_path), "--liberty", str(liberty), "--char", str(tmp_path / "char")]) == 1
+    captured = capsys.readouterr()
+    assert "0 clear arcs from RESET_B to Q" in captured.err
+    assert " = " not in captured.out
+
+
+class ResetStandIn:
+    """A simulator whose curves are stand-ins and whose reset case records what it was given."""
+
+    def __init__(self):
+        self.corner, self.runs, self.given = TT, 0, None
+        self.capture = StandIn(exact_criticals())
+        self.loops = StandIn({name: 0.9 for name in (meta.ORDINARY.name, meta.TIGHT.name, meta.RERUN.name)})
+
+    def loop(self, kind, value, tolerance):
+        return self.loops(value, tolerance)
+
+    def reset(self, offset, limit):
+        self.given = (offset, limit)
+        return {"margin_s": limit}
+
+
+def test_the_reset_case_runs_at_the_critical_offset_only_when_asked_for():
+    simulator = ResetStandIn()
+    found = meta.study(simulator, BRACKET, limit=LIMIT)
+    assert simulator.given == (found["capture"]["critical"], LIMIT)
+    assert found["capture"]["critical"] == pytest.approx(CRITICAL, abs=1e-19)
+    assert found["reset"] == {"margin_s": LIMIT}
+    simulator = ResetStandIn()
+    assert "reset" not in meta.study(simulator, BRACKET) and simulator.given is None

@@ -14,7 +14,7 @@ from whetsync.char import measure, spice
 from whetsync.char.combinational import ramp_time
 from whetsync.study import meta, race
 from whetsync.study.clock import printed
-from whetsync.study.schmitt import StudyError
+from whetsync.study.bench import StudyError
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "schmitt" / "standin_header.spice"

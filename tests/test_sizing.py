@@ -10,7 +10,7 @@ from whetsync.char import spice
 from whetsync.kit import ROW_HEIGHT, SITE_WIDTH
 from whetsync.layout import stage
 from whetsync.study import clock, meta, sizing
-from whetsync.study.schmitt import StudyError
+from whetsync.study.bench import StudyError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizing"

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from whetsync.study import choice
-from whetsync.study.schmitt import StudyError
+from whetsync.study.bench import StudyError
 
 REFERENCE = {"tt": 7.08e-11, "ss": 1.8686e-10}
 TAUS = {"tt": (5.0e-11, 5.2e-11, 5.3e-11), "ss": (1.30e-10, 1.35e-10, 1.40e-10)}    # slope, master, slave

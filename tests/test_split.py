@@ -3,9 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from whetsync.char import spice
-from whetsync.study import clock, meta, split
-from whetsync.study.schmitt import StudyError
+from whetsync.char import clockload, spice
+from whetsync.study import meta, split
+from whetsync.study.bench import StudyError
 from serial_pool import FakePool
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,7 +87,7 @@ def test_each_group_of_a_clocked_chain_pays_its_own_capacitance(tmp_path):
 
 def test_the_bench_deck_gives_each_copy_its_own_supply_sources(tmp_path):
     netlist = write(tmp_path / "cells.spice", ".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q supply_clock\n.ends\n")
-    text, _ = clock.deck(PAIR, netlist, "* head\n", VDD, runs=split.RUNS, supplies=["supply_clock"], prefix="split_")
+    text, _ = clockload.deck(PAIR, netlist, "* head\n", VDD, runs=split.RUNS, supplies=["supply_clock"], prefix="split_")
     assert "vsupply_clock_1 supply_clock_1 0 {vdd}" in text and "vsupply_clock_2 supply_clock_2 0 {vdd}" in text
     assert "x2 CLK q1 0 0 VPWR VPWR Q supply_clock_2 sky130_fd_sc_hd__dfxtp_1" in text
     writes = [line for line in text.splitlines() if line.startswith("write")]

@@ -2,8 +2,8 @@ import pytest
 
 from whetsync.char import constraint, measure, sequential
 from whetsync.study import constraints
-from whetsync.study.schmitt import StudyError
-from liberty_cases import constraint_group, sync_library
+from whetsync.study.bench import StudyError
+from liberty_cases import constraint_group, release_group, sync_library, width_group
 
 PS = 1e-12
 FAR_DELAY = 300 * PS
@@ -99,3 +99,71 @@ def test_failed_capture_at_the_limit_does_not_work(short):
 def test_failed_capture_at_the_far_offset_fails():
     with pytest.raises(measure.MeasureError, match="far offset on the setup side of D falling"):
         constraints.judge("setup", -1, None, FAR_DELAY, FAR_DELAY)
+
+
+# RECOVERY AND REMOVAL
+
+RELEASES = [release_group("recovery_rising", -0.438), release_group("removal_rising", 0.625), width_group(0.273)]
+
+
+def test_releases_are_read_in_seconds(tmp_path):
+    found = constraints.read_releases(sync_library(tmp_path, *BOTH, reset=RELEASES), "case_sync", "RESET_B", "CLK")
+    assert found == {"recovery": pytest.approx(-438 * PS, rel=1e-6, abs=0), "removal": pytest.approx(625 * PS, rel=1e-6, abs=0)}
+
+
+def test_releases_against_another_clock_are_left_out(tmp_path):
+    other = release_group("recovery_rising", 0.5, related="CLK2")
+    found = constraints.read_releases(sync_library(tmp_path, *BOTH, reset=[other, *RELEASES]), "case_sync", "RESET_B", "CLK")
+    assert found["recovery"] == pytest.approx(-438 * PS, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("reset, message", [
+    (None, "has no recovery or removal of RESET_B"),
+    (RELEASES[1:], "has no recovery of RESET_B"),
+    ([RELEASES[0]], "has no removal of RESET_B"),
+    ([RELEASES[0], *RELEASES], "holds two recovery_rising"),
+    ([release_group("recovery_rising", "nan"), RELEASES[1]], "recovery_rising rise_constraint of case_sync RESET_B is not one number"),
+    ([release_group("recovery_rising", "abc"), RELEASES[1]], "is not one number"),
+    ([RELEASES[0], RELEASES[1].replace("rise_constraint", "fall_constraint")], "removal_rising rise_constraint .* is not one number"),
+])
+def test_incomplete_releases_fail(tmp_path, reset, message):
+    with pytest.raises(StudyError, match=message):
+        constraints.read_releases(sync_library(tmp_path, *BOTH, reset=reset), "case_sync", "RESET_B", "CLK")
+
+
+@pytest.mark.parametrize("side", ["recovery", "removal"])
+@pytest.mark.parametrize("value", [-438 * PS, 625 * PS])
+def test_release_offsets_run_from_far_to_short(side, value):
+    sign = constraint.SIDES[side]
+    far, limit, short = constraints.offsets_of(side, value, sequential.RELEASE_FAR)
+    assert far == pytest.approx(sign * sequential.RELEASE_FAR, rel=1e-6, abs=0)
+    assert sign * short < sign * limit < sign * far
+
+
+@pytest.mark.parametrize("at_limit, works", [(0.49 * PS, True), (0.51 * PS, False), (None, False)])
+@pytest.mark.parametrize("short, disturbed", [(0.01 * PS, True), (-0.01 * PS, False), (None, True)])
+def test_recovery_captures_within_the_pushout_and_is_disturbed_short_of_it(at_limit, works, short, disturbed):
+    target = (1 + constraint.PUSHOUT) * FAR_DELAY
+    at_limit = None if at_limit is None else target + at_limit
+    short = None if short is None else target + short
+    assert constraints.judge_recovery(FAR_DELAY, at_limit, short) == (works, disturbed)
+
+
+def test_recovery_that_misses_at_the_far_release_fails():
+    with pytest.raises(measure.MeasureError, match="far release"):
+        constraints.judge_recovery(None, FAR_DELAY, FAR_DELAY)
+
+
+@pytest.mark.parametrize("at_limit, works", [(0.0999, True), (0.1009, True), (0.1011, False)])
+@pytest.mark.parametrize("short, disturbed", [(0.1001, True), (0.0999, False), (1.01, True)])
+def test_removal_keeps_q1_low_and_short_of_it_q1_rises(at_limit, works, short, disturbed):
+    assert constraints.judge_removal(0.085, at_limit, short) == (works, disturbed)
+
+
+@pytest.mark.parametrize("far, fails", [(0.1001, True), (0.0999, False)])
+def test_removal_needs_q1_low_at_the_far_release(far, fails):
+    if fails:
+        with pytest.raises(measure.MeasureError, match="10.0% of VDD at the far release"):
+            constraints.judge_removal(far, 0.05, 0.5)
+    else:
+        constraints.judge_removal(far, 0.05, 0.5)

@@ -6,7 +6,7 @@ from liberty.parser import parse_liberty
 
 from whetsync.views import liberty, verilog
 import liberty_cases
-from liberty_cases import constraint_group
+from liberty_cases import constraint_group, release_group, width_group
 
 SLEWS = [0.01, 0.04, 0.15, 0.5, 1.5]
 LOADS = [0.0005, 0.002, 0.008, 0.03, 0.12]
@@ -202,12 +202,19 @@ endmodule
 """
 
 
-def sync_library(folder, *groups):
+def sync_library(folder, *groups, reset=None, clear=""):
     tables = liberty.table("cell_rise", "delay_5x5", SLEWS, LOADS, grid(0.3), 16)
     tables += liberty.table("cell_fall", "delay_5x5", SLEWS, LOADS, grid(0.4), 16)
     output = ('            timing () {\n                related_pin : "CLK";\n                timing_type : "rising_edge";\n'
               f'                timing_sense : "non_unate";\n{tables}            }}\n')
-    return liberty_cases.sync_library(folder, *groups, output=output)
+    return liberty_cases.sync_library(folder, *groups, output=output + clear, reset=reset)
+
+
+def clear_group(related="RESET_B", rise=False):
+    tables = liberty.table("cell_fall", "delay_5x5", SLEWS, LOADS, grid(0.5), 16)
+    tables += liberty.table("cell_rise", "delay_5x5", SLEWS, LOADS, grid(0.6), 16) if rise else ""
+    return (f'            timing () {{\n                related_pin : "{related}";\n                timing_type : "clear";\n'
+            f'                timing_sense : "positive_unate";\n{tables}            }}\n')
 
 
 def specify_of(text):
@@ -248,8 +255,8 @@ TABLE = ('            timing () {\n                related_pin : "CLK";\n       
 @pytest.mark.parametrize("groups, message", [
     ([constraint_group("setup_rising", -0.124, -0.124)], "has a setup of D to posedge CLK and no hold"),
     ([constraint_group("setup_rising", -0.124, -0.124), TABLE], "rise_constraint of the hold_rising of D to CLK in case_sync is a table"),
-    ([constraint_group("setup_rising", -0.124, -0.124), constraint_group("hold_rising", 0.175, 0.175), constraint_group("recovery_rising", 0.1, 0.1)],
-     "timing_type 'recovery_rising', which this writer does not know"),
+    ([constraint_group("setup_rising", -0.124, -0.124), constraint_group("hold_rising", 0.175, 0.175), constraint_group("nochange_high_high", 0.1, 0.1)],
+     "timing_type 'nochange_high_high', which this writer does not know"),
 ])
 def test_sequential_writer_failures(tmp_path, groups, message):
     library = sync_library(tmp_path, *groups)
@@ -266,3 +273,59 @@ def test_garbled_sequential_liberty_fails(tmp_path):
     model.write_text(SYNC_MODEL)
     with pytest.raises(verilog.VerilogError):
         verilog.rewrite(model, library, "case_sync")
+
+
+# SEQUENTIAL CELLS WITH A CLEAR
+SETUP_HOLD = (constraint_group("setup_rising", -0.124, -0.124), constraint_group("hold_rising", 0.175, 0.175))
+RELEASES = [release_group("recovery_rising", -0.438), release_group("removal_rising", 0.625), width_group(0.273)]
+
+
+def test_clear_gets_its_path_recovery_removal_and_width(tmp_path):
+    library = sync_library(tmp_path, *SETUP_HOLD, reset=RELEASES, clear=clear_group())
+    model = tmp_path / "case_sync.v"
+    model.write_text(SYNC_MODEL)
+    comment, lines = specify_of(verilog.rewrite(model, library, "case_sync"))
+    assert lines == ["(posedge CLK => (Q : D)) = (0.420, 0.520);",
+                     "(negedge RESET_B => (Q +: RESET_B)) = (0.620);",
+                     "$setuphold (posedge CLK, posedge D, -0.124, 0.175, notifier, awake, awake, CLK_delayed, D_delayed);",
+                     "$setuphold (posedge CLK, negedge D, -0.124, 0.175, notifier, awake, awake, CLK_delayed, D_delayed);",
+                     "$recrem (posedge RESET_B, posedge CLK, -0.438, 0.625, notifier, awake, awake, RESET_B_delayed, CLK_delayed);",
+                     "$width (negedge RESET_B &&& awake, 0.273, 0, notifier);"]
+    assert comment.endswith("0.008 pF with its scalar setup, hold, recovery, removal and pulse width, written by whetsync/views/verilog.py")
+
+
+@pytest.mark.parametrize("recovery, removal", [(-0.438, 0.625), (0.625, -0.438)])
+def test_recovery_and_removal_keep_their_places_and_signs(tmp_path, recovery, removal):
+    groups = [release_group("removal_rising", removal), release_group("recovery_rising", recovery)]
+    library = sync_library(tmp_path, *SETUP_HOLD, reset=groups)
+    model = tmp_path / "case_sync.v"
+    model.write_text(SYNC_MODEL)
+    _, lines = specify_of(verilog.rewrite(model, library, "case_sync"))
+    assert f"$recrem (posedge RESET_B, posedge CLK, {recovery:.3f}, {removal:.3f}, notifier, awake, awake, RESET_B_delayed, CLK_delayed);" in lines
+
+
+@pytest.mark.parametrize("reset, clear, message", [
+    ([release_group("recovery_rising", -0.438)], "", "has a recovery of RESET_B to posedge CLK and no removal"),
+    ([release_group("removal_rising", 0.625)], "", "has a removal of RESET_B to posedge CLK and no recovery"),
+    ([constraint_group("recovery_rising", -0.438, -0.438), release_group("removal_rising", 0.625)], "", "has a fall_constraint"),
+    ([release_group("recovery_rising", -0.438)] * 2 + [release_group("removal_rising", 0.625)], "", "two groups hold the recovery_rising"),
+    ([width_group(0.273, related="CLK")], "", "min_pulse_width of RESET_B in case_sync is related to CLK"),
+    ([width_group(0.273).replace("fall_constraint", "other_constraint")], "", "min_pulse_width of RESET_B in case_sync has no limit"),
+    ([width_group("abc")], "", "fall_constraint of the min_pulse_width of RESET_B in case_sync is not a number"),
+    (RELEASES, clear_group(rise=True), "the clear of Q by RESET_B in case_sync has a cell_rise"),
+    (RELEASES, clear_group().replace("cell_fall", "cell_other"), "0 cell_fall tables"),
+])
+def test_clear_writer_failures(tmp_path, reset, clear, message):
+    library = sync_library(tmp_path, *SETUP_HOLD, reset=reset, clear=clear)
+    model = tmp_path / "case_sync.v"
+    model.write_text(SYNC_MODEL)
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.rewrite(model, library, "case_sync")
+
+
+def test_a_recovery_gives_the_edge_path_no_second_data_source(tmp_path):
+    library = sync_library(tmp_path, *SETUP_HOLD, reset=RELEASES[:2])
+    model = tmp_path / "case_sync.v"
+    model.write_text(SYNC_MODEL)
+    _, lines = specify_of(verilog.rewrite(model, library, "case_sync"))
+    assert lines[0] == "(posedge CLK => (Q : D)) = (0.420, 0.520);"

@@ -6,7 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 PREFIX = 'whs_'
-CLOCK_PINS = {'CLK'}          # their nets are rebuilt by the clock tree
+KIT_PREFIX = 'sky130_fd_sc_hd__'
+BUFFERED_PINS = {'CLK', 'RESET_B'}   # the clock tree and the resizer's buffers rename their nets
 ROW_SITE = 'unithd'
 ROW_HEIGHT_UM = 2.72
 TURNS = {'R0': False, 'MY': False, 'MX': True, 'R180': True}   # True where bottom and top trade places
@@ -125,10 +126,29 @@ def netlist_instances(text, source='netlist'):
 
 
 # INSTANCE CHECK
+def buffer_inputs(routed):
+    """{output net: input net} of every kit buffer, which is a kit cell with the pins A and X alone."""
+    found = {}
+    for master, pins in routed.values():
+        if master.startswith(KIT_PREFIX) and set(pins) == {'A', 'X'} and pins['A'] and pins['X']:
+            found[pins['X']] = pins['A']
+    return found
+
+
+def source_net(net, buffers):
+    """The net that a chain of kit buffers leads back to from net."""
+    seen = set()
+    while net in buffers and net not in seen:
+        seen.add(net)
+        net = buffers[net]
+    return net
+
+
 def instance_problems(expected, routed):
     """One line for each whs_ instance of the RTL that the routed netlist lacks, holds as another
-    master, or has moved to another net on a pin other than the clock's, which must only be on a
-    net, and for each whs_ instance that the RTL does not have."""
+    master, or has moved to another net, and for each whs_ instance that the RTL does not have. A
+    clock or reset pin may be on a net that kit buffers lead back to from the RTL's net."""
+    buffers = buffer_inputs(routed)
     problems = []
     for name, (master, pins) in sorted(expected.items()):
         if name not in routed:
@@ -140,7 +160,11 @@ def instance_problems(expected, routed):
             continue
         for pin, net in sorted(pins.items()):
             routed_net = routed_pins.get(pin)
-            if routed_net != net and not (pin in CLOCK_PINS and routed_net):
+            if pin in BUFFERED_PINS and routed_net:
+                if source_net(routed_net, buffers) != net:
+                    problems.append(f'{name}/{pin}: on {routed_net}, which no chain of kit buffers '
+                                    f'leads back to {net}')
+            elif routed_net != net:
                 problems.append(f'{name}/{pin}: on {routed_net or "no net"}; the RTL has {net}')
     for name, (master, _) in sorted(routed.items()):
         if master.startswith(PREFIX) and name not in expected:
@@ -171,9 +195,14 @@ def instances_main(args):
 
 
 # LAYOUT DUMP
+RESET_CELL = 'whs_sync2r_1'
+RESET_SLEW_LIMIT_NS = 1.5     # the RESET_B slew of its recovery and removal in our Liberty
+
+
 def read_layout(text, source='layout'):
-    """The database's units, die, core, rows and whs_ instances, from what block_layout.tcl writes."""
-    layout = {'rows': [], 'instances': [], 'slack_ns': {}}
+    """The database's units, die, core, rows, whs_ instances, slacks and RESET_B slews, from what
+    block_layout.tcl writes."""
+    layout = {'rows': [], 'instances': [], 'slack_ns': {}, 'reset_slew_ns': {}}
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -189,6 +218,12 @@ def read_layout(text, source='layout'):
                                        'box': tuple(int(value) for value in fields[4:])})
             elif kind == 'slack' and len(fields) == 3 and fields[1] in ('setup', 'hold'):
                 layout['slack_ns'][fields[1]] = float(fields[2])
+            elif kind == 'slew' and len(fields) == 4 and fields[2] == 'RESET_B' \
+                    and fields[1] not in layout['reset_slew_ns']:
+                slew = float(fields[3])
+                if not 0 < slew < float('inf'):     # zero where OpenSTA found no driver
+                    raise ValueError
+                layout['reset_slew_ns'][fields[1]] = slew
             elif kind == 'inst' and len(fields) == 8:
                 layout['instances'].append({'name': fields[1], 'master': fields[2], 'orient': fields[3],
                                             'box': tuple(int(value) for value in fields[4:])})
@@ -204,6 +239,17 @@ def read_layout(text, source='layout'):
             raise BlockError(f'{source}: no {check} slack')
     if not any(row['site'] == ROW_SITE for row in layout['rows']):
         raise BlockError(f'{source}: no {ROW_SITE} row')
+
+    # RESET_B SLEWS
+    cleared = {instance['name'] for instance in layout['instances'] if instance['master'] == RESET_CELL}
+    if not cleared:
+        raise BlockError(f'{source}: no {RESET_CELL}, so no RESET_B slew to judge')
+    unlisted = sorted(cleared - set(layout['reset_slew_ns']))
+    if unlisted:
+        raise BlockError(f'{source}: no RESET_B slew of {", ".join(unlisted)}')
+    strangers = sorted(set(layout['reset_slew_ns']) - cleared)
+    if strangers:
+        raise BlockError(f'{source}: a RESET_B slew of {", ".join(strangers)}, which is no listed {RESET_CELL}')
     return layout
 
 
@@ -300,7 +346,8 @@ def box_area(box, dbu):
 
 def block_report(figures, layout, cells):
     """The report's lines, and its problems: a misplaced whs_ instance, an area of the flow's
-    metrics that the database does not give, or a slack that OpenSTA does not give."""
+    metrics that the database does not give, a slack that OpenSTA does not give, or a RESET_B slew
+    above the one at which the cell's recovery and removal are characterised."""
     problems = []
     for key in ('die', 'core'):
         area = box_area(layout[key], layout['dbu'])
@@ -312,6 +359,12 @@ def block_report(figures, layout, cells):
         if abs(ours - flows) > SLACK_TOLERANCE_NS:
             problems.append(f'the worst {check} slack is {ours:.4f} ns by OpenSTA on the routed block and '
                             f'{flows:.4f} ns in the flow\'s metrics')
+    slews = layout['reset_slew_ns']
+    for name, slew in sorted(slews.items()):
+        if slew > RESET_SLEW_LIMIT_NS:
+            problems.append(f'the RESET_B slew of {name} is {slew:.4f} ns by OpenSTA on the routed block, '
+                            f'above the {RESET_SLEW_LIMIT_NS} ns of its recovery and removal')
+    worst = max(slews, key=slews.get)
     rails = rail_problems(layout)
     counts = {cell: 0 for cell in cells}
     for instance in layout['instances']:
@@ -322,13 +375,16 @@ def block_report(figures, layout, cells):
         '## The 16-input block', '',
         'Placed and routed by OpenROAD-flow-scripts on sky130hd with our LEF, typical Liberty and GDS '
         '(`make`, results in build/block). The slacks are the flow\'s final report at tt with OpenRCX '
-        'parasitics, and a second OpenSTA run on the routed block gave the same within 1 ps.', '',
+        'parasitics, and a second OpenSTA run on the routed block gave the same within 1 ps. The '
+        f'RESET_B slews are from the second run, and the report fails where one at a {RESET_CELL} is '
+        f'above {RESET_SLEW_LIMIT_NS} ns, the slew at which its recovery and removal are taken.', '',
         '| figure | value |', '|---|---|',
         f'| die area | {figures["die_um2"]:.2f} um2 ({width:.2f} by {height:.2f} um) |',
         f'| core area | {figures["core_um2"]:.2f} um2 |',
         f'| utilisation of the core | {100 * figures["utilisation"]:.1f}% |',
         f'| worst setup slack at tt | {figures["setup_ns"]:.3f} ns |',
         f'| worst hold slack at tt | {figures["hold_ns"]:.3f} ns |',
+        f'| worst RESET_B slew at a {RESET_CELL} at tt | {slews[worst]:.3f} ns ({worst}) |',
         f'| total wire length | {figures["wire_um"]:.0f} um |',
         f'| nets with an antenna violation, by the flow\'s check after routing | {figures["antenna_nets"]:.0f} |',
         '', '| cell | instances |', '|---|---|',

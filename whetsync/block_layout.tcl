@@ -31,4 +31,13 @@ set_propagated_clock [all_clocks]
 foreach {check sense} {setup max hold min} {
   puts $out "slack $check [sta::time_sta_ui [sta::worst_slack_cmd $sense]]"
 }
+
+# RESET_B SLEWS
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if { [string match "whs_*" [$master getName]] && [$master findMTerm RESET_B] != "NULL" } {
+    set pin [get_pins [$inst getName]/RESET_B]
+    puts $out "slew [$inst getName] RESET_B [get_property $pin slew_max]"
+  }
+}
 close $out

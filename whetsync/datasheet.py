@@ -12,11 +12,11 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from whetsync.char import cells, kitpair, spice
+from whetsync.char import cells, kitpair, sequential, spice
 from whetsync.study import constraints
 from whetsync.study.constraints import corner_liberty, read_constraints
 from whetsync.study.runrecord import RECORD
-from whetsync.study.schmitt import StudyError
+from whetsync.study.bench import StudyError
 
 DELAY_SLEW_NS = 0.15                # input transition of the quoted delays, an index of every table
 DELAY_LOAD_PF = 0.002               # load of the quoted delays, an index of every table
@@ -40,6 +40,7 @@ class Sheet:
     copies: int                     # of the kit cell
     benches: tuple
     ports: dict                     # port: what it does
+    clear: str | None = None        # active-low clear pin, whose timing the page gives
 
 
 SHEETS = {
@@ -50,6 +51,15 @@ SHEETS = {
         "(site whs_dbl, 5.44 um) and abuts sky130_fd_sc_hd rows, where it replaces two chained sky130_fd_sc_hd__dfxtp_1.",
         "sky130_fd_sc_hd__dfxtp_1", 2, ("meta_sync2_1", "clock_sync2_1"),
         {"CLK": "clock, rising edge", "D": "asynchronous data", "Q": "D two rising CLK edges later"}),
+    "whs_sync2r_1": Sheet(
+        "whs_sync2r_1", "synchroniser",
+        "Two-stage synchroniser with asynchronous clear. D is sampled on the rising edge of CLK by the first stage, whose "
+        "loops resolve a metastable sample, and reaches Q through the second stage one clock cycle later. While RESET_B "
+        "is low, both stages are cleared whatever CLK does, so q1 and Q are low. The cell is double height (site whs_dbl, "
+        "5.44 um) and abuts sky130_fd_sc_hd rows, where it replaces two chained sky130_fd_sc_hd__dfrtp_1 with RESET_B joined.",
+        "sky130_fd_sc_hd__dfrtp_1", 2, ("meta_sync2r_1", "clock_sync2r_1"),
+        {"CLK": "clock, rising edge", "D": "asynchronous data", "RESET_B": "asynchronous clear, active low",
+         "Q": "D two rising CLK edges later, low while RESET_B is low"}, clear="RESET_B"),
     "whs_schmittbuf_1": Sheet(
         "whs_schmittbuf_1", "schmitt",
         "Buffer with a Schmitt-trigger input, for slow or noisy asynchronous inputs. It has the height of a "
@@ -198,6 +208,79 @@ def delays_ps(path, group, output, related):
     return found
 
 
+def timing_groups(pin, kind, related):
+    return [timing for timing in pin.get_groups("timing")
+            if str(timing["timing_type"]).strip('"') == kind and str(timing["related_pin"]).strip('"') == related]
+
+
+def scalar_ps(path, timing, name, what):
+    tables = timing.get_groups(name)
+    try:
+        values = tables[0].get_array("values") if len(tables) == 1 else None
+        value = float(values.flat[0]) if values is not None and values.size == 1 else math.nan
+    except (TypeError, ValueError):
+        value = math.nan
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}: the {name} of the {what} is not one number")
+    return value * 1e3
+
+
+def number_ps(path, value, what):
+    try:
+        found = float(str(value).strip('"')) * 1e3
+    except ValueError:
+        found = math.nan
+    if not math.isfinite(found):
+        raise DatasheetError(f"{path}: the {what} is {value!r}, not a number")
+    return found
+
+
+def clear_timing_ps(path, group, cell, clear, clock="CLK", output="Q"):
+    """The clear arc's delay at DELAY_SLEW_NS and DELAY_LOAD_PF, the recovery and removal of the
+    clear pin's release against the clock, and its least low pulse width, in ps."""
+    pin = pin_group(path, group, clear)
+    found = {}
+    for kind in ("recovery_rising", "removal_rising"):
+        timings = timing_groups(pin, kind, clock)
+        if len(timings) != 1:
+            raise DatasheetError(f"{path}: {cell} pin {clear} holds {len(timings)} {kind} groups against {clock}, where one is needed")
+        found[kind.split("_")[0]] = scalar_ps(path, timings[0], "rise_constraint", f"{kind} of {clear}")
+
+    # LEAST PULSE WIDTH
+    # Liberty states it in one of three ways: an attribute of the pin, a min_pulse_width group, or a
+    # min_pulse_width timing group whose fall_constraint is the low pulse.
+    widths = []
+    if pin["min_pulse_width_low"] is not None:
+        widths.append(("min_pulse_width_low", number_ps(path, pin["min_pulse_width_low"], f"min_pulse_width_low of {clear}")))
+    for width in pin.get_groups("min_pulse_width"):
+        if width["constraint_low"] is not None:
+            widths.append(("min_pulse_width group", number_ps(path, width["constraint_low"], f"constraint_low of {clear}")))
+    for timing in timing_groups(pin, "min_pulse_width", clear):
+        widths.append(("min_pulse_width timing group", scalar_ps(path, timing, "fall_constraint", f"pulse width of {clear}")))
+    if len(widths) != 1:
+        where = ", ".join(name for name, _ in widths) or "none"
+        raise DatasheetError(f"{path}: {cell} pin {clear} states its least low pulse width {len(widths)} times ({where}), where once is needed")
+    found["pulse"] = widths[0][1]
+
+    # CLEAR ARC
+    arcs = timing_groups(pin_group(path, group, output), "clear", clear)
+    if len(arcs) != 1:
+        raise DatasheetError(f"{path}: {cell} pin {output} holds {len(arcs)} clear arcs from {clear}, where one is needed")
+    sense = str(arcs[0]["timing_sense"]).strip('"')
+    if sense != "positive_unate":
+        raise DatasheetError(f"{path}: the clear arc of {cell} from {clear} to {output} is {sense}, not positive_unate")
+    tables = arcs[0].get_groups("cell_fall")
+    if len(tables) != 1:
+        raise DatasheetError(f"{path}: {len(tables)} cell_fall tables in the clear arc of {cell}")
+    try:
+        table = tables[0]
+        found["clear"] = 1e3 * kitpair.interpolate(table.get_array("index_1")[0], table.get_array("index_2")[0],
+                                                   table.get_array("values"), DELAY_SLEW_NS, DELAY_LOAD_PF)
+    except (kitpair.KitPairError, TypeError, ValueError, IndexError) as error:
+        raise DatasheetError(f"{path}: cell_fall of the clear arc of {cell}: {error}") from None
+    return found
+
+
 def kit_area(corner, cell):
     path = kitpair.kit_liberty(corner)
     try:
@@ -206,6 +289,10 @@ def kit_area(corner, cell):
         raise DatasheetError(str(error)) from None
     except (TypeError, ValueError, IndexError):
         raise DatasheetError(f"{path}: {cell} has no area") from None
+
+
+def kit_name(sheet):
+    return sheet.reference.removeprefix("sky130_fd_sc_hd__")
 
 
 def run_digest(records):
@@ -275,12 +362,18 @@ def synchroniser_page(sheet, inputs, report, values):
     records = {corner.name: [meta[corner.name], clock[corner.name]] for corner in corners}
     lines, libraries = common_head(sheet, inputs)
     names = [corner.name for corner in corners]
-    pair = [f"two dfxtp_1 {name}" for name in names]
+    pair = [f"two {kit_name(sheet)} {name}" for name in names]
 
     lines += ["## Timing", "",
               f"Delays are taken from the Liberty files at CLK {DELAY_SLEW_NS:g} ns and {DELAY_LOAD_PF * 1e3:g} fF on Q. Setup, "
               "hold and aperture are those of the first stage, timed on clock-to-q1 at 5% pushout, and the aperture is "
               "setup plus hold.", ""]
+    if sheet.clear:
+        lines += [f"The clear delay is taken at {DELAY_SLEW_NS:g} ns on {sheet.clear} and {DELAY_LOAD_PF * 1e3:g} fF on Q. "
+                        f"Recovery and removal of {sheet.clear} refer to the first stage as well, timed on q1 at a "
+                        f"{sequential.RESET_SLEW_NS:g} ns {sheet.clear} slew, where both are largest. Recovery is the 5% pushout "
+                        f"of clock-to-q1 with D high, and removal the earliest release after the critical offset at which q1 "
+                        f"stays within 10% of VDD of ground through the capturing cycle.", ""]
     rows = {"clock-to-Q, Q rising (ps)": [], "clock-to-Q, Q falling (ps)": []}
     constraints = {}
     for corner in corners:
@@ -297,6 +390,13 @@ def synchroniser_page(sheet, inputs, report, values):
             rows[f"{side}, D {sense}, first stage (ps)"] = [number(constraints[name][side, edge] * 1e12) for name in names]
         rows[f"aperture, D {sense}, first stage (ps)"] = [number((constraints[name]["setup", edge] + constraints[name]["hold", edge]) * 1e12)
                                                           for name in names]
+    if sheet.clear:
+        clear = {name: clear_timing_ps(*libraries[name], sheet.cell, sheet.clear) for name in names}
+        for label, key in ((f"clear, {sheet.clear} to Q falling (ps)", "clear"),
+                           (f"recovery, {sheet.clear} rising, first stage (ps)", "recovery"),
+                           (f"removal, {sheet.clear} rising, first stage (ps)", "removal"),
+                           (f"least {sheet.clear} pulse width, low (ps)", "pulse")):
+            rows[label] = [number(clear[name][key]) for name in names]
     lines += table(["figure", *names], [[label, *cells] for label, cells in rows.items()])
 
     conditions = meta[names[0]].get("conditions", {})
@@ -334,17 +434,28 @@ def synchroniser_page(sheet, inputs, report, values):
               "The clock pin capacitance is the charge drawn from the clock source over a full edge over the swing, "
               f"averaged over rise and fall. The energy is drawn from VPWR per cycle of a {1e-6 / period:g} MHz clock over "
               f"{measured} cycles after {settle}, into 2 fF on Q, with D idle (low and high averaged) and with D toggling every "
-              "cycle. The energy of the clock and data drivers is not in it, and follows from the pin capacitances under Ports.", ""]
+              "cycle.", "",
+              "The drivers' share is paid by the user's clock and data drivers, and is not in the energy from VPWR. It is VDD "
+              "times the charge that the CLK and D sources deliver from each rising edge to the next falling one, which is one "
+              "CLK edge a cycle and, with D toggling, one D edge in two cycles. The rows with the drivers add it to the energy "
+              "from VPWR.", ""]
     keys = [("CLK capacitance (fF)", "cap_ff", "ref_cap_ff", "cap_vs_ref_pct", 3),
             ("energy per cycle, D idle (fJ)", "energy_idle_fj", "ref_energy_idle_fj", "energy_idle_vs_ref_pct", 2),
-            ("energy per cycle, D toggling (fJ)", "energy_toggle_fj", "ref_energy_toggle_fj", "energy_toggle_vs_ref_pct", 2)]
+            ("energy per cycle, D toggling (fJ)", "energy_toggle_fj", "ref_energy_toggle_fj", "energy_toggle_vs_ref_pct", 2),
+            ("drivers' share, D idle (fJ)", "drivers_idle_fj", "ref_drivers_idle_fj", None, 2),
+            ("drivers' share, D toggling (fJ)", "drivers_toggle_fj", "ref_drivers_toggle_fj", None, 2),
+            ("energy per cycle with the drivers, D idle (fJ)", "energy_idle_with_drivers_fj", "ref_energy_idle_with_drivers_fj",
+             "energy_idle_with_drivers_vs_ref_pct", 2),
+            ("energy per cycle with the drivers, D toggling (fJ)", "energy_toggle_with_drivers_fj", "ref_energy_toggle_with_drivers_fj",
+             "energy_toggle_with_drivers_vs_ref_pct", 2)]
     rows = []
     for label, own, kit, _, digits in keys:
         rows.append([label, *(number(figure(clock[name], own), digits) for name in names),
                      *(number(figure(clock[name], kit), digits) for name in names)])
     for label, _, _, ratio, _ in keys:
-        rows.append([f"{label.rsplit(' (', 1)[0]} against the kit pair (%)", *(number(figure(clock[name], ratio), 1) for name in names),
-                     *("-" for _ in names)])
+        if ratio:
+            rows.append([f"{label.rsplit(' (', 1)[0]} against the kit pair (%)", *(number(figure(clock[name], ratio), 1) for name in names),
+                         *("-" for _ in names)])
     lines += table(["figure", *names, *pair], rows)
 
     lines += ["## Specification", "", "The status of each row of the specification in the same signoff run. An open row fails and "
@@ -490,7 +601,7 @@ def synchroniser_plot(sheet, meta, names):
     series = []
     for name in names:
         series.append((f"{sheet.cell} {name}", curve_points(meta[name].get("capture", {}), f"{sheet.cell} at {name}"), False))
-        series.append((f"two dfxtp_1 {name}", curve_points(meta[name].get("reference_capture", {}), f"kit pair at {name}"), True))
+        series.append((f"two {kit_name(sheet)} {name}", curve_points(meta[name].get("reference_capture", {}), f"kit pair at {name}"), True))
     return plot(f"{sheet.cell}: clock-to-q1 against the data offset", "data offset past the critical offset (s)",
                 "clock-to-q1 (ps)", series, log_x=True)
 
@@ -661,8 +772,10 @@ def take_figures(cell_names, inputs, out):
     """A figure set for the tests: the parts of a signoff run that the writer reads, the Liberty and
     LEF files, and the pages that the writer makes from them."""
     out = Path(out)
-    if out.exists():
-        shutil.rmtree(out)
+    # Only the parts taken here are replaced, so a hand-made case beside them stays.
+    for part in ("signoff", "lib", "lef", "pages"):
+        if (out / part).exists():
+            shutil.rmtree(out / part)
     report = read_json(Path(inputs.signoff) / "report.json", "signoff report")
     kept = {key: report[key] for key in ("version", "name", "verdict") if key in report}
     kept["checks"] = {"spec": report.get("checks", {}).get("spec")}

@@ -55,6 +55,7 @@ LI1_WIDTH = 0.17                    # li.1
 LI1_SPACING = 0.17                  # li.3
 LI1_LICON_END = 0.08                # li.5
 MET1_SPACING = 0.14                 # m1.2
+MET1_WIDTH = 0.14                   # m1.1
 IMPLANT_ENCLOSURE = 0.125           # nsd.5a, psd.5a
 NDIFF_TO_NWELL = 0.34               # difftap.9
 NWELL_PDIFF_ENCLOSURE = 0.18        # difftap.8

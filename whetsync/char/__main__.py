@@ -10,6 +10,7 @@ from pathlib import Path
 from whetsync.char import cells, combinational, measure, sequential, spice
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
+SEARCHES = ("constraint", "clear", "pulse", "recovery", "removal")
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 
@@ -25,6 +26,20 @@ def job(cell, corner, kind, extracted, folder):
     result = jobs[kind](cell, corner, extracted, folder)
     result["seconds"] = round(time.monotonic() - started, 1)
     return result
+
+
+def merge(record, part):
+    """A job's results into the cell's record. A pin's figures and the arcs come from several jobs."""
+    for key, value in part.items():
+        if key in ("runs", "seconds"):
+            continue
+        if key == "pins":
+            for pin, figures in value.items():
+                record.setdefault(key, {}).setdefault(pin, {}).update(figures)
+        elif key == "arcs":
+            record.setdefault(key, []).extend(value)
+        else:
+            record[key] = value
 
 
 def corners_of(cell, chosen):
@@ -72,8 +87,8 @@ def main(argv=None):
         shutil.rmtree(out / name / cell, ignore_errors=True)
         (out / name / f"{cell}.json").unlink(missing_ok=True)
 
-    # The constraint searches take longest, so they go to the pool first.
-    order = sorted(((name, cell, kind) for name, cell in wanted for kind in kinds(cell)), key=lambda key: key[2] != "constraint")
+    # The searches take longest, so they go to the pool first.
+    order = sorted(((name, cell, kind) for name, cell in wanted for kind in kinds(cell)), key=lambda key: key[2] not in SEARCHES)
     jobs = {}
     started = time.monotonic()
     with ProcessPoolExecutor(max_workers=max(1, arguments.workers)) as pool:
@@ -106,8 +121,10 @@ def main(argv=None):
         if cell in sequential.SEQUENTIAL:
             roles = sequential.SEQUENTIAL[cell]
             record["sequential"] = {"clock": roles.clock, "data": roles.data, "output": roles.output, "stages": roles.stages}
+            if roles.reset:
+                record["sequential"]["reset"] = roles.reset
         for part in parts:
-            record.update({key: value for key, value in part.items() if key not in ("runs", "seconds")})
+            merge(record, part)
         path = out / name / f"{cell}.json"
         path.write_text(json.dumps(record, indent=1) + "\n")
         print(f"char: {path}, {record['runs']} runs, {record['seconds']} s of ngspice")

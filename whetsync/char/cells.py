@@ -39,8 +39,10 @@ def ports(netlist, cell):
     raise CellError(f"{path}: no subckt {cell}")
 
 
-def instance(netlist, cell, name="xcell"):
-    nodes = [SUPPLY_NODES.get(port, port) for port in ports(netlist, cell)]
+def instance(netlist, cell, name="xcell", held=None):
+    """The instance line, with the ports of held on the nodes it gives."""
+    nodes = {**SUPPLY_NODES, **(held or {})}
+    nodes = [nodes.get(port, port) for port in ports(netlist, cell)]
     return f"{name} {' '.join(nodes)} {cell}"
 
 

@@ -19,7 +19,14 @@ LEAST_SCAN = (6e-12, 12e-12, 24e-12, 48e-12, 96e-12, 192e-12)   # s on the worki
 # so it is positive where data moves before the clock. On the setup side the new level must be
 # captured, and the critical offset lies below the working offsets. On the hold side the old
 # level must be kept, and the critical offset lies above them. Hold is minus the offset.
-SIDES = {"setup": 1, "hold": -1}
+SIDES = {"setup": 1, "hold": -1, "recovery": 1, "removal": -1}
+
+# REMOVAL
+# A release of RESET_B after the critical offset leaves q1 low through the capturing cycle, so
+# removal has no clock-to-q1 curve. It is found on q1's peak over that cycle instead.
+PEAK_LIMIT = 0.1                    # share of VDD that q1 may rise to at the removal
+PEAK_SETTLED = 0.0001              # share of VDD under the limit at which a removal search stops
+REMOVAL_RUNS = 20                   # runs a removal search may take before it fails
 
 
 @dataclass
@@ -47,6 +54,18 @@ def capture(t, clock, node, vdd, start, stop, edge):
     return float(end - rising[0])
 
 
+def peak(t, clock, node, vdd, start, stop):
+    """Highest level of the node over one capturing cycle, as a share of VDD. The node must start
+    the cycle low."""
+    times, values = measure.window(t, node, start, stop)
+    measure.check_settled(values[0], vdd, -1, "the first stage's output at the capturing edge")
+    clock_times, clock_values = measure.window(t, clock, start, stop)
+    rising = [time for time, sense in measure.crossings(clock_times, clock_values, measure.DELAY_LEVEL * vdd) if sense > 0]
+    if len(rising) != 1:
+        raise measure.MeasureError(f"the clock rises through 50% {len(rising)} times in the cycle, where one edge is needed")
+    return float(values.max() / vdd)
+
+
 def toward_critical(points, side):
     """Points ordered from the far offset towards the critical one."""
     return sorted(points, key=lambda point: -SIDES[side] * point.offset)
@@ -67,20 +86,8 @@ def sweep_figures(points, side):
     if any(point.delay is not None for point in ordered[first_failure:]):
         late = next(point for point in ordered[first_failure:] if point.delay is not None)
         raise measure.MeasureError(f"the {side} sweep captures at {late.offset * 1e12:.2f} ps, past a failed capture at {ordered[first_failure].offset * 1e12:.2f} ps")
-    least_index = min(range(len(captured)), key=lambda index: captured[index].delay)
+    least_index = rising_part(captured, side)
     least = captured[least_index].delay
-    if least <= 0:
-        raise measure.MeasureError(f"the {side} sweep holds a clock-to-q1 of {least * 1e12:.2f} ps")
-
-    # MONOTONIC RISE
-    # From the least delay on, the curve must rise towards the critical offset. Before it the
-    # cell may dip (see the README), but never by so much that it passes the target there.
-    for before, after in zip(captured[least_index:], captured[least_index + 1:]):
-        if after.delay < before.delay - MONOTONIC:
-            raise measure.MeasureError(
-                f"clock-to-q1 falls by {(before.delay - after.delay) * 1e12:.3f} ps between offsets "
-                f"{before.offset * 1e12:.2f} and {after.offset * 1e12:.2f} ps on the {side} side")
-
     target = (1 + PUSHOUT) * least
     early = [point for point in captured[:least_index] if point.delay >= target]
     if early:
@@ -104,6 +111,34 @@ def sweep_figures(points, side):
         figures["least_data_to_output_s"] = quickest.offset + quickest.delay
         figures["least_data_to_output_offset_s"] = quickest.offset
     return figures
+
+
+def rising_part(captured, side):
+    """Index of the least clock-to-q1 of captures ordered towards the critical offset, from which
+    the curve must rise. Before it the cell may dip (see the README)."""
+    least_index = min(range(len(captured)), key=lambda index: captured[index].delay)
+    least = captured[least_index].delay
+    if least <= 0:
+        raise measure.MeasureError(f"the {side} sweep holds a clock-to-q1 of {least * 1e12:.2f} ps")
+    for before, after in zip(captured[least_index:], captured[least_index + 1:]):
+        if after.delay < before.delay - MONOTONIC:
+            raise measure.MeasureError(
+                f"clock-to-q1 falls by {(before.delay - after.delay) * 1e12:.3f} ps between offsets "
+                f"{before.offset * 1e12:.2f} and {after.offset * 1e12:.2f} ps on the {side} side")
+    return least_index
+
+
+def check_rise(points, side):
+    """The monotonic rule on a search's own points, up to its first failed capture."""
+    ordered = toward_critical(points, side)
+    captured = []
+    for point in ordered:
+        if point.delay is None:
+            break
+        captured.append(point)
+    if not captured:
+        raise measure.MeasureError(f"the {side} search captures at no offset")
+    rising_part(captured, side)
 
 
 class SearchError(Exception):
@@ -221,3 +256,103 @@ def converge(points, run, side, target, start, step, width):
         return good.offset
     share = (target - good.delay) / (bad.delay - good.delay)
     return good.offset + share * (bad.offset - good.offset)
+
+
+# REMOVAL SEARCH
+
+@dataclass
+class Peak:
+    offset: float                   # s, release to clock
+    peak: float                     # q1's highest level over the capturing cycle, a share of VDD
+
+
+def removal_bracket(points):
+    """The point nearest the critical offset at which q1 stays within PEAK_LIMIT, and the point
+    nearest it on the critical side at which q1 passes the limit (None while there is none)."""
+    sign = SIDES["removal"]
+    good = [point for point in points if point.peak <= PEAK_LIMIT]
+    if not good:
+        return None, None
+    good = max(good, key=lambda point: -sign * point.offset)
+    bad = [point for point in points if point.peak > PEAK_LIMIT and sign * point.offset < sign * good.offset]
+    return good, (max(bad, key=lambda point: sign * point.offset) if bad else None)
+
+
+def removal_search(evaluate, far, start, step):
+    """Offset of the removal: the earliest release after the critical offset at which q1 stays
+    within PEAK_LIMIT of ground through the capturing cycle, by secant steps on q1's peak.
+
+    evaluate(offset) gives the peak as a share of VDD. far is a late release, at which q1 must
+    stay low. A start that passes the limit brackets it with far, and from one that does not the
+    search moves by step (tripled each time) towards the critical offset until it does. It returns
+    the bracket's end that stays low, so the removal is a run that met the limit."""
+    sign = SIDES["removal"]
+    points = []
+
+    def run(offset):
+        if len(points) >= REMOVAL_RUNS:
+            raise SearchError(f"the removal search needs more than {REMOVAL_RUNS} runs")
+        value = evaluate(offset)
+        if value is None or not math.isfinite(value) or value < -measure.SETTLED:
+            raise SearchError(f"q1 gives no peak at the offset {offset * 1e12:.2f} ps")
+        points.append(Peak(offset, value))
+        return points[-1]
+
+    def found(point):
+        return {"constraint_s": sign * point.offset, "offset_s": point.offset, "peak": point.peak,
+                "runs": len(points), "points": [[item.offset, item.peak] for item in points]}
+
+    reference = run(far)
+    if reference.peak > PEAK_LIMIT:
+        raise SearchError(f"q1 rises to {reference.peak:.1%} of VDD at the far offset {far * 1e12:.1f} ps, "
+                          f"more than {PEAK_LIMIT:.0%}")
+
+    # BRACKET
+    # A start that passes the limit closes the bracket with the far offset. From one that stays
+    # low, step on towards the critical offset.
+    run(start)
+    good, bad = removal_bracket(points)
+    distance = abs(step)
+    while bad is None:
+        run(good.offset - sign * distance)
+        good, bad = removal_bracket(points)
+        distance *= 3
+
+    # SECANT
+    # The chord between the bracket's ends, or its middle while the bad end is a run in which q1
+    # took D's level, because the peak jumps to the rail there. Near the limit the peak flattens
+    # towards its level with the release far away, so the chord creeps in from the low side.
+    # Each step that lands on the same side as the one before halves the weight of the other end
+    # (the Illinois rule).
+    weights, last = {True: 1.0, False: 1.0}, None
+    while abs(bad.offset - good.offset) > CONVERGED:
+        probe = (good.offset + bad.offset) / 2
+        if bad.peak < 1 - measure.SETTLED:
+            low, high = (PEAK_LIMIT - good.peak) * weights[True], (bad.peak - PEAK_LIMIT) * weights[False]
+            probe = good.offset + low / (low + high) * (bad.offset - good.offset)
+        point = run(probe)
+        if 0 <= PEAK_LIMIT - point.peak <= PEAK_SETTLED:
+            return found(point)
+        side = point.peak <= PEAK_LIMIT
+        if side == last:
+            weights[not side] /= 2
+        else:
+            weights = {True: 1.0, False: 1.0}
+        last = side
+        good, bad = removal_bracket(points)
+    return found(good)
+
+
+def least_width(clears, shortest, longest, steps):
+    """Least pulse width that clears the cell, by halving a bracket steps times.
+    clears(width) tells whether a pulse of that width cleared it. longest must clear and shortest
+    must not. The result is the shortest width that was seen to clear."""
+    if not clears(longest):
+        raise SearchError(f"a pulse of {longest * 1e12:.1f} ps does not clear the cell")
+    if clears(shortest):
+        raise SearchError(f"a pulse of {shortest * 1e12:.1f} ps already clears the cell")
+    low, high = shortest, longest
+    for _ in range(steps):
+        middle = (low + high) / 2
+        low, high = (low, middle) if clears(middle) else (middle, high)
+    return high

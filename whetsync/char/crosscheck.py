@@ -6,10 +6,8 @@ from pathlib import Path
 
 from whetsync import extracted
 from whetsync.cdl import CdlError, read_cdl
-from whetsync.char import combinational, measure, spice
+from whetsync.char import clockload, combinational, measure, spice
 from whetsync.char.cells import COMBINATIONAL, CellError
-from whetsync.study import clock, meta
-from whetsync.study.schmitt import StudyError
 
 EPSILON_OX = 3.9 * 8.854e-12        # F/m
 
@@ -30,6 +28,21 @@ ENERGY_CELL = "sky130_fd_sc_hd__inv_1"
 ENERGY_LOAD = 100e-15
 ENERGY_PERIOD = 10e-9               # 100 MHz, one rising and one falling input edge
 ENERGY_SLEW = 20e-12
+
+# DRIVERS CHECK
+# The clock bench's deck and driver code on an ideal capacitor on CLK and on D, which must give
+# C VDD2 a cycle for CLK and half of it for D, whose edges come one cycle in two.
+DRIVERS_CELL = "whetsync_drivers_load"
+DRIVERS_LOAD = 10e-15
+DRIVERS_TOLERANCE = 0.02
+
+# CLOCKED CELLS
+# Level of each loop net at rest with D, q1 and Q low, which the clock bench's .nodeset takes. These
+# repeat the metastability bench's subjects, and a test holds the two tables equal.
+RESTING = {
+    "whs_sync2_1": {"m1": 0, "m1_b": 1, "s1": 1, "q1": 0, "m2": 0, "m2_b": 1, "s2": 1, "s2_b": 0},
+    "whs_sync2r_1": {"m1": 0, "m1_b": 1, "s1": 1, "q1": 0, "m2": 0, "m2_b": 1, "s2": 1, "s2_b": 0},
+}
 
 
 class CrossCheckError(Exception):
@@ -112,12 +125,12 @@ def constraint_agreement(record_path):
 
 def clock_agreement(cell, corner, cdl, netlist, folder):
     """Clock pin capacitance by the clock bench's own code against the gate-area estimate."""
-    if cell not in meta.REFERENCE:
+    if cell not in RESTING:
         raise CrossCheckError(f"{cell}: no clock bench")
     netlist = Path(netlist).resolve()
     estimate = estimate_capacitance(cdl, cell, "CLK", netlist)
     head = f"* clock pin of {cell} at {corner.name}\n{spice.header(corner)}.include {netlist}\n"
-    measured = clock.pin_capacitance(meta.SUBJECTS[cell], corner, netlist, head, folder)
+    measured = clockload.pin_capacitance(clockload.Chain(cell, 1, RESTING[cell]), corner, netlist, head, folder)
     error = agreement(measured, estimate, CAPACITANCE_TOLERANCE, f"{cell} pin CLK capacitance")
     return (f"{cell} pin CLK at {corner.name}: {measured * 1e15:.3f} fF by the clock bench's charge over swing, "
             f"{estimate * 1e15:.3f} fF estimated from gate area, overlap and wiring ({error:+.1%}, limit {CAPACITANCE_TOLERANCE:.0%})")
@@ -145,9 +158,36 @@ def cycle_energy(corner, netlist, folder):
     return energies[0.0], energies[ENERGY_LOAD]
 
 
+def driver_energies(corner, folder):
+    """Drivers' energy a cycle of an ideal capacitor on CLK and on D, by the clock bench's own deck
+    and driver code: CLK's in each run, by run, and D's in the toggling run as data."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = (folder / f"{DRIVERS_CELL}.spice").resolve()
+    netlist.write_text(f".subckt {DRIVERS_CELL} CLK D VGND VNB VPB VPWR Q\ncclock CLK VGND {DRIVERS_LOAD!r}\n"
+                       f"cdata D VGND {DRIVERS_LOAD!r}\nrout Q VGND 1e6\n.ends {DRIVERS_CELL}\n")
+    head = f"* drivers' energy on ideal capacitors at {corner.name}\n.param vdd={corner.vdd!r}\n.include {netlist}\n"
+    waves = clockload.simulate(clockload.Chain(DRIVERS_CELL, 1, {}), corner, netlist, head, folder)
+    return clockload.drivers(waves, corner.vdd)
+
+
+def drivers_agreement(found, vdd):
+    """Each driver's energy against C VDD2 a cycle for CLK and half of it for D."""
+    full = DRIVERS_LOAD * vdd ** 2
+    lines = []
+    for key, what, expected in (("low", "CLK with D low", full), ("high", "CLK with D high", full),
+                                ("toggle", "CLK with D toggling", full), ("data", "D toggling", full / 2)):
+        if key not in found:
+            raise CrossCheckError(f"no drivers' energy of {what}")
+        error = agreement(found[key], expected, DRIVERS_TOLERANCE, f"drivers' energy of {what} on {DRIVERS_LOAD * 1e15:g} fF")
+        lines.append(f"drivers' energy of {what} on an ideal {DRIVERS_LOAD * 1e15:g} fF at {vdd:g} V: {found[key] * 1e15:.3f} fJ a cycle "
+                     f"against {expected * 1e15:.3f} fJ ({error:+.2%}, limit {DRIVERS_TOLERANCE:.0%})")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m whetsync.char.crosscheck",
-                                     description="Check the characteriser's pin capacitance and energy by a second method.")
+                                     description="Check the characteriser's pin capacitance and energy, and the clock bench's clock pin and drivers' energy, by a second method.")
     parser.add_argument("cell", help="cell whose input capacitance is checked against an estimate from gate area")
     parser.add_argument("--sequential", nargs="*", default=[], help="cells whose searched constraints are checked against their sweep")
     parser.add_argument("--clock", nargs="*", default=[], help="synchronisers whose clock pin capacitance by the clock bench is checked against an estimate from gate area")
@@ -173,13 +213,15 @@ def main(argv=None):
         lines.append(f"{ENERGY_CELL} at {corner.name}, 100 MHz: {loaded * 1e15:.2f} fJ a cycle into {ENERGY_LOAD * 1e15:g} fF, "
                      f"{expected * 1e15:.2f} fJ from C VDD2 ({ENERGY_LOAD * corner.vdd ** 2 * 1e15:.2f} fJ) and the unloaded "
                      f"inverter ({unloaded * 1e15:.2f} fJ) ({error:+.1%}, limit {ENERGY_TOLERANCE:.0%})")
+        found = driver_energies(corner, Path(arguments.out).parent / "crosscheck" / DRIVERS_CELL)
+        lines += drivers_agreement(found, corner.vdd)
         for cell in arguments.sequential:
             for name in spice.corners():
                 lines += constraint_agreement(Path(arguments.char) / name / f"{cell}.json")
         for cell in arguments.clock:
             lines.append(clock_agreement(cell, corner, f"cells/{cell}/{cell}.cdl", Path(arguments.extracted) / f"{cell}.spice",
                                          Path(arguments.out).parent / "crosscheck" / f"clock_{cell}"))
-    except (KeyError, CrossCheckError, CellError, StudyError, spice.SpiceError, measure.MeasureError) as error:
+    except (KeyError, CrossCheckError, CellError, spice.SpiceError, measure.MeasureError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 1
     Path(arguments.out).write_text("\n".join(lines) + "\n")

@@ -1,5 +1,8 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from whetsync.char import constraint, measure, spice
 from whetsync.char.cells import instance
@@ -24,12 +27,42 @@ PERIOD = 4e-9
 FAR = 0.8e-9                        # offset at which clock-to-q1 is taken as unaffected
 MAX_STEP = 3e-12                    # within 0.02 ps of clock-to-q1 at 1 ps, in a trial at tt
 
+# TIMING OF A RELEASE
+# RESET_B is low from the start, so the cell starts cleared and needs no loading cycle, and it
+# rises at the offset before the one capturing edge, with D high. Recovery and removal are taken
+# at the hd pins' max_transition, where both are largest (review U5). The release's ramp is 2.5 ns
+# long, so the far offsets lie 2 ns from the edge, where clock-to-q1 and q1's peak had settled
+# to within 0.3 ps and 2 mV in a trial on the stand-in at both corners.
+RESET_SLEW_NS = 1.5
+RELEASE_LEAD = 4e-9                 # from the start to the capturing clock ramp
+RELEASE_FAR = 2e-9
+
 # TIMING OF THE DELAY TABLES
 SHORT_SETTLE = 1.5e-9
 DATA_LEAD = 0.5e-9                  # D moves this long before the clock rises again
 SETTLE_PER_RAMP = 1                 # the output's edge starts about half a ramp after the clock's
 DELAY_MAX_STEP = 10e-12
 TAIL = 20e-12                       # past the last window, so no window ends on the last time point
+
+# TIMING OF THE CLEAR TABLE
+# Each run loads Q high with two rising edges and clears it with CLK low, loads it again and
+# clears it with CLK high, and the table takes the slower clear. A last RESET_B pulse, with q1 and
+# Q already low, gives the pin's capacitance and energy.
+CLEAR_CLOCK_SLEW_NS = DATA_SLEW_NS
+CLEAR_MAX_STEP = 10e-12
+# Each clear and pulse run is an ngspice process of its own, and one that stops with a timestep
+# too small runs again at a fifth of the step. At tt, ngspice 45 stopped on the corner that ends
+# a 1.5 ns release of RESET_B with CLK high and nothing else moving, at a 10 ps step and not at
+# 5 ps. In one session it also kept PWL corners of the run before through reset.
+RETRY_SHARE = 0.2
+
+# PULSE WIDTH
+# RESET_B pulses on the edges that signoff's arcs check drives a scalar pulse width with, about
+# 50 ps, from a cell that holds q1 and Q high. The width runs from the falling edge's 50% time to
+# the rising one's, and the cell is cleared when q1 and Q end within 10% of VDD of ground.
+PULSE_SLEW_NS = 0.05
+PULSE_LONGEST = 1e-9
+PULSE_STEPS = 8                     # halvings, to within 4 ps
 
 # SWEEP OF THE DATASHEET ENTRY
 # Each curve has far points on the working side of the searched constraint, close ones around it,
@@ -63,6 +96,7 @@ class Sequential:
     jobs: tuple
     corners: tuple | None = None    # None for every corner of the specification
     more: tuple = ()                # pushouts at which each search also finds the offset, beside 5%
+    reset: str | None = None        # the clear pin, active low, held high but in its own runs
 
 
 # CELLS
@@ -72,6 +106,8 @@ class Sequential:
 KIT_PUSHOUT = 0.10
 SEQUENTIAL = {
     "whs_sync2_1": Sequential("whs_sync2_1", "CLK", "D", "Q", "q1", 2, ("delay", "pin", "constraint")),
+    "whs_sync2r_1": Sequential("whs_sync2r_1", "CLK", "D", "Q", "q1", 2,
+                               ("delay", "pin", "constraint", "clear", "pulse", "recovery", "removal"), reset="RESET_B"),
     "sky130_fd_sc_hd__dfxtp_1": Sequential("sky130_fd_sc_hd__dfxtp_1", "CLK", "D", "Q", "Q", 1, ("constraint",), ("tt",), (KIT_PUSHOUT,)),
 }
 
@@ -82,6 +118,13 @@ def probe(cell):
 
 def deck_head(cell, corner, extracted, title):
     return f"* {title} of {cell.name} at {corner.name}\n{spice.header(corner)}.include {Path(extracted).resolve()}\n"
+
+
+def held_instance(cell, extracted):
+    """The instance with RESET_B tied to VPWR. Driven by a DC source of its own instead, the delay
+    tables stopped at both corners with a timestep too small on that source's branch, in their
+    last entry (1.5 ns and 120 fF), which ran through alone."""
+    return instance(extracted, cell.name, held={cell.reset: "VPWR"} if cell.reset else None)
 
 
 # CONSTRAINTS
@@ -109,7 +152,7 @@ def capture_deck(cell, head, extracted, clock_slew, data_slew, load):
 vsupply VPWR 0 {{vdd}}
 vclock {cell.clock} 0 pwl({clock})
 vdata {cell.data} 0 pwl({data})
-{instance(extracted, cell.name)}
+{held_instance(cell, extracted)}
 cload {cell.output} 0 {load!r}
 """
 
@@ -218,6 +261,132 @@ def constraint_job(cell, corner, extracted, folder):
     return {"runs": session.runs, "constraints": constraints}
 
 
+# RECOVERY AND REMOVAL
+
+def release_schedule(clock_slew):
+    """Start of the capturing clock ramp, its 50% time, and the end of the capturing cycle."""
+    ramp = ramp_time(clock_slew)
+    start = EDGE_START + RELEASE_LEAD
+    return start, start + ramp / 2, start + PERIOD
+
+
+def release_deck(cell, head, extracted, clock_slew, reset_slew, load):
+    ramp, reset_ramp = ramp_time(clock_slew), ramp_time(reset_slew)
+    start, middle, end = release_schedule(clock_slew)
+    clock = f"0 0 {start!r} 0 {start + ramp!r} {{vdd}} {start + PERIOD / 2!r} {{vdd}} {start + PERIOD / 2 + ramp!r} 0"
+    reset = f"0 0 {{{middle!r}-offset-{reset_ramp / 2!r}}} 0 {{{middle!r}-offset+{reset_ramp / 2!r}}} {{vdd}}"
+    return f"""{head}.param offset=0
+vsupply VPWR 0 {{vdd}}
+vclock {cell.clock} 0 pwl({clock})
+vdata {cell.data} 0 {{vdd}}
+vreset {cell.reset} 0 pwl({reset})
+{instance(extracted, cell.name)}
+cload {cell.output} 0 {load!r}
+"""
+
+
+def release_limits(clock_slew, reset_slew):
+    """Offsets that keep the release's ramp inside the run and the capturing cycle."""
+    start, middle, end = release_schedule(clock_slew)
+    reset_ramp = ramp_time(reset_slew)
+    return middle - end + reset_ramp / 2, middle - EDGE_START - reset_ramp / 2
+
+
+class ReleaseSession:
+    """Release runs of one cell at one corner in one ngspice session, clock-to-q1 for recovery and
+    q1's peak for removal. head holds the models and the netlist, by default the characteriser's."""
+
+    def __init__(self, cell, corner, extracted, folder, clock_slew=CONSTRAINT_CLOCK_SLEW_NS * 1e-9,
+                 reset_slew=RESET_SLEW_NS * 1e-9, load=CONSTRAINT_LOAD_PF * 1e-12, head=None, session=spice.Session):
+        if not cell.reset:
+            raise measure.MeasureError(f"{cell.name} has no reset pin")
+        self.cell, self.corner, self.folder = cell, corner, Path(folder)
+        self.clock_slew, self.reset_slew = clock_slew, reset_slew
+        head = head or deck_head(cell, corner, extracted, "release")
+        self.session = session(release_deck(cell, head, extracted, clock_slew, reset_slew, load) + ".end\n", self.folder)
+        self.runs = 0
+
+    def _measured(self, offsets, judge):
+        cell = self.cell
+        low, high = release_limits(self.clock_slew, self.reset_slew)
+        for offset in offsets:
+            if not low <= offset <= high:
+                raise measure.MeasureError(f"offset {offset * 1e12:.1f} ps lies outside {low * 1e12:.1f} to {high * 1e12:.1f} ps")
+        start, middle, end = release_schedule(self.clock_slew)
+        node = probe(cell)
+        names = [f"release_{index}.raw" for index in range(len(offsets))]
+        step, stop = whole_steps(end, MAX_STEP)
+        control = "".join(f"""alterparam offset={float(offset)!r}
+reset
+tran {step}f {stop}f 0 {step}f
+write {name} v({cell.clock}) v({cell.reset}) v({node})
+destroy all
+""" for name, offset in zip(names, offsets))
+        waves = self.session.transients(control, {name: stop * 1e-15 for name in names})
+        self.runs += len(offsets)
+        found = []
+        for offset, name in zip(offsets, names):
+            wave = waves[name]
+            missing = [vector for vector in ("time", f"v({cell.clock.lower()})", f"v({node.lower()})") if vector not in wave]
+            if missing:
+                raise spice.SpiceError(f"{self.folder / name}: no vector {' '.join(missing)}")
+            try:
+                found.append(judge(wave["time"], wave[f"v({cell.clock.lower()})"], wave[f"v({node.lower()})"], self.corner.vdd, start, end))
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"{self.folder}: offset {offset * 1e12:.2f} ps: {error}") from None
+        return found
+
+    def captures(self, offsets):
+        """Clock-to-q1 at each offset, None where q1 does not take D's high level."""
+        return self._measured(offsets, lambda *wave: constraint.capture(*wave, 1))
+
+    def peaks(self, offsets):
+        """q1's highest level over the capturing cycle at each offset, a share of VDD."""
+        return self._measured(offsets, constraint.peak)
+
+    def close(self):
+        return self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        return self.session.__exit__(kind, value, trace)
+
+
+def release_figures(cell):
+    return {"first_stage": cell.first_stage, "clock_slew_ns": CONSTRAINT_CLOCK_SLEW_NS, "reset_slew_ns": RESET_SLEW_NS,
+            "load_pf": CONSTRAINT_LOAD_PF}
+
+
+def recovery_job(cell, corner, extracted, folder):
+    """Recovery of RESET_B rising against CLK rising: the offset at which clock-to-q1, with D high,
+    has risen 5% above its least value, searched from the clock edge as setup is."""
+    cell = SEQUENTIAL[cell]
+    with ReleaseSession(cell, corner, extracted, folder) as session:
+        try:
+            found = constraint.search(lambda offset: session.captures([offset])[0], "recovery", RELEASE_FAR, 0.0,
+                                      SEARCH_STEP, session.captures)
+            constraint.check_rise([constraint.Point(*point) for point in found["points"]], "recovery")
+        except (constraint.SearchError, measure.MeasureError) as error:
+            raise measure.MeasureError(f"{folder}: recovery of {cell.reset}: {error}") from None
+    return {"runs": session.runs, "recovery": {**release_figures(cell), "pushout": constraint.PUSHOUT,
+                                               "recovery_rising": {"rise_ns": ns(found)}, "search": found}}
+
+
+def removal_job(cell, corner, extracted, folder):
+    """Removal of RESET_B rising against CLK rising: the earliest release after the critical offset
+    at which q1 stays within 10% of VDD of ground through the capturing cycle."""
+    cell = SEQUENTIAL[cell]
+    with ReleaseSession(cell, corner, extracted, folder) as session:
+        try:
+            found = constraint.removal_search(lambda offset: session.peaks([offset])[0], -RELEASE_FAR, 0.0, SEARCH_STEP)
+        except constraint.SearchError as error:
+            raise measure.MeasureError(f"{folder}: removal of {cell.reset}: {error}") from None
+    return {"runs": session.runs, "removal": {**release_figures(cell), "peak_limit": constraint.PEAK_LIMIT,
+                                              "removal_rising": {"rise_ns": ns(found)}, "search": found}}
+
+
 def ns(found, pushout=None):
     """A searched constraint in ns, at 5% pushout or at one of the search's further pushouts."""
     return (found["constraint_s"] if pushout is None else found["more_s"][f"{pushout:g}"]) * 1e9
@@ -311,7 +480,7 @@ def delay_deck(cell, corner, extracted, title):
 vsupply VPWR 0 {{vdd}}
 vclock {cell.clock} 0 pwl(0 0 1 0)
 vdata {cell.data} 0 pwl(0 0 1 0)
-{instance(extracted, cell.name)}
+{held_instance(cell, extracted)}
 cload {cell.output} 0 {{load}}
 """
 
@@ -411,6 +580,208 @@ def delay_job(cell, corner, extracted, folder):
     }]}
 
 
+# CLEAR TABLE AND PULSE WIDTH
+
+def loading(time, ramp, high, edges=2):
+    """Clock points (time, share of VDD) of the edges that load D's high level into Q, and the
+    time after them."""
+    points = []
+    for _ in range(edges):
+        points += [(time, 0), (time + ramp, 1), (time + ramp + high, 1), (time + 2 * ramp + high, 0)]
+        time += 2 * ramp + high + SHORT_SETTLE
+    return points, time
+
+
+def low_pulse(start, ramp, length):
+    """RESET_B points of a pulse whose falling ramp starts at start and whose rising one starts
+    length later."""
+    return [(start, 1), (start + ramp, 0), (start + length, 0), (start + length + ramp, 1)]
+
+
+def clear_schedule(slew, load):
+    """Clock points, RESET_B points and windows of one clear run: the clear with CLK low, the clear
+    with CLK high, the quiet stretch before the last pulse and that pulse's two edges."""
+    ramp, clock_ramp = ramp_time(slew), ramp_time(CLEAR_CLOCK_SLEW_NS * 1e-9)
+    high = clock_ramp + SETTLE_BASE + SETTLE_PER_FARAD * load
+    settle = ramp + SETTLE_BASE + SETTLE_PER_RAMP * ramp + SETTLE_PER_FARAD * load
+    quiet = ramp + SHORT_SETTLE
+    clock, time = loading(EDGE_START, clock_ramp, high)
+    reset = [(0, 1)]
+    windows = {"clock_low": (time, time + settle)}
+    reset += low_pulse(time, ramp, settle)
+    more, time = loading(time + settle + quiet, clock_ramp, high)
+    clock += more + [(time, 0), (time + clock_ramp, 1)]
+    time += clock_ramp + high
+    windows["clock_high"] = (time, time + settle)
+    reset += low_pulse(time, ramp, settle)
+    time += settle + quiet
+    clock += [(time, 1), (time + clock_ramp, 0)]
+    time += clock_ramp + quiet
+    windows["quiet"] = (time, time + quiet)
+    time += quiet
+    windows["fall"], windows["rise"] = (time, time + quiet), (time + quiet, time + 2 * quiet)
+    reset += low_pulse(time, ramp, quiet)
+    return [(0, 0)] + clock, reset, windows, time + 2 * quiet
+
+
+def clear_deck(cell, corner, extracted):
+    return f"""{deck_head(cell, corner, extracted, "clear")}.param load=1e-15
+vsupply VPWR 0 {{vdd}}
+vclock {cell.clock} 0 pwl(0 0 1 0)
+vdata {cell.data} 0 {{vdd}}
+vreset {cell.reset} 0 pwl(0 {{vdd}} 1 {{vdd}})
+{instance(extracted, cell.name)}
+cload {cell.output} 0 {{load}}
+"""
+
+
+def pwl_points(points, vdd):
+    return " ".join(f"{time!r} {share * vdd!r}" for time, share in points)
+
+
+def own_run(deck, lines, name, folder, step):
+    """The wave of one run in its own ngspice process, from lines(step), which gives the control
+    lines and the end of the transient, and whether it ran again at the shorter step."""
+    for attempt in (step, step * RETRY_SHARE):
+        control, end = lines(attempt)
+        try:
+            return spice.run(f"{deck}.control\n{control}.endc\n.end\n", folder, [name], {name: end})[name], attempt != step
+        except spice.SpiceError:
+            log = Path(folder) / "ngspice.out"
+            if attempt != step or not log.is_file() or not spice.TOO_SMALL.search(log.read_text(errors="replace")):
+                raise
+
+
+def clear_run(cell, name, slew, load, vdd, step=CLEAR_MAX_STEP):
+    clock, reset, windows, end = clear_schedule(slew, load)
+    step, stop = whole_steps(end + TAIL, step)
+    return f"""alterparam load={load!r}
+reset
+alter @vclock[pwl] = [ {pwl_points(clock, vdd)} ]
+alter @vreset[pwl] = [ {pwl_points(reset, vdd)} ]
+tran {step}f {stop}f 0 {step}f
+write {name} v({cell.clock}) v({cell.reset}) v({cell.output}) v({probe(cell)}) i(vsupply) i(vreset)
+destroy all
+""", stop * 1e-15
+
+
+def pulse_schedule(width, clock_high):
+    """Clock points, RESET_B points and the end of a pulse-width run."""
+    clock_ramp, ramp = ramp_time(CLEAR_CLOCK_SLEW_NS * 1e-9), ramp_time(PULSE_SLEW_NS * 1e-9)
+    high = clock_ramp + SETTLE_BASE + SETTLE_PER_FARAD * CONSTRAINT_LOAD_PF * 1e-12
+    clock, time = loading(EDGE_START, clock_ramp, high)
+    if clock_high:
+        clock += [(time, 0), (time + clock_ramp, 1)]
+        time += clock_ramp + SHORT_SETTLE
+    reset = [(0, 1)] + low_pulse(time, ramp, width)
+    if width < ramp:
+        # the edges overlap, so the pulse is a triangle that never reaches ground
+        reset = [(0, 1), (time, 1), (time + ramp / 2 + width / 2, 0.5 - width / ramp / 2), (time + ramp + width, 1)]
+    return [(0, 0)] + clock, reset, time + ramp + width + SETTLE_BASE
+
+
+def pulse_run(cell, name, width, clock_high, vdd, step=MAX_STEP):
+    clock, reset, end = pulse_schedule(width, clock_high)
+    step, stop = whole_steps(end, step)
+    return f"""alterparam load={CONSTRAINT_LOAD_PF * 1e-12!r}
+reset
+alter @vclock[pwl] = [ {pwl_points(clock, vdd)} ]
+alter @vreset[pwl] = [ {pwl_points(reset, vdd)} ]
+tran {step}f {stop}f 0 {step}f
+write {name} v({cell.output}) v({probe(cell)})
+destroy all
+""", stop * 1e-15
+
+
+def cleared(wave, cell, vdd):
+    """Whether q1 and Q end low. Either may end high or on its way, but never past the rail."""
+    levels = [float(wave[f"v({node.lower()})"][-1]) for node in (probe(cell), cell.output)]
+    if any(not math.isfinite(level) or level < -measure.SETTLED * vdd or level > (1 + measure.SETTLED) * vdd for level in levels):
+        raise measure.MeasureError(f"q1 and {cell.output} end at {levels[0]:.4g} V and {levels[1]:.4g} V")
+    return all(level <= measure.SETTLED * vdd for level in levels)
+
+
+def pulse_job(cell, corner, extracted, folder):
+    """The least RESET_B low pulse that clears the cell with CLK low and with CLK high, each by
+    halving a bracket from nothing to PULSE_LONGEST a fixed number of times. The larger is the
+    pin's limit."""
+    cell = SEQUENTIAL[cell]
+    widths, runs, again = {}, 0, 0
+    deck = clear_deck(cell, corner, extracted)
+    for clock_high in (False, True):
+        state = "clock_high" if clock_high else "clock_low"
+
+        def clears(width):
+            nonlocal runs, again
+            wave, rerun = own_run(deck, lambda step: pulse_run(cell, "pulse.raw", width, clock_high, corner.vdd, step), "pulse.raw",
+                                  Path(folder) / f"{state}_{runs}", MAX_STEP)
+            runs, again = runs + 1, again + rerun
+            return cleared(wave, cell, corner.vdd)
+
+        try:
+            widths[state] = constraint.least_width(clears, 0.0, PULSE_LONGEST, PULSE_STEPS)
+        except (constraint.SearchError, measure.MeasureError) as error:
+            raise measure.MeasureError(f"{folder}: pulse width of {cell.reset} with {state.replace('_', ' ')}: {error}") from None
+    return {"runs": runs, "pins": {cell.reset: {
+        "min_pulse_width_low_ns": max(widths.values()) * 1e9, "pulse_width_ns": {state: width * 1e9 for state, width in widths.items()},
+        "pulse_slew_ns": PULSE_SLEW_NS, "pulse_runs_again": again}}}
+
+
+def clear_job(cell, corner, extracted, folder):
+    """The clear arc from RESET_B falling to Q falling, 5 slews by 5 loads, and the capacitance and
+    energy of RESET_B."""
+    cell = SEQUENTIAL[cell]
+    vdd = corner.vdd
+    points = [(i, j, slew * 1e-9, load * 1e-12) for i, slew in enumerate(SLEWS_NS) for j, load in enumerate(LOADS_PF)]
+    size = (len(SLEWS_NS), len(LOADS_PF))
+    tables = {key: [[None] * size[1] for _ in range(size[0])] for key in ("cell_fall", "fall_transition", "state")}
+    deck = clear_deck(cell, corner, extracted)
+    pin, again = {}, 0
+    for i, j, slew, load in points:
+        name = f"clear_{i}_{j}.raw"
+        wave, rerun = own_run(deck, lambda step: clear_run(cell, name, slew, load, vdd, step), name, Path(folder) / f"clear_{i}_{j}", CLEAR_MAX_STEP)
+        again += rerun
+        t, reset, output = wave["time"], wave[f"v({cell.reset.lower()})"], wave[f"v({cell.output.lower()})"]
+        _, _, windows, _ = clear_schedule(slew, load)
+        try:
+            found = {}
+            for state in ("clock_low", "clock_high"):
+                start, stop = windows[state]
+                measure.check_settled(float(np.interp(start, t, output)), vdd, 1, f"{cell.output} before the clear with {state.replace('_', ' ')}")
+                found[state] = (measure.delay(t, reset, output, vdd, start, stop, -1, -1),
+                                measure.transition(t, output, vdd, start, stop, -1))
+            slower = max(found, key=lambda state: found[state][0])
+            tables["cell_fall"][i][j], tables["fall_transition"][i][j] = (value * 1e9 for value in found[slower])
+            tables["state"][i][j] = slower
+            if (slew / 1e-9, load / 1e-12) == (CAPACITANCE_SLEW_NS, LOADS_PF[0]):
+                pin = reset_pin_figures(cell, wave, vdd, windows)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{folder}: slew {slew:.3g} s, load {load:.3g} F: {error}") from None
+    return {"runs": len(points), "pins": {cell.reset: pin}, "arcs": [{
+        "related_pin": cell.reset, "pin": cell.output, "timing_type": "clear", "timing_sense": "positive_unate",
+        "slews_ns": list(SLEWS_NS), "loads_pf": list(LOADS_PF),
+        "delay_ns": {"cell_fall": tables["cell_fall"]}, "transition_ns": {"fall_transition": tables["fall_transition"]},
+        "slower_state": tables["state"], "runs_again": again,
+    }]}
+
+
+def reset_pin_figures(cell, wave, vdd, windows):
+    """Capacitance and energy of RESET_B from its last pulse, each edge's energy less that of the
+    quiet stretch before it."""
+    t, reset, supply, current = wave["time"], wave[f"v({cell.reset.lower()})"], wave["i(vsupply)"], wave["i(vreset)"]
+    for node in (probe(cell), cell.output):
+        measure.check_settled(float(np.interp(windows["fall"][0], t, wave[f"v({node.lower()})"])), vdd, -1, f"{node} before the quiet pulse")
+    baseline = measure.supply_energy(t, supply, vdd, *windows["quiet"])
+    return {
+        "direction": "input",
+        "rise_capacitance_pf": measure.charge_over_swing(t, current, reset, vdd, *windows["rise"]) * 1e12,
+        "fall_capacitance_pf": measure.charge_over_swing(t, current, reset, vdd, *windows["fall"]) * 1e12,
+        "capacitance_at": {"slew_ns": CAPACITANCE_SLEW_NS, "clock": "low"},
+        "energy_pj": {"rise": (measure.supply_energy(t, supply, vdd, *windows["rise"]) - baseline) * 1e12,
+                      "fall": (measure.supply_energy(t, supply, vdd, *windows["fall"]) - baseline) * 1e12},
+    }
+
+
 def pin_figures(cell, wave, vdd, rises, falls, idle_edge, cycles, data_edges):
     """Clock capacitance on the idle edge, data capacitance and energy on the data edges, which
     come while the clock is low and the first stage's master follows D. At the slow corner the
@@ -455,27 +826,51 @@ def sync2_nets(clock, data, output):
     return nets
 
 
-STATE_NETS = {"whs_sync2_1": sync2_nets}
+def sync2r_nets(clock, data, output, reset):
+    """The same with the clear. While RESET_B is low, q1 and Q are low, and the first stage's
+    master is cleared with CLK high and follows D with CLK low."""
+    if reset:
+        return {**sync2_nets(clock, data, output), "rst": 0}
+    master = 0 if clock else data
+    return {"m1": master, "m1_b": 1 - master, "s1": 1, "q1": 0, "m2": 0, "m2_b": 1, "s2": 1, "s2_b": 0, "rst": 1}
+
+
+def leakage_states(cell):
+    """Levels of the pins and the inner nets in each leakage state. Q is low while RESET_B is."""
+    states = []
+    for clock in (0, 1):
+        for data in (0, 1):
+            if cell.reset:
+                for reset, output in ((1, 0), (1, 1), (0, 0)):
+                    pins = {cell.clock: clock, cell.data: data, cell.reset: reset, cell.output: output}
+                    states.append((pins, STATE_NETS[cell.name](clock, data, output, reset)))
+                continue
+            for output in (0, 1):
+                states.append(({cell.clock: clock, cell.data: data, cell.output: output}, STATE_NETS[cell.name](clock, data, output)))
+    return states
+
+
+STATE_NETS = {"whs_sync2_1": sync2_nets, "whs_sync2r_1": sync2r_nets}
 
 
 def pin_job(cell, corner, extracted, folder):
     """Leakage in each state of the pins, from operating points with the inner nets set to it."""
     cell = SEQUENTIAL[cell]
-    nets = STATE_NETS[cell.name]
-    states = [(clock, data, output) for clock in (0, 1) for data in (0, 1) for output in (0, 1)]
+    states = leakage_states(cell)
     names = [f"leakage_{index}.raw" for index in range(len(states))]
-    nodeset = " ".join(f"v(xcell.{net})={{{net}_level*vdd}}" for net in nets(0, 0, 0))
-    parameters = " ".join(f"{net}_level=0" for net in nets(0, 0, 0))
+    inputs = [pin for pin in (cell.clock, cell.data, cell.reset) if pin]
+    nets = list(states[0][1])
+    nodeset = " ".join(f"v(xcell.{net})={{{net}_level*vdd}}" for net in nets)
+    parameters = " ".join(f"{name}_level=0" for name in [pin.lower() for pin in inputs] + nets)
+    sources = "".join(f"v{pin.lower()} {pin} 0 dc {{{pin.lower()}_level*vdd}}\n" for pin in inputs)
     control = ""
-    for (clock, data, output), name in zip(states, names):
-        levels = {**nets(clock, data, output), "clock": clock, "data": data, "output": output}
-        control += "".join(f"alterparam {net}_level={level}\n" for net, level in levels.items() if net not in ("output",))
+    for (pins, levels), name in zip(states, names):
+        control += "".join(f"alterparam {pin.lower()}_level={pins[pin]}\n" for pin in inputs)
+        control += "".join(f"alterparam {net}_level={level}\n" for net, level in levels.items())
         control += f"reset\nop\nwrite {name} i(vsupply) v({cell.output}) v({probe(cell)})\ndestroy all\n"
-    deck = f"""{deck_head(cell, corner, extracted, "leakage")}.param clock_level=0 data_level=0 {parameters}
+    deck = f"""{deck_head(cell, corner, extracted, "leakage")}.param {parameters}
 vsupply VPWR 0 {{vdd}}
-vclock {cell.clock} 0 dc {{clock_level*vdd}}
-vdata {cell.data} 0 dc {{data_level*vdd}}
-{instance(extracted, cell.name)}
+{sources}{instance(extracted, cell.name)}
 .nodeset {nodeset}
 .control
 {control}.endc
@@ -483,16 +878,18 @@ vdata {cell.data} 0 dc {{data_level*vdd}}
 """
     waves = spice.run(deck, folder, names)
     leakage = []
-    for (clock, data, output), name in zip(states, names):
+    for (pins, levels), name in zip(states, names):
         wave = waves[name]
         try:
-            measure.check_settled(float(wave[f"v({cell.output.lower()})"][0]), corner.vdd, 1 if output else -1, f"{cell.output} in its leakage state")
-            measure.check_settled(float(wave[f"v({probe(cell).lower()})"][0]), corner.vdd, 1 if data else -1, f"{cell.first_stage} in its leakage state")
+            measure.check_settled(float(wave[f"v({cell.output.lower()})"][0]), corner.vdd, 1 if pins[cell.output] else -1, f"{cell.output} in its leakage state")
+            measure.check_settled(float(wave[f"v({probe(cell).lower()})"][0]), corner.vdd, 1 if levels[cell.first_stage] else -1,
+                                  f"{cell.first_stage} in its leakage state")
         except measure.MeasureError as error:
             raise measure.MeasureError(f"{folder}: {error}") from None
-        when = "&".join(("" if level else "!") + pin for pin, level in ((cell.clock, clock), (cell.data, data), (cell.output, output)))
+        when = "&".join(("" if level else "!") + pin for pin, level in pins.items())
         leakage.append({"when": when, "nw": -corner.vdd * float(wave["i(vsupply)"][0]) * 1e9})
     return {"runs": len(states), "leakage": leakage}
 
 
-JOBS = {"delay": delay_job, "pin": pin_job, "constraint": constraint_job}
+JOBS = {"delay": delay_job, "pin": pin_job, "constraint": constraint_job, "clear": clear_job, "pulse": pulse_job,
+        "recovery": recovery_job, "removal": removal_job}

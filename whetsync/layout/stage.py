@@ -6,10 +6,10 @@ from pathlib import Path
 from whetsync.cdl import CHANNELS, SUPPLIES, CdlError, read_cdl
 from whetsync.kit import (
     CUT, DIFF_LICON_ENCLOSURE, DIFF_SPACING, GATE_LENGTH, IMPLANT_ENCLOSURE, LI1_LICON_END, LI1_RAIL_WIDTH,
-    LI1_SPACING, LI1_WIDTH, MET1_MCON_ENCLOSURE, MET1_MCON_END, MET1_RAIL_WIDTH, MET1_SPACING, POLY_ENDCAP, POLY_LICON_ENCLOSURE,
+    LI1_SPACING, LI1_WIDTH, MET1_MCON_ENCLOSURE, MET1_MCON_END, MET1_RAIL_WIDTH, MET1_SPACING, MET1_WIDTH, POLY_ENDCAP, POLY_LICON_ENCLOSURE,
     POLY_LICON_TO_DIFF, POLY_LICON_TO_PSDM, POLY_SPACING, POLY_TO_DIFF, ROW_HEIGHT, SITE_WIDTH,
 )
-from whetsync.layout.draw import CONTACT_PITCH, DrawError
+from whetsync.layout.draw import CONTACT_PITCH, LI1_LABEL, LI1_PIN, DrawError
 
 ROOT = Path(__file__).resolve().parents[2]
 HVTP_GATE_CLEAR = 0.18              # hvtp.3 and hvtp.4, a gate inside or outside hvtp
@@ -113,6 +113,15 @@ def line(cell, x0, x1, y):
     """A met1 line along a row, ending MET1_MCON_END past the mcons at its ends."""
     left, right = sorted((x0, x1))
     cell.met1(left - HALF - MET1_MCON_END, y - BUS_HALF, right + HALF + MET1_MCON_END, y + BUS_HALF)
+
+
+def thin_line(cell, x0, x1, y):
+    """A met1 line of the least width between mcons at its ends, along the bottom of their pads,
+    for a long run on a node that the clk_n bus above must not pull."""
+    left, right = sorted((x0, x1))
+    for x in (left, right):
+        line(cell, x, x, y)
+    cell.met1(left, y - BUS_HALF, right, y - BUS_HALF + MET1_WIDTH)
 
 
 def clock_pair(cell, x_split, x_node, x_cross):
@@ -313,6 +322,21 @@ COLUMN_CLK_N = round(BLOCK['left'], 3)
 COLUMN_CLK_P = round(COLUMN_CLK_N + COLUMN_PITCH, 3)
 COLUMN_Q1 = round(COLUMN_CLK_P + COLUMN_PITCH, 3)
 STAGE_START = round(COLUMN_Q1 + SITE_WIDTH / 2 + CONTACT_REACH, 3)
+
+# A cell with a clear has its rst column at the left edge, so that the rst pads under the columns
+# need keep clear of no column on that side, and q1 stays next to the stages.
+CROSSINGS = ('clk_n', 'clk_p', 'q1')
+RESET_CROSSINGS = ('rst', 'clk_n', 'clk_p', 'q1')
+
+
+def columns(reset=False):
+    nets = RESET_CROSSINGS if reset else CROSSINGS
+    return {net: round(COLUMN_CLK_N + index * COLUMN_PITCH, 3) for index, net in enumerate(nets)}
+
+
+def stage_start(reset=False):
+    return round(columns(reset)['q1'] + SITE_WIDTH / 2 + CONTACT_REACH, 3)
+
 STAGE_END = round(STAGE_START + STAGE_LENGTH, 3)
 SIZED_END = round(STAGE_START + SIZED_LENGTH, 3)
 EDGE = CONTACT_REACH + DIFF_SPACING / 2     # last contact column to the cell edge
@@ -332,6 +356,7 @@ class Frame:
     plain finger or an odd number of sized fingers each, and the clk_p driver's p fingers."""
     loop_fingers: int = 1
     phase_fingers: int = 1
+    reset: bool = False
 
     def __post_init__(self):
         if self.loop_fingers < 1 or self.loop_fingers % 2 == 0:
@@ -340,14 +365,30 @@ class Frame:
             raise DrawError(f'the clk_p driver is drawn with 1 to {max(PHASE_ENDS)} p fingers, not {self.phase_fingers}')
 
     @property
+    def start(self):
+        return stage_start(self.reset)
+
+    @property
+    def columns(self):
+        return columns(self.reset)
+
+    @property
     def first_stage_end(self):
         length = STAGE_LENGTH if self.loop_fingers == 1 else sized_columns(self.loop_fingers)['out']
-        return round(STAGE_START + length, 3)
+        return round(self.start + length, 3)
+
+    @property
+    def second_stage_end(self):
+        return round(self.start + STAGE_LENGTH, 3)
 
     @property
     def ends(self):
         """Last contact column of each half without the phase drivers."""
-        return {'lower': self.first_stage_end, 'upper': round(OUTPUT + BLOCK['right'], 3)}
+        if self.reset:
+            upper = self.second_stage_end + TAIL['rst']
+        else:
+            upper = self.second_stage_end + BLOCK_GAP + BLOCK['right']
+        return {'lower': self.first_stage_end, 'upper': round(upper, 3)}
 
     @property
     def drivers(self):
@@ -387,7 +428,8 @@ def frame_of(halves, cell):
     if len(set(inverter.values()) | set(data.values())) != 1:
         raise DrawError(f'{halves}: the master loop has inverter fingers {inverter} and data fingers {data}, '
                         f'where the stage is drawn with one count for all four')
-    return Frame(inverter['nmos'], count('pmos', 'clk_p', 'clk_n'))
+    ports = read_cdl(halves, f'{cell}_lower').ports
+    return Frame(inverter['nmos'], count('pmos', 'clk_p', 'clk_n'), 'rst' in ports)
 
 
 def column_pin(cell, net, x, bottom):
@@ -395,23 +437,26 @@ def column_pin(cell, net, x, bottom):
     cell.signal_pin(net, x - HALF, bottom, x + HALF, PIN_TOP)
 
 
-def clock_columns(cell):
-    cell.mcon(COLUMN_CLK_N, Y_LOW)
-    column_pin(cell, 'clk_n', COLUMN_CLK_N, Y_LOW - PAD_HALF)
-    cell.mcon(COLUMN_CLK_P, Y_HIGH)
-    column_pin(cell, 'clk_p', COLUMN_CLK_P, Y_HIGH - PAD_HALF)
+def clock_columns(cell, clk_n=COLUMN_CLK_N, clk_p=COLUMN_CLK_P, clk_p_bottom=Y_HIGH - PAD_HALF, clk_n_bottom=Y_LOW - PAD_HALF):
+    cell.mcon(clk_n, Y_LOW)
+    column_pin(cell, 'clk_n', clk_n, clk_n_bottom)
+    cell.mcon(clk_p, Y_HIGH)
+    column_pin(cell, 'clk_p', clk_p, clk_p_bottom)
 
 
-def q1_column(cell, node_x):
-    cell.li1(min(node_x, COLUMN_Q1) - HALF, Y_HIGH - HALF, max(node_x, COLUMN_Q1) + HALF, Y_HIGH + HALF)
-    column_pin(cell, 'q1', COLUMN_Q1, Y_HIGH - HALF)
+def q1_column(cell, node_x, column=COLUMN_Q1):
+    cell.li1(min(node_x, column) - HALF, Y_HIGH - HALF, max(node_x, column) + HALF, Y_HIGH + HALF)
+    column_pin(cell, 'q1', column, Y_HIGH - HALF)
 
 
-def phase_drivers(cell, origin, fingers):
+def phase_drivers(cell, origin, fingers, low_vt=False):
     """CLK to clk_n and clk_n to clk_p, with the clk_p driver's p fingers, the block at `origin`.
-    Returns the cell x of the clk_n gate and of the last clk_p node, where the buses end, and the
-    CLK pin's box in cell coordinates."""
+    With low_vt the p-devices are pfet_01v8. Returns the cell x of the clk_n gate and of the last
+    clk_p node, where the buses end, and the CLK pin's box in cell coordinates."""
     with cell.placed(origin):
+        if low_vt:
+            last = max([BLOCK['gate_b']] + [PHASE[name] for name in ('gate_c', 'gate_d') if PHASE[name] < PHASE_ENDS[fingers]])
+            cell.low_vt(BLOCK['gate_a'] - GATE_LENGTH / 2 - HVTP_GATE_CLEAR, last + GATE_LENGTH / 2 + HVTP_GATE_CLEAR)
         rows(cell, BLOCK['left'], BLOCK['right'])
         node(cell, BLOCK['left'], mcon_at=(Y_LOW,))
         gate(cell, BLOCK['gate_a'])
@@ -439,6 +484,147 @@ def phase_drivers(cell, origin, fingers):
             cell.mcon(clk_p, Y_HIGH)
         left, right = sorted((cell.cell_x(BLOCK['gate_a'] - HALF), cell.cell_x(BLOCK['gate_a'] + HALF)))
         return cell.cell_x(BLOCK['gate_b']), cell.cell_x(clk_p), (left, Y_MID - PAD_HALF, right, Y_MID + PAD_HALF)
+
+
+# CLEAR
+# The clear devices are n-devices that pull a loop node low beside the loop, driven by rst from an
+# inverter on RESET_B at the right end of the upper half, and none sits in series with a loop.
+# Those of the masters and of q1 sit on n diffusion under the columns, where only p diffusion is
+# kept out, and take rst from the rst column's li1. rst crosses the upper half on met1 over its p
+# row. m1 and m2 reach their clear devices on met1 over the n row, as thin and as far from the
+# clk_n bus as the mcons allow, because the falling clk_n pulls m2 towards a new low level in the
+# race bench.
+CLEAR_GATE_Y = Y_LOW + 0.02            # rst pads, clear of the li1 of the rail contacts below
+STACK_GAP = GATE_LENGTH + POLY_SPACING  # two gates with no contact between them
+POLY_CLEAR = GATE_LENGTH / 2 + POLY_SPACING + POLY_PAD_HALF     # a gate to a pad beside it
+
+
+def _clear_rows(cell, left, right):
+    cell.diff(left - CONTACT_REACH, N_BOTTOM, right + CONTACT_REACH, N_TOP, 'n')
+
+
+def _rst_pad(cell, x, rst_x):
+    """A pad for rst gates at x on the rst column's li1."""
+    pad(cell, x, CLEAR_GATE_Y)
+    left, right = sorted((x, rst_x))
+    cell.li1(left - HALF, CLEAR_GATE_Y - PAD_HALF, right + HALF, CLEAR_GATE_Y + PAD_HALF)
+
+
+def _clear_rail(cell, x):
+    cell.diff_contact(x, Y_N, along='x')
+    cell.li1(x - HALF, 0, x + HALF, Y_N)
+
+
+def lower_clear(cell, frame, m1_x):
+    """Under the columns of the lower half: m1 to ground through a clk_p device and an rst
+    device. The clk_p device is contacted under the clk_p column and the rst device's pad reaches
+    the rst column at the left edge. Returns the li1 bottom of the rst column."""
+    cols = frame.columns
+    node_m1 = round(frame.start - 2 * CONTACT_REACH - DIFF_SPACING, 3)
+    clock_gate = round(node_m1 - CONTACT_PITCH, 3)
+    rst_gate = round(clock_gate - STACK_GAP, 3)
+    rail = round(rst_gate - CONTACT_PITCH, 3)
+    rst_pad = cols['rst']
+    if rail - CONTACT_REACH < DIFF_SPACING / 2 or rst_gate + GATE_LENGTH / 2 + POLY_SPACING > clock_gate - GATE_LENGTH / 2:
+        raise DrawError(f'{cell.name}: the clear devices of m1 do not fit under the columns')
+    _clear_rows(cell, rail, node_m1)
+    cell.diff_contact(rail, Y_N, along='x')
+    cell.li1(rail - HALF, 0, rail + HALF, Y_N)
+
+    # clk_p gate, running to the top of its pad under the clk_p column
+    gate(cell, clock_gate, top=Y_HIGH + PAD_HALF)
+    pad(cell, cols['clk_p'], Y_HIGH)
+
+    # rst gate, with a poly arm to its pad on the rst column
+    gate(cell, rst_gate, top=CLEAR_GATE_Y + PAD_HALF)
+    cell.poly(rst_pad, CLEAR_GATE_Y - PAD_HALF, rst_gate + GATE_LENGTH / 2, CLEAR_GATE_Y + PAD_HALF)
+    pad(cell, rst_pad, CLEAR_GATE_Y)
+
+    # m1 to its clear devices over the n row
+    cell.diff_contact(node_m1, Y_N, along='x')
+    cell.mcon(node_m1, Y_N)
+    cell.mcon(m1_x, Y_N)
+    thin_line(cell, node_m1, m1_x, Y_N)
+    return CLEAR_GATE_Y - PAD_HALF
+
+
+def upper_clear(cell, frame, m2_x):
+    """Under the columns of the upper half, on one n diffusion that runs into the stage's q1
+    node: m2 to ground through two rst devices, one each side of its contact, and q1 to ground
+    through a third. The gates are joined along the low poly run to a pad on the rst column.
+    Returns the li1 bottom of the rst column."""
+    cols = frame.columns
+    q1_gate = round(frame.start - CONTACT_PITCH, 3)
+    rail = round(q1_gate - CONTACT_PITCH, 3)
+    m2_gates = (round(rail - CONTACT_PITCH, 3), round(rail - 3 * CONTACT_PITCH, 3))
+    node_m2 = round(rail - 2 * CONTACT_PITCH, 3)
+    outer_rail = round(rail - 4 * CONTACT_PITCH, 3)
+    if outer_rail - CONTACT_REACH < DIFF_SPACING / 2:
+        raise DrawError(f'{cell.name}: the clear devices of m2 and q1 do not fit under the columns')
+    _clear_rows(cell, outer_rail, frame.start)
+    for x in (outer_rail, rail):
+        cell.diff_contact(x, Y_N)
+        cell.li1(x - HALF, 0, x + HALF, Y_N)
+    # The clk_n column above these contacts starts at its mcon (see the draw script).
+
+    for x in m2_gates + (q1_gate,):
+        gate(cell, x, top=LOW_RUN[1])
+    cell.poly(cols['rst'], LOW_RUN[0], q1_gate + GATE_LENGTH / 2, LOW_RUN[1])
+    pad(cell, cols['rst'], CLEAR_GATE_Y)
+
+    # m2 to its clear devices over the n row
+    cell.diff_contact(node_m2, Y_N, along='x')
+    cell.mcon(node_m2, Y_N)
+    cell.mcon(m2_x, Y_N)
+    thin_line(cell, node_m2, m2_x, Y_N)
+    return CLEAR_GATE_Y - PAD_HALF
+
+
+# The upper half's right end of a cell with a clear, from stage 2's output node: s2_b's clear
+# device on the n row alone, the output driver with Q between its two fingers, and the rst
+# inverter on the driver's right rail.
+TAIL = {'clear_gate': round(2 * CONTACT_REACH + DIFF_SPACING - CONTACT_PITCH, 3)}
+TAIL['rail'] = round(2 * CONTACT_REACH + DIFF_SPACING, 3)
+TAIL['clear_pad'] = PAD_CLEAR                  # off its gate, clear of s2_b's li1
+TAIL['gate_a'] = round(TAIL['rail'] + PAD_PITCH / 2, 3)
+TAIL['Q'] = round(TAIL['gate_a'] + PAD_CLEAR, 3)
+TAIL['gate_b'] = round(TAIL['Q'] + PAD_CLEAR, 3)
+TAIL['rail_b'] = round(TAIL['gate_b'] + PAD_PITCH / 2, 3)
+TAIL['reset'] = round(TAIL['rail_b'] + PAD_PITCH / 2, 3)
+TAIL['rst'] = round(TAIL['reset'] + PAD_CLEAR, 3)
+
+
+def reset_tail(cell, out, rst_column):
+    """Returns the cell x of the output gates, and the RESET_B pad's box."""
+    x = {name: round(out + value, 3) for name, value in TAIL.items()}
+
+    # s2_b's clear device, with the p row broken before the driver's rail
+    cell.diff(out, N_BOTTOM, x['rail'], N_TOP, 'n')
+    gate(cell, x['clear_gate'], top=CLEAR_GATE_Y)
+    pad(cell, x['clear_pad'], CLEAR_GATE_Y)
+    cell.mcon(x['clear_pad'], Y_LOW)
+
+    # output driver and rst inverter
+    rows(cell, x['rail'], x['rst'])
+    rail_node(cell, x['rail'])
+    rail_node(cell, x['rail_b'])
+    node(cell, x['Q'])
+    for name in ('gate_a', 'gate_b'):
+        gate(cell, x[name])
+        pad(cell, x[name], Y_HIGH, mcon=True)
+    q = (x['Q'] - HALF, NODE_LI1[0], x['Q'] + HALF, NODE_LI1[1])
+    cell.box(LI1_PIN, *q)
+    cell.text(LI1_LABEL, 'Q', x['Q'], Y_MID)
+    gate(cell, x['reset'])
+    pad(cell, x['reset'], Y_MID)
+    node(cell, x['rst'], mcon_at=(Y_LOW, Y_OVER_P))
+    line(cell, x['clear_pad'], x['rst'], Y_LOW)
+
+    # rst back to its column over the p row
+    cell.mcon(rst_column, Y_OVER_P)
+    line(cell, rst_column, x['rst'], Y_OVER_P)
+    reset_pad = (x['reset'] - HALF, Y_MID - PAD_HALF, x['reset'] + HALF, Y_MID + PAD_HALF)
+    return x, reset_pad
 
 
 def finish_row(cell):

@@ -27,10 +27,11 @@ def _box(left, bottom, right, top):
 
 # HALVES
 def crossing_nets(halves, cell):
-    """The nets that the lower half drives and the upper half takes, as halves.sp gives them."""
+    """The nets that one half drives and the other takes, as halves.sp gives them, the lower
+    half's outputs first."""
     lower = read_cdl(halves, f'{cell}_lower')
     upper = read_cdl(halves, f'{cell}_upper')
-    nets = [net for net in lower.outputs if net in upper.inputs]
+    nets = [net for net in lower.outputs if net in upper.inputs] + [net for net in upper.outputs if net in lower.inputs]
     if not nets:
         raise StitchError(f'{halves}: {cell}_lower and {cell}_upper share no crossing net')
     return nets

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 from whetsync.study.meta import BEND
-from whetsync.study.schmitt import StudyError
+from whetsync.study.bench import StudyError
 
 CORNERS = ("tt", "ss")
 CURVES = ("capture", "master", "slave")

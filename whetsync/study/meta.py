@@ -9,12 +9,13 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+from liberty.parser import parse_liberty
 
 from whetsync.char import cells, kitpair, measure, sequential, spice
 from whetsync.char.combinational import ramp_time
 from whetsync.study import runrecord
-from whetsync.study.constraints import corner_liberty, read_constraints, signoff_corner
-from whetsync.study.schmitt import StudyError, fail
+from whetsync.study.constraints import CHECKS, EDGES, corner_liberty, liberty_cell, read_constraints, signoff_corner
+from whetsync.study.bench import StudyError, fail
 
 # STIMULUS
 # The edges and load of the constraint search, so that its critical offset holds here. D rises as
@@ -35,6 +36,15 @@ MISS_GATE = 0.3e-9                  # s after the later of the clock and data ed
 LOOP_START = (0.2, 0.8)             # shares of VDD that bracket a loop's balance point
 LOOP_RAIL = measure.SETTLED         # a loop's run is timed to 10% of VDD from its rail
 SECONDS_A_YEAR = 365.25 * 86400
+
+# RESET DURING METASTABILITY
+# RESET_B has the clock's slew and falls long before a run at the critical offset resolves. Low is
+# within 10% of VDD of ground, as in the logic check, so the margin is a little pessimistic against
+# the Liberty's clear delay, which is taken at 50%.
+RESET_AFTER = 0.5e-9                # s from the clock's 50% point to RESET_B's
+RESET_LOW = 4e-9                    # s that RESET_B is held low
+RESET_TAIL = 0.5e-9                 # s of run after the release
+CLEAR_MARGIN = 0.1                  # share of the Liberty clear delay allowed on top of it
 
 
 # TOLERANCES
@@ -104,11 +114,11 @@ class Outcome:
     start: float | None = None      # a loop's starting difference of its two nets, V
 
 
-def bracket_ends(run, low, high, tolerance, counter):
+def bracket_ends(run, low, high, tolerance, counter, widenings=WIDEN_RUNS):
     """Run both ends of a bracket, and widen it by its own width on the side that resolves like
     the other end, until the low end resolves to -1 and the high end to +1."""
     sides = {}
-    for attempt in range(WIDEN_RUNS + 1):
+    for attempt in range(widenings + 1):
         for value in (low, high):
             if value not in sides:
                 sides[value] = counter(run(value, tolerance)).side
@@ -116,6 +126,9 @@ def bracket_ends(run, low, high, tolerance, counter):
             return low, high
         if sides[low] > 0 > sides[high]:
             raise StudyError(f"at {tolerance.name} tolerances the bracket {low:.6g} to {high:.6g} resolves the wrong way round")
+        if widenings == 0:
+            raise StudyError(f"at {tolerance.name} tolerances both ends of the bracket {low:.6g} to {high:.6g} "
+                             f"{'capture' if sides[low] > 0 else 'miss'}, where they must resolve to opposite rails")
         width = high - low
         if sides[low] > 0:
             low -= width
@@ -135,9 +148,10 @@ def bisect(run, low, high, tolerance, width, counter):
     return low, high
 
 
-def critical(run, low, high, plan):
+def critical(run, low, high, plan, widen=True):
     """Critical value by bisection, at ordinary tolerances down to plan.switch, then with both ends
-    run again at tight tolerances and bisected below plan.floor(). Returns the bracket and runs."""
+    run again at tight tolerances and bisected below plan.floor(). Returns the bracket and runs.
+    Without widen, the starting bracket is not widened: its ends must resolve to opposite rails."""
     runs = 0
 
     def counter(outcome):
@@ -148,7 +162,7 @@ def critical(run, low, high, plan):
         return outcome
 
     low, high = min(low, high), max(low, high)
-    low, high = bracket_ends(run, low, high, ORDINARY, counter)
+    low, high = bracket_ends(run, low, high, ORDINARY, counter, WIDEN_RUNS if widen else 0)
     low, high = bisect(run, low, high, ORDINARY, plan.switch, counter)
     low, high = bracket_ends(run, low, high, TIGHT, counter)
     low, high = bisect(run, low, high, TIGHT, plan.floor(), counter)
@@ -228,11 +242,11 @@ def stable_points(points, rerun):
                                f"ten times tighter: {', '.join(f'{change:.2%}' for *_, change in moved)}")
 
 
-def measure_curve(run, low, high, plan, bend=BEND):
+def measure_curve(run, low, high, plan, bend=BEND, widen=True):
     """Critical value, the points of the fit, the tighter reruns and the fit of one curve. The
     points run from the largest offset down; where one resolves to the other side, it and the
     points below it lie under the solver's floor and are left out."""
-    low, high, runs = critical(run, low, high, plan)
+    low, high, runs = critical(run, low, high, plan, widen)
     centre = (low + high) / 2
     points, lost = [], []
     for offset in sorted(plan.offsets(), reverse=True):
@@ -302,6 +316,11 @@ class Subject:
     master: tuple                   # nets of the first stage's master loop, the timed one first
     slave: tuple                    # nets of its slave loop, the timed one first
     rest: dict                      # level (0 or 1) of every loop net with D, q1 and Q low
+    clear: str | None = None        # active-low clear pin, held at VPWR outside the reset case
+
+    def held(self):
+        """Node of every port that the benches hold at a supply."""
+        return {self.clear: "VPWR"} if self.clear else {}
 
     def stage(self):
         return "xcell" if self.copies == 1 else "x1"
@@ -313,17 +332,23 @@ class Subject:
         return f"{self.stage() if copy == 1 else f'x{copy}'}.{net}"
 
 
-# The nets are those of the cell's CDL, and of the kit's own netlist of dfxtp_1 (its # dropped, as
-# the extraction writes them): a_466_413 and a_634_159 are its master loop, a_891_413 and
-# a_1059_315 its slave loop.
+# The nets are those of the cell's CDL, and of the kit's own netlist of dfxtp_1 and dfrtp_1 (its
+# # dropped, as the extraction writes them). In dfxtp_1, a_466_413 and a_634_159 are M0 and M1 of
+# the master loop, a_891_413 and a_1059_315 S0 and S1 of the slave loop. In dfrtp_1, a_543_47 and
+# a_761_289 are M0 and M1, closed through the clocked NAND with RESET_B, and a_1108_47 and
+# a_1283_21 are s0 and net82 of the slave loop.
+SYNC2_REST = {"m1": 0, "m1_b": 1, "s1": 1, "q1": 0, "m2": 0, "m2_b": 1, "s2": 1, "s2_b": 0}
 SUBJECTS = {
-    "whs_sync2_1": Subject("sync2_1", "whs_sync2_1", 1, ("m1", "m1_b"), ("s1", "q1"),
-                           {"m1": 0, "m1_b": 1, "s1": 1, "q1": 0, "m2": 0, "m2_b": 1, "s2": 1, "s2_b": 0}),
+    "whs_sync2_1": Subject("sync2_1", "whs_sync2_1", 1, ("m1", "m1_b"), ("s1", "q1"), SYNC2_REST),
+    "whs_sync2r_1": Subject("sync2r_1", "whs_sync2r_1", 1, ("m1", "m1_b"), ("s1", "q1"), SYNC2_REST, clear="RESET_B"),
     "sky130_fd_sc_hd__dfxtp_1": Subject("dfxtp_1", "sky130_fd_sc_hd__dfxtp_1", 2, ("a_466_413", "a_634_159"), ("a_891_413", "a_1059_315"),
                                         {"a_466_413": 1, "a_634_159": 0, "a_891_413": 0, "a_1059_315": 1}),
+    "sky130_fd_sc_hd__dfrtp_1": Subject("dfrtp_1", "sky130_fd_sc_hd__dfrtp_1", 2, ("a_543_47", "a_761_289"), ("a_1108_47", "a_1283_21"),
+                                        {"a_543_47": 1, "a_761_289": 0, "a_1108_47": 0, "a_1283_21": 1}, clear="RESET_B"),
 }
-REFERENCE = {"whs_sync2_1": "sky130_fd_sc_hd__dfxtp_1"}
-TITLES = {"capture": "whetsync meta capture", "master": "whetsync meta master loop", "slave": "whetsync meta slave loop"}
+REFERENCE = {"whs_sync2_1": "sky130_fd_sc_hd__dfxtp_1", "whs_sync2r_1": "sky130_fd_sc_hd__dfrtp_1"}
+TITLES = {"capture": "whetsync meta capture", "master": "whetsync meta master loop", "slave": "whetsync meta slave loop",
+          "reset": "whetsync meta reset"}
 
 
 def rest_nets(subject, leave=()):
@@ -336,11 +361,21 @@ def rest_nets(subject, leave=()):
     return found
 
 
+def reset_points():
+    """Times of RESET_B's fall, release and the end of the reset case's run."""
+    fall = CLOCK_START + RESET_AFTER
+    release = fall + RESET_LOW
+    return fall, release, release + ramp_time(CLOCK_SLEW) + RESET_TAIL
+
+
 def circuit(subject, netlist, head, kind, vdd):
-    """One of the session's circuits: the capture, or a loop with CLK held and one net set by .ic."""
+    """One of the session's circuits: the capture, the capture with RESET_B pulsed low, or a loop
+    with CLK held and one net set by .ic."""
     ports = cells.ports(netlist, subject.cell)
+    if subject.clear and subject.clear not in ports:
+        raise StudyError(f"{netlist}: {subject.cell} has no port {subject.clear}")
     clock_ramp = ramp_time(CLOCK_SLEW)
-    if kind == "capture":
+    if kind in ("capture", "reset"):
         middle = CLOCK_START + clock_ramp / 2
         clock = f"pwl(0 0 {CLOCK_START!r} 0 {CLOCK_START + clock_ramp!r} {{vdd}})"
         data = f"v={{vdd}}/2*(1+tanh((time-({middle!r}-offset))/{DATA_SLEW / (2 * math.atanh(0.6))!r}))"
@@ -352,8 +387,15 @@ def circuit(subject, netlist, head, kind, vdd):
         parameter, held, fixed = "start=0", {subject.net(loop[0]): "{start}"}, rest_nets(subject, leave=loop)
     lines = [f"* {TITLES[kind]}, {subject.cell}", head.rstrip("\n"), f".param {parameter}", "vsupply VPWR 0 {vdd}",
              f"vclock CLK 0 {clock}", f"bdata D 0 {data}"]
+    tied = {} if kind == "reset" else subject.held()
+    if kind == "reset":
+        if not subject.clear or subject.copies != 1:
+            raise StudyError(f"{subject.cell}: the reset case needs one cell with a clear pin")
+        fall, release, _ = reset_points()
+        lines.append(f"vclear {subject.clear} 0 pwl(0 {{vdd}} {fall!r} {{vdd}} {fall + clock_ramp!r} 0 {release!r} 0 "
+                     f"{release + clock_ramp!r} {{vdd}})")
     for copy in range(1, subject.copies + 1):
-        nodes = {"D": "D" if copy == 1 else f"q{copy - 1}", "Q": "Q" if copy == subject.copies else f"q{copy}"}
+        nodes = {"D": "D" if copy == 1 else f"q{copy - 1}", "Q": "Q" if copy == subject.copies else f"q{copy}", **tied}
         name = "xcell" if subject.copies == 1 else f"x{copy}"
         lines.append(f"{name} {' '.join(nodes.get(port, cells.SUPPLY_NODES.get(port, port)) for port in ports)} {subject.cell}")
     lines.append(f"cload Q 0 {LOAD!r}")
@@ -364,16 +406,17 @@ def circuit(subject, netlist, head, kind, vdd):
 
 
 class Simulator:
-    """The subject's three circuits in one ngspice session."""
+    """The subject's circuits in one ngspice session, the reset case's only where asked for."""
 
-    def __init__(self, subject, corner, netlist, head, folder, session=spice.Session):
+    def __init__(self, subject, corner, netlist, head, folder, session=spice.Session, reset=False):
         self.subject, self.corner, self.folder = subject, corner, Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        decks = {kind: circuit(subject, netlist, head, kind, corner.vdd) for kind in TITLES}
-        for kind in ("master", "slave"):
+        more = ("master", "slave", "reset") if reset else ("master", "slave")
+        decks = {kind: circuit(subject, netlist, head, kind, corner.vdd) for kind in ("capture", *more)}
+        for kind in more:
             (self.folder / f"{kind}.sp").write_text(decks[kind])
         self.session = session(decks["capture"], self.folder)
-        for kind in ("master", "slave"):
+        for kind in more:
             self.session.batch(f"source {kind}.sp")
         self.runs = 0
 
@@ -389,11 +432,11 @@ class Simulator:
                 return
         raise spice.SpiceError(f"{self.folder}: no circuit '{TITLES[kind]}' in the session")
 
-    def transient(self, kind, parameter, value, tolerance, stops, vectors):
+    def transient(self, kind, parameter, value, tolerance, stops, vectors, end=RUN_END):
         self.select(kind)
         self.runs += 1
         name = f"{kind}.raw"
-        step, stop = sequential.whole_steps(RUN_END, tolerance.step)
+        step, stop = sequential.whole_steps(end, tolerance.step)
         commands = [f"alterparam {parameter}={float(value)!r}", "reset", tolerance.option(),
                     *(f"stop {condition}" for condition in stops),
                     f"tran {step}f {stop}f 0 {step}f", f"write {name} {' '.join(vectors)}", "delete all", "destroy all"]
@@ -418,6 +461,14 @@ class Simulator:
                               [f"when v({nets[0]}) > {(1 - LOOP_RAIL) * vdd!r}", f"when v({nets[0]}) < {LOOP_RAIL * vdd!r}"],
                               [f"v({net})" for net in nets])
         return classify_loop(wave, nets, vdd)
+
+    def reset(self, offset, limit):
+        """The reset case at the critical offset, judged against limit."""
+        subject, vdd = self.subject, self.corner.vdd
+        probe, master = subject.probe(), subject.net(subject.master[0])
+        wave = self.transient("reset", "offset", offset, TIGHT, [],
+                              [f"v({subject.clear})", f"v({probe})", "v(q)", f"v({master})"], end=reset_points()[2])
+        return judge_reset(wave, subject.clear, (probe, "q"), master, vdd, limit)
 
 
 def vector(wave, name):
@@ -463,6 +514,41 @@ def classify_loop(wave, nets, vdd):
     raise measure.MeasureError(f"the loop ends at {t[-1] * 1e9:.3f} ns undecided, its net at {first[-1]:.4g} V")
 
 
+def judge_reset(wave, clear, nets, master, vdd, limit):
+    """Time from the clear pin's fall to each net's last entry into the low band before the
+    release, and the margin of the latest against limit. A net that is not low at the release is
+    taken to clear at the release, which lies past any limit."""
+    t = vector(wave, "time")
+    pin = vector(wave, f"v({clear})")
+    edges = measure.crossings(t, pin, measure.DELAY_LEVEL * vdd)
+    if [sense for _, sense in edges] != [-1, 1]:
+        raise measure.MeasureError(f"{clear} crosses 50% {len(edges)} times in the run, where one fall and one release are needed")
+    (fall, _), (release, _) = edges
+    if limit >= release - fall:
+        raise measure.MeasureError(f"{clear} is held low {(release - fall) * 1e12:.1f} ps, not longer than the limit of {limit * 1e12:.1f} ps")
+    stage = vector(wave, f"v({master})")
+    level = float(np.interp(fall, t, stage))
+    if not measure.SETTLED * vdd < level < (1 - measure.SETTLED) * vdd:
+        raise measure.MeasureError(f"the first stage has resolved when {clear} falls: {master} is at {level:.4g} V")
+
+    low = measure.SETTLED * vdd
+    cleared, high = {}, []
+    for net in nets:
+        times, values = measure.window(t, vector(wave, f"v({net})"), fall, release)
+        above = np.nonzero(values > low)[0]
+        if values[-1] > low:
+            cleared[net] = release - fall
+            high.append(net)
+        elif not above.size:
+            cleared[net] = 0.0
+        else:
+            index = above[-1]
+            share = (values[index] - low) / (values[index] - values[index + 1])
+            cleared[net] = float(times[index] + share * (times[index + 1] - times[index]) - fall)
+    return {"fall_s": fall, "release_s": release, "master_v": level, "master_release_v": float(np.interp(release, t, stage)),
+            "cleared_s": cleared, "limit_s": limit, "margin_s": limit - max(cleared.values()), "high_at_release": high}
+
+
 # BRACKETS FROM THE CHARACTERISER
 def char_bracket(path):
     """The greatest offset that misses below the least that captures, among the setup-side points of
@@ -496,13 +582,86 @@ def starting_bracket(char, corner, cell):
     return (centre - 50e-12, centre + 50e-12), "100 ps about the characteriser's points at tt"
 
 
+# BRACKETS FROM THE KIT'S LIBERTY
+KIT_PAD = 5e-12                     # s added to each end of a kit cell's window of D
+
+
+def kit_constraints(path, cell):
+    """Setup and hold of D against CLK in a kit cell's Liberty, interpolated at the constraint
+    search's slews, in s, by side and data edge."""
+    try:
+        group = parse_liberty(kitpair.cell_text(path, cell)).get_groups("cell")[0]
+    except kitpair.KitPairError as error:
+        raise StudyError(str(error)) from None
+    except Exception as error:
+        raise StudyError(f"{path}: {cell} can't be read ({type(error).__name__}: {error})") from None
+    found = {}
+    for pin in group.get_groups("pin"):
+        if str(pin.args[0]).strip('"') != "D":
+            continue
+        for timing in pin.get_groups("timing"):
+            kind = str(timing["timing_type"]).strip('"')
+            if kind not in CHECKS or str(timing["related_pin"]).strip('"') != "CLK":
+                continue
+            for name, edge in EDGES.items():
+                tables = timing.get_groups(name)
+                key = (CHECKS[kind], edge)
+                if not tables:
+                    continue
+                if len(tables) > 1 or key in found:
+                    raise StudyError(f"{path}: {cell} D holds two {kind} {name}")
+                try:
+                    table = tables[0]
+                    found[key] = 1e-9 * kitpair.interpolate(table.get_array("index_1")[0], table.get_array("index_2")[0],
+                                                            table.get_array("values"), sequential.CONSTRAINT_CLOCK_SLEW_NS,
+                                                            sequential.CONSTRAINT_DATA_SLEW_NS)
+                except (kitpair.KitPairError, TypeError, ValueError, IndexError, AttributeError) as error:
+                    raise StudyError(f"{path}: {cell} {kind} {name}: {error}") from None
+    missing = [f"{side} of D {measure.sense_name(edge)}" for side in CHECKS.values() for edge in EDGES.values() if (side, edge) not in found]
+    if missing:
+        raise StudyError(f"{path}: {cell} has no {', '.join(missing)}")
+    return found
+
+
+def kit_bracket(limits):
+    """Offsets of D rising from minus its hold to its setup, each end padded by KIT_PAD."""
+    return -limits["hold", 1] - KIT_PAD, limits["setup", 1] + KIT_PAD
+
+
+def clear_delay(path, cell, pin, output, slew, load):
+    """The delay of output from the clear pin's fall in a Liberty file, at slew (ns) and load (pF),
+    in s. The table is indexed by slew and then load, as our tables are."""
+    arcs = [timing for group in liberty_cell(path, cell).get_groups("pin") if str(group.args[0]).strip('"') == output
+            for timing in group.get_groups("timing")
+            if str(timing["timing_type"]).strip('"') == "clear" and str(timing["related_pin"]).strip('"') == pin]
+    if len(arcs) != 1:
+        raise StudyError(f"{path}: {cell} has {len(arcs)} clear arcs from {pin} to {output}, where one is needed")
+    tables = arcs[0].get_groups("cell_fall")
+    if len(tables) != 1:
+        raise StudyError(f"{path}: the clear arc of {cell} holds {len(tables)} cell_fall tables")
+    try:
+        values = tables[0].get_array("values")
+        if values.size == 1:
+            delay = float(values.flat[0])
+        else:
+            delay = kitpair.interpolate(tables[0].get_array("index_1")[0], tables[0].get_array("index_2")[0], values, slew, load)
+    except (kitpair.KitPairError, TypeError, ValueError, IndexError, AttributeError) as error:
+        raise StudyError(f"{path}: the clear arc of {cell}: {error}") from None
+    if not math.isfinite(delay) or delay <= 0:
+        raise StudyError(f"{path}: the clear delay of {cell} is {delay}")
+    return delay * 1e-9
+
+
 # ONE SUBJECT AT ONE CORNER
-def study(simulator, bracket):
+def study(simulator, bracket, widen=True, limit=None):
+    """The three curves from bracket and, where limit is given, the reset case judged against it."""
     started = time.monotonic()
-    found = {"capture": measure_curve(simulator.capture, *bracket, CAPTURE_PLAN)}
+    found = {"capture": measure_curve(simulator.capture, *bracket, CAPTURE_PLAN, widen=widen)}
     for kind in ("master", "slave"):
         low, high = (share * simulator.corner.vdd for share in LOOP_START)
         found[kind] = measure_curve(lambda value, tolerance, kind=kind: simulator.loop(kind, value, tolerance), low, high, LOOP_PLAN)
+    if limit is not None:
+        found["reset"] = simulator.reset(found["capture"]["critical"], limit)
     found["runs"] = simulator.runs
     found["minutes"] = (time.monotonic() - started) / 60
     return found
@@ -611,27 +770,53 @@ def figures_of(cell, reference):
     }
 
 
-def measure_subject(subject, corner, netlist, head, folder, char):
-    bracket, source = starting_bracket(char, corner.name, subject.cell)
-    simulator = Simulator(subject, corner, netlist, head, folder)
+def reset_figures(verdict, subject):
+    """The reset case's printed figures, in ps."""
+    cleared = verdict["cleared_s"]
+    return {"reset_q1_ps": cleared[subject.probe()] * 1e12, "reset_q_ps": cleared["q"] * 1e12,
+            "reset_limit_ps": verdict["limit_s"] * 1e12, "reset_margin_ps": verdict["margin_s"] * 1e12}
+
+
+def describe_reset(verdict, subject):
+    shown = []
+    for net, name in ((subject.probe(), "q1"), ("q", "Q")):
+        time = verdict["cleared_s"][net]
+        shown.append(f"{name} not low at the release" if net in verdict["high_at_release"] else f"{name} low {time * 1e12:.1f} ps after it")
+    return [f"{subject.name}, {subject.clear} falling {RESET_AFTER * 1e12:.0f} ps after CLK at the critical offset, "
+            f"{subject.master[0]} then at {verdict['master_v']:.4f} V: {' and '.join(shown)}, against "
+            f"{verdict['limit_s'] * 1e12:.1f} ps (the Liberty's clear delay plus {CLEAR_MARGIN:.0%}); "
+            f"{subject.master[0]} at {verdict['master_release_v']:.4f} V at the release"]
+
+
+def measure_subject(subject, corner, netlist, head, folder, bracket, source, widen=True, limit=None):
+    """The curves of one subject from bracket, found from source, and the reset case where limit
+    is given, with the lines that show them."""
+    simulator = Simulator(subject, corner, netlist, head, folder, reset=limit is not None)
     try:
-        found = study(simulator, bracket)
+        found = study(simulator, bracket, widen, limit)
+    except StudyError as error:
+        raise StudyError(f"{error} (bracket from {source})") from None
     finally:
         simulator.close()
     lines = [f"{subject.name} at {corner.name}: bracket {bracket[0] * 1e12:.3f} to {bracket[1] * 1e12:.3f} ps from {source}"]
-    return found, lines + describe(found, subject, corner.name)
+    lines += describe(found, subject, corner.name)
+    if limit is not None:
+        lines += describe_reset(found["reset"], subject)
+    return found, lines
 
 
 def reference_job(job):
-    """One kit reference at one corner, for the pool: its record's path, or the error's text."""
-    cell, corner, netlist, out, char = job
+    """One kit reference at one corner, for the pool: its record's path, or the error's text. The
+    bracket is the kit's own window of D, and is not widened."""
+    cell, corner, netlist, out, _ = job
     subject = SUBJECTS[cell]
     try:
+        liberty = kitpair.kit_liberty(corner)
+        limits = kit_constraints(liberty, subject.cell)
         head = f"* metastability of {cell} at {corner.name}\n{spice.header(corner)}.include {netlist}\n"
-        found, lines = measure_subject(subject, corner, netlist, head, Path(out) / f"{subject.name}_{corner.name}", char)
-        setups = kitpair.kit_constraints(kitpair.kit_liberty(corner), sequential.CONSTRAINT_CLOCK_SLEW_NS, sequential.CONSTRAINT_DATA_SLEW_NS)
-        setup = max(setups["setup_rising", "rise_constraint"], setups["setup_rising", "fall_constraint"]) * 1e-9
-        figures = summary(found, setup)
+        found, lines = measure_subject(subject, corner, netlist, head, Path(out) / f"{subject.name}_{corner.name}",
+                                       kit_bracket(limits), f"the kit's Liberty, {liberty.name}", widen=False)
+        figures = summary(found, max(limits["setup", 1], limits["setup", -1]))
     except (StudyError, cells.CellError, spice.SpiceError, measure.MeasureError, kitpair.KitPairError, OSError) as error:
         return None, f"{subject.name} at {corner.name}: {' '.join(str(error).split())}"
     path = Path(out) / f"{subject.name}_{corner.name}.json"
@@ -668,15 +853,22 @@ def bench_main(arguments):
         raise StudyError(f"{arguments.cell}: not a synchroniser with a kit reference")
     values, corner = signoff_corner()
     reference, reference_data = read_reference(Path(arguments.out) / f"{SUBJECTS[REFERENCE[arguments.cell]].name}_{corner.name}.json", corner)
-    limits = read_constraints(corner_liberty(arguments.liberty, corner), subject.cell, "D", "CLK")
+    liberty = corner_liberty(arguments.liberty, corner)
+    limits = read_constraints(liberty, subject.cell, "D", "CLK")
     setup = max(value for (side, _), value in limits.items() if side == "setup")
+    limit = None
+    if subject.clear:
+        limit = (1 + CLEAR_MARGIN) * clear_delay(liberty, subject.cell, subject.clear, "Q", CLOCK_SLEW * 1e9, LOAD * 1e12)
+    bracket, source = starting_bracket(arguments.char, corner.name, subject.cell)
     netlist = Path(values["netlist"]).resolve()
     head = (f"* metastability of {subject.cell} at {corner.name}\n.include {Path(values['header']).resolve()}\n"
             f".param vdd={corner.vdd!r}\n.include {netlist}\n")
     folder = Path(values["dir"]).resolve()
-    found, lines = measure_subject(subject, corner, netlist, head, folder, arguments.char)
+    found, lines = measure_subject(subject, corner, netlist, head, folder, bracket, source, limit=limit)
     cell = summary(found, setup)
     figures = figures_of(cell, reference)
+    if limit is not None:
+        figures.update(reset_figures(found["reset"], subject))
     print("\n".join(lines))
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
@@ -704,7 +896,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/study", help="folder of the kit references")
     parser.add_argument("--netlist", help="extracted netlist of a kit reference; a bench takes $SIGNOFF_NETLIST")
     parser.add_argument("--char", default="build/char", help="characterisation records, for the starting brackets")
-    parser.add_argument("--liberty", default="lib", help="folder of the corners' Liberty files, for a bench's next-stage setup")
+    parser.add_argument("--liberty", default="lib", help="folder of the corners' Liberty files, for a bench's next-stage setup and clear delay")
     arguments = parser.parse_args(argv)
     try:
         if arguments.mode == "reference":

@@ -12,8 +12,9 @@ import numpy as np
 from whetsync.char import cells, measure, sequential, spice
 from whetsync.char.combinational import ramp_time
 from whetsync.study import meta, runrecord
-from whetsync.study.clock import printed, pwl
-from whetsync.study.schmitt import ENVIRONMENT, StudyError, fail
+from whetsync.char.clockload import pwl
+from whetsync.study.clock import printed
+from whetsync.study.bench import ENVIRONMENT, StudyError, fail
 
 # CORNERS
 # q1 comes closest to the closing of stage 2's input gate where the phases and the first stage
@@ -99,13 +100,19 @@ def start_levels(subject, condition):
 
 
 # DECK
+def instance(netlist, subject):
+    """The cell, with a clear pin held high."""
+    nodes = {**cells.SUPPLY_NODES, **subject.held()}
+    return f"xcell {' '.join(nodes.get(port, port) for port in cells.ports(netlist, subject.cell))} {subject.cell}"
+
+
 def deck(subject, condition, netlist, header):
     """One run in its own deck, from both stages at the old level to Q at the new one."""
     vdd = condition.vdd
     step, stop = sequential.whole_steps(END + TAIL, MAX_STEP)
     lines = [f"* {TITLE}, {subject.cell}, {condition.text()}", header.rstrip("\n"), f".include {netlist}",
              f"vsupply VPWR 0 {vdd!r}", f"vclock CLK 0 pwl({pwl(clock_points(condition.slew, vdd))})",
-             f"vdata D 0 pwl({pwl(data_points(condition))})", cells.instance(netlist, subject.cell), f"cload Q 0 {LOAD!r}",
+             f"vdata D 0 pwl({pwl(data_points(condition))})", instance(netlist, subject), f"cload Q 0 {LOAD!r}",
              ".ic " + " ".join(f"v({net})={level * vdd!r}" for net, level in start_levels(subject, condition).items()),
              ".control", f"tran {step}f {stop}f 0 {step}f",
              f"write {RAW} v(clk) v(d) v(q) v({subject.net('q1')}) v({subject.net('m2')})", ".endc", ".end"]

@@ -9,6 +9,7 @@ import numpy as np
 
 from whetsync.char import cells, measure, spice
 from whetsync.study import runrecord
+from whetsync.study.bench import ENVIRONMENT, FAILURES, StudyError, fail, report
 
 # DC SWEEPS
 # A fixed count of steps from rail to rail gives 0.45 mV at 1.8 V and 0.4 mV at 1.6 V, inside the
@@ -20,16 +21,6 @@ RESOLUTION = 1e-3                   # V, largest step a threshold may be read fr
 ROUNDING = 1e-12                    # V, over RESOLUTION, as ngspice sums the swept value
 SWEEPS = {"up.raw": 1, "down.raw": -1}
 CURVE_POINTS = 100                  # of each sweep kept for the datasheet's plot
-
-ENVIRONMENT = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "dir": "SIGNOFF_DIR", "vdd": "SIGNOFF_VDD"}
-
-
-class StudyError(Exception):
-    pass
-
-
-FAILURES = (StudyError, cells.CellError, spice.SpiceError, measure.MeasureError, OSError)
-
 
 @dataclass(frozen=True)
 class Bench:
@@ -174,16 +165,6 @@ def transfer_curves(waves, bench):
         kept = sorted(set(range(0, vin.size, step)) | {vin.size - 1})
         curves["up" if edge > 0 else "down"] = [[round(float(vin[index]), 6), round(float(vout[index]), 6)] for index in kept]
     return curves
-
-
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
-
-
-def fail(prog, error):
-    print(f"{prog}: {' '.join(str(error).split())}", file=sys.stderr)
-    return 1
 
 
 def main(argv=None):

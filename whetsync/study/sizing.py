@@ -15,7 +15,7 @@ from whetsync.kit import ROW_HEIGHT, SITE_WIDTH
 from whetsync.char import cells, measure, sequential, spice
 from whetsync.layout import stage, stitch
 from whetsync.study import choice, clock, meta, race, runrecord
-from whetsync.study.schmitt import StudyError, fail
+from whetsync.study.bench import StudyError, fail
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "whs_sync2_1"

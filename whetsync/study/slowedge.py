@@ -5,6 +5,7 @@ import numpy as np
 
 from whetsync.char import cells, measure, spice
 from whetsync.study import schmitt
+from whetsync.study.bench import FAILURES, fail, report
 
 # RAMPS
 RAMP = 10e-6
@@ -124,9 +125,9 @@ def main(argv=None):
         ramp, extra = ramp_figures(waves[TRANSIENT], bench)
         figures = {"dc_vs_ramp_mv": largest_difference(dc, ramp) * 1e3, "extra_edges": extra}
         schmitt.write_record(bench, "slowedge", figures, thresholds_v={"dc": list(dc), "ramp": list(ramp)})
-    except schmitt.FAILURES as error:
-        return schmitt.fail("slowedge", error)
-    schmitt.report(figures)
+    except FAILURES as error:
+        return fail("slowedge", error)
+    report(figures)
     return 0
 
 

@@ -6,9 +6,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from whetsync.char import cells, measure, spice
-from whetsync.study import clock, meta
-from whetsync.study.schmitt import StudyError, fail
+from whetsync.char import cells, clockload, measure, spice
+from whetsync.study import meta
+from whetsync.study.bench import StudyError, fail
 
 AGREEMENT = 0.03                    # largest share by which the groups' sum may miss the bench's idle figure
 RAILS = ("VPWR", "VGND")
@@ -219,7 +219,7 @@ class Split:
         return sum(self.parts[key]) / self.copies
 
 
-def split_subject(subject, plan, corner, netlist, head, folder, length=clock.LENGTH):
+def split_subject(subject, plan, corner, netlist, head, folder, length=clockload.LENGTH):
     """The clock bench's idle energy a cycle, split by group of devices. In a copy of the extracted
     netlist, every device of a group with VPWR at an end of its channel is moved onto the group's
     own supply port, which the bench's deck feeds from its own source at VDD, and each source's
@@ -236,8 +236,8 @@ def split_subject(subject, plan, corner, netlist, head, folder, length=clock.LEN
 
     netlist = Path(netlist).resolve()
     ports = [supply_port(key) for key in members]
-    whole, end = clock.deck(subject, netlist, f"{head}.include {netlist}\n", corner.vdd, runs=RUNS, length=length, prefix="whole_")
-    split, _ = clock.deck(subject, split_path, f"{head}.include {split_path}\n", corner.vdd, runs=RUNS, length=length,
+    whole, end = clockload.deck(subject, netlist, f"{head}.include {netlist}\n", corner.vdd, runs=RUNS, length=length, prefix="whole_")
+    split, _ = clockload.deck(subject, split_path, f"{head}.include {split_path}\n", corner.vdd, runs=RUNS, length=length,
                           supplies=ports, prefix="split_")
     (folder / "whole.sp").write_text(whole)
     (folder / "split.sp").write_text(split)
@@ -247,12 +247,12 @@ def split_subject(subject, plan, corner, netlist, head, folder, length=clock.LEN
 
     for deck in ("whole", "split"):
         for level, run in enumerate(RUNS):
-            clock.check_idle(waves[f"{deck}_{run}.raw"], corner.vdd, level, length)
+            clockload.check_idle(waves[f"{deck}_{run}.raw"], corner.vdd, level, length)
 
     def idle(deck, source="vsupply"):
-        return clock.idle_energy(*(clock.cycle_energy(waves[f"{deck}_{run}.raw"], corner.vdd, length, source) for run in RUNS))
+        return clockload.idle_energy(*(clockload.cycle_energy(waves[f"{deck}_{run}.raw"], corner.vdd, length, source) for run in RUNS))
 
-    nodes = clock.supply_nodes(subject, ports)
+    nodes = clockload.supply_nodes(subject, ports)
     parts = {key: [idle("split", f"v{nodes[supply_port(key), copy]}") for copy in range(1, subject.copies + 1)] for key in members}
     return Split(subject.name, subject.cell, subject.copies, idle("whole"), parts, idle("split"),
                  {key: len(devices) for key, devices in members.items()})
@@ -318,10 +318,10 @@ def table(found):
     return lines
 
 
-def report(found, corner, length=clock.LENGTH):
+def report(found, corner, length=clockload.LENGTH):
     lines = [f"# Idle energy by group at {corner.name}", "",
              "We split the clock bench's idle energy a cycle from VPWR by the supply of each group of devices. The "
-             f"bench runs at {1e-6 / clock.PERIOD:.0f} MHz with {clock.LOAD * 1e15:g} fF on Q, and the idle figure is the "
+             f"bench runs at {1e-6 / clockload.PERIOD:.0f} MHz with {clockload.LOAD * 1e15:g} fF on Q, and the idle figure is the "
              f"mean of D held low and D held high over {length.measured} cycles after {length.settle}.", "",
              "- A device belongs to the group of the net it drives. That is the end of its channel away from a rail, or "
              "for a transfer device the end that no port and no device with a rail drives.",

@@ -182,17 +182,20 @@ def _cell_group(record):
 
 # SEQUENTIAL CELLS
 # A cell of several stages holds one state variable a stage, which an ff group can't, so its
-# function is a statetable whose internal nodes IQ1 to IQn shift on each rising clock edge.
+# function is a statetable whose internal nodes IQ1 to IQn shift on each rising clock edge. A
+# cell with a clear has it as the last input, and its first row clears every stage while the
+# clear is low.
 
-def statetable(inputs, stages):
+def statetable(inputs, stages, clear=False):
     nodes = [f"IQ{index}" for index in range(1, stages + 1)]
-    rows = []
+    released = " H" if clear else ""
+    rows = [f"- - L : {' '.join('-' * stages)} : {' '.join('L' * stages)}"] if clear else []
     for data in "LH":
         for held in itertools.product("LH", repeat=stages - 1):
             current = " ".join((*held, "-"))
             following = " ".join((data, *held))
-            rows.append(f"R {data} : {current} : {following}")
-    rows.append(f"~R - : {' '.join('-' * stages)} : {' '.join('N' * stages)}")
+            rows.append(f"R {data}{released} : {current} : {following}")
+    rows.append(f"~R -{released} : {' '.join('-' * stages)} : {' '.join('N' * stages)}")
     table = ", \\\n                     ".join(rows)
     return (f'        statetable ("{" ".join(inputs)}", "{" ".join(nodes)}") {{\n'
             f'            table : "{table}";\n'
@@ -215,15 +218,36 @@ def constraint_groups(clock, constraints):
     return text
 
 
+def reset_groups(clock, reset, pin, recovery, removal):
+    text = (f"            /* Recovery and removal of the first stage at {reset} {recovery['reset_slew_ns']:g} ns and {clock} "
+            f"{recovery['clock_slew_ns']:g} ns with D high: recovery where clock-to-q1 has risen {recovery['pushout']:.0%} above its "
+            f"least value, removal the earliest release after the critical offset at which q1 stays within "
+            f"{removal['peak_limit']:.0%} of VDD of ground. */\n")
+    for kind, found in (("recovery_rising", recovery), ("removal_rising", removal)):
+        text += f'            timing () {{\n                related_pin : "{clock}";\n                timing_type : "{kind}";\n'
+        text += scalar("rise_constraint", found[kind]["rise_ns"], 16) + "            }\n"
+    text += f"            /* The least low pulse that clears q1 and Q from high, on {pin['pulse_slew_ns']:g} ns edges. */\n"
+    text += f'            timing () {{\n                related_pin : "{reset}";\n                timing_type : "min_pulse_width";\n'
+    text += scalar("fall_constraint", pin["min_pulse_width_low_ns"], 16) + "            }\n"
+    return text
+
+
+def input_power(pin):
+    return ("            internal_power () {\n" + scalar("rise_power", pin["energy_pj"]["rise"], 16)
+            + scalar("fall_power", pin["energy_pj"]["fall"], 16) + "            }\n")
+
+
 def sequential_group(record):
     roles = record["sequential"]
     clock, data, output = roles["clock"], roles["data"], roles["output"]
+    reset = roles.get("reset")
     pins = record["pins"]
     arcs = record["arcs"]
-    if sorted(pins) != sorted((clock, data, output)):
-        raise ValueError(f"pins {' '.join(sorted(pins))} are not {clock} {data} {output}")
+    inputs = (clock, data, reset) if reset else (clock, data)
+    if sorted(pins) != sorted((*inputs, output)):
+        raise ValueError(f"pins {' '.join(sorted(pins))} are not {' '.join(inputs)} {output}")
     slews = arcs[0]["slews_ns"]
-    table, nodes = statetable((clock, data), roles["stages"])
+    table, nodes = statetable(inputs, roles["stages"], bool(reset))
     text = cell_head(record) + table + PG_PINS
 
     text += pin_head(clock, pins[clock]) + '            clock : "true";\n'
@@ -238,20 +262,26 @@ def sequential_group(record):
     text += "            }\n        }\n"
 
     text += pin_head(data, pins[data]) + f"            max_transition : {max(slews):.4f};\n"
-    text += "            internal_power () {\n"
-    text += scalar("rise_power", pins[data]["energy_pj"]["rise"], 16) + scalar("fall_power", pins[data]["energy_pj"]["fall"], 16)
-    text += "            }\n"
+    text += input_power(pins[data])
     text += constraint_groups(clock, record["constraints"]) + "        }\n"
+
+    if reset:
+        text += pin_head(reset, pins[reset]) + f"            max_transition : {max(slews):.4f};\n"
+        text += input_power(pins[reset])
+        text += reset_groups(clock, reset, pins[reset], record["recovery"], record["removal"]) + "        }\n"
 
     text += pin_head(output, pins[output])
     text += f'            state_function : "{nodes[-1]}";\n'
     text += f"            max_capacitance : {number(pins[output]['max_capacitance_pf'])};\n"
     text += '            power_down_function : "(!VPWR + VGND)";\n'
     text += "            /* The internal energy of each edge of Q holds that of the first stage's edge a cycle earlier. */\n"
+    kinds = {(clock, "rising_edge")} | ({(reset, "clear")} if reset else set())
     for arc in arcs:
-        if arc["pin"] != output or arc["related_pin"] != clock or arc["timing_type"] != "rising_edge":
+        if arc["pin"] != output or (arc["related_pin"], arc["timing_type"]) not in kinds:
             raise ValueError(f"an arc from {arc['related_pin']} to {arc['pin']} of type {arc['timing_type']}")
         text += arc_groups(arc)
+    if {(arc["related_pin"], arc["timing_type"]) for arc in arcs} != kinds:
+        raise ValueError(f"the arcs to {output} are not {' and '.join(sorted(kind for _, kind in kinds))}")
     text += "        }\n"
     for node in nodes:
         text += (f'        pin ("{node}") {{\n            direction : "internal";\n            internal_node : "{node}";\n'
@@ -259,20 +289,28 @@ def sequential_group(record):
     return text + "    }\n"
 
 
+# A clear arc has falling tables alone, and the others all four.
+ARC_TABLES = {"clear": ("cell_fall", "fall_transition")}
+
+
 def arc_groups(arc):
     slews, loads = arc["slews_ns"], arc["loads_pf"]
     shape = (len(slews), len(loads))
     tables = {**arc["delay_ns"], **arc["transition_ns"]}
-    for key in DELAY_TABLES:
+    kind = arc.get("timing_type", "combinational")
+    names = ARC_TABLES.get(kind, DELAY_TABLES)
+    for key in names:
         if (len(tables[key]), *{len(line) for line in tables[key]}) != shape:
             raise ValueError(f"{key} is not {shape[0]} by {shape[1]}")
     text = '            timing () {\n'
     text += f'                related_pin : "{arc["related_pin"]}";\n'
     text += f'                timing_sense : "{arc["timing_sense"]}";\n'
-    text += f'                timing_type : "{arc.get("timing_type", "combinational")}";\n'
-    for key in DELAY_TABLES:
+    text += f'                timing_type : "{kind}";\n'
+    for key in names:
         text += table(key, "delay_5x5", slews, loads, tables[key], 16)
     text += "            }\n"
+    if kind in ARC_TABLES:
+        return text
     text += '            internal_power () {\n'
     text += f'                related_pin : "{arc["related_pin"]}";\n'
     text += table("rise_power", "energy_5x5", slews, loads, arc["energy_pj"]["rise"], 16)

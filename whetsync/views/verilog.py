@@ -11,7 +11,12 @@ SLEW_INDEX = 1
 LOAD_INDEX = 2
 SENSES = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
 EDGES = {"rising_edge": "posedge"}
-CHECKS = {"setup_rising": ("setup", "posedge"), "hold_rising": ("hold", "posedge")}
+CLEARS = {"clear": "negedge"}
+# Each pair of limits is one timing check, which keeps both signed.
+CHECKS = {"setup_rising": ("setuphold", "setup", "posedge"), "hold_rising": ("setuphold", "hold", "posedge"),
+          "recovery_rising": ("recrem", "recovery", "posedge"), "removal_rising": ("recrem", "removal", "posedge")}
+PAIRS = {"setuphold": ("setup", "hold"), "recrem": ("recovery", "removal")}
+WIDTHS = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
 # Declared by the model for its timing checks, as are the delayed copies of the pins (CLK_delayed, D_delayed)
 NOTIFIER = "notifier"
 AWAKE = "awake"
@@ -42,7 +47,7 @@ def entry(group, name, path):
     loads = tables[0].get_array("index_2")[0]
     if values.shape[0] <= SLEW_INDEX or values.shape[1] <= LOAD_INDEX:
         raise VerilogError(f"{path}: {name} has no entry {SLEW_INDEX}, {LOAD_INDEX}")
-    return float(values[SLEW_INDEX, LOAD_INDEX]), float(slews[SLEW_INDEX]), float(loads[LOAD_INDEX])
+    return float(values[SLEW_INDEX, LOAD_INDEX]), (float(slews[SLEW_INDEX]), float(loads[LOAD_INDEX]))
 
 
 def attribute(group, key):
@@ -54,7 +59,10 @@ def scalar(timing, name, arc, path):
     tables = timing.get_groups(name)
     if len(tables) != 1:
         raise VerilogError(f"{path}: {len(tables)} {name} groups in the {arc}")
-    values = tables[0].get_array("values")
+    try:
+        values = tables[0].get_array("values")
+    except (ValueError, TypeError):
+        raise VerilogError(f"{path}: the {name} of the {arc} is not a number") from None
     template = str(tables[0].args[0]).strip('"') if tables[0].args else None
     if template != "scalar" or values.size != 1:
         raise VerilogError(f"{path}: the {name} of the {arc} is a table ({template}), and only scalar constraints can be written")
@@ -63,15 +71,42 @@ def scalar(timing, name, arc, path):
 
 def check_lines(limits, cell, path):
     lines = []
-    for (data, clock, edge), found in sorted(limits.items()):
-        for kind in ("setup", "hold"):
+    for (task, data, clock, edge), found in sorted(limits.items(), key=lambda item: (list(PAIRS).index(item[0][0]), item[0])):
+        for kind in PAIRS[task]:
             if kind not in found:
                 other = next(iter(found))
                 raise VerilogError(f"{path}: {cell} has a {other} of {data} to {edge} {clock} and no {kind}")
+        first, second = (found[kind] for kind in PAIRS[task])
+        if task == "recrem":
+            # the release of the clear is the reference event, and the clock edge the data event
+            lines.append(f"$recrem (posedge {data}, {edge} {clock}, {first[0]:.3f}, {second[0]:.3f}, {NOTIFIER}, {AWAKE}, {AWAKE}, "
+                         f"{data}_delayed, {clock}_delayed);")
+            continue
         for data_edge, way in (("posedge", 0), ("negedge", 1)):
-            setup, hold = found["setup"][way], found["hold"][way]
-            lines.append(f"$setuphold ({edge} {clock}, {data_edge} {data}, {setup:.3f}, {hold:.3f}, {NOTIFIER}, {AWAKE}, {AWAKE}, "
+            lines.append(f"$setuphold ({edge} {clock}, {data_edge} {data}, {first[way]:.3f}, {second[way]:.3f}, {NOTIFIER}, {AWAKE}, {AWAKE}, "
                          f"{clock}_delayed, {data}_delayed);")
+    return lines
+
+
+def limit_pair(timing, kind, arc, path):
+    """The rise and fall limits of a check. A recovery or removal has the release's alone."""
+    if CHECKS[kind][0] == "recrem":
+        if timing.get_groups("fall_constraint"):
+            raise VerilogError(f"{path}: the {arc} has a fall_constraint, and a release only rises")
+        return scalar(timing, "rise_constraint", arc, path), None
+    return scalar(timing, "rise_constraint", arc, path), scalar(timing, "fall_constraint", arc, path)
+
+
+def width_lines(timing, name, related, cell, path):
+    if related != name:
+        raise VerilogError(f"{path}: the min_pulse_width of {name} in {cell} is related to {related}")
+    lines = []
+    for table, edge in WIDTHS.items():
+        if timing.get_groups(table):
+            width = scalar(timing, table, f"min_pulse_width of {name} in {cell}", path)
+            lines.append(f"$width ({edge} {name} &&& {AWAKE}, {width:.3f}, 0, {NOTIFIER});")
+    if not lines:
+        raise VerilogError(f"{path}: the min_pulse_width of {name} in {cell} has no limit")
     return lines
 
 
@@ -79,7 +114,7 @@ def specify_lines(library, cell, path):
     groups = [group for group in library.get_groups("cell") if group.args and str(group.args[0]).strip('"') == cell]
     if len(groups) != 1:
         raise VerilogError(f"{path}: {len(groups)} cells named {cell}")
-    lines, edges, limits = [], [], {}
+    lines, edges, limits, widths = [], [], {}, []
     conditions = set()
     for pin in groups[0].get_groups("pin"):
         name = str(pin.args[0]).strip('"')
@@ -87,19 +122,27 @@ def specify_lines(library, cell, path):
             kind = attribute(timing, "timing_type") or "combinational"
             related = attribute(timing, "related_pin")
             if kind in CHECKS:
-                check, edge = CHECKS[kind]
+                task, check, edge = CHECKS[kind]
                 arc = f"{kind} of {name} to {related} in {cell}"
-                found = limits.setdefault((name, related, edge), {})
+                found = limits.setdefault((task, name, related, edge), {})
                 if check in found:
                     raise VerilogError(f"{path}: two groups hold the {arc}")
-                found[check] = (scalar(timing, "rise_constraint", arc, path), scalar(timing, "fall_constraint", arc, path))
+                found[check] = limit_pair(timing, kind, arc, path)
                 continue
-            if kind not in EDGES and kind != "combinational":
+            if kind == "min_pulse_width":
+                widths += width_lines(timing, name, related, cell, path)
+                continue
+            if kind not in EDGES and kind not in CLEARS and kind != "combinational":
                 raise VerilogError(f"{path}: {cell} has a timing_type {kind!r}, which this writer does not know")
-            rise, slew, load = entry(timing, "cell_rise", path)
-            fall, *where = entry(timing, "cell_fall", path)
-            conditions.add((slew, load))
-            conditions.add(tuple(where))
+            fall, where = entry(timing, "cell_fall", path)
+            conditions.add(where)
+            if kind in CLEARS:
+                if timing.get_groups("cell_rise"):
+                    raise VerilogError(f"{path}: the clear of {name} by {related} in {cell} has a cell_rise")
+                lines.append(f"({CLEARS[kind]} {related} => ({name} +: {related})) = ({fall:.3f});")
+                continue
+            rise, where = entry(timing, "cell_rise", path)
+            conditions.add(where)
             if kind in EDGES:
                 edges.append((EDGES[kind], related, name, rise, fall))
                 continue
@@ -108,23 +151,30 @@ def specify_lines(library, cell, path):
                 raise VerilogError(f"{path}: {cell} has a timing sense {sense!r}")
             lines.append(f"({related} {SENSES[sense]} {name}) = ({rise:.3f}, {fall:.3f});")
 
-    # The data source of an edge path is the pin checked against its clock.
+    # The data source of an edge path is the pin with a setup and hold to its clock.
+    paths = []
     for edge, clock, output, rise, fall in edges:
-        sources = sorted({data for data, reference, _ in limits if reference == clock})
+        sources = sorted({data for task, data, reference, _ in limits if task == "setuphold" and reference == clock})
         if len(sources) != 1:
             raise VerilogError(f"{path}: {cell} has {len(sources)} pins with a setup or hold to {clock}, "
                                f"and the path to {output} needs one as its data source")
-        lines.append(f"({edge} {clock} => ({output} : {sources[0]})) = ({rise:.3f}, {fall:.3f});")
+        paths.append(f"({edge} {clock} => ({output} : {sources[0]})) = ({rise:.3f}, {fall:.3f});")
+    lines = paths + lines
     if not lines:
         raise VerilogError(f"{path}: {cell} has no timing arc")
     if len(conditions) != 1:
         raise VerilogError(f"{path}: the tables of {cell} do not share their indexes")
-    return lines + check_lines(limits, cell, path), conditions.pop(), bool(limits)
+    kinds = {task for task, *_ in limits} | ({"width"} if widths else set())
+    return lines + check_lines(limits, cell, path) + widths, conditions.pop(), kinds
+
+
+CHECK_NAMES = {"setuphold": ("setup", "hold"), "recrem": ("recovery", "removal"), "width": ("pulse width",)}
 
 
 def block(lines, condition, checked, liberty, indent):
     slew, load = condition
-    limits = " with its scalar setup and hold" if checked else ""
+    names = [name for kind in CHECK_NAMES if kind in checked for name in CHECK_NAMES[kind]]
+    limits = f" with its scalar {', '.join(names[:-1])}{' and ' if len(names) > 1 else ''}{names[-1]}" if names else ""
     text = f"{indent}// Delays from {Path(liberty).stem} at {slew:g} ns input slew and {load:g} pF{limits}, written by whetsync/views/verilog.py\n"
     text += f"{indent}specify\n"
     text += "".join(f"{indent}    {line}\n" for line in lines)

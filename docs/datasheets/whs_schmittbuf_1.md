@@ -67,5 +67,5 @@ Each run is named by a digest of the inputs of its benches (the extracted netlis
 
 | corner | process | VDD (V) | temperature (C) | run digest |
 |---|---|---|---|---|
-| tt | tt | 1.80 | 25 | 10429f7782129b46 |
-| ss | ss | 1.60 | 100 | c8231b6d4e6149ef |
+| tt | tt | 1.80 | 25 | 8b1e4a6da9636c13 |
+| ss | ss | 1.60 | 100 | 04b90eaa4c7b9ba2 |

@@ -42,29 +42,37 @@ MTBF = Tc e^E / (N T0) for one input, with a 100 MHz clock at 50% duty and 10 MH
 
 | figure | tt | ss | two dfxtp_1 tt | two dfxtp_1 ss |
 |---|---|---|---|---|
-| tau, the slower loop (ps) | 58.13 | 109.44 | 70.59 | 186.86 |
-| tau from the slope of clock-to-q1 (ps) | 48.86 | 95.33 | 70.59 | 165.78 |
+| tau, the slower loop (ps) | 58.13 | 109.44 | 70.76 | 186.86 |
+| tau from the slope of clock-to-q1 (ps) | 48.86 | 95.33 | 70.76 | 166.41 |
 | tau, isolated master loop (ps) | 54.63 | 99.71 | 72.39 | 168.55 |
 | tau, isolated slave loop (ps) | 58.13 | 109.44 | 68.30 | 186.86 |
-| T0 (ps) | 114845.5 | 84840.9 | 1316.9 | 550.6 |
-| MTBF exponent | 188.29 | 98.04 | 142.81 | 55.66 |
-| MTBF (years) | 1.633e+66 | 1.417e+27 | 2.535e+48 | 8.580e+10 |
-| tau against the kit pair (%) | 82.3 | 58.6 | - | - |
+| T0 (ps) | 114845.5 | 84840.9 | 1267.3 | 520.3 |
+| MTBF exponent | 188.29 | 98.04 | 142.64 | 55.55 |
+| MTBF (years) | 1.633e+66 | 1.417e+27 | 2.218e+48 | 8.099e+10 |
+| tau against the kit pair (%) | 82.1 | 58.6 | - | - |
 
 ![clock-to-q1 against the data offset](whs_sync2_1.svg)
 
 ## Clock load and energy
 
-The clock pin capacitance is the charge drawn from the clock source over a full edge over the swing, averaged over rise and fall. The energy is drawn from VPWR per cycle of a 100 MHz clock over 8 cycles after 3, into 2 fF on Q, with D idle (low and high averaged) and with D toggling every cycle. The energy of the clock and data drivers is not in it, and follows from the pin capacitances under Ports.
+The clock pin capacitance is the charge drawn from the clock source over a full edge over the swing, averaged over rise and fall. The energy is drawn from VPWR per cycle of a 100 MHz clock over 8 cycles after 3, into 2 fF on Q, with D idle (low and high averaged) and with D toggling every cycle.
+
+The drivers' share is paid by the user's clock and data drivers, and is not in the energy from VPWR. It is VDD times the charge that the CLK and D sources deliver from each rising edge to the next falling one, which is one CLK edge a cycle and, with D toggling, one D edge in two cycles. The rows with the drivers add it to the energy from VPWR.
 
 | figure | tt | ss | two dfxtp_1 tt | two dfxtp_1 ss |
 |---|---|---|---|---|
 | CLK capacitance (fF) | 1.622 | 1.576 | 4.076 | 3.986 |
 | energy per cycle, D idle (fJ) | 68.38 | 54.25 | 82.36 | 65.64 |
 | energy per cycle, D toggling (fJ) | 132.32 | 105.08 | 165.94 | 130.86 |
+| drivers' share, D idle (fJ) | 5.25 | 4.03 | 13.21 | 10.20 |
+| drivers' share, D toggling (fJ) | 17.09 | 13.29 | 16.21 | 12.51 |
+| energy per cycle with the drivers, D idle (fJ) | 73.63 | 58.28 | 95.57 | 75.84 |
+| energy per cycle with the drivers, D toggling (fJ) | 149.41 | 118.37 | 182.15 | 143.37 |
 | CLK capacitance against the kit pair (%) | 39.8 | 39.5 | - | - |
 | energy per cycle, D idle against the kit pair (%) | 83.0 | 82.6 | - | - |
 | energy per cycle, D toggling against the kit pair (%) | 79.7 | 80.3 | - | - |
+| energy per cycle with the drivers, D idle against the kit pair (%) | 77.0 | 76.8 | - | - |
+| energy per cycle with the drivers, D toggling against the kit pair (%) | 82.0 | 82.6 | - | - |
 
 ## Specification
 
@@ -89,5 +97,5 @@ Each run is named by a digest of the inputs of its benches (the extracted netlis
 
 | corner | process | VDD (V) | temperature (C) | run digest |
 |---|---|---|---|---|
-| tt | tt | 1.80 | 25 | 40626bbb2f88d0a4 |
-| ss | ss | 1.60 | 100 | 6ae81847c0aa0c96 |
+| tt | tt | 1.80 | 25 | 3c100595060cae3f |
+| ss | ss | 1.60 | 100 | 4cc05686e263bf26 |

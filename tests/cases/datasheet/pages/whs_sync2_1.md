@@ -55,16 +55,24 @@ MTBF = Tc e^E / (N T0) for one input, with a 100 MHz clock at 50% duty and 10 MH
 
 ## Clock load and energy
 
-The clock pin capacitance is the charge drawn from the clock source over a full edge over the swing, averaged over rise and fall. The energy is drawn from VPWR per cycle of a 100 MHz clock over 20 cycles after 5, into 2 fF on Q, with D idle (low and high averaged) and with D toggling every cycle. The energy of the clock and data drivers is not in it, and follows from the pin capacitances under Ports.
+The clock pin capacitance is the charge drawn from the clock source over a full edge over the swing, averaged over rise and fall. The energy is drawn from VPWR per cycle of a 100 MHz clock over 20 cycles after 5, into 2 fF on Q, with D idle (low and high averaged) and with D toggling every cycle.
+
+The drivers' share is paid by the user's clock and data drivers, and is not in the energy from VPWR. It is VDD times the charge that the CLK and D sources deliver from each rising edge to the next falling one, which is one CLK edge a cycle and, with D toggling, one D edge in two cycles. The rows with the drivers add it to the energy from VPWR.
 
 | figure | tt | ss | two dfxtp_1 tt | two dfxtp_1 ss |
 |---|---|---|---|---|
 | CLK capacitance (fF) | 1.619 | 1.573 | 4.076 | 3.986 |
 | energy per cycle, D idle (fJ) | 67.38 | 53.49 | 82.35 | 65.63 |
 | energy per cycle, D toggling (fJ) | 130.41 | 103.24 | 165.94 | 130.86 |
+| drivers' share, D idle (fJ) | 5.25 | 4.03 | 13.21 | 10.20 |
+| drivers' share, D toggling (fJ) | 17.09 | 13.29 | 16.21 | 12.51 |
+| energy per cycle with the drivers, D idle (fJ) | 72.64 | 57.52 | 95.56 | 75.83 |
+| energy per cycle with the drivers, D toggling (fJ) | 147.50 | 116.53 | 182.15 | 143.37 |
 | CLK capacitance against the kit pair (%) | 39.7 | 39.5 | - | - |
 | energy per cycle, D idle against the kit pair (%) | 81.8 | 81.5 | - | - |
 | energy per cycle, D toggling against the kit pair (%) | 78.6 | 78.9 | - | - |
+| energy per cycle with the drivers, D idle against the kit pair (%) | 76.0 | 75.9 | - | - |
+| energy per cycle with the drivers, D toggling against the kit pair (%) | 81.0 | 81.3 | - | - |
 
 ## Specification
 
