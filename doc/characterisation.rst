@@ -98,6 +98,29 @@ Constraints bench
 
 signoff's arcs check does not simulate the setup and hold of whs_sync2_1 ("not simulated, since no allowed input sequence shows them"), because it looks at Q one edge after the capture. The bench ``constraints_sync2_1`` (``whetsync/study/constraints.py``) stands in. At each corner it reads setup and hold from that corner's Liberty and simulates q1 on the netlist that signoff hands it, at the far offset, at each limit and 30% short of it (moved towards failure by 30% of its size, whatever its sign). q1 must capture at every limit, and 30% short it must miss or be pushed out more than 5% above its far value. Its two rows, ``constraints_sync2_1_capture`` and ``constraints_sync2_1_disturbed``, are the project's own, and the pending row ``tool:arcs:whs_sync2_1/constraints`` keeps the gap in sight.
 
+Cells with a clear
+------------------
+
+whs_sync2r_1 runs the jobs of whs_sync2_1 with RESET_B tied to VPWR, and four more at each corner. Each clear and pulse run is its own ngspice process, because in one session a waveform's breakpoints carried over into the next run, and a run that stops at the end of a slow RESET_B ramp with "timestep too small" is run again at a fifth of the step.
+
+==========  ==================================================================================================
+job         what it finds
+==========  ==================================================================================================
+clear       RESET_B falling to Q falling, 5 input slews by 5 loads, each entry the slower of a clear with CLK
+            low and one with CLK high, and RESET_B's capacitance and energy
+recovery    the release of RESET_B, with D high and a 1.5 ns RESET_B ramp, at which clock-to-q1 has risen 5%
+            above its least value, by the search of setup with the monotonic rule on the search's own points
+removal     the earliest release after the critical offset at which q1's peak through the capturing cycle stays
+            within 10% of VDD of ground, by a secant search on the peak with the Illinois rule, which stops
+            within 0.01% of VDD under the limit and returns a run that met it
+pulse       the shortest RESET_B low pulse, on 0.05 ns edges, that clears q1 and Q from high with CLK low and
+            with CLK high, by halving a 0 to 1 ns bracket 8 times (about 4 ps), the longer of the two
+==========  ==================================================================================================
+
+In the ``make check`` run of issue 31 on the 8-core machine whs_sync2r_1 took 231 runs and 498.4 s of ngspice at tt and 244 runs and 555.1 s at ss, against 159 and 158 runs for whs_sync2_1. The plan expected about 6 runs each for recovery and removal. The searches took 20 and 11 to 15, and the clear and pulse jobs about 100 s and 60 s a corner of ngspice on top.
+
+The Liberty gives recovery and removal as scalar ``recovery_rising`` and ``removal_rising`` groups on RESET_B against CLK, the pulse as a ``min_pulse_width`` group, and the clear as a ``clear``, ``positive_unate`` arc from RESET_B to Q. The statetable gains a first row, ``- - L : - - : L L``. The bench ``constraints_sync2r_1`` also simulates q1 at the Liberty recovery and removal and 30% short of each. At the recovery q1 must capture D high within the 5% pushout, and at the removal stay within 10% of VDD of ground. Because both limits lie exactly on their rules, the bench allows clock-to-q1 0.5 ps past the pushout and q1's peak 0.1% of VDD past 10% at the limit.
+
 Cross-checks
 ------------
 

@@ -9,7 +9,7 @@ Method
 Each subject runs in one ngspice process with one thread, driven through a pipe so that the models are read once and each run is decided from the one before. The process holds three circuits, because ``.ic`` cannot be changed between runs: the capture, the master loop and the slave loop.
 
 1. **Capture.** The clock and data edges and the load are those of the constraint search (CLK 0.15 ns, D 0.04 ns, 2 fF on Q), so the characteriser's critical offset holds. D rises as a tanh with the same 20% to 80% time, which puts no breakpoint into a run that moves with the offset. A run starts from an operating point with CLK and D low and every loop at its level, and stops as soon as q1 passes 95% of VDD (captured) or the master loop's first net is back within 5% of its old rail after both edges (missed). A run that does neither in 10 ns fails.
-2. **Critical offset.** Bisection starts from the characteriser's points of D rising on the setup side: the greatest offset that misses below the least that captures (for dfxtp_1 at ss, which is not characterised, 100 ps about its tt bracket). It runs at ordinary tolerances down to 100 fs. Then both ends are run at tight tolerances and the bracket is widened by its own width, up to six times, until they resolve to opposite rails (review S2), and the bisection goes on below 1e-19 s, a tenth of the fit's smallest offset.
+2. **Critical offset.** A cell's bisection starts from the characteriser's points of D rising on the setup side: the greatest offset that misses below the least that captures. A kit reference's starts from the kit's own Liberty for its corner, between minus hold and setup of D rising, padded by 5 ps, and stops with a message unless both ends resolve to opposite rails at ordinary tolerances (review U3, since issue 31; before, dfxtp_1 started from its characterisation points at tt and 100 ps about them at ss). It runs at ordinary tolerances down to 100 fs. Then both ends are run at tight tolerances and the bracket is widened by its own width, up to six times, until they resolve to opposite rails (review S2), and the bisection goes on below 1e-19 s, a tenth of the fit's smallest offset.
 3. **Slope.** Clock-to-q1 is run at three offsets a decade from 10 ps down to 1e-18 s past the critical offset. A point that resolves to the other side, and every point below it, is left out as under the solver's floor. From the smallest offset up, each point is run again ten times tighter until one moves by less than 1%, and the points below it are left out (review L3). The fit is a least-squares line of clock-to-q1 against the natural log of the offset over the deepest two decades that are left, and the bench fails when the local slopes of those two decades differ by more than 5% of the deeper one (review T1). Tau is minus the slope. The window in which a run is still unresolved at time t is 2 exp((intercept - t) / tau), both sides of the critical offset counted alike, so T0 = 2 exp(intercept / tau).
 4. **Isolated loops.** The master loop (m1 and m1_b, or a_466_413 and a_634_159 in dfxtp_1) with CLK held high and the slave loop (s1 and q1, or a_891_413 and a_1059_315) with CLK held low each start from ``.ic`` on their first net. Its value is bisected between 0.2 and 0.8 of VDD to the balance point, with the same tolerances, reruns and fit, at three values a decade from 1 mV down to 0.1 uV past it, each run timed to 10% from the rail (review L3). The offset is that of the first net, which ``.ic`` holds at the operating point. The second net follows through its inverter, so near the balance point the difference of the two moves in proportion and the slope is the same.
 5. **MTBF.** MTBF = Tc e^E / (N T0), Lecture 11 ("Synchronizers"), with Tc = 10 ns at 50% duty and N = 10 MHz. E = T_high / tau + (T_low - t_setup) / tau_slave. The high phase resolves in the master loop at the slope's tau, and the low phase in the slave loop, less the setup of the next stage (review S1). t_setup is the greater of the two data edges' setup of the corner's Liberty, ours for whs_sync2_1 (its first stage, which the second repeats) and the kit's for dfxtp_1 at CLK 0.15 ns and D 0.04 ns.

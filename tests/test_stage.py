@@ -153,3 +153,33 @@ def test_phase_drivers_end_at_their_last_finger(fingers):
     assert nm(clk_p) == nm(1.0 + (stage.PHASE["clk_p"] if fingers == 3 else stage.BLOCK["right"]))
     assert nm((pin[0] + pin[2]) / 2) == nm(1.0 + stage.BLOCK["gate_a"])
 
+
+
+# CELLS WITH A CLEAR
+def test_frame_of_a_cell_with_a_clear():
+    frame = stage.frame_of(ROOT / "cells" / "whs_sync2r_1" / "halves.sp", "whs_sync2r_1")
+    assert (frame.loop_fingers, frame.phase_fingers, frame.reset) == (1, 2, True)
+    assert list(frame.columns) == ["rst", "clk_n", "clk_p", "q1"]
+    assert frame.start == round(stage.STAGE_START + stage.COLUMN_PITCH, 3)
+    assert frame.half_sites == {"lower": 20, "upper": 20}
+
+
+def test_a_cell_without_a_clear_keeps_its_three_columns():
+    frame = stage.Frame()
+    assert list(frame.columns) == ["clk_n", "clk_p", "q1"] and frame.start == stage.STAGE_START
+
+
+def test_the_clear_devices_need_the_frame_of_a_cell_with_a_clear():
+    cell = CellDrawing("case_clear", 20)
+    for clear in (stage.lower_clear, stage.upper_clear):
+        with pytest.raises(DrawError, match="has no rst column"):
+            clear(cell, stage.Frame(), 3.0)
+
+
+def test_thin_line_runs_along_the_bottom_of_its_pads():
+    cell = CellDrawing("case_line", 10)
+    stage.thin_line(cell, 3.0, 1.0, stage.Y_N)
+    shapes = [polygon.bounding_box() for polygon in cell.cell.polygons if polygon.layer == kit.MET1[0]]
+    strip = [box for box in shapes if round(box[1][1] - box[0][1], 3) == kit.MET1_WIDTH]
+    assert len(shapes) == 3 and len(strip) == 1
+    assert round(strip[0][0][1], 3) == round(stage.Y_N - stage.BUS_HALF, 3)

@@ -215,3 +215,20 @@ def test_half_with_a_port_it_does_not_draw_stops(tmp_path):
     assert result.returncode != 0
     assert "EN" in result.stderr and "not drawn" in result.stderr
     assert not (tmp_path / "lower.gds").exists()
+
+
+def test_crossing_nets_run_both_ways():
+    nets = stitch.crossing_nets(ROOT / "cells" / "whs_sync2r_1" / "halves.sp", "whs_sync2r_1")
+    assert nets == ["clk_n", "clk_p", "q1", "rst"]
+
+
+def test_sync2r_halves_stitch_with_rst_crossing_down(tmp_path):
+    for half in ("lower", "upper"):
+        result = subprocess.run([sys.executable, str(ROOT / "cells" / "whs_sync2r_1" / f"draw_{half}.py"),
+                                 "--out", str(tmp_path / f"{half}.gds")], capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+    layout, columns = stitch.stitch("whs_sync2r_1", ROOT / "cells" / "whs_sync2r_1" / "halves.sp",
+                                    tmp_path / "lower.gds", tmp_path / "upper.gds")
+    assert columns == {net: round(x * 1000) for net, x in stage.columns(reset=True).items()}
+    texts = [shape.text.string for shape in layout.top_cell().shapes(layout.layer(*kit.LI1_LABEL)).each() if shape.is_text()]
+    assert "RESET_B" in texts and "D" in texts and "rst" in texts

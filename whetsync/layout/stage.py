@@ -519,6 +519,8 @@ def lower_clear(cell, frame, m1_x):
     """Under the columns of the lower half: m1 to ground through a clk_p device and an rst
     device. The clk_p device is contacted under the clk_p column and the rst device's pad reaches
     the rst column at the left edge. Returns the li1 bottom of the rst column."""
+    if not frame.reset:
+        raise DrawError(f'{cell.name}: the frame of a cell without a clear has no rst column')
     cols = frame.columns
     node_m1 = round(frame.start - 2 * CONTACT_REACH - DIFF_SPACING, 3)
     clock_gate = round(node_m1 - CONTACT_PITCH, 3)
@@ -553,6 +555,8 @@ def upper_clear(cell, frame, m2_x):
     node: m2 to ground through two rst devices, one each side of its contact, and q1 to ground
     through a third. The gates are joined along the low poly run to a pad on the rst column.
     Returns the li1 bottom of the rst column."""
+    if not frame.reset:
+        raise DrawError(f'{cell.name}: the frame of a cell without a clear has no rst column')
     cols = frame.columns
     q1_gate = round(frame.start - CONTACT_PITCH, 3)
     rail = round(q1_gate - CONTACT_PITCH, 3)
