@@ -3,6 +3,61 @@ Build times
 
 CI runs ``make check`` on a clean clone through ``.ci/run``, which must end within 60 minutes on a 2-core machine. We time it on the 8-core work machine held to two cores by ``taskset -c 0,1``, and every ``make`` step prints its own time. The work machine is shared with other work, and its speed moves by more than a small cut saves. The same commit 90bf2e8 took 485 s in one run and 578 s in another on the same afternoon, and the run on commit bf8614a took 884 s. So the two columns below come from runs made one after the other with nothing else on the machine, and each cut is also timed alone, one job on one core, old code and new one after the other.
 
+Runs of issue 31
+----------------
+
+A clean clone of commit d804e22 (whs_sync2r_1 with every step of this issue, and the documents of the first commits) ran ``.ci/run`` with an empty HOME and CI=true, held to cores 0 and 1 of the 8-core machine of issue 31's session, while two lclayout trials ran on cores 4 and 5 for the first 8 and 12 minutes. It passed in 2578 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - d804e22
+     - 77b2dce, issue 30
+     - budget on 2 cores
+   * - .venv
+     - 73.4 s
+     - 60.9 s
+     - 2 min
+   * - tests
+     - 59.9 s (1274)
+     - 46.6 s (1017)
+     - 1 min
+   * - layout, stitching, LEF and extraction of three cells
+     - about 12 s
+     - about 8 s
+     - 2 min
+   * - the block, through OpenROAD-flow-scripts
+     - 139.8 s
+     - 126.4 s
+     - 6 min
+   * - characterisation
+     - 858.9 s (1030 runs)
+     - 340.9 s (515 runs)
+     - 12 min
+   * - kit references of dfxtp_1 and dfrtp_1, metastability at both corners
+     - 399.3 s
+     - 188.5 s (dfxtp_1)
+     - 10 min, with the clock chains
+   * - kit references, clock at both corners
+     - 18.6 s
+     - 10.2 s
+     - (with the metastability references)
+   * - ``signoff run``, with the benches and five faults
+     - 984.6 s
+     - 565.1 s
+     - 8 min, and 18 min for the benches
+   * - all of ``.ci/run``
+     - 2578 s
+     - 1378 s
+     - 60 min
+
+- whs_sync2r_1's characterisation took 231 and 244 runs and 511.8 s and 543.0 s of ngspice at tt and ss, twice whs_sync2_1's 247.9 s and 249.9 s, with the clear table, the pulse search and the recovery and removal searches (Characterisation method, "Cells with a clear").
+- The metastability references took 1.67 and 2.63 minutes for dfxtp_1 and 2.29 and 3.89 minutes for dfrtp_1 at tt and ss, one after the other, each with its two corners side by side.
+- Inside ``signoff run`` the spec check took 768 s and the faults check 215 s. The metastability benches took 1.96 and 2.72 minutes (whs_sync2_1) and 2.30 and 3.20 minutes (whs_sync2r_1) at tt and ss, the race benches 2.37 and 1.96 minutes, and the clock benches 0.12 to 0.16 minutes a corner.
+
+The run fits the hour with 17 minutes to spare, but with three of the library's ten cells. At this machine's rate characterisation alone passed its 12-minute line, and each further synchroniser adds about 8 minutes of characterisation on 2 cores, a metastability reference or bench of about 5 minutes and a few minutes of other benches. The whole library does not fit the hour at this rate, and row O2 of Design review stays open.
+
 Runs of issue 30
 ----------------
 

@@ -44,7 +44,7 @@ In the drawing the clear devices of m1, m2 and q1 sit on n diffusion under the f
 Choices made on the drawn cell
 ------------------------------
 
-Four changes were made to the first drawing after its extracted netlist failed a rule, each tried on the extracted netlist before it was drawn.
+Four changes followed the first drawing, whose extracted netlist failed a rule. The first three were tried on extracted netlists before they were drawn.
 
 - The clk_p device of m1's clear is next to m1. With the rst device there, clock-to-q1 against the release of RESET_B fell by 0.609 ps at ss in the middle of the recovery curve, and the characteriser refused it. That run was on an extracted netlist with the second clk_p finger added by hand. With the two gates exchanged by hand in the same netlist the curve rose at both corners, and the master loop's tau rose by about 3 ps at tt, because the clk_p device exposes its stack node to the held master.
 - The phase drivers have two clk_p fingers and take pfet_01v8. With one hvt finger, clock-to-q1 of a rising D rose, fell by 4.6 ps and rose again towards the critical offset, and with two hvt fingers it still fell by 0.12 ps at ss. With two pfet_01v8 fingers it rises monotonically at both corners, and clock-to-q1 with D 0.8 ns ahead of CLK fell from 550.7 ps on the first drawing to 382.2 ps at tt. The architecture's rule for the phase drivers is the fewest fingers that keep clock-to-q1 monotonic at both corners while the race bench passes.

@@ -80,3 +80,24 @@ upper  15.6 s         The route passed lclayout's LVS, but mcon pads on
 =====  =============  ========================================================
 
 Both times were taken on the 8-core work machine with other jobs running. lclayout 0.0.18 stops at the first placement that routes and judges it only afterwards, so asking for more candidates gave the same placements. In issue 18 both halves were tried again with the same command, the lower half on its sized netlist. It routed in 804 s, and lclayout's own LVS again found that the netlists do not match. The upper half, whose netlist did not change, stopped in 5.7 s with no room to extend met1 around the cut at (0.690, 1.700) um. Both runs shared the 8-core machine with two CI runs. lclayout was not tried on the one-finger lower half of issue 30. Its netlist has the topology of the first drawing's, which lclayout's own LVS refused, and its loops' pfet_01v8 devices would stop the post-pass, which draws hvt p-devices only (review W2).
+
+Halves of whs_sync2r_1
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make lclayout-trial CELL=whs_sync2r_1 HALF=lower`` and ``HALF=upper`` were run twice in issue 31, on one core each of the 8-core machine while other work ran on the rest.
+
+=====  =========================  ==========================================================================
+half   netlist                    result
+=====  =========================  ==========================================================================
+lower  first, clear stack with    routed in 707 s, and lclayout's own LVS found that the layout does not match
+       one hvt clk_p finger       the netlist.
+lower  as drawn                   routed in 35 s and lclayout's own LVS passed. The post-pass stopped, because
+                                  it draws hvt p-devices only and the loops and phase drivers are pfet_01v8
+                                  (review W2).
+upper  first, one m2 clear        routed in 280 s and lclayout's own LVS passed. The post-pass found no room to
+                                  extend met1 around the cut at (1.725, 1.700) um.
+upper  as drawn                   routed in 472 s, and lclayout's own LVS found that the layout does not match
+                                  the netlist.
+=====  =========================  ==========================================================================
+
+Both halves are drawn by gdstk, and no DRC or LVS of signoff was run on lclayout's output.

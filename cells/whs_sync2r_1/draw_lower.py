@@ -10,10 +10,10 @@ from whetsync.layout.draw import LI1_PIN, LI1_LABEL, CellDrawing  # noqa: E402
 from whetsync.layout.stage import HALF, Y_HIGH, Y_LOW, Y_MID  # noqa: E402
 
 CELL = 'whs_sync2r_1'
-REASON = ('in the lclayout trial of issue 31 on the half\'s first netlist, lclayout placed and routed it in 707 s '
-          'and its own LVS found that the layout does not match the netlist. The half has changed since, with the '
-          'clear stack reordered, a second clk_p finger and pfet_01v8 in the phase drivers, which the post-pass does '
-          'not draw, and it was not tried again')
+REASON = ('in the lclayout trial of issue 31 on this netlist, lclayout placed and routed the half in 35 s and its '
+          'own LVS passed, and the post-pass stopped because it draws hvt p-devices only, where the loops and the '
+          'phase drivers are pfet_01v8 (review W2). On the half\'s first netlist lclayout had routed it in 707 s and '
+          'its own LVS had refused the result')
 PINS = ('CLK', 'D', 'rst', 'clk_n', 'clk_p', 'q1')
 
 

@@ -10,9 +10,9 @@ from whetsync.layout.draw import LI1_PIN, LI1_LABEL, CellDrawing  # noqa: E402
 from whetsync.layout.stage import BUS_HALF, HALF, Y_HIGH, Y_LOW, Y_MID  # noqa: E402
 
 CELL = 'whs_sync2r_1'
-REASON = ('in the lclayout trial of issue 31 on the half\'s first netlist, lclayout placed and routed it in 280 s, '
-          'and the post-pass stopped with no room to extend met1 around the cut at (1.725, 1.700) um, as on the upper '
-          'half of whs_sync2_1. The half has changed since, with a second clear finger on m2, and it was not tried again')
+REASON = ('in the lclayout trial of issue 31 on this netlist, lclayout placed and routed the half in 472 s and its '
+          'own LVS refused the result. On the half\'s first netlist it had routed in 280 s, and the post-pass had '
+          'stopped with no room to extend met1 around the cut at (1.725, 1.700) um, as on the upper half of whs_sync2_1')
 PINS = ('clk_n', 'clk_p', 'q1', 'RESET_B', 'Q', 'rst')
 
 

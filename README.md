@@ -32,7 +32,7 @@ The project needs these tools on PATH, as the chip machine provides them:
 
 The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The Python packages (lclayout, klayout, gdstk, numpy, liberty-parser, pytest) are pinned in `pyproject.toml` and installed into .venv by `make`. Python 3.12 or newer is needed because lclayout's routing order depends on the hash of None, which older Pythons take from its address, so the same placement routed twice gave different cells under 3.11.
 
-Every `make` step prints its time and `.ci/run` prints the total. `doc/build.rst` gives each step's time in clean-clone runs held to two cores by `taskset -c 0,1`, beside the plan's budget, the saving of each cut of issue 23 and the projection for the whole library. The last pair of runs, on the slower machine of issue 30, took 1473 s on commit 6ace47b and 1378 s on commit 77b2dce, which has the design point of whs_sync2_1. whs_schmittbuf_1's figures in this README come from the run on commit bf8614a, which later datasheet checks found unchanged, and whs_sync2_1's from the `make` and `make check` runs of issue 30 on the 8-core machine, as each section and note says.
+Every `make` step prints its time and `.ci/run` prints the total. `doc/build.rst` gives each step's time in clean-clone runs held to two cores by `taskset -c 0,1`, beside the plan's budget, the saving of each cut of issue 23 and the projection for the whole library. The last pair of runs, on the slower machine of issue 30, took 1473 s on commit 6ace47b and 1378 s on commit 77b2dce, which has the design point of whs_sync2_1. whs_schmittbuf_1's figures in this README come from the run on commit bf8614a, which later datasheet checks found unchanged, whs_sync2_1's from the `make` and `make check` runs of issue 30 on the 8-core machine, and whs_sync2r_1's from the `make` and `make check` runs of issue 31, as each section and note says. The run of issue 31 on a clean clone of commit d804e22, held to two cores, took 2578 s, within the plan's 60 minutes; `doc/build.rst` gives its steps, and `signoff/pending` keeps the budget open because the whole library, at about 15 more minutes a synchroniser, would not fit it.
 
 The specification, `signoff/whetsync.limits.toml`, is a copy of the locked one, and `signoff run` compares the two. When the lock changes it is copied again from the repository's root with `rsync -rl --exclude pending ../shared/lock/ .`.
 
@@ -49,8 +49,8 @@ Where lclayout can't give a clean cell, a gdstk script `cells/CELL/draw.py` draw
 | whs_schmittbuf_1 | gdstk | lclayout could not route it clean on one 0.34 um track grid shared by li1 and met1 (see Cell layout, "whs_schmittbuf_1") |
 | whs_sync2_1, lower half | gdstk | lclayout's own LVS refused its route of the half, and the post-pass does not draw the loops' pfet_01v8 (see Cell layout, "Halves of whs_sync2_1") |
 | whs_sync2_1, upper half | gdstk | lclayout left met1 pads closer than m1.2 allows, and the post-pass could not mend them (see Cell layout, "Halves of whs_sync2_1") |
-| whs_sync2r_1, lower half | gdstk | in a trial of issue 31 on the half's first netlist, lclayout routed it in 707 s and its own LVS refused the result, and the half now has pfet_01v8 in its phase drivers, which the post-pass does not draw |
-| whs_sync2r_1, upper half | gdstk | in a trial of issue 31 on the half's first netlist, lclayout routed it in 280 s and the post-pass found no room to extend met1 around a cut at (1.725, 1.700) um, as on whs_sync2_1's upper half |
+| whs_sync2r_1, lower half | gdstk | lclayout routed the half in 35 s and its own LVS passed, but the post-pass draws hvt p-devices only, and the loops and phase drivers are pfet_01v8 (review W2) |
+| whs_sync2r_1, upper half | gdstk | lclayout routed the half in 472 s and its own LVS refused the result, and on the half's first netlist the post-pass found no room to extend met1 around a cut, as on whs_sync2_1's upper half |
 
 whs_schmittbuf_1 is 3.22 um (7 sites) wide, 8.76 um2, against 3.76 um2 for buf_1, so its area stretch row is not met. It routes in li1 alone, with met1 only in the rails.
 
