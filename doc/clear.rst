@@ -46,7 +46,7 @@ Choices made on the drawn cell
 
 Four changes followed the first drawing, whose extracted netlist failed a rule. The first three were tried on extracted netlists before they were drawn.
 
-- The clk_p device of m1's clear is next to m1. With the rst device there, clock-to-q1 against the release of RESET_B fell by 0.609 ps at ss in the middle of the recovery curve, and the characteriser refused it. That run was on an extracted netlist with the second clk_p finger added by hand. With the two gates exchanged by hand in the same netlist the curve rose at both corners, and the master loop's tau rose by about 3 ps at tt, because the clk_p device exposes its stack node to the held master.
+- The clk_p device of m1's clear is next to m1. With the rst device there, clock-to-q1 against the release of RESET_B fell by 0.609 ps at ss in the middle of the recovery curve, and the characteriser refused it. That run was on an extracted netlist with the second clk_p finger added by editing its text. With the two gates exchanged by editing the same netlist the curve rose at both corners, and the master loop's tau rose by about 3 ps at tt, because the clk_p device exposes its stack node to the held master.
 - The phase drivers have two clk_p fingers and take pfet_01v8. With one hvt finger, clock-to-q1 of a rising D rose, fell by 4.6 ps and rose again towards the critical offset, and with two hvt fingers it still fell by 0.12 ps at ss. With two pfet_01v8 fingers it rises monotonically at both corners, and clock-to-q1 with D 0.8 ns ahead of CLK fell from 550.7 ps on the first drawing to 382.2 ps at tt. The architecture's rule for the phase drivers is the fewest fingers that keep clock-to-q1 monotonic at both corners while the race bench passes.
 - m2 has two clear fingers. m2's line runs under the clk_n bus, which couples the falling clk_n onto m2 at the capturing edge, before q1 moves, and in a trial drawing with one finger the race bench's m2 peak at sf, -40 C and 50 ps came to 10.23% of VDD. In trials on an extracted netlist with one finger, 0.5 fF more on m2 took 0.61% of VDD off the peak and the same on q1 0.15%, so the second finger's capacitance on m2 is what brings the peak down.
 - The rst column is at the left edge of the columns. The rst pads under the columns then keep clear of no column on their left, and the clk_p column sits over the clk_p gate of m1's clear.

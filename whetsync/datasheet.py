@@ -214,15 +214,10 @@ def timing_groups(pin, kind, related):
 
 
 def scalar_ps(path, timing, name, what):
-    tables = timing.get_groups(name)
     try:
-        values = tables[0].get_array("values") if len(tables) == 1 else None
-        value = float(values.flat[0]) if values is not None and values.size == 1 else math.nan
-    except (TypeError, ValueError):
-        value = math.nan
-    if not math.isfinite(value):
-        raise DatasheetError(f"{path}: the {name} of the {what} is not one number")
-    return value * 1e3
+        return constraints.one_number(timing, name, f"{name} of the {what}", path) * 1e3
+    except StudyError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def number_ps(path, value, what):

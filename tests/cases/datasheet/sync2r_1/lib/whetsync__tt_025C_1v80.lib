@@ -1,4 +1,4 @@
-/* Synthetic: a whs_sync2r_1 made by hand for the datasheet tests. See NOTE.md. */
+/* Synthetic: a whs_sync2r_1 typed as text, not by the Liberty writer, for the datasheet tests. See NOTE.md. */
 library ("whetsync__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
