@@ -184,7 +184,34 @@ def offset_limits(clock_slew, data_slew):
 LEVELS = ("loading", "before", "after")
 
 
-class CaptureSession:
+class RunSession:
+    """Runs of one cell at one corner in one ngspice session, self.session, with the checks that
+    the capture and release runs share."""
+
+    def within(self, offsets, low, high):
+        for offset in offsets:
+            if not low <= offset <= high:
+                raise measure.MeasureError(f"offset {offset * 1e12:.1f} ps lies outside {low * 1e12:.1f} to {high * 1e12:.1f} ps")
+
+    def traces(self, wave, name, node):
+        """Time, the clock and node of one run's wave, or a SpiceError naming the missing vectors."""
+        names = ("time", f"v({self.cell.clock.lower()})", f"v({node.lower()})")
+        missing = [vector for vector in names if vector not in wave]
+        if missing:
+            raise spice.SpiceError(f"{self.folder / name}: no vector {' '.join(missing)}")
+        return [wave[vector] for vector in names]
+
+    def close(self):
+        return self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        return self.session.__exit__(kind, value, trace)
+
+
+class CaptureSession(RunSession):
     """Capture runs of one cell at one corner, slews and load in one ngspice session, so that the
     models and the netlist load once. Each batch sets the data levels and the offsets by alterparam.
     head holds the models and the netlist, by default the characteriser's."""
@@ -200,10 +227,7 @@ class CaptureSession:
     def captures(self, offsets, side, edge):
         """Clock-to-q1 at each offset, None for a failed capture."""
         cell = self.cell
-        low, high = offset_limits(self.clock_slew, self.data_slew)
-        for offset in offsets:
-            if not low <= offset <= high:
-                raise measure.MeasureError(f"offset {offset * 1e12:.1f} ps lies outside {low * 1e12:.1f} to {high * 1e12:.1f} ps")
+        self.within(offsets, *offset_limits(self.clock_slew, self.data_slew))
         start, middle, end = capture_schedule(self.clock_slew)
         node = probe(cell)
         names = [f"capture_{index}.raw" for index in range(len(offsets))]
@@ -216,25 +240,13 @@ class CaptureSession:
         moves = edge if side == "setup" else -edge
         delays = []
         for offset, name in zip(offsets, names):
-            wave = waves[name]
-            missing = [vector for vector in ("time", f"v({cell.clock.lower()})", f"v({node.lower()})") if vector not in wave]
-            if missing:
-                raise spice.SpiceError(f"{self.folder / name}: no vector {' '.join(missing)}")
+            time, clock, stage = self.traces(waves[name], name, node)
             try:
-                delays.append(constraint.capture(wave["time"], wave[f"v({cell.clock.lower()})"], wave[f"v({node.lower()})"],
-                                                 self.corner.vdd, start, end, moves))
+                delays.append(constraint.capture(time, clock, stage, self.corner.vdd, start, end, moves))
             except measure.MeasureError as error:
                 raise measure.MeasureError(f"{self.folder}: offset {offset * 1e12:.2f} ps: {error}") from None
         return delays
 
-    def close(self):
-        return self.session.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, trace):
-        return self.session.__exit__(kind, value, trace)
 
 
 def constraint_job(cell, corner, extracted, folder):
@@ -292,7 +304,7 @@ def release_limits(clock_slew, reset_slew):
     return middle - end + reset_ramp / 2, middle - EDGE_START - reset_ramp / 2
 
 
-class ReleaseSession:
+class ReleaseSession(RunSession):
     """Release runs of one cell at one corner in one ngspice session, clock-to-q1 for recovery and
     q1's peak for removal. head holds the models and the netlist, by default the characteriser's."""
 
@@ -308,10 +320,7 @@ class ReleaseSession:
 
     def _measured(self, offsets, judge):
         cell = self.cell
-        low, high = release_limits(self.clock_slew, self.reset_slew)
-        for offset in offsets:
-            if not low <= offset <= high:
-                raise measure.MeasureError(f"offset {offset * 1e12:.1f} ps lies outside {low * 1e12:.1f} to {high * 1e12:.1f} ps")
+        self.within(offsets, *release_limits(self.clock_slew, self.reset_slew))
         start, middle, end = release_schedule(self.clock_slew)
         node = probe(cell)
         names = [f"release_{index}.raw" for index in range(len(offsets))]
@@ -326,12 +335,9 @@ destroy all
         self.runs += len(offsets)
         found = []
         for offset, name in zip(offsets, names):
-            wave = waves[name]
-            missing = [vector for vector in ("time", f"v({cell.clock.lower()})", f"v({node.lower()})") if vector not in wave]
-            if missing:
-                raise spice.SpiceError(f"{self.folder / name}: no vector {' '.join(missing)}")
+            time, clock, stage = self.traces(waves[name], name, node)
             try:
-                found.append(judge(wave["time"], wave[f"v({cell.clock.lower()})"], wave[f"v({node.lower()})"], self.corner.vdd, start, end))
+                found.append(judge(time, clock, stage, self.corner.vdd, start, end))
             except measure.MeasureError as error:
                 raise measure.MeasureError(f"{self.folder}: offset {offset * 1e12:.2f} ps: {error}") from None
         return found
@@ -344,14 +350,6 @@ destroy all
         """q1's highest level over the capturing cycle at each offset, a share of VDD."""
         return self._measured(offsets, constraint.peak)
 
-    def close(self):
-        return self.session.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, trace):
-        return self.session.__exit__(kind, value, trace)
 
 
 def release_figures(cell):
