@@ -97,5 +97,5 @@ Each run is named by a digest of the inputs of its benches (the extracted netlis
 
 | corner | process | VDD (V) | temperature (C) | run digest |
 |---|---|---|---|---|
-| tt | tt | 1.80 | 25 | 3c100595060cae3f |
-| ss | ss | 1.60 | 100 | 4cc05686e263bf26 |
+| tt | tt | 1.80 | 25 | c2c271b871003880 |
+| ss | ss | 1.60 | 100 | be9678a0929be17f |

@@ -109,5 +109,5 @@ Each run is named by a digest of the inputs of its benches (the extracted netlis
 
 | corner | process | VDD (V) | temperature (C) | run digest |
 |---|---|---|---|---|
-| tt | tt | 1.80 | 25 | 8f1f70d61297d033 |
-| ss | ss | 1.60 | 100 | 7df2847bdb14ea0f |
+| tt | tt | 1.80 | 25 | bd6f5a083178922a |
+| ss | ss | 1.60 | 100 | 6004445331ea0953 |
